@@ -1,0 +1,30 @@
+# kusk-duplex: the main job and the tests.
+#   make lane   the transistor lane at tt: block runs, codes, PRBS7 both ways; prints its
+#               figures and writes the eye plot to doc/img/
+#   make test   the project's own tests, then the sign-off of every configuration in signoff/
+#   make channel  regenerate bench/channel.sp and its plot from bench/channel_gen.py
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: lane test pytest signoff channel clean
+
+lane:
+	KUSK_PLOTS=build/plots signoff sim signoff/lane.toml lane --corner tt
+	mkdir -p doc/img && cp build/plots/tt/eye.png doc/img/eye_tt.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+	@for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+channel:
+	$(PYTHON) bench/channel_gen.py --plot doc/img/channel.png
+
+clean:
+	rm -rf build/signoff build/plots build/lane_beh

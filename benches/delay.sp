@@ -1,0 +1,182 @@
+* delay: ckrx, delay from the clock pad to ck_rx at every code of dly[6:0]; step, range, duty
+*
+* The partner's forwarded clock (800 MHz, 0/vdd, 60 ps edges, 50 ohm, 150 fF at its pad) runs over
+* chan1 (20 mm, 4 dB at 800 MHz) into the clock pad (pad_esd + 98 fF pad metal = 150 fF) and ckrx.
+* The code counts 0..127 in one transient: dly[k] is a square wave of period 2^(k+1) windows
+* (a binary counter), one window = 4 clock periods = 5 ns. In window c the delay is that of the
+* first rising pad edge 0.5 ns or more after the code changed (its crossing of the pad's mid level)
+* to the ck_rx rising edge (vdd/2) that it launches, found near the previous code's delay; the
+* edge and the falling edge after it must lie inside the window (a check: the longest delay is
+* about 3.6 ns at ss_hot). At code 0 the whole delay is read in three hops, each shorter than a
+* period (pad -> n4 -> n12 -> ck_rx), so no whole period can be lost.
+* Printed: step_ps = the largest |delay(c+1) - delay(c)| (a step backwards counts by its size),
+* range_ps = delay(127) - delay(0), duty_err_ps = the largest |ck_rx high time - T/2| over all
+* codes, pair_err_ps = the largest |ck_rx rise to ck_rx_b rise - T/2| (the spacing of the two
+* slicers' instants), skew_ps = the largest |ck_rx_b fall - ck_rx rise|, delay_c0_ps, power.
+
+.include bench/channel.sp
+
+.param tper=1.25n tw={4*tper} t0=5n
+
+vdd vdd 0 {vdd}
+
+* the partner's forwarded clock and its pad, over its own copy of the line
+vfck fcks 0 pulse(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
+rfck fcks fckp 50
+cfck fckp 0 150f
+xchc ckpad fckp chan1
+* near clock pad: the kit's ESD diodes (cell) and the pad metal (a bench capacitor, 150 fF in all)
+xckesd ckpad vdd 0 pad_esd
+cckm ckpad 0 98f
+
+* register bits through 1 kohm: ck_en high, dly[6:0] a binary counter stepping every window
+ven enx 0 {vdd}
+ren enx ck_en 1k
+vd0 d0x 0 pulse(0 {vdd} {t0+tw} 100p 100p {tw-100p} {2*tw})
+vd1 d1x 0 pulse(0 {vdd} {t0+2*tw} 100p 100p {2*tw-100p} {4*tw})
+vd2 d2x 0 pulse(0 {vdd} {t0+4*tw} 100p 100p {4*tw-100p} {8*tw})
+vd3 d3x 0 pulse(0 {vdd} {t0+8*tw} 100p 100p {8*tw-100p} {16*tw})
+vd4 d4x 0 pulse(0 {vdd} {t0+16*tw} 100p 100p {16*tw-100p} {32*tw})
+vd5 d5x 0 pulse(0 {vdd} {t0+32*tw} 100p 100p {32*tw-100p} {64*tw})
+vd6 d6x 0 pulse(0 {vdd} {t0+64*tw} 100p 100p {64*tw-100p} {128*tw})
+rd0 d0x dly0 1k
+rd1 d1x dly1 1k
+rd2 d2x dly2 1k
+rd3 d3x dly3 1k
+rd4 d4x dly4 1k
+rd5 d5x dly5 1k
+rd6 d6x dly6 1k
+
+xdut ckpad ck_en dly6 dly5 dly4 dly3 dly2 dly1 dly0 ck_rx ck_rx_b vdd 0 ckrx
+
+* loads (estimates): ck_rx drives slicer E's clock and des28's divider; ck_rx_b drives slicer O's clock
+csle ck_rx 0 15f      $ slicer E clock input (estimate)
+cdiv ck_rx 0 10f      $ des28 divider clock input (estimate)
+cwck ck_rx 0 5f       $ wire load (estimate), ~50 um as the lane's
+cslo ck_rx_b 0 15f    $ slicer O clock input (estimate)
+cwckb ck_rx_b 0 4f    $ wire load (estimate), ~40 um as the lane's
+
+.control
+set noaskquit
+tran 10p 645n
+let tp = 1.25e-9
+let tw = 4*tp
+let t0 = 5e-9
+let vs = mean(v(vdd))
+let vh = vs/2
+let bad = 0
+* the pad's mid level, from one settled period before the sweep
+meas tran pmax max v(ckpad) from=3.5e-9 to=4.75e-9
+meas tran pmin min v(ckpad) from=3.5e-9 to=4.75e-9
+let pmid = (pmax + pmin)/2
+let dl = vector(128)*0
+let hi = vector(128)*0
+let pr = vector(128)*0
+let sk = vector(128)*0
+let ia = vector(128)*0
+let c = 0
+while c < 128
+  let ws = t0 + c*tw
+  let we = ws + tw
+  let tl0 = ws + 0.5e-9
+  let tl = -1
+  meas tran tl when v(ckpad)=$&pmid rise=1 td=$&tl0
+  if c = 0
+*   code 0: the whole delay in three hops, each shorter than one period
+    let h1 = -1
+    let h2 = -1
+    let h3 = -1
+    meas tran h1 when v(xdut.n4)=$&vh rise=1 td=$&tl
+    meas tran h2 when v(xdut.n12)=$&vh rise=1 td=$&h1
+    meas tran h3 when v(ck_rx)=$&vh rise=1 td=$&h2
+    if h1 < tl
+      let bad = bad + 1
+    end
+    if h2 < h1
+      let bad = bad + 1
+    end
+    let dprev = h3 - tl
+  else
+    let dprev = dl[c-1]
+  end
+  let tx = tl + dprev - tp/2
+  let tck = -1
+  let tcf = -1
+  let tbr = -1
+  let tbf = -1
+  meas tran tck when v(ck_rx)=$&vh rise=1 td=$&tx
+  meas tran tcf when v(ck_rx)=$&vh fall=1 td=$&tck
+  meas tran tbr when v(ck_rx_b)=$&vh rise=1 td=$&tck
+  let tbx = tck - tp/4
+  meas tran tbf when v(ck_rx_b)=$&vh fall=1 td=$&tbx
+  meas tran iav avg i(vdd) from=$&ws to=$&we
+  let dl[c] = tck - tl
+* each edge read belongs to this code's window and follows its own launch
+  if tl < tl0
+    let bad = bad + 1
+  end
+  if tck < tx
+    let bad = bad + 1
+  end
+  if tcf < tck
+    let bad = bad + 1
+  end
+  if tbr < tck
+    let bad = bad + 1
+  end
+  if tcf > we
+    let bad = bad + 1
+  end
+  if tbr > we
+    let bad = bad + 1
+  end
+  if abs(dl[c] - dprev) > tp/4
+    let bad = bad + 1
+  end
+  let hi[c] = tcf - tck - tp/2
+  let pr[c] = tbr - tck - tp/2
+  let sk[c] = tbf - tck
+  let ia[c] = -iav
+  let c = c + 1
+end
+let stp = 0
+let sneg = 1
+let c = 1
+while c < 128
+  let dd = dl[c] - dl[c-1]
+  if abs(dd) > stp
+    let stp = abs(dd)
+  end
+  if dd < sneg
+    let sneg = dd
+  end
+  let c = c + 1
+end
+let step_ps = stp*1e12
+let min_step_ps = sneg*1e12
+let range_ps = (dl[127] - dl[0])*1e12
+let duty_err_ps = vecmax(abs(hi))*1e12
+let pair_err_ps = vecmax(abs(pr))*1e12
+let skew_ps = vecmax(abs(sk))*1e12
+let delay_c0_ps = dl[0]*1e12
+let delay_c127_ps = dl[127]*1e12
+let power_c0_mw = ia[0]*vs*1e3
+let power_c127_mw = ia[127]*vs*1e3
+let power_mw = mean(ia)*vs*1e3
+if bad = 0
+  echo "step_ps = $&step_ps"
+  echo "range_ps = $&range_ps"
+  echo "duty_err_ps = $&duty_err_ps"
+  echo "pair_err_ps = $&pair_err_ps"
+  echo "skew_ps = $&skew_ps"
+  echo "min_step_ps = $&min_step_ps"
+  echo "delay_c0_ps = $&delay_c0_ps"
+  echo "delay_c127_ps = $&delay_c127_ps"
+  echo "power_c0_mw = $&power_c0_mw"
+  echo "power_c127_mw = $&power_c127_mw"
+  echo "power_mw = $&power_mw"
+else
+  echo "delay bench: $&bad measurements failed or fell outside their window; no figures"
+end
+.endc
+.end

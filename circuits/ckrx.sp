@@ -1,0 +1,177 @@
+* ckrx: forwarded-clock receiver, 7-bit switched-load delay line and complementary clock buffers
+*
+* Ports
+*   ckpad      clock pad (800 MHz from the partner through the channel; pad_esd sits on it outside)
+*   ck_en      1 = receive; 0 = receiver and delay line stopped, ck_rx low, ck_rx_b high
+*   dly6..dly0 delay code (binary, dly0 = LSB); static register bits
+*   ck_rx      recovered clock (rising edge follows the rising pad edge), drives slicer E and des28
+*   ck_rx_b    its complement, drives slicer O
+*   vdd vss    supply
+*
+* Signal path
+*   pad -> 50 ohm rppd termination to vt (vt: cap_cmim to vss, high-ohmic divider; no DC current)
+*   pad -> cap_cmim coupling -> self-biased inverter (rppd feedback) -> second matched inverter
+*   -> inverter -> 18 delay stages (inverter + rhigh series R; 16 of the nodes carry
+*   switched unit caps) -> sharpening inverter -> phase splitter (2 inverters / pass gate + inverter, cross-coupled)
+*   -> ck_rx, ck_rx_b.
+*
+* Delay line: 127 identical load units (min. cap_cmim with a bottom-plate NMOS switch) on 16
+* identical nodes of 8 units (the last node 7 plus one dummy unit):
+*   dly6: nodes 1-8, 8 units each      dly5: nodes 9-12, 8 each      dly4: nodes 13-14, 8 each
+*   dly3: 4 + 4 units (nodes 15, 16)   dly2: 2 + 2   dly1: 1 + 1   dly0: 1 (node 15)
+* Every carry (15->16, 31->32, 63->64) trades whole nodes of 8 units for whole nodes of the same
+* kind, so the step at a carry is one unit whatever the corner; each group spans an even number of
+* nodes (opposite edge polarity), so unequal rise and fall drive cancels in the duty.
+* The series rhigh (small corner spread, its TC offsets its sheet corner) carries most of the RC,
+* so the delay per unit spreads less between ss_hot and ff_cold than a bare inverter's.
+
+* ---- inverter with enable (header PMOS, footer NMOS) ----------------------------------------
+.subckt ckrx_eninv in out en enb vdd vss wn=1u wp=2u
+xpe ph enb vdd vdd sg13_lv_pmos w={2*wp} l=0.13u  $ header, twice the switch PMOS: small drop
+xp out in ph vdd sg13_lv_pmos w={wp} l=0.13u      $ wp/wn = 2 puts the trip point near vdd/2
+xn out in nf vss sg13_lv_nmos w={wn} l=0.13u
+xne nf en vss vss sg13_lv_nmos w={2*wn} l=0.13u   $ footer, twice the switch NMOS: small drop
+.ends ckrx_eninv
+
+* ---- plain inverter ------------------------------------------------------------------------
+.subckt ckrx_inv in out vdd vss wn=0.5u wp=1u
+xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u     $ wp/wn = 2: trip near vdd/2 at every corner
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends ckrx_inv
+
+* ---- delay stage: inverter driving the node through a series rhigh ----------------------------
+.subckt ckrx_dst in out vdd vss
+xp d in vdd vdd sg13_lv_pmos w=2.4u l=0.13u       $ 2x the NMOS: equal rise and fall
+xn d in vss vss sg13_lv_nmos w=1.2u l=0.13u       $ drive small beside the series R (corner spread)
+xr d out vss rhigh w=1u l=2u                      $ ~3.9 kohm: sets 8 units ~ 47 ps at ff_cold
+.ends ckrx_dst
+
+* ---- k load units: min. cap_cmim with a bottom-plate NMOS switch to vss ----------------------
+* Bottom-plate switching keeps the switch at full gate drive on both edges (no duty error from a
+* top-plate NMOS that passes highs poorly).
+.subckt ckrx_ld n g vss k=1
+xc n bp cap_cmim w=1.14u l=1.14u m={k}             $ minimum MIM (1.3 um2, ~2.1 fF): one unit
+xs bp g vss vss sg13_lv_nmos w=0.5u l=0.13u m={k}  $ ~2 kohm on: 4 ps beside the unit's RC
+.ends ckrx_ld
+
+* ---- the block -----------------------------------------------------------------------------
+.subckt ckrx ckpad ck_en dly6 dly5 dly4 dly3 dly2 dly1 dly0 ck_rx ck_rx_b vdd vss
+
+* termination, AC-grounded: no DC current from the partner's driver, quick to settle
+xrt ckpad vt vss rppd w=10u l=1.65u        $ 50 ohm with the heads; 10 um wide for 6 mA peaks
+xct vt vss cap_cmim w=63u l=63u            $ 6 pF: 33 ohm at 800 MHz; tau 0.6 ns with 100 ohm
+xrd1 vdd vt vss rhigh w=0.5u l=20u         $ ~60 kohm: holds vt at vdd/2 with no clock, 10 uA
+xrd2 vt vss vss rhigh w=0.5u l=20u         $ lower half of the divider
+
+* AC coupling into a self-biased inverter
+xcc ckpad a cap_cmim w=8u l=8u             $ 97 fF: ~85 % of the pad swing reaches node a
+xrf b a vss rppd w=0.5u l=19u              $ ~10 kohm feedback: biases a at the trip point
+xien ck_en enb vdd vss ckrx_inv wn=0.3u wp=0.6u   $ ck_en complement, static
+x1 a b ck_en enb vdd vss ckrx_eninv wn=1u wp=2u   $ gain ~5 at 0.3 V pp; 0.25 mA bias current
+x2 b c ck_en enb vdd vss ckrx_eninv wn=1u wp=2u   $ same as x1: same trip, so b is sliced at
+*                                                   the level x1 centres it on
+
+* ck_en = 0: x1 and x2 float, this PMOS holds c high, so d and the whole line stand still
+xpu c ck_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ minimum: only holds a level, little load on c
+x3 c d vdd vss ckrx_inv wn=1u wp=2u               $ full-swing edge into the delay line
+
+* delay code buffers (two inverters: the line's gates do not load the register)
+xb6a dly6 g6b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb6b g6b g6 vdd vss ckrx_inv wn=1u wp=2u        $ 64 switch gates, ~40 fF
+xb5a dly5 g5b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb5b g5b g5 vdd vss ckrx_inv wn=0.5u wp=1u      $ 32 switch gates
+xb4a dly4 g4b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb4b g4b g4 vdd vss ckrx_inv wn=0.5u wp=1u
+xb3a dly3 g3b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb3b g3b g3 vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb2a dly2 g2b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb2b g2b g2 vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb1a dly1 g1b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb1b g1b g1 vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb0a dly0 g0b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb0b g0b g0 vdd vss ckrx_inv wn=0.3u wp=0.6u
+
+* delay line: 18 identical stages; nodes n1..n16 carry the loads. The unloaded n0 and n17 give
+* the first and last loaded nodes the same neighbours as the others (an RC edge in, a delay stage
+* out), so that every carry trades like for like.
+xs0 d n0 vdd vss ckrx_dst
+xs1 n0 n1 vdd vss ckrx_dst
+xs2 n1 n2 vdd vss ckrx_dst
+xs3 n2 n3 vdd vss ckrx_dst
+xs4 n3 n4 vdd vss ckrx_dst
+xs5 n4 n5 vdd vss ckrx_dst
+xs6 n5 n6 vdd vss ckrx_dst
+xs7 n6 n7 vdd vss ckrx_dst
+xs8 n7 n8 vdd vss ckrx_dst
+xs9 n8 n9 vdd vss ckrx_dst
+xs10 n9 n10 vdd vss ckrx_dst
+xs11 n10 n11 vdd vss ckrx_dst
+xs12 n11 n12 vdd vss ckrx_dst
+xs13 n12 n13 vdd vss ckrx_dst
+xs14 n13 n14 vdd vss ckrx_dst
+xs15 n14 n15 vdd vss ckrx_dst
+xs16 n15 n16 vdd vss ckrx_dst
+xs17 n16 n17 vdd vss ckrx_dst
+
+* loads: 8 units a node (see header)
+xl1 n1 g6 vss ckrx_ld k=8
+xl2 n2 g6 vss ckrx_ld k=8
+xl3 n3 g6 vss ckrx_ld k=8
+xl4 n4 g6 vss ckrx_ld k=8
+xl5 n5 g6 vss ckrx_ld k=8
+xl6 n6 g6 vss ckrx_ld k=8
+xl7 n7 g6 vss ckrx_ld k=8
+xl8 n8 g6 vss ckrx_ld k=8
+xl9 n9 g5 vss ckrx_ld k=8
+xl10 n10 g5 vss ckrx_ld k=8
+xl11 n11 g5 vss ckrx_ld k=8
+xl12 n12 g5 vss ckrx_ld k=8
+xl13 n13 g4 vss ckrx_ld k=8
+xl14 n14 g4 vss ckrx_ld k=8
+xl15a n15 g3 vss ckrx_ld k=4
+xl15b n15 g2 vss ckrx_ld k=2
+xl15c n15 g1 vss ckrx_ld k=1
+xl15d n15 g0 vss ckrx_ld k=1
+xl16a n16 g3 vss ckrx_ld k=4
+xl16b n16 g2 vss ckrx_ld k=2
+xl16c n16 g1 vss ckrx_ld k=1
+xl16d n16 vss vss ckrx_ld k=1                   $ dummy unit, always off: node 16 = node 15
+xl0 n0 vss vss ckrx_ld k=8                      $ dummy units, always off: n0 and n17 look like
+xl17 n17 vss vss ckrx_ld k=8                    $ a loaded node with its code off
+
+* wire loads (estimate): each delay node spans its driver, R, 8 MIM units and the next gate
+cw1 n1 vss 2f    $ wire load (estimate), ~20 um
+cw2 n2 vss 2f    $ wire load (estimate)
+cw3 n3 vss 2f    $ wire load (estimate)
+cw4 n4 vss 2f    $ wire load (estimate)
+cw5 n5 vss 2f    $ wire load (estimate)
+cw6 n6 vss 2f    $ wire load (estimate)
+cw7 n7 vss 2f    $ wire load (estimate)
+cw8 n8 vss 2f    $ wire load (estimate)
+cw9 n9 vss 2f    $ wire load (estimate)
+cw10 n10 vss 2f  $ wire load (estimate)
+cw11 n11 vss 2f  $ wire load (estimate)
+cw12 n12 vss 2f  $ wire load (estimate)
+cw13 n13 vss 2f  $ wire load (estimate)
+cw14 n14 vss 2f  $ wire load (estimate)
+cw15 n15 vss 2f  $ wire load (estimate)
+cw16 n16 vss 2f  $ wire load (estimate)
+cw0 n0 vss 2f    $ wire load (estimate)
+cw17 n17 vss 2f  $ wire load (estimate)
+cwa a vss 1f     $ wire load (estimate), coupling cap to first inverter
+cwb b vss 1f     $ wire load (estimate)
+cwg6 g6 vss 10f  $ wire load (estimate), dly6 bus along 8 nodes (~100 um)
+cwg5 g5 vss 5f   $ wire load (estimate), dly5 bus along 4 nodes
+cwg4 g4 vss 3f   $ wire load (estimate)
+
+* sharpen the RC edge, then split into two phases
+xm n17 m vdd vss ckrx_inv wn=1u wp=2u            $ first full-speed edge after the RC node
+xa1 m p vdd vss ckrx_inv wn=1u wp=2u             $ path A: two inverters
+xa2 p ck_rx vdd vss ckrx_inv wn=2u wp=4.3u       $ 30 fF load (slicer, divider, wire); wp tuned
+*                                                  for equal rise and fall delay through A
+xtn m vdd q vss sg13_lv_nmos w=0.5u l=0.13u      $ path B: always-on pass gate, sized with xb2 so
+xtp m vss q vdd sg13_lv_pmos w=1u l=0.13u        $ that B's delay equals A's for both edges
+xb2 q ck_rx_b vdd vss ckrx_inv wn=1u wp=1.6u     $ 19 fF load (slicer O, wire); sizes from a sweep:
+*                                                  skew and pair error within 2 ps at all corners
+
+.ends ckrx

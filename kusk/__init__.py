@@ -1,0 +1,1 @@
+"""kusk-duplex: the lane's bench scripts and measurements."""
