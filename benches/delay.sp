@@ -3,12 +3,15 @@
 * The partner's forwarded clock (800 MHz, 0/vdd, 60 ps edges, 50 ohm, 150 fF at its pad) runs over
 * chan1 (20 mm, 4 dB at 800 MHz) into the clock pad (pad_esd + 98 fF pad metal = 150 fF) and ckrx.
 * The code counts 0..127 in one transient: dly[k] is a square wave of period 2^(k+1) windows
-* (a binary counter), one window = 4 clock periods = 5 ns. In window c the delay is that of the
-* first rising pad edge 0.5 ns or more after the code changed (its crossing of the pad's mid level)
-* to the ck_rx rising edge (vdd/2) that it launches, found near the previous code's delay; the
-* edge and the falling edge after it must lie inside the window (a check: the longest delay is
-* about 3.6 ns at ss_hot). At code 0 the whole delay is read in three hops, each shorter than a
-* period (pad -> n4 -> n12 -> ck_rx), so no whole period can be lost.
+* (a binary counter), one window = 5 clock periods = 6.25 ns. A code change while the clock runs
+* disturbs the edges then in the line (charge from the switched bottom plates), for about one
+* period. So in window c the delay is that of the first rising pad edge 1.4 ns or more after the
+* change (its crossing of the pad's mid level; the windows start ~1.5 ns before a pad edge) to the
+* ck_rx rising edge (vdd/2) that it launches, the first after the previous code's delay less T/4.
+* Checks (else no figures): both that edge and the falling edge after it lie inside the window
+* (the longest delay, ~3.5 ns at ss_hot, leaves ~0.6 ns), the delay moved by < T/8 from the
+* previous code, the high time is within T/8 of T/2. At code 0 the whole delay is read in three
+* hops, each shorter than a period (pad -> n4 -> n12 -> ck_rx), so no whole period can be lost.
 * Printed: step_ps = the largest |delay(c+1) - delay(c)| (a step backwards counts by its size),
 * range_ps = delay(127) - delay(0), duty_err_ps = the largest |ck_rx high time - T/2| over all
 * codes, pair_err_ps = the largest |ck_rx rise to ck_rx_b rise - T/2| (the spacing of the two
@@ -16,7 +19,7 @@
 
 .include bench/channel.sp
 
-.param tper=1.25n tw={4*tper} t0=5n
+.param tper=1.25n tw={5*tper} t0=5n
 
 vdd vdd 0 {vdd}
 
@@ -58,9 +61,9 @@ cwckb ck_rx_b 0 4f    $ wire load (estimate), ~40 um as the lane's
 
 .control
 set noaskquit
-tran 10p 645n
+tran 20p 805n
 let tp = 1.25e-9
-let tw = 4*tp
+let tw = 5*tp
 let t0 = 5e-9
 let vs = mean(v(vdd))
 let vh = vs/2
@@ -78,7 +81,7 @@ let c = 0
 while c < 128
   let ws = t0 + c*tw
   let we = ws + tw
-  let tl0 = ws + 0.5e-9
+  let tl0 = ws + 1.4e-9
   let tl = -1
   meas tran tl when v(ckpad)=$&pmid rise=1 td=$&tl0
   if c = 0
@@ -99,7 +102,7 @@ while c < 128
   else
     let dprev = dl[c-1]
   end
-  let tx = tl + dprev - tp/2
+  let tx = tl + dprev - tp/4
   let tck = -1
   let tcf = -1
   let tbr = -1
@@ -130,7 +133,11 @@ while c < 128
   if tbr > we
     let bad = bad + 1
   end
-  if abs(dl[c] - dprev) > tp/4
+  if abs(dl[c] - dprev) > tp/8
+    let bad = bad + 1
+  end
+* no runt: the high time must be near half a period
+  if abs(tcf - tck - tp/2) > tp/8
     let bad = bad + 1
   end
   let hi[c] = tcf - tck - tp/2

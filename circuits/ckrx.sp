@@ -2,7 +2,7 @@
 *
 * Ports
 *   ckpad      clock pad (800 MHz from the partner through the channel; pad_esd sits on it outside)
-*   ck_en      1 = receive; 0 = receiver and delay line stopped, ck_rx low, ck_rx_b high
+*   ck_en      1 = receive; 0 = receiver and delay line stopped, ck_rx high, ck_rx_b low
 *   dly6..dly0 delay code (binary, dly0 = LSB); static register bits
 *   ck_rx      recovered clock (rising edge follows the rising pad edge), drives slicer E and des28
 *   ck_rx_b    its complement, drives slicer O
@@ -12,16 +12,22 @@
 *   pad -> 50 ohm rppd termination to vt (vt: cap_cmim to vss, high-ohmic divider; no DC current)
 *   pad -> cap_cmim coupling -> self-biased inverter (rppd feedback) -> second matched inverter
 *   -> inverter -> 18 delay stages (inverter + rhigh series R; 16 of the nodes carry
-*   switched unit caps) -> sharpening inverter -> phase splitter (2 inverters / pass gate + inverter, cross-coupled)
-*   -> ck_rx, ck_rx_b.
+*   switched unit caps) -> sharpening inverter -> phase splitter (two inverters / pass gate and
+*   inverter) -> ck_rx, ck_rx_b.
+* A code change while the clock runs disturbs the edges then in the line (the switched bottom
+* plates' charge) for about one period and can swallow a pulse: change dly with ck_en low, or
+* allow a word for it.
 *
 * Delay line: 127 identical load units (min. cap_cmim with a bottom-plate NMOS switch) on 16
-* identical nodes of 8 units (the last node 7 plus one dummy unit):
-*   dly6: nodes 1-8, 8 units each      dly5: nodes 9-12, 8 each      dly4: nodes 13-14, 8 each
-*   dly3: 4 + 4 units (nodes 15, 16)   dly2: 2 + 2   dly1: 1 + 1   dly0: 1 (node 15)
-* Every carry (15->16, 31->32, 63->64) trades whole nodes of 8 units for whole nodes of the same
-* kind, so the step at a carry is one unit whatever the corner; each group spans an even number of
-* nodes (opposite edge polarity), so unequal rise and fall drive cancels in the duty.
+* identical nodes of 8 units (one node holds 7 and a dummy unit), placed in pairs of nodes:
+*   n1 n2: dly5   n3 n4: dly4   n5 n6: dly3 4+4, dly2 2+2, dly1 1+1, dly0 1 (n6)
+*   n7 n8: dly5   n9..n16: dly6 (8 units each); n0 and n17: dummy units only.
+* Every carry trades whole nodes of 8 units for whole nodes of the same kind, so a carry steps
+* by about one unit at any corner. A loaded node after a loaded node adds a little delay (its
+* driver sees a slow edge): the pair order is the one of 840 that keeps the number and kind of
+* such neighbours the same across every carry (largest step ~1.4 units at ss_hot in a fitted
+* model, 2.0 units for the groups in bit order). Pairs span nodes of opposite edge polarity, so
+* unequal rise and fall drive cancels in the duty.
 * The series rhigh (small corner spread, its TC offsets its sheet corner) carries most of the RC,
 * so the delay per unit spreads less between ss_hot and ff_cold than a bare inverter's.
 
@@ -29,21 +35,22 @@
 .subckt ckrx_eninv in out en enb vdd vss wn=1u wp=2u
 xpe ph enb vdd vdd sg13_lv_pmos w={2*wp} l=0.13u  $ header, twice the switch PMOS: small drop
 xp out in ph vdd sg13_lv_pmos w={wp} l=0.13u      $ wp/wn = 2 puts the trip point near vdd/2
-xn out in nf vss sg13_lv_nmos w={wn} l=0.13u
+xn out in nf vss sg13_lv_nmos w={wn} l=0.13u      $ switch NMOS, set by the instance
 xne nf en vss vss sg13_lv_nmos w={2*wn} l=0.13u   $ footer, twice the switch NMOS: small drop
 .ends ckrx_eninv
 
 * ---- plain inverter ------------------------------------------------------------------------
 .subckt ckrx_inv in out vdd vss wn=0.5u wp=1u
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u     $ wp/wn = 2: trip near vdd/2 at every corner
-xn out in vss vss sg13_lv_nmos w={wn} l=0.13u
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u     $ set by the instance (its load)
 .ends ckrx_inv
 
 * ---- delay stage: inverter driving the node through a series rhigh ----------------------------
 .subckt ckrx_dst in out vdd vss
 xp d in vdd vdd sg13_lv_pmos w=2.4u l=0.13u       $ 2x the NMOS: equal rise and fall
 xn d in vss vss sg13_lv_nmos w=1.2u l=0.13u       $ drive small beside the series R (corner spread)
-xr d out vss rhigh w=1u l=2u                      $ ~3.9 kohm: sets 8 units ~ 47 ps at ff_cold
+xr d out vss rhigh w=1u l=2u                      $ 3.1 kohm (2.8-3.1 over corners): 8 units ~47 ps
+*                                                   at ff_cold, with a 1.8x spread to ss_hot
 .ends ckrx_dst
 
 * ---- k load units: min. cap_cmim with a bottom-plate NMOS switch to vss ----------------------
@@ -58,16 +65,19 @@ xs bp g vss vss sg13_lv_nmos w=0.5u l=0.13u m={k}  $ ~2 kohm on: 4 ps beside the
 .subckt ckrx ckpad ck_en dly6 dly5 dly4 dly3 dly2 dly1 dly0 ck_rx ck_rx_b vdd vss
 
 * termination, AC-grounded: no DC current from the partner's driver, quick to settle
-xrt ckpad vt vss rppd w=10u l=1.65u        $ 50 ohm with the heads; 10 um wide for 6 mA peaks
+xrt ckpad vt vss rppd w=10u l=1.65u        $ 49.9 ohm with the heads (46-54 over corners); 10 um
+*                                            wide for the 6 mA peaks
 xct vt vss cap_cmim w=63u l=63u            $ 6 pF: 33 ohm at 800 MHz; tau 0.6 ns with 100 ohm
 xrd1 vdd vt vss rhigh w=0.5u l=20u         $ ~60 kohm: holds vt at vdd/2 with no clock, 10 uA
 xrd2 vt vss vss rhigh w=0.5u l=20u         $ lower half of the divider
 
 * AC coupling into a self-biased inverter
 xcc ckpad a cap_cmim w=8u l=8u             $ 97 fF: ~85 % of the pad swing reaches node a
-xrf b a vss rppd w=0.5u l=19u              $ ~10 kohm feedback: biases a at the trip point
+xrf b a vss rppd w=0.5u l=19u              $ 9.8 kohm feedback: biases a at the trip point; with
+*                                            xcc sets the settling after start (a few ns)
 xien ck_en enb vdd vss ckrx_inv wn=0.3u wp=0.6u   $ ck_en complement, static
-x1 a b ck_en enb vdd vss ckrx_eninv wn=1u wp=2u   $ gain ~5 at 0.3 V pp; 0.25 mA bias current
+x1 a b ck_en enb vdd vss ckrx_eninv wn=1u wp=2u   $ small-signal stage biased at its trip point
+*                                                   (x1 + x2 ~95 uA at rest); works to ~50 mV pp
 x2 b c ck_en enb vdd vss ckrx_eninv wn=1u wp=2u   $ same as x1: same trip, so b is sliced at
 *                                                   the level x1 centres it on
 
@@ -76,66 +86,66 @@ xpu c ck_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ minimum: only holds a level, 
 x3 c d vdd vss ckrx_inv wn=1u wp=2u               $ full-swing edge into the delay line
 
 * delay code buffers (two inverters: the line's gates do not load the register)
-xb6a dly6 g6b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb6a dly6 g6b vdd vss ckrx_inv wn=0.3u wp=0.6u  $ first buffer inverters: minimum, static input
 xb6b g6b g6 vdd vss ckrx_inv wn=1u wp=2u        $ 64 switch gates, ~40 fF
-xb5a dly5 g5b vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb5a dly5 g5b vdd vss ckrx_inv wn=0.3u wp=0.6u  $ minimum: static register input
 xb5b g5b g5 vdd vss ckrx_inv wn=0.5u wp=1u      $ 32 switch gates
-xb4a dly4 g4b vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb4b g4b g4 vdd vss ckrx_inv wn=0.5u wp=1u
-xb3a dly3 g3b vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb3b g3b g3 vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb2a dly2 g2b vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb2b g2b g2 vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb1a dly1 g1b vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb1b g1b g1 vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb0a dly0 g0b vdd vss ckrx_inv wn=0.3u wp=0.6u
-xb0b g0b g0 vdd vss ckrx_inv wn=0.3u wp=0.6u
+xb4a dly4 g4b vdd vss ckrx_inv wn=0.3u wp=0.6u  $ minimum: static register input
+xb4b g4b g4 vdd vss ckrx_inv wn=0.5u wp=1u      $ 16 switch gates
+xb3a dly3 g3b vdd vss ckrx_inv wn=0.3u wp=0.6u  $ minimum: static register input
+xb3b g3b g3 vdd vss ckrx_inv wn=0.3u wp=0.6u    $ at most 8 switch gates: minimum
+xb2a dly2 g2b vdd vss ckrx_inv wn=0.3u wp=0.6u  $ minimum: static register input
+xb2b g2b g2 vdd vss ckrx_inv wn=0.3u wp=0.6u    $ at most 8 switch gates: minimum
+xb1a dly1 g1b vdd vss ckrx_inv wn=0.3u wp=0.6u  $ minimum: static register input
+xb1b g1b g1 vdd vss ckrx_inv wn=0.3u wp=0.6u    $ at most 8 switch gates: minimum
+xb0a dly0 g0b vdd vss ckrx_inv wn=0.3u wp=0.6u  $ minimum: static register input
+xb0b g0b g0 vdd vss ckrx_inv wn=0.3u wp=0.6u    $ at most 8 switch gates: minimum
 
 * delay line: 18 identical stages; nodes n1..n16 carry the loads. The unloaded n0 and n17 give
 * the first and last loaded nodes the same neighbours as the others (an RC edge in, a delay stage
 * out), so that every carry trades like for like.
-xs0 d n0 vdd vss ckrx_dst
-xs1 n0 n1 vdd vss ckrx_dst
-xs2 n1 n2 vdd vss ckrx_dst
-xs3 n2 n3 vdd vss ckrx_dst
-xs4 n3 n4 vdd vss ckrx_dst
-xs5 n4 n5 vdd vss ckrx_dst
-xs6 n5 n6 vdd vss ckrx_dst
-xs7 n6 n7 vdd vss ckrx_dst
-xs8 n7 n8 vdd vss ckrx_dst
-xs9 n8 n9 vdd vss ckrx_dst
-xs10 n9 n10 vdd vss ckrx_dst
-xs11 n10 n11 vdd vss ckrx_dst
-xs12 n11 n12 vdd vss ckrx_dst
-xs13 n12 n13 vdd vss ckrx_dst
-xs14 n13 n14 vdd vss ckrx_dst
-xs15 n14 n15 vdd vss ckrx_dst
-xs16 n15 n16 vdd vss ckrx_dst
-xs17 n16 n17 vdd vss ckrx_dst
+xs0 d n0 vdd vss ckrx_dst                      $ stage sizes: see ckrx_dst
+xs1 n0 n1 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs2 n1 n2 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs3 n2 n3 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs4 n3 n4 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs5 n4 n5 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs6 n5 n6 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs7 n6 n7 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs8 n7 n8 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs9 n8 n9 vdd vss ckrx_dst                      $ identical stage (see ckrx_dst)
+xs10 n9 n10 vdd vss ckrx_dst                    $ identical stage (see ckrx_dst)
+xs11 n10 n11 vdd vss ckrx_dst                   $ identical stage (see ckrx_dst)
+xs12 n11 n12 vdd vss ckrx_dst                   $ identical stage (see ckrx_dst)
+xs13 n12 n13 vdd vss ckrx_dst                   $ identical stage (see ckrx_dst)
+xs14 n13 n14 vdd vss ckrx_dst                   $ identical stage (see ckrx_dst)
+xs15 n14 n15 vdd vss ckrx_dst                   $ identical stage (see ckrx_dst)
+xs16 n15 n16 vdd vss ckrx_dst                   $ identical stage (see ckrx_dst)
+xs17 n16 n17 vdd vss ckrx_dst                   $ identical stage (see ckrx_dst)
 
-* loads: 8 units a node (see header)
-xl1 n1 g6 vss ckrx_ld k=8
-xl2 n2 g6 vss ckrx_ld k=8
-xl3 n3 g6 vss ckrx_ld k=8
-xl4 n4 g6 vss ckrx_ld k=8
-xl5 n5 g6 vss ckrx_ld k=8
-xl6 n6 g6 vss ckrx_ld k=8
-xl7 n7 g6 vss ckrx_ld k=8
-xl8 n8 g6 vss ckrx_ld k=8
-xl9 n9 g5 vss ckrx_ld k=8
-xl10 n10 g5 vss ckrx_ld k=8
-xl11 n11 g5 vss ckrx_ld k=8
-xl12 n12 g5 vss ckrx_ld k=8
-xl13 n13 g4 vss ckrx_ld k=8
-xl14 n14 g4 vss ckrx_ld k=8
-xl15a n15 g3 vss ckrx_ld k=4
-xl15b n15 g2 vss ckrx_ld k=2
-xl15c n15 g1 vss ckrx_ld k=1
-xl15d n15 g0 vss ckrx_ld k=1
-xl16a n16 g3 vss ckrx_ld k=4
-xl16b n16 g2 vss ckrx_ld k=2
-xl16c n16 g1 vss ckrx_ld k=1
-xl16d n16 vss vss ckrx_ld k=1                   $ dummy unit, always off: node 16 = node 15
+* loads: 8 units a node, in pairs of nodes (see header)
+xl1 n1 g5 vss ckrx_ld k=8                      $ k = units on the node (see header)
+xl2 n2 g5 vss ckrx_ld k=8                       $ 8 units of this bit on the node
+xl3 n3 g4 vss ckrx_ld k=8                       $ 8 units of this bit on the node
+xl4 n4 g4 vss ckrx_ld k=8                       $ 8 units of this bit on the node
+xl5a n5 g3 vss ckrx_ld k=4                      $ 4 units of this bit on the node
+xl5b n5 g2 vss ckrx_ld k=2                      $ 2 units of this bit on the node
+xl5c n5 g1 vss ckrx_ld k=1                      $ 1 unit of this bit on the node
+xl5d n5 vss vss ckrx_ld k=1                     $ dummy unit, always off: node 5 = node 6
+xl6a n6 g3 vss ckrx_ld k=4                      $ 4 units of this bit on the node
+xl6b n6 g2 vss ckrx_ld k=2                      $ 2 units of this bit on the node
+xl6c n6 g1 vss ckrx_ld k=1                      $ 1 unit of this bit on the node
+xl6d n6 g0 vss ckrx_ld k=1                      $ 1 unit of this bit on the node
+xl7 n7 g5 vss ckrx_ld k=8                       $ 8 units of this bit on the node
+xl8 n8 g5 vss ckrx_ld k=8                       $ 8 units of this bit on the node
+xl9 n9 g6 vss ckrx_ld k=8                       $ 8 units of this bit on the node
+xl10 n10 g6 vss ckrx_ld k=8                     $ 8 units of this bit on the node
+xl11 n11 g6 vss ckrx_ld k=8                     $ 8 units of this bit on the node
+xl12 n12 g6 vss ckrx_ld k=8                     $ 8 units of this bit on the node
+xl13 n13 g6 vss ckrx_ld k=8                     $ 8 units of this bit on the node
+xl14 n14 g6 vss ckrx_ld k=8                     $ 8 units of this bit on the node
+xl15 n15 g6 vss ckrx_ld k=8                     $ 8 units of this bit on the node
+xl16 n16 g6 vss ckrx_ld k=8                     $ 8 units of this bit on the node
 xl0 n0 vss vss ckrx_ld k=8                      $ dummy units, always off: n0 and n17 look like
 xl17 n17 vss vss ckrx_ld k=8                    $ a loaded node with its code off
 
@@ -161,7 +171,7 @@ cw17 n17 vss 2f  $ wire load (estimate)
 cwa a vss 1f     $ wire load (estimate), coupling cap to first inverter
 cwb b vss 1f     $ wire load (estimate)
 cwg6 g6 vss 10f  $ wire load (estimate), dly6 bus along 8 nodes (~100 um)
-cwg5 g5 vss 5f   $ wire load (estimate), dly5 bus along 4 nodes
+cwg5 g5 vss 8f   $ wire load (estimate), dly5 bus to two pairs of nodes (~80 um)
 cwg4 g4 vss 3f   $ wire load (estimate)
 
 * sharpen the RC edge, then split into two phases

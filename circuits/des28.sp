@@ -25,7 +25,8 @@
 *   (the first word with every bit valid is the one after F8).
 *
 * Structure: q_e is sampled on ck_rx falling (by the ck400 edges, which follow ck_rx falling),
-* mid-way through its valid window; q_o is first retimed by a flop on ck_rx rising, then sampled
+* mid-way through its valid window; q_o is first retimed by a flop on ck_rx rising (delayed
+* ~50 ps, again mid-way through its window), then sampled
 * on the same ck400 edges. Each 1:2 stage keeps the sample taken on its clock's rising edge and
 * the one taken on the falling edge before it, both released on the rising edge. The 2:4 stages
 * do the same on ck200 falling, half a ck400 period after their inputs change.
@@ -115,8 +116,15 @@ xr1 rst rstb vdd vss des28_inv wn=0.5u wp=1u
 xr2 rstb rsti vdd vss des28_inv wn=1u wp=2u
 * drives four reset NOR inputs
 
-* --- q_o retimer on ck_rx rising (q_o is valid from ~150 ps after ck_rx falls to the next fall)
-xro q_o qo1 r8t r8c vdd vss des28_dff
+* --- q_o retimer on ck_rx rising, delayed by two small inverters (~50 ps) so that it samples q_o
+*     ~700 ps after the falling edge that decided it (q_o valid from ~150 ps to 1250 ps after it)
+xdl1 r8t rd1 vdd vss des28_inv wn=0.5u wp=1u
+* delay stage: small, one inverter load
+xdl2 rd1 rdt vdd vss des28_inv wn=0.5u wp=1u
+* delayed true clock: one flop's clock gates and xdl3
+xdl3 rdt rdc vdd vss des28_inv wn=0.5u wp=1u
+* delayed complement: one flop's clock gates
+xro q_o qo1 rdt rdc vdd vss des28_dff
 
 * --- dividers
 xd4 k4n k4 r8c r8t rsti vdd vss des28_dffr s=1.5

@@ -16,10 +16,11 @@
 * Shaped load (DR-1), fitted by bench/fit_replica.py on the project channel (tt, drv_z 7, far end
 * parked mid): the echo E(f) = Zin/(Zin + Z_out) rises from 0.59 at DC to 0.71 near 800 MHz, which
 * no RC one-port can copy, so the replica's transfer is shaped instead:
-*   x (legs) -- R1 102 ohm || C1 0.74 pF -- m -- R2 339 ohm || C2 1.62 pF -- rep
+*   x (legs) -- R1 102 ohm || C1 0.38 pF -- m -- R2 339 ohm || C2 1.62 pF -- rep
 *   rep -- 2 kohm to vdd and 2 kohm to vss (1 kohm to vdd/2), mirrored ESD junction (13 fF),
 *   plus the front-end's 8k/16k/16k replica network (inside fe).
-* Fit: |E_rep/E_pad - 1| <= -35 dB from DC to 1.2 GHz in the linearised model.
+* Fit: |E_rep/E_pad - 1| <= -35 dB from DC to 1.2 GHz in the linearised model (C1 0.74 pF); with the
+* switching drivers (isolated edges) it reaches only about -18 dB near 1.2 GHz: open, see doc/failures/hybrid.md.
 .subckt repdrv pg ng rep_en trim4 trim3 trim2 trim1 trim0 mode1 mode0 rep vdd vss
 
 * ---- enable decode (static): rde = rep_en AND data mode ----
@@ -47,7 +48,7 @@ cw_x x vss 5f        $ wire load (estimate): leg array output bus
 
 * ---- shaped load ----
 xr1 x m vss rppd w=5u l=1.69u          $ R1 = 102 ohm (0.34 sq + heads, checked by simulation): fast section of the shaping
-xc1 x m cap_cmim w=22u l=22u           $ C1 = 0.74 pF across R1: corner ~2.1 GHz
+xc1 x m cap_cmim w=16u l=16u           $ C1 = 0.38 pF across R1: the linear fit gave 0.74 pF; halved after the switching run led the pad by ~15 ps at 1.2 GHz
 xr2 m rep vss rppd w=2u l=2.35u        $ R2 = 339 ohm: slow section
 xc2 m rep cap_cmim w=33u l=33u         $ C2 = 1.62 pF across R2: corner ~290 MHz (the channel's rise)
 xrtu vdd rep vss rppd w=1u l=7.52u     $ 2 kohm to vdd: with the one to vss, 1 kohm to vdd/2 (Rt of the fit)

@@ -3,7 +3,8 @@
 * Ports
 *   txd0..txd7  byte to send, txd0 first; sampled on the FALLING edge of ck200_tx (change it on the rising edge)
 *   ck_tx       800 MHz half-rate clock in (1.6 Gb/s out, UI 625 ps)
-*   ser_en      1 = send; 0 = d_tx held low (d_tx_b high) from the next bit slot on
+*   ser_en      1 = send; 0 = d_tx held low, d_tx_b high (gated before the last stage: takes
+*               effect within ~3 UI; static control)
 *   rst         active high, ASYNCHRONOUS: holds all three dividers at 0 (ck400, ck200_tx, ckw low).
 *               Release it while ck_tx is low (e.g. at a ck_tx falling edge): the first ck_tx rising
 *               edge after release (E1) raises ck400, ck200_tx and ckw together.
@@ -14,16 +15,23 @@
 *   vdd vss     supply
 *
 * Timing (counting ck_tx rising edges E1, E2, ... from the release of rst):
-*   the byte present at the ck200_tx falling edge at E(4k+3) is sent as bits txd0..txd7 in the
-*   UIs that start at the ck_tx falling edge after E(4k+4), i.e. E(4k+3) + 1.875 ns (3 UI),
-*   plus the output delay of the last mux (clock edge to d_tx).
+*   ck200_tx rises after E1, E5, E9, ... and falls after E3, E7, ... (ripple dividers: ~0.7 ns
+*   after the ck_tx edge at tt); ckw rises after E1, E9, ...
+*   txd is sampled inside on the 200 MHz clock's fall caused by E(4k+3), ~0.1 ns before ck200_tx
+*   falls at the port: change txd just after ck200_tx rises (2.5 ns of setup and of hold).
+*   That byte leaves as txd0, txd1, ..., txd7 in eight consecutive UIs, txd0 in the UI that starts
+*   at the ck_tx falling edge after E(4k+5) = E(4k+3) + 3.125 ns (5 UI), plus the delay from a
+*   ck_tx edge to d_tx (~0.23 ns at tt). Even bits (txd0, 2, 4, 6) go out while ck_tx is low,
+*   odd bits while it is high.
 *
-* Structure: every 2:1 stage samples both of its inputs on the falling edge of its own clock
+* Structure: the 8:4 and 4:2 stages sample both inputs on the falling edge of their own clock
 * (input A in a latch transparent while the clock is high, input B in a falling-edge flop) and
-* selects A while its clock is low and B while it is high. Its inputs change just after the rising
-* edges of that clock (dividers toggle on rising edges), so each stage samples half a period
-* after its inputs change. The last stage has two identical muxes (true and complement data) so
-* d_tx and d_tx_b change on the same ck_tx edge.
+* select A while the clock is low and B while it is high; their inputs change just after that
+* clock's rising edge (the dividers toggle on rising edges), so they sample half a period later.
+* The last stage samples both inputs on a delayed copy of ck_tx rising (its inputs arrive
+* ~0.4 ns after ck_tx rises, through the /2 and the 4:2 mux), and holds the second bit in a latch
+* open while ck_tx is low; two identical transmission-gate muxes (true and complement data)
+* switch on both ck_tx edges, so d_tx and d_tx_b change on the same edge.
 * All MOS at L = 0.13 um (minimum; speed) unless noted.
 
 * ---------------------------------------------------------------- leaf cells
@@ -39,6 +47,13 @@ xn1 y en n1 vss sg13_lv_nmos w={wn} l=0.13u
 xn2 n1 a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp1 y enb p1 vdd sg13_lv_pmos w={wp} l=0.13u
 xp2 p1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends
+
+.subckt ser8_tg a y c cb vdd vss wn=1u wp=2u
+* transmission gate, on while c = 1; no floating internal node, so its switching does not depend
+* on what passed through it before
+xn a c y vss sg13_lv_nmos w={wn} l=0.13u
+xp a cb y vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
 .subckt ser8_nand2 a b y vdd vss wn=0.6u wp=0.8u
@@ -109,9 +124,9 @@ xt1 ck_tx t1 vdd vss ser8_inv wn=1u wp=2u
 * first inverter of the true path: small input load on the 100 ohm clock source
 xt2 t1 k8 vdd vss ser8_inv wn=2u wp=4u
 * drives ~20 fF of mux, flop and divider clock gates at ~20 ps edges
-xc1 ck_tx c1 vdd vss ser8_inv wn=0.8u wp=1.6u
+xc1 ck_tx c1 vdd vss ser8_inv wn=1u wp=2u
 * complement path made of three faster small stages so its delay meets the two-stage path
-xc2 c1 c2 vdd vss ser8_inv wn=1u wp=2u
+xc2 c1 c2 vdd vss ser8_inv wn=1.3u wp=2.6u
 * second stage of the complement path
 xc3 c2 k8b vdd vss ser8_inv wn=2u wp=4u
 * same drive as xt2
@@ -187,38 +202,57 @@ xgai gan ga vdd vss ser8_inv wn=0.5u wp=1u
 xgb y2b eni gbn vdd vss ser8_nand2
 xgbi gbn gb vdd vss ser8_inv wn=0.5u wp=1u
 
-* --- last 2:1 on ck_tx: ga and gb both sampled on ck_tx RISING (their inputs change ~0.4 ns
-*     after a rising edge, so the next rising edge is the centred one); ga sent while ck_tx is
-*     low, gb while it is high
-xla1 ga am k8b k8 vdd vss ser8_lat
-xla2 am qa k8 k8b vdd vss ser8_lat
-* ga: rising-edge flop, changes just after ck_tx rises, selected from the fall
-xlb1 gb bm k8b k8 vdd vss ser8_lat
-xlb2 bm bs k8 k8b vdd vss ser8_lat
-xlb3 bs qb k8b k8 vdd vss ser8_lat
-* gb: rising-edge flop then a latch transparent while ck_tx is low: changes just after the fall,
+* --- last 2:1 on ck_tx: ga and gb both sampled on a copy of ck_tx rising delayed by ~100 ps
+*     (kd), so that no mux input changes while the mux is switching (an input that changes
+*     just as its clocked inverter turns off couples into the mux node: ~10 ps of data jitter).
+*     Their inputs change ~0.4 ns after ck_tx rises, so the next rising edge is the centred one.
+*     ga is sent while ck_tx is low, gb while it is high.
+xkd1 k8 kd1 vdd vss ser8_inv wn=0.5u wp=1u
+xkd2 kd1 kd2 vdd vss ser8_inv wn=0.5u wp=1u
+xkd3 kd2 kd3 vdd vss ser8_inv wn=0.5u wp=1u
+* delay chain, ~25 ps a stage: small devices, light loads
+xkd4 kd3 kd vdd vss ser8_inv wn=1u wp=2u
+* kd (= ck_tx, delayed): five latches of clock gates (~6 fF)
+xkd5 kd kdb vdd vss ser8_inv wn=1u wp=2u
+* kdb: the same five latches
+xla1 ga am kdb kd vdd vss ser8_lat
+xla2 am qa kd kdb vdd vss ser8_lat
+* ga: rising-edge flop, changes ~170 ps after ck_tx rises (after the mux has switched),
+* selected from the fall
+xlb1 gb bm kdb kd vdd vss ser8_lat
+xlb2 bm bs kd kdb vdd vss ser8_lat
+xlb3 bs qb kdb kd vdd vss ser8_lat
+* gb: rising-edge flop then a latch open while ck_tx is low: changes ~170 ps after the fall,
 * selected from the next rise
 xqai qa qan vdd vss ser8_inv wn=0.5u wp=1u
 xqbi qb qbn vdd vss ser8_inv wn=0.5u wp=1u
 * complements (settle ~0.5 ns before the clock edge that selects them)
-* Two identical muxes, each followed by two inverters (only the last one differs, scaled to its
-* load), so d_tx and d_tx_b switch on the same ck_tx edge through like paths; the muxes are
-* small to keep the clock load (and its data-dependent part) low.
-xmta qan mtn k8b k8 vdd vss ser8_tinv wn=0.7u wp=1.4u
-xmtb qbn mtn k8 k8b vdd vss ser8_tinv wn=0.7u wp=1.4u
-* true mux (inputs inverted: mtn = data): drives one 1u/2u inverter
-xot1 mtn mt vdd vss ser8_inv wn=1u wp=2u
-* fanout ~3 to the output stage
-xot2 mt d_tx vdd vss ser8_inv wn=2u wp=3u
-* d_tx: ~10 fF pre-driver input; NMOS-heavy (P/N 1.5) so the fall is as fast as the rise
-xmca qa mcn k8b k8 vdd vss ser8_tinv wn=0.7u wp=1.4u
-xmcb qb mcn k8 k8b vdd vss ser8_tinv wn=0.7u wp=1.4u
-* complement mux, identical to the true one (mcn = not data)
-xoc1 mcn mc vdd vss ser8_inv wn=1.4u wp=2.8u
-* 1.4x the true path's: it drives the larger output stage at the same fanout
-xoc2 mc d_tx_b vdd vss ser8_inv wn=4u wp=5u
-* d_tx_b: ~20 fF plus the 3.2 kOhm dividers (DC ~0.2 mA): 4u NMOS / 5u PMOS keep both levels
-* within ~30 mV of the rails; PMOS lighter as the dividers (to ~0.75 V) help the rise
+* Two identical muxes (static inverters driving transmission gates), each followed by two
+* inverters (only the last one differs, scaled to its load), so d_tx and d_tx_b switch on the
+* same ck_tx edge through like paths. A clocked-inverter mux was tried first: the charge left on
+* its stack nodes by the bit before last moved the edges by ~8 ps.
+xdta qan dta vdd vss ser8_inv wn=1u wp=2u
+xdtb qbn dtb vdd vss ser8_inv wn=1u wp=2u
+* true-mux drivers (dta = first bit, dtb = second): switch ~0.4 ns before they are selected
+xmta dta mtn k8b k8 vdd vss ser8_tg wn=1u wp=2u
+xmtb dtb mtn k8 k8b vdd vss ser8_tg wn=1u wp=2u
+* true mux (mtn = data): first bit passed while ck_tx is low, second while high; as wide as the
+* driver so the gate adds about one driver resistance
+xot1 mtn mt vdd vss ser8_inv wn=1.1u wp=2u
+* fanout ~3 to the output stage; NMOS-heavy (its fall makes the d_tx rise, through a PMOS mux path)
+xot2 mt d_tx vdd vss ser8_inv wn=1.9u wp=4.6u
+* d_tx: ~10 fF pre-driver input, ~20 ps edges; P/N 2.4 sets the d_tx rise delay = fall delay (tuned at tt and ss_hot)
+xdca qa dca vdd vss ser8_inv wn=1.5u wp=3u
+xdcb qb dcb vdd vss ser8_inv wn=1.5u wp=3u
+* complement-mux drivers: 1.5x the true ones, as the complement path's load is 1.5x
+xmca dca mcn k8b k8 vdd vss ser8_tg wn=1.5u wp=3u
+xmcb dcb mcn k8 k8b vdd vss ser8_tg wn=1.5u wp=3u
+* complement mux (mcn = not data), 1.5x the true one
+xoc1 mcn mc vdd vss ser8_inv wn=1.6u wp=3u
+* 1.5x the true path's, same fanout
+xoc2 mc d_tx_b vdd vss ser8_inv wn=3.3u wp=7.2u
+* d_tx_b: ~20 fF plus the 3.2 kOhm dividers (DC ~0.2 mA): ~1.75x d_tx's stage for ~2x its load;
+* levels within ~30 mV of the rails
 cwmt mtn vss 1f
 * wire load (estimate)
 cwmc mcn vss 1f

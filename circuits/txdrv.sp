@@ -12,10 +12,10 @@
 *
 * Organisation
 *   A unit leg is  vdd - PMOS enable - PMOS data - rppd - pad - rppd - NMOS data - NMOS enable - vss,
-*   about 9 kohm per side at tt (rppd 0.5/16 um = 8.3 kohm, MOS about 12 %: poly-dominated so that
-*   R_out moves only -11/+15 % over the corners and PU/PD track within 1 %). 148 base legs plus
+*   about 9 kohm per side at tt (rppd 0.5/15 um = 7.8 kohm, MOS about 18 %: poly-dominated so that
+*   R_out moves only -12.5/+14.5 % over the corners and PU/PD track within 1.5 %). 148 base legs plus
 *   drv_z segments of 5/10/20/40 legs: code 0 = 148 legs (61 ohm at tt), code 15 = 223 legs (41 ohm);
-*   50 ohm needs about 180 legs at tt (code 6-7), about 162 at ff_cold (code 3) and about 207 at ss_hot (code 12).
+*   50 ohm at the matched point (50 ohm load to vdd/2): tt code 7, ss_hot code 13, ff_cold code 2.
 *   Every segment is split into halves A and B with separate PU and PD enables:
 *     data:     A and B, PU and PD enabled (per drv_z)
 *     park low: PD enabled only, pg = ng = 1

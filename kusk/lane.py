@@ -6,8 +6,10 @@ $SIGNOFF_NETLIST and works in $SIGNOFF_DIR). Steps:
 1. Block runs at this corner choose the codes: the driver's drv_z, the replica trim, the two
    slicers' offset codes, and the delay of each dly code (bench/blockruns/). Until the logic
    and the model choose them, this search in the bench stands for the calibration.
-2. A short scan run of the lane finds the best sampling phase at the slicer input against the
-   forwarded clock at the pad; the dly code that puts both slicers' instants there is chosen.
+2. A short scan run (the far end's data and clock through the channel into the near pads, the
+   driver, replica, front-end and clock receiver loading them as in the lane) finds the best
+   sampling phase at the slicer input after a forwarded-clock edge at the clock pad; the dly
+   code whose delay puts both slicers' instants there is chosen from the block run's table.
 3. The lane run: the near end sends PRBS7 throughout; for 32 UI the replica is off, then it is
    on at the chosen trim; the far end stays parked mid and the neighbours still (DR-4) through
    both windows; then the far end and the neighbours send PRBS7 for the rest of the run.
@@ -38,6 +40,7 @@ T_RST = 2.0e-9 + UI / 2      # reset released between two ck_tx edges
 STILL_UI = 32                # DR-4: far end and neighbours still while the echo is read
 PRBS_UI = 160                # far-end PRBS7 run: 127 compared bits and the pipeline's latency
 C_PAD = 150e-15              # pad + ESD at each end (far end: all of it a bench capacitor)
+TSTEP = "10p"                # print step, which ngspice also takes as its largest time step
 
 
 # ---------------------------------------------------------------- bench sources
@@ -86,13 +89,13 @@ class Plan:
         self.t_ck = 0.1e-9
         self.far_phase = UI / 2
         if scan:
-            self.t_off, self.t_on, self.t_still_end = None, None, 12e-9
-            self.t_end = self.t_still_end + 64 * UI
+            self.t_still_end = 6e-9
+            self.t_end = self.t_still_end + 56 * UI
         else:
-            self.t_off = 12e-9                                # replica-off window starts
-            self.t_on = self.t_off + STILL_UI * UI            # replica on at its trim
-            self.t_cal = self.t_on + 8 * UI                   # settled: calibrated window
-            self.t_still_end = self.t_cal + STILL_UI * UI     # far end and neighbours start
+            # The echo window: the replica off in one run, on at its trim in the other, the far
+            # end parked mid and the neighbours still in both; then far end and neighbours send.
+            self.t_echo = 11e-9
+            self.t_still_end = self.t_echo + STILL_UI * UI
             self.t_end = self.t_still_end + PRBS_UI * UI
         n_ui = int(math.ceil(self.t_end / UI)) + 2
         t_far0 = self.t_ck + self.far_phase
@@ -107,8 +110,9 @@ class Plan:
             self.neighbours.append((t_far0 + (k + 1) * UI / 5, bits))
 
 
-def deck(plan, codes, txd_pwl, include_cells, c_pad_metal, save, wave):
-    """The lane deck's body."""
+def deck(plan, codes, txd_pwl, include_cells, c_pad_metal, save, wave, replica=True):
+    """The lane deck's body: with replica=False the replica is off (rep_en = 0) and the run ends
+    with the echo window."""
     s = []
     s.append(".param cpm=%g" % c_pad_metal)
     s += [f'.include "{ROOT / "circuits/lane.sp"}"', f'.include "{ROOT / "bench/channel.sp"}"']
@@ -132,11 +136,7 @@ def deck(plan, codes, txd_pwl, include_cells, c_pad_metal, save, wave):
                              ("os_o", 5, "oso"), ("dly", 7, "dly")):
         for k, b in enumerate(code_bits(codes[name], width)):
             s.append(static(f"{pin}{k}", f"{pin}{k}", b).rstrip())
-    if plan.scan:
-        s.append(static("repen", "rep_en", True).rstrip())
-    else:
-        s.append(f"vrepen repens 0 pwl(0 0 {plan.t_on:.4e} 0 {plan.t_on + 50e-12:.4e} {{vdd}})")
-        s.append("rrepen repens rep_en 1k")
+    s.append(static("repen", "rep_en", replica).rstrip())
     # far end: 0/vdd Thevenin through 50 ohm with pad capacitance, parked mid while still
     vdd = _vdd()
     far = pwl_text(pwl_bits(plan.far_bits, plan.t_far0, UI, vdd, 0, idle=vdd / 2))
@@ -176,7 +176,7 @@ def deck(plan, codes, txd_pwl, include_cells, c_pad_metal, save, wave):
     for k in range(8):
         s.append(f"crxd{k} rxd{k} 0 5f")
     s.append("cl200r ck200_rx 0 10f\ncl200t ck200_tx 0 10f\nclckw ckw 0 10f")
-    s.append(f".tran 2p {plan.t_end:.6e} 0 5p")
+    s.append(f".tran {TSTEP} {(plan.t_end if replica else plan.t_still_end):.6e}")
     s.append(".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7")
     s.append(f"wrdata {wave} " + " ".join(save))
     s.append(".endc")
@@ -184,6 +184,40 @@ def deck(plan, codes, txd_pwl, include_cells, c_pad_metal, save, wave):
 
 
 BLOCKS = ["ser8", "txdrv", "repdrv", "pad_esd", "fe", "slicer", "des28", "ckrx"]
+
+def scan_deck(plan, codes, c_pad_metal, wave):
+    """A short deck for the sampling phase: the far end's data and clock through the channel
+    into the near pads, loaded as in the lane (driver held sending 0, replica, ESD, front-end;
+    the clock receiver at the clock pad), the slicers' inputs as an estimated capacitance."""
+    vdd = _vdd()
+    s = [".param cpm=%g" % c_pad_metal, f'.include "{ROOT / "bench/channel.sp"}"',
+         "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "iib vddb ibias 50u"]
+    s += [static(name, node, high).rstrip() for name, node, high in
+          (("dtx", "d_tx", False), ("dtxb", "d_tx_b", True), ("m1", "mode1", False), ("m0", "mode0", False),
+           ("repen", "rep_en", True), ("fen", "fe_en", True), ("cken", "ck_en", True))]
+    for name, width, pin in (("drv_z", 4, "drv_z"), ("trim", 5, "trim"), ("dly", 7, "dly")):
+        for k, b in enumerate(code_bits(codes[name], width)):
+            s.append(static(f"{pin}{k}", f"{pin}{k}", b).rstrip())
+    s += ["xtx d_tx mode1 mode0 drv_z3 drv_z2 drv_z1 drv_z0 pad pg ng vdd 0 txdrv",
+          "xrep pg ng rep_en trim4 trim3 trim2 trim1 trim0 mode1 mode0 rep vdd 0 repdrv",
+          "xesd pad vdd 0 pad_esd", "cpadm pad 0 {cpm}",
+          "xfe pad rep d_tx_b fe_en ibias vsp vsn vdd 0 fe",
+          "csp vsp 0 15f      $ two slicers' inputs and wire (estimate)",
+          "csn vsn 0 15f      $ two slicers' inputs and wire (estimate)",
+          "xckesd ckpad vdd 0 pad_esd", "cckm ckpad 0 {cpm}",
+          "xck ckpad ck_en dly6 dly5 dly4 dly3 dly2 dly1 dly0 ck_rx ck_rx_b vdd 0 ckrx",
+          "cck ck_rx 0 20f", "cckb ck_rx_b 0 20f",
+          "xch nb1 pad nb3 fb1 fpad fb3 chan3"]
+    far = pwl_text(pwl_bits(plan.far_bits, plan.t_far0, UI, vdd, 0, idle=vdd / 2))
+    s += [f"vfar fsrc 0 {far}", "rfar fsrc fpad 50", f"cfar fpad 0 {C_PAD:g}"]
+    clock = f"pulse(0 {{vdd}} {plan.t_ck:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {TCK:.4e})"
+    s += [f"vfck fcks 0 {clock}", "rfck fcks fckp 50", f"cfck fckp 0 {C_PAD:g}", "xchc ckpad fckp chan1"]
+    for k, node in enumerate(("nb1", "nb3", "fb1", "fb3")):
+        s += [f"rnb{k} {node} 0 50", f"cnb{k} {node} 0 {C_PAD:g}"]
+    s += [f".tran {TSTEP} {plan.t_end:.6e}", ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7",
+          f"wrdata {wave} v(vsp) v(vsn) v(ckpad)", ".endc"]
+    return "\n".join(s) + "\n"
+
 
 SAVE = ["v(xl.vsp)", "v(xl.vsn)", "v(xl.ck_rx)", "v(xl.ck_rx_b)", "v(ckpad)", "v(pad)", "v(xl.rep)",
         "v(fpad)", "v(frp)", "v(ck200_rx)", "v(ck200_tx)", "i(vddip)"] + [f"v(rxd{k})" for k in range(8)]
@@ -232,7 +266,7 @@ def ser_timing(sim, include_cells):
     body += [f"vt{k} txd{k} 0 0" for k in range(8)] + ["ven ser_en 0 {vdd}"]
     body += ["xs " + " ".join(f"txd{k}" for k in range(8)) + " ck_tx ser_en rst d_tx d_tx_b ck200_tx ckw vdd 0 ser8",
              "cd d_tx 0 10f", "cdb d_tx_b 0 20f", "rdb d_tx_b 0 3.2k", "c2 ck200_tx 0 10f", "cw ckw 0 10f",
-             ".tran 2p 20n 0 5p", ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7",
+             f".tran {TSTEP} 20n", ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7",
              "wrdata sertime.txt v(ck200_tx)", ".endc"]
     sim.run("ser_timing", "\n".join(body))
     w = read_wrdata(sim.folder / "sertime.txt", ["v(ck200_tx)"])
@@ -243,9 +277,11 @@ def ser_timing(sim, include_cells):
     return rises[0]
 
 
-def txd_sources(t_first_rise, t_end, near_bits):
-    """PWL texts for txd0..7: word w is held around the w-th ck200_tx rising edge counted from
-    the first after reset (w = 0), changing half a period before it. Returns (pwl texts, bits sent in order)."""
+def txd_sources(t_first_rise, t_end, near_bits, vdd):
+    """PWL texts for txd0..7. The serialiser samples txd on ck200_tx's falling edges; word w
+    changes on the w-th rising edge counted from the first after reset (w = 0), so it is
+    sampled half a period later with half a period of set-up and hold. Returns (pwl texts,
+    bits sent in order)."""
     period = 4 * TCK
     words = int((t_end - t_first_rise) / period) + 2
     bits = near_bits[: 8 * words].reshape(words, 8)
@@ -253,8 +289,8 @@ def txd_sources(t_first_rise, t_end, near_bits):
     for k in range(8):
         pts, last = [(0.0, 0.0)], 0.0
         for w in range(words):
-            v = _vdd() * bits[w, k]
-            t = t_first_rise + (w - 0.5) * period
+            v = vdd * bits[w, k]
+            t = t_first_rise + w * period
             if v != last:
                 pts += [(t, last), (t + 50e-12, v)]
                 last = v
@@ -305,17 +341,16 @@ def align_far(plan, times, values):
     return best[1], far_bit_at(plan, times, best[1])
 
 
-def best_phase(plan, run):
+def best_phase(plan, t, diff, ckpad):
     """From a scan run: the time within a UI, measured after a forwarded-clock edge at the clock
     pad, at which the slicer input's inner eye is largest. Returns (offset s, eye V)."""
-    ck = np.sort(np.concatenate([measure.crossings(run.t, run.w["v(ckpad)"], _mid(run.w["v(ckpad)"]), edge)
-                                 for edge in ("rise", "fall")]))
+    ck = np.sort(np.concatenate([measure.crossings(t, ckpad, _mid(ckpad), edge) for edge in ("rise", "fall")]))
     ck = ck[ck > plan.t_still_end + 8 * UI]
-    ck = ck[ck < run.t[-1] - 2 * UI]
+    ck = ck[ck < t[-1] - 2 * UI]
     best = None
     for offset in np.arange(0, UI, UI / 50):
         times = ck + offset
-        values = measure.sample(run.t, run.diff, times)
+        values = measure.sample(t, diff, times)
         _, bits = align_far(plan, times, values)
         use = bits >= 0
         eye = measure.eye_height(values[use], bits[use])
@@ -406,24 +441,30 @@ def main(argv=None):
 
     # scan: the best sampling phase after a forwarded-clock edge at the pad
     scan = Plan(scan=True)
-    txd, near_sent = txd_sources(t_first, scan.t_end, near_all)
     codes["dly"] = 64
-    sim.run("scan", deck(scan, codes, txd, cells, c_pad_metal, SAVE, "scan.txt"))
-    offset, scan_eye = best_phase(scan, Run(sim.folder / "scan.txt"))
+    sim.run("scan", scan_deck(scan, codes, c_pad_metal, "scan.txt"))
+    w = read_wrdata(sim.folder / "scan.txt", ["v(vsp)", "v(vsn)", "v(ckpad)"])
+    offset, scan_eye = best_phase(scan, w["time"], w["v(vsp)"] - w["v(vsn)"], w["v(ckpad)"])
     codes["dly"], dly_err = choose_dly(delay_of, offset)
 
+    # the lane, and beside it the same start with the replica off up to the end of the echo window
     plan = Plan()
-    txd, near_sent = txd_sources(t_first, plan.t_end, near_all)
-    sim.run("lane", deck(plan, codes, txd, cells, c_pad_metal, SAVE, "lane.txt"))
-    run = Run(sim.folder / "lane.txt")
+    txd, near_sent = txd_sources(t_first, plan.t_end, near_all, _vdd())
+    procs = [sim.start("lane", deck(plan, codes, txd, cells, c_pad_metal, SAVE, "lane.txt")),
+             sim.start("echo_off", deck(plan, codes, txd, cells, c_pad_metal, SAVE, "echo_off.txt", replica=False))]
+    for proc in procs:
+        sim.finish(proc)
+    run, off_run = Run(sim.folder / "lane.txt"), Run(sim.folder / "echo_off.txt")
     e, o = run.instants()
     t_near0 = t_first + 4 * TCK   # the first word's bits leave no earlier than one word later
 
-    # echo: both slicers' instants in the two still windows
+    # echo: both slicers' instants in the echo window, replica off against calibrated
     inst = np.sort(np.concatenate([e, o]))
-    off = inst[(inst >= plan.t_off) & (inst < plan.t_off + STILL_UI * UI)]
-    cal = inst[(inst >= plan.t_cal) & (inst < plan.t_cal + STILL_UI * UI)]
-    v_off, v_cal = measure.sample(run.t, run.diff, off), measure.sample(run.t, run.diff, cal)
+    window = (plan.t_echo, plan.t_echo + STILL_UI * UI)
+    inst_off = np.sort(np.concatenate(off_run.instants()))
+    off = inst_off[(inst_off >= window[0]) & (inst_off < window[1])]
+    cal = inst[(inst >= window[0]) & (inst < window[1])]
+    v_off, v_cal = measure.sample(off_run.t, off_run.diff, off), measure.sample(run.t, run.diff, cal)
     echo_db = measure.echo_rejection_db(v_off, v_cal)
 
     # eye: each slicer's samples while the far end sends, classified by the far bit sent
@@ -448,8 +489,8 @@ def main(argv=None):
     # relative phase of own edges (at the replica node) to the sampling instants
     rep = run.w["v(xl.rep)"]
     own = np.sort(np.concatenate([measure.crossings(run.t, rep, _mid(rep), edge) for edge in ("rise", "fall")]))
-    own = own[own > plan.t_cal]
-    rel = [((s - own[own < s][-1]) % UI) / UI for s in inst if s > plan.t_cal and (own < s).any()]
+    own = own[own > plan.t_echo]
+    rel = [((s - own[own < s][-1]) % UI) / UI for s in inst if s > plan.t_echo and (own < s).any()]
 
     figures = {
         "errors": err_nf + err_fn, "bits_each": min(bits_nf, bits_fn),

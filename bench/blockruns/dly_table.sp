@@ -2,40 +2,26 @@
 * A lane-internal block run (kusk/lane.py): models and cells are put in front of it.
 *
 * The forwarded clock (800 MHz, 0/vdd, 60 ps edges, 50 ohm, 150 fF at the far pad) reaches the
-* clock pad (pad_esd + 98 fF pad metal) over a 20 mm line. The block run gets no channel file, so
-* the line here is an equivalent ladder of plain R, L, C: 50 ohm, 125 ps, 4 dB at 800 MHz, DC
-* resistance and one skin branch (its delay to ck_rx agrees with bench/channel.sp's chan1 within
-* ~1 ps, checked at tt).
-* Measured codes: 0, 8, 16, ..., 120 and 127, one 5 ns window each (bits 3..6 count as a binary
-* counter, then one step sets every bit). In each window the first rising pad edge >= 0.5 ns after
-* the change is followed to the ck_rx edge it launches (as benches/delay.sp does). Between
+* clock pad (pad_esd + 98 fF pad metal) over the project's 20 mm line (chan1).
+* Measured codes: 0, 8, 16, ..., 120 and 127, one 6.25 ns window each (bits 3..6 count as a binary
+* counter, then one step sets every bit). In each window the first rising pad edge >= 1.4 ns after
+* the change is followed to the ck_rx edge it launches (as benches/delay.sp does: a code change
+* disturbs the edges in the line for about one period). Between
 * measured codes the table is interpolated linearly: within a group of 8 codes only the units on
-* the last two loaded nodes change, and the delay is linear in them to ~1 ps (full sweep at tt).
+* the two loaded nodes of dly3..dly0 change, and the delay is linear in them: the table is within
+* 2 ps of the full sweep of benches/delay.sp at tt.
 * Printed: dly_ps_c0 ... dly_ps_c127 (ps), and dly_meas_ps_cN for the measured codes.
 
 vdd vdd 0 {vdd}
-.param tper=1.25n tw={4*tper} t0=5n
+.param tper=1.25n tw={5*tper} t0=5n
 
 * the partner's forwarded clock and its pad
 vfck fcks 0 pulse(0 {vdd} 0 60p 60p {tper/2-60p} {tper})
 rfck fcks fckp 50
 cfck fckp 0 150f
-* 20 mm line, equivalent ladder: 5 sections of 4 mm; per section L 1.25 nH, C 0.49 pF (50 ohm),
-* R_dc 4.54 ohm and one skin branch (27.3 ohm || 3.2 nH: the internal impedance 11.6 + j11.9 ohm
-* of 4 mm at 800 MHz, so 4 dB there)
-.subckt dlyt_sec a b cs=0.49p
-rdc a i1 4.54
-rsk i1 i2 27.3
-lsk i1 i2 3.2n
-l1 i2 b 1.25n
-c1 b 0 {cs}
-.ends dlyt_sec
-cl0 fckp 0 0.245p
-xs1 fckp q1 dlyt_sec
-xs2 q1 q2 dlyt_sec
-xs3 q2 q3 dlyt_sec
-xs4 q3 q4 dlyt_sec
-xs5 q4 ckpad dlyt_sec cs=0.245p
+* the project's 20 mm line (found through the project root on ngspice's sourcepath)
+.include bench/channel.sp
+xchc ckpad fckp chan1
 * near clock pad: ESD (cell) and pad metal
 xckesd ckpad vdd 0 pad_esd
 cckm ckpad 0 98f
@@ -72,9 +58,9 @@ cwckb ck_rx_b 0 4f    $ wire load (estimate)
 
 .control
 set noaskquit
-tran 10p 90n
+tran 20p 112n
 let tp = 1.25e-9
-let tw = 4*tp
+let tw = 5*tp
 let t0 = 5e-9
 let vs = mean(v(vdd))
 let vh = vs/2
@@ -87,7 +73,7 @@ let k = 0
 while k < 17
   let ws = t0 + k*tw
   let we = ws + tw
-  let tl0 = ws + 0.5e-9
+  let tl0 = ws + 1.4e-9
   let tl = -1
   meas tran tl when v(ckpad)=$&pmid rise=1 td=$&tl0
   if k = 0
@@ -107,7 +93,7 @@ while k < 17
   else
     let dprev = dm[k-1]
   end
-  let tx = tl + dprev - tp/2
+  let tx = tl + dprev - tp/4
   let tck = -1
   meas tran tck when v(ck_rx)=$&vh rise=1 td=$&tx
   let dm[k] = tck - tl

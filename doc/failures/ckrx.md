@@ -28,9 +28,24 @@ Failures met while designing `circuits/ckrx.sp` and its benches, with cause and 
    ck_rx_b driver and the ck_rx driver's PMOS sized from a sweep at all three corners, so that both
    paths have equal delays for both edges (each within 2 ps).
 6. **Delay bench read edges that entered the line before the code changed.** At ss_hot the
-   longest delay (~3.3 ns) exceeded the time from the code change to the edge read. Fix: the bench
-   now follows one launched pad edge per window to its own ck_rx edge and checks that both lie in
-   the window; a failed check prints no figures.
-7. **Editing slip**: a text replacement whose end marker (`.ends ckrx`) also matched
+   longest delay (~3.5 ns) exceeded the time from the code change to the edge read. Fix: the bench
+   follows one launched pad edge per window to its own ck_rx edge and checks that both lie in the
+   window; a failed check prints no figures.
+7. **Steps of up to 18.5 ps at ss_hot at the carries 48, 96, 112.** A loaded node after a loaded
+   node adds ~8 ps (8 x 8 units, ss_hot) because its driver sees a slow edge; with the groups in bit
+   order (dly6 on n1..n8, dly5 on n9..n12, ...) the number of such neighbours changed at those
+   carries. Fix: a model fitted to the sweep (delay per unit, its square, and the neighbour
+   product) chose the order of the eight node pairs that keeps those neighbours the same across
+   every carry: dly5, dly4, dly3..0, dly5, dly6 x 4. Largest step at ss_hot 15.0 ps (was 18.5).
+8. **A code change while the clock runs disturbs the line for about one period** (the switched
+   bottom plates' charge kicks the nodes; a pulse can be swallowed). The bench read edges launched
+   0.45 ns after the change and saw 15 ps false steps and 20 ps duty errors at codes 64, 96, 112.
+   Fix in the benches: windows of 5 periods, the edge read is launched >= 1.4 ns after the change.
+   The circuit keeps the behaviour: change dly with ck_en low (noted in the header).
+9. **The block run's own line read 12 ps short at ss_hot and 15 ps long at ff_cold** (a 5-section
+   equivalent with one or two skin branches: too much third and fifth harmonic). Fix: the block run
+   writes out chan1's per-mm ladder (20 sections, without its 0.04 dB dielectric branches); its
+   table is within 4 ps of the full sweep at all three corners.
+10. **Editing slip**: a text replacement whose end marker (`.ends ckrx`) also matched
    `.ends ckrx_eninv` inserted a block between every character of the file. Recovered by removing
    the inserted block; the end marker now includes the newline.

@@ -21,3 +21,38 @@ Each entry: what failed, its cause, the fix, and the run that showed it.
 - Cause: in batch mode a deck with `.tran` and a `.control` block holding `run` runs the analysis
   again after the control block.
 - Fix: `quit` at the end of the control block.
+
+## ser8: mux input changing while its mux switches (d_tx ~25 ps pp data jitter, tt)
+- Seen in the second tt run: bytes right, but d_tx had ~25 ps pp of jitter, of which ~10 ps was
+  spread within one kind of edge (say rising after ck_tx rising) and so came from the data.
+  The mux node itself (before the output inverters) already showed the spread.
+- Cause: the last stage's first-bit flop released its new bit ~60-100 ps after ck_tx rose, i.e.
+  while the mux was still handing over from that input to the other; the input of the clocked
+  inverter that was turning off coupled into the shared mux node, by an amount that depended on
+  whether the bit changed. (k8b also lagged k8 by ~6-8 ps, giving ±4 ps between edge kinds.)
+- Fix: the last stage's flops run on a copy of ck_tx delayed by four inverters (~100 ps), so
+  their outputs change only after the mux has switched; the complement path of the phase
+  splitter was made faster to meet the true path; the muxes are fed inverted data and followed
+  by two inverters, with the last one's P/N set so rise = fall.
+- Slip met on the way: the delay chain was first fed from k8b (four inversions kept the wrong
+  phase), so each bit flop changed while its input was selected: glitches ~600 ps after the clock
+  edges. Fed from k8.
+
+## ser8: clocked-inverter mux remembered the bit before last (~8 ps data jitter, tt)
+- Seen after the fix above: d_tx still had ~17 ps pp; sorting the edges by pattern showed the
+  edge into bit k moved by ~8 ps with bit k-2 (the previous bit through the same mux input).
+- Cause: the stack node between the enable and data devices of a clocked inverter floats while
+  it is off and keeps a charge that depends on the earlier data; when the inverter turns on
+  that charge is shared with the mux node.
+- Fix: static inverters driving transmission gates (no floating node). d_tx jitter fell to
+  ~8 ps pp at tt, almost all of it the rise/fall difference, then set by the output stages'
+  P/N ratios.
+
+## des28: q_o sampled early in its window (fails when q_o is valid only from 650 ps)
+- Seen in a stress run at ff_cold with each decision correct only 650-1200 ps after its clock
+  edge (a check of the slicer row "q valid >= 500 ps before DES samples"): the q_o bits failed,
+  the q_e bits passed. The normal stress window (200-1200 ps) passed at all corners.
+- Cause: the q_o retimer sampled on ck_rx rising through one buffer, ~640 ps after the falling
+  edge that decided q_o, while q_e is sampled ~790 ps after its edge (through the /2 flop).
+- Fix: the retimer's clock goes through two more small inverters (~50 ps): q_o is sampled
+  ~700 ps after its edge, mid-way in its valid window. The ff_cold 650-1200 ps run then passed.
