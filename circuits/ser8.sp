@@ -248,11 +248,11 @@ xdcb qb dcb vdd vss ser8_inv wn=1.5u wp=3u
 xmca dca mcn k8b k8 vdd vss ser8_tg wn=1.5u wp=3u
 xmcb dcb mcn k8 k8b vdd vss ser8_tg wn=1.5u wp=3u
 * complement mux (mcn = not data), 1.5x the true one
-xoc1 mcn mc vdd vss ser8_inv wn=1.6u wp=3u
-* 1.5x the true path's, same fanout
+xoc1 mcn mc vdd vss ser8_inv wn=1.4u wp=2.6u
+* ~1.3x the true path's: sets the d_tx_b delay equal to d_tx's (its resistive load speeds it up)
 xoc2 mc d_tx_b vdd vss ser8_inv wn=3.3u wp=7.2u
-* d_tx_b: ~20 fF plus the 3.2 kOhm dividers (DC ~0.2 mA): ~1.75x d_tx's stage for ~2x its load;
-* levels within ~30 mV of the rails
+* d_tx_b: ~20 fF plus the 3.2 kOhm dividers (DC ~0.2 mA): ~1.75x d_tx's stage for ~2x its load,
+* levels within ~55 mV of the rails (a smaller PMOS unloads mc and makes d_tx_b earlier, not later)
 cwmt mtn vss 1f
 * wire load (estimate)
 cwmc mcn vss 1f

@@ -1,6 +1,271 @@
 # Design failures
 
-Each design failure met while building the lane, with its cause and fix. The newest come last
-within each block.
+Each design failure met while building the lane, with its cause and fix. Figures are from
+schematic ngspice runs at the corner named (development headers equal to the sign-off
+command's). Sections: the lane bench, then each block.
 
-## Lane bench
+## Lane bench (kusk/lane.py, bench/behavioural/)
+
+1. **Behavioural serialiser sent the wrong bits.** The first stand-in (XSPICE dividers, retiming
+   registers and a mux tree) sent bits 0 and 1 of every byte from the previous byte; a second
+   (a UI clock from both edges of ck_tx, a ripple counter and a loading shift register) did not
+   count in order. Cause: not found (the event order of the XSPICE dividers and registers at a
+   shared edge was the suspect). Fix: the stand-in was dropped and the lane was closed with the
+   transistor `ser8` from the start, the other six blocks as stand-ins; then each block was
+   swapped in. The lane's far-end checker found both faults (errors once a byte), which is how
+   they were seen.
+2. **txd changed on the serialiser's sampling edge.** The bench first changed txd half a period
+   before ck200_tx rising, taking rising edges as the sampling ones; `ser8` samples on the falling
+   edge, so txd moved exactly when it was sampled (it passed at tt by luck). Fix: txd changes on
+   ck200_tx's rising edges and is sampled half a period later (a test holds it).
+3. **The lane ran for hours.** With `.tran 2p ... 5p` every run took steps of at most 5 ps: the
+   serialiser alone took 48 s for 20 ns. Fix: `.tran 10p` with the step left to the truncation
+   error (the serialiser then takes 14 s for 20 ns); the replica-off run beside the lane, not in
+   series; the sampling-phase scan as a small deck without serialiser, deserialiser and slicers.
+   The whole transistor lane at tt then takes about 20 minutes.
+4. **A behavioural controlled source named `ng` was read as a device.** ngspice takes a leading
+   N as an OSDI device. Fix: renamed `eng`.
+5. **The delay table's block run carried its own copy of the line.** It drifted 20 ps from the
+   channel netlist. Fix: the block run includes `bench/channel.sp` (found on ngspice's source
+   path), like the other block runs.
+
+## Channel
+
+Failures met while building `bench/channel_gen.py` and `bench/channel.sp`, with cause and fix.
+
+1. **Loss counted twice.** The first model put R = R_dc + K·R_s/W (DC resistance plus a pure
+   sqrt(f) skin term). For a 4 µm trace the skin depth at 800 MHz (2.3 µm) is half the thickness,
+   so both terms described the same current and the trace came out too wide. Fix: the strip's
+   internal impedance is a copper slab fed from its face towards the ground,
+   ρ·k·coth(kT)/W, whose DC limit is R_dc and whose high-frequency limit is R_s(1+j)/W, plus the
+   ground return R_s(1+j)/(W+2h). The ladder (R_dc and three R||L branches) is fitted to that.
+2. **Skin branches poor at the band edges.** Three R||L branches with corners only inside the band
+   missed sqrt(f)·(1+j) by 20 % at both ends. Fix: corners placed beyond the band (15.85 MHz,
+   1 GHz, 12.59 GHz); the ladder is within 6 % of the internal impedance from 10 MHz to 6 GHz.
+   Two dielectric R-C branches did the opposite: corners beyond the band left G 36 % low in the
+   middle; corners at 0.3 and 3.5 GHz hold G within 9 % from 200 MHz to 5 GHz.
+3. **The internal reactance was missing from the review's echo.** The review computed Zin
+   87 Ω ∠−21° at 800 MHz from R alone with 4 Ω DC resistance. A trace that really loses 4 dB in
+   20 mm has 22.7 Ω DC, and its skin effect brings an internal reactance as large as its
+   resistance: Zin is 72.7 Ω at DC and 124.8 Ω ∠−6.2° at 800 MHz (121.3 Ω ∠−10.8° with 150 fF at
+   each end); the echo share Zin/(Zin+50) runs 0.59 → 0.72 rather than 0.52 → 0.64. Not a fault of
+   the model; the hybrid's replica shaping is to be fitted to this channel, not to the review's
+   figures.
+4. **A TDR cannot show Z0 on this line.** With R about 1.8 ωL at 800 MHz and more above, the
+   step's reflected level climbs from the first picoseconds (64 Ω 10 ps after a 10 ps edge).
+   Fix: Z0 = sqrt(L/C) is checked on a copy with the conductor loss shorted (input impedance at
+   800 MHz with 50 Ω at the far end, 49.8 Ω, and delay 125.0 ps).
+5. **Input impedance sign.** The first Zin helper took the source's 50 Ω off twice and gave a
+   negative resistance. Fix: with 1 V through 50 Ω, V = Zin/(Zin+50), so Zin = 50·V/(1−V); the
+   test holds the header's figures against ngspice's.
+6. **DC in the nodal solver.** The generator's own AC solver inverts the inductors' admittance and
+   is singular at 0 Hz. Fix: 1 kHz stands for DC (the test reads DC from an ngspice operating
+   point and agrees to 0.1 Ω).
+7. **ngspice `ac lin 2` writes a single point.** A two-point test sweep silently had one
+   frequency. Fix: sweeps of three or more points, and the test checks the row count.
+
+## Transmit side of the hybrid: txdrv, repdrv, pad_esd
+
+Each entry: what failed, the cause, the fix (or why it is still open). Runs are schematic
+(ngspice, IHP SG13G2 models, dev corner headers tt / ss_hot / ff_cold).
+
+1. **Pull-up legs missing from half the base segment (R_pu 88 ohm against R_pd 50 ohm).**
+   Cause: the base half-A PMOS enable was driven from `not mode0` buffered twice, i.e. high in data
+   mode (enable off). Fix: the PU-A enable gate is `mode0` (low in data and park mid).
+
+2. **drv_z could not reach 50 ohm at ss_hot with 4-leg steps (code 15 gave 49.3 ohm, no margin).**
+   Cause: R_out moves -12.5 % / +14.5 % over the corners (82 % poly, 18 % MOS); 152 + 4..60 legs
+   covered too little. Fix: 148 base legs and steps of 5 legs (2.8 %): tt code 7, ss_hot 13,
+   ff_cold 2, with two codes of margin at each end.
+
+3. **Pre-driver 3x slower than hand estimates (pg 20-80 % in 140-180 ps, d_tx to pad 350 ps).**
+   Cause: wide single-finger devices (ng = 1, 64-176 um) are slow in the kit model (a 176/64 um
+   inverter into 1 pF: 110 ps with one finger, 31 ps with 8-16 fingers). Fix: every pre-driver
+   device gets fingers of about 4 um (`ng` from the width). pg now 35-40 ps, pad edge 57-76 ps.
+
+4. **pg load larger than the gate count suggests (1.9 pC a transition with 3.3 um data PMOS).**
+   Cause: Miller charge of the legs' gate-drain overlap. Fix: data devices narrowed to 2.2 um (P)
+   / 0.8 um (N) with enables twice as wide (static, no load on pg/ng); the poly shortened to keep
+   ~9 kohm a leg. PU-PD mismatch stays within 1.5 % at every corner.
+
+5. **AC "gate-drive" trick for E(f) measured feed-through, not the echo.** Cause: with the legs in
+   a static state the data devices are in deep triode; an AC signal on pg reaches the pad mostly
+   through Cgd and a tiny gm*Vds, which depends on the replica's own Vds. Fix: the fit uses output
+   admittances (E = Zin/(Zin + Z_out)); the bench measures E_rep/E_pad from isolated switching
+   edges (spectra of d(pad)/dt and d(rep)/dt).
+
+6. **Shaping fit stalls near -35 dB (linearised model).** Cause: the channel's input impedance
+   rises over decades (DC resistance 22.7 ohm, skin corner near 16 MHz) and no one- or two-pole RC
+   section copies the slow rise at 10-50 MHz without tens of pF at a 4x impedance level; the
+   optimiser prefers a high-impedance load (Rt 2 kohm) to keep the capacitors small. Kept: Rt
+   1 kohm (between the 4x scale and the high-impedance optimum), two R||C sections.
+   Open: three sections or a tapped RC line for the low end.
+
+7. **Switching replica leads the pad by ~15 ps near 1.2 GHz (shaping error -17 dB, PRBS
+   residual 185 mV pp at tt = 10 dB rejection).** Cause: the series shaping resistors put the
+   replica legs at a different Vds swing than the main legs (x swings 0.13-1.06 V against the pad's
+   0.24-0.95 V), so the legs' switching transient differs from the linearised model the fit used;
+   the linear fit also matched the static-state admittances only. Partial fix: C1 halved
+   (0.74 -> 0.38 pF): -18 dB. Still open (blocks DR-1's -36 dB and the 24 dB echo row): fit against
+   the switching response (iterate the network with the edge-FFT ratio as the target), keep the
+   replica legs at the pad's voltage swing (shaping after a unity-scale copy of the load, or a
+   replica load whose DC part equals 4x Zin and a separate RC equaliser at rep), then re-run the
+   phase sweep (DR-2) and the corners.
+
+## Receive front: fe, slicer
+
+Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).
+
+1. **FE common-mode step turned into 50-130 mV of differential output.** The first input networks
+   were series chains of one 2 kohm rppd unit (pad side 1 + 2 + 2 units, replica side 4 + 8 + 8).
+   Each path into np/nr then had its own distributed RC delay (the replica side's 16 kohm chains
+   most), so the pad and d_tx_b edges reached the node at different times and each near edge left
+   a glitch, larger on nr than on np. Fix: one unit per side (4 kohm / 16 kohm), the half-value
+   branch as two units in parallel, so every path into a node is the same two-port and the
+   weights hold at every frequency; rhigh units (short, nearly lumped). CM-to-diff 1.7 mV pp at tt.
+2. **Bench artefact: 2 mV of static CM-to-diff from source impedances.** pad and rep were both
+   driven through 50 ohm, but the replica side is 4x the impedance; the network's loading then
+   differed by a factor 2 between the sides. Fix: rep through 100 ohm (4 x the pad's 25 ohm), as
+   the replica's own impedance scales.
+3. **Slicer hysteresis of +-17 mV.** The StrongARM's xp/xn drove the NAND SR latch directly; the
+   NANDs' gate capacitance depends on the latch state, so the previous decision loaded one side
+   more. Fix: one small inverter on each of xp and xn (both in the same state at every decision
+   start), then a second inverter into the SR latch. Hysteresis gone with one slicer.
+4. **-11 mV systematic offset from the slicers' common-mode kickback.** The slicer's clock edge
+   kicked the FE outputs' CM by 120 mV; through the pair's Cgd the kick reached np and nr, whose
+   capacitances differ 4:1 by design (equal time constants), so it became +24 mV differential
+   inside the integration window. Fix: cascode the FE pair (gate at vdd): the output no longer
+   couples to np/nr. Also raised the FE bandwidth (no Miller).
+5. **Trim range depended on history (code-0 threshold -72 mV single-shot against -50 mV in steady
+   clocking, E and O differing by 15 mV).** The trim nodes had 37 fF to vss each; the aux pair's
+   common-mode kick recovered through RB (13.6 kohm) too slowly, so each decision saw a different
+   trim common mode and aux-pair gm. Fix: the cap goes across tp-tn only (differential hold, tau
+   about 130 ps), the CM recovers through RB and parasitics within a cycle; the bench's trials
+   make two warm-up decisions (E, O) before the two judged ones so that they see the steady state.
+6. **Bench bookkeeping (ngspice):** a `meas` named like a node (vsp) shadowed v(vsp) in later
+   `wrdata`; a parameter named like a source (vx) broke the PWL; vectors made by `let` live in the
+   plot that was current, so results are copied into a plot of the bench's own after each
+   analysis and each analysis plot is destroyed (names tran1/op1 are then reused); `repeat` takes
+   no vector count (a `while` counter instead); the last `meas ... at=` at the end time failed, so
+   the transient runs a little past the last read.
+7. **Mismatch: the near state moved the offset by 60-80 mV (threshold codes 12 against 30).** The
+   rhigh units of the input networks (0.56 um2) differ by 8-10 % between instances in the kit's
+   mismatch model, so the d_tx_b weights of np and nr differed and the near end's 0.3 V CM step
+   became differential; the midpoint trim of DR-6 cannot cover it. Fix: rppd units of about
+   34 um2 (1 % apart at 7.5 um2 was measured). Two tt mismatch seeds then gave threshold codes
+   2-4 apart and 3.4 / 5.6 mV after trim.
+8. **Open: CM-to-diff rose to 7.5 mV pp at tt (14 mV at ss_hot) with the larger rppd units.** Their
+   distributed capacitance is larger on the 16 kohm side, so the replica node's response is more
+   delay-like than the pad node's; more cap_cmim on np matches the phase at 1 GHz but not the
+   shape (7x7 um still 3.6 mV, and the bandwidth falls to 1.15 GHz). Not fixed.
+
+## Clock receiver: ckrx
+
+Failures met while designing `circuits/ckrx.sp` and its benches, with cause and fix.
+
+1. **AC coupling settled too slowly.** With a 154 fF coupling capacitor and 20 kΩ feedback
+   resistor, the self-biased input took ~1.8 ns per time constant to follow the pad's mean (which
+   moves from its operating-point value to mid-swing as the termination capacitor charges), and
+   ck_rx's duty was still 57 ps off at 5.3 ns. Fix: 97 fF and 10 kΩ; the duty is within a few ps
+   of its final value by ~5 ns.
+2. **A bare inverter's delay per fF spreads 2.7× between ss_hot and ff_cold** (MOS drive, MIM
+   capacitance ±10 %): with 127 codes the step at ss_hot would have been too close to 20 ps once
+   the range at ff_cold reached 625 ps. Fix: each delay stage drives its node through a series
+   rhigh resistor (~3.9 kΩ), whose sheet corner is offset by its temperature coefficient; the
+   spread of a node's delay per unit fell to ~1.9×.
+3. **Steps backwards at every carry of 16 (−10 ps at ff_cold, −13 ps at ss_hot).** The last loaded
+   node drove the output inverter, the first was driven from a sharp edge: those nodes gave more
+   delay per unit than the others, so 15 units on them outweighed 16 on two middle nodes. Fix:
+   an unloaded delay stage before the first and after the last loaded node, each with 8 dummy
+   units switched off, so every loaded node has the same neighbours.
+4. **Duty error grew with the code at ss_hot (17 ps at code 0, 32 ps at code 127).** The enable
+   NAND after the second input inverter added ~14 ps of duty error at ss_hot, and slow RC nodes that
+   do not settle fully in half a period amplify an incoming duty error by ~5 % per pair of nodes.
+   Fix: the NAND left the clock path; x1 and x2 carry the enable devices and a small PMOS holds
+   their output high when disabled. The line's duty change from code 0 to 127 is now < 1 ps.
+5. **Output skew and pair error of 10–20 ps.** The pass gate and inverter of the ck_rx_b path were
+   faster than the two inverters of the ck_rx path, and weak cross-coupling between them made the
+   ck_rx duty worse (it slowed one edge polarity). Fix: no cross-coupling; the pass gate, the
+   ck_rx_b driver and the ck_rx driver's PMOS sized from a sweep at all three corners, so that both
+   paths have equal delays for both edges (each within 2 ps).
+6. **Delay bench read edges that entered the line before the code changed.** At ss_hot the
+   longest delay (~3.5 ns) exceeded the time from the code change to the edge read. Fix: the bench
+   follows one launched pad edge per window to its own ck_rx edge and checks that both lie in the
+   window; a failed check prints no figures.
+7. **Steps of up to 18.5 ps at ss_hot at the carries 48, 96, 112.** A loaded node after a loaded
+   node adds ~8 ps (8 x 8 units, ss_hot) because its driver sees a slow edge; with the groups in bit
+   order (dly6 on n1..n8, dly5 on n9..n12, ...) the number of such neighbours changed at those
+   carries. Fix: a model fitted to the sweep (delay per unit, its square, and the neighbour
+   product) chose the order of the eight node pairs that keeps those neighbours the same across
+   every carry: dly5, dly4, dly3..0, dly5, dly6 x 4. Largest step at ss_hot 15.0 ps (was 18.5).
+8. **A code change while the clock runs disturbs the line for about one period** (the switched
+   bottom plates' charge kicks the nodes; a pulse can be swallowed). The bench read edges launched
+   0.45 ns after the change and saw 15 ps false steps and 20 ps duty errors at codes 64, 96, 112.
+   Fix in the benches: windows of 5 periods, the edge read is launched >= 1.4 ns after the change.
+   The circuit keeps the behaviour: change dly with ck_en low (noted in the header).
+9. **The block run's own line read 12 ps short at ss_hot and 15 ps long at ff_cold** (a 5-section
+   equivalent with one or two skin branches: too much third and fifth harmonic). Fix: the block run
+   writes out chan1's per-mm ladder (20 sections, without its 0.04 dB dielectric branches); its
+   table is within 4 ps of the full sweep at all three corners.
+10. **Editing slip**: a text replacement whose end marker (`.ends ckrx`) also matched
+   `.ends ckrx_eninv` inserted a block between every character of the file. Recovered by removing
+   the inserted block; the end marker now includes the newline.
+
+## Serialiser and deserialiser: ser8, des28
+
+Each entry: what failed, its cause, the fix, and the run that showed it.
+
+## ser8: last 2:1 stage sampled too late (d_tx_b jitter 79 ps pp, d_tx 26 ps pp, tt)
+- Seen in the first tt run of the ser8 bench: the bytes decoded correctly, but d_tx_b had
+  79 ps pp of data jitter and 41 ps of skew to d_tx.
+- Cause: every 2:1 stage sampled on the falling edge of its own clock, assuming that its inputs
+  change just after the rising edge. For the last stage the inputs come through the /2 flop, its
+  clock buffer and the 4:2 mux: about 430 ps after ck_tx rises at tt, against a 625 ps half period.
+  The latch for the first bit was still settling when the mux selected it, so the output edge was
+  set by the data, not by the clock (and the complement path, one inverter later, worst).
+  At ss_hot the stage would have failed outright.
+- Fix: the last stage samples both inputs on ck_tx rising (a rising-edge flop for the first bit;
+  a rising-edge flop plus a latch open while ck_tx is low for the second), so its inputs have
+  the whole 1.25 ns period and the mux inputs are settled ~600 ps before the edge that selects
+  them. The divider flops were also widened (x2, x1.5) with stronger clock buffers.
+
+## Bench: the simulation ran twice
+- Seen: the tt run did not end after writing its waveforms.
+- Cause: in batch mode a deck with `.tran` and a `.control` block holding `run` runs the analysis
+  again after the control block.
+- Fix: `quit` at the end of the control block.
+
+## ser8: mux input changing while its mux switches (d_tx ~25 ps pp data jitter, tt)
+- Seen in the second tt run: bytes right, but d_tx had ~25 ps pp of jitter, of which ~10 ps was
+  spread within one kind of edge (say rising after ck_tx rising) and so came from the data.
+  The mux node itself (before the output inverters) already showed the spread.
+- Cause: the last stage's first-bit flop released its new bit ~60-100 ps after ck_tx rose, i.e.
+  while the mux was still handing over from that input to the other; the input of the clocked
+  inverter that was turning off coupled into the shared mux node, by an amount that depended on
+  whether the bit changed. (k8b also lagged k8 by ~6-8 ps, giving ±4 ps between edge kinds.)
+- Fix: the last stage's flops run on a copy of ck_tx delayed by four inverters (~100 ps), so
+  their outputs change only after the mux has switched; the complement path of the phase
+  splitter was made faster to meet the true path; the muxes are fed inverted data and followed
+  by two inverters, with the last one's P/N set so rise = fall.
+- Slip met on the way: the delay chain was first fed from k8b (four inversions kept the wrong
+  phase), so each bit flop changed while its input was selected: glitches ~600 ps after the clock
+  edges. Fed from k8.
+
+## ser8: clocked-inverter mux remembered the bit before last (~8 ps data jitter, tt)
+- Seen after the fix above: d_tx still had ~17 ps pp; sorting the edges by pattern showed the
+  edge into bit k moved by ~8 ps with bit k-2 (the previous bit through the same mux input).
+- Cause: the stack node between the enable and data devices of a clocked inverter floats while
+  it is off and keeps a charge that depends on the earlier data; when the inverter turns on
+  that charge is shared with the mux node.
+- Fix: static inverters driving transmission gates (no floating node). d_tx jitter fell to
+  ~8 ps pp at tt, almost all of it the rise/fall difference, then set by the output stages'
+  P/N ratios.
+
+## des28: q_o sampled early in its window (fails when q_o is valid only from 650 ps)
+- Seen in a stress run at ff_cold with each decision correct only 650-1200 ps after its clock
+  edge (a check of the slicer row "q valid >= 500 ps before DES samples"): the q_o bits failed,
+  the q_e bits passed. The normal stress window (200-1200 ps) passed at all corners.
+- Cause: the q_o retimer sampled on ck_rx rising through one buffer, ~640 ps after the falling
+  edge that decided q_o, while q_e is sampled ~790 ps after its edge (through the /2 flop).
+- Fix: the retimer's clock goes through two more small inverters (~50 ps): q_o is sampled
+  ~700 ps after its edge, mid-way in its valid window. The ff_cold 650-1200 ps run then passed.

@@ -56,3 +56,13 @@ Each entry: what failed, its cause, the fix, and the run that showed it.
   edge that decided q_o, while q_e is sampled ~790 ps after its edge (through the /2 flop).
 - Fix: the retimer's clock goes through two more small inverters (~50 ps): q_o is sampled
   ~700 ps after its edge, mid-way in its valid window. The ff_cold 650-1200 ps run then passed.
+
+## ser8: d_tx / d_tx_b skew at ss_hot at the 10 ps limit (open)
+- Final runs: skew 3.3 ps at tt, 2.8 ps at ff_cold, 9.9 ps at ss_hot (limit 10 ps). At ss_hot
+  d_tx_b leads d_tx by ~7 ps on the d_tx_b rising edges: the 3.2 kOhm dividers to ~0.75 V
+  help that edge most when the devices are slow.
+- Tried: a weaker complement first inverter (xoc1 1.6u/3u -> 1.4u/2.6u) moved d_tx_b only
+  ~1.5 ps later (11.4 -> 9.9 ps); a smaller last PMOS (7.2u -> 6.6u) made it worse (11.1 ps),
+  as it unloads the node before it and so advances both edges. Kept xoc1 1.4u/2.6u, xoc2 3.3u/7.2u.
+- Next step if margin is wanted: delay only the rising edge of d_tx_b (a weaker PMOS in xoc2 with
+  xoc1 sized up to keep its node's load), checked at all three corners.
