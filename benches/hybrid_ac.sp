@@ -156,6 +156,8 @@ foreach w 1 2
 end
 setplot const
 let shaping_error_db = 20*log10(worst)
+let shaping_rejection_db = -shaping_error_db
 echo "shaping_error_db = $&shaping_error_db"
+echo "shaping_rejection_db = $&shaping_rejection_db"
 .endc
 .end

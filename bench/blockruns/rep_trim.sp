@@ -1,11 +1,14 @@
 * rep_trim: the replica trim code that best matches the echo (lane-internal block run)
 * Near end sends static 1 (copy a) and static 0 (copy b); the far end is parked mid (50 ohm to vdd/2
-* and 150 fF at the far pad) on the project channel; txdrv at drv_z = drvz (the script may set it).
+* and 150 fF at the far pad) on the project channel; txdrv at drv_z = drvz, the corner's code from the
+* drv_z block run. The lane script puts `.param drvz=<code>` in front of this deck, so the deck sets
+* no drvz of its own: ngspice keeps the last of two .param lines of one name, and a default here
+* would override the corner's code (the trim then copies a main driver that is not at 50 ohm).
+* For a hand run, add `.param drvz=<code>` (tt 7, ss_hot 13, ff_cold 2).
 * Trim search: e = |(pad - rep) at 1 - (pad - rep) at 0|, successive approximation on its sign and
 * the better of the two codes around the sign change; prints the code of the smallest e.
 * Models and cells are put in front of this deck by the lane script.
 .include bench/channel.sp
-.param drvz=7
 vdd vdd 0 {vdd}
 vss vss 0 0
 vm1 mode1 0 0

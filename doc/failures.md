@@ -112,6 +112,32 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    replica load whose DC part equals 4x Zin and a separate RC equaliser at rep), then re-run the
    phase sweep (DR-2) and the corners.
 
+8. **Replica trim used the whole range for corner drift (rep_trim codes tt 18, ss_hot 3, ff_cold 31;
+   calibrated echo 252 mV pp at ss_hot, one bit error).** It looked like a replica whose echo share
+   moves +-30 % against the pad's, but the replica tracks: with the main driver at 50 ohm the static
+   echo difference at code 16 is +3.2 / +5.4 / -0.9 mV (tt / ss_hot / ff_cold) and the codes are
+   18 / 19 / 16. Cause: the lane script puts `.param drvz=<code>` in front of the block run, and the
+   deck's own `.param drvz=7` came later; ngspice keeps the last of two .param lines of one name, so
+   every corner was trimmed at drv_z 7, where the main driver is 58 ohm at ss_hot and 44 ohm at
+   ff_cold, and the trim copied that R_out; the lane then sent at drv_z 13 / 2 with those codes.
+   Fix: the block run sets no drvz of its own (a hand run adds the .param). Echo residual at the fe
+   output, far end parked mid, near end PRBS7, worst over 16 sampling phases: ss_hot 380 -> 226 mV
+   pp, ff_cold 228 -> 182 mV pp, tt unchanged (181 mV pp, same code).
+
+9. **Open: the replica's lead over the pad depends on the corner.** Spectra of isolated edges at tt
+   show the replica leading by 9-13 ps from 700 MHz to 1.2 GHz with |E_rep/E_pad| up to 1.04
+   (shaping error -19 dB); at ss_hot it is -27 dB without change. A 41 fF cap_cmim from rep to vss
+   (about 10 ps with the node's ~230 ohm) gave -30 dB at tt but -20 dB at ss_hot: the shaping
+   network's RC (rppd and cap_cmim) moves with the resistor and capacitor corners (slow at
+   res/cap wcs), while the channel, pad capacitance and the main driver's 50 ohm do not (ff_cold
+   -19 dB with the cap). Worse, the same cap raised the residual at the fe output (worst phase) from
+   181 to 267 mV pp at tt and from 226 to 299 mV pp at ss_hot: the residual at the slicer input is
+   dominated by the fe's own response to the near edge (a -40 mV dip when d_tx_b switches about
+   220 ps before the pad, then the pad's common-mode step through unequal np/nr paths), and the
+   replica's lead partly offsets it. Not committed. The shaping target should be the residual at
+   the fe output over the sampling phase, not E_rep/E_pad alone; a corner-proof delay match also
+   needs time constants that do not move with the resistor and capacitor corners.
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).
@@ -215,7 +241,7 @@ Failures met while designing `circuits/ckrx.sp` and its benches, with cause and 
 
 Each entry: what failed, its cause, the fix, and the run that showed it.
 
-## ser8: last 2:1 stage sampled too late (d_tx_b jitter 79 ps pp, d_tx 26 ps pp, tt)
+### ser8: last 2:1 stage sampled too late (d_tx_b jitter 79 ps pp, d_tx 26 ps pp, tt)
 - Seen in the first tt run of the ser8 bench: the bytes decoded correctly, but d_tx_b had
   79 ps pp of data jitter and 41 ps of skew to d_tx.
 - Cause: every 2:1 stage sampled on the falling edge of its own clock, assuming that its inputs
@@ -229,13 +255,13 @@ Each entry: what failed, its cause, the fix, and the run that showed it.
   the whole 1.25 ns period and the mux inputs are settled ~600 ps before the edge that selects
   them. The divider flops were also widened (x2, x1.5) with stronger clock buffers.
 
-## Bench: the simulation ran twice
+### Bench: the simulation ran twice
 - Seen: the tt run did not end after writing its waveforms.
 - Cause: in batch mode a deck with `.tran` and a `.control` block holding `run` runs the analysis
   again after the control block.
 - Fix: `quit` at the end of the control block.
 
-## ser8: mux input changing while its mux switches (d_tx ~25 ps pp data jitter, tt)
+### ser8: mux input changing while its mux switches (d_tx ~25 ps pp data jitter, tt)
 - Seen in the second tt run: bytes right, but d_tx had ~25 ps pp of jitter, of which ~10 ps was
   spread within one kind of edge (say rising after ck_tx rising) and so came from the data.
   The mux node itself (before the output inverters) already showed the spread.
@@ -251,7 +277,7 @@ Each entry: what failed, its cause, the fix, and the run that showed it.
   phase), so each bit flop changed while its input was selected: glitches ~600 ps after the clock
   edges. Fed from k8.
 
-## ser8: clocked-inverter mux remembered the bit before last (~8 ps data jitter, tt)
+### ser8: clocked-inverter mux remembered the bit before last (~8 ps data jitter, tt)
 - Seen after the fix above: d_tx still had ~17 ps pp; sorting the edges by pattern showed the
   edge into bit k moved by ~8 ps with bit k-2 (the previous bit through the same mux input).
 - Cause: the stack node between the enable and data devices of a clocked inverter floats while
@@ -261,7 +287,7 @@ Each entry: what failed, its cause, the fix, and the run that showed it.
   ~8 ps pp at tt, almost all of it the rise/fall difference, then set by the output stages'
   P/N ratios.
 
-## des28: q_o sampled early in its window (fails when q_o is valid only from 650 ps)
+### des28: q_o sampled early in its window (fails when q_o is valid only from 650 ps)
 - Seen in a stress run at ff_cold with each decision correct only 650-1200 ps after its clock
   edge (a check of the slicer row "q valid >= 500 ps before DES samples"): the q_o bits failed,
   the q_e bits passed. The normal stress window (200-1200 ps) passed at all corners.
@@ -269,3 +295,13 @@ Each entry: what failed, its cause, the fix, and the run that showed it.
   edge that decided q_o, while q_e is sampled ~790 ps after its edge (through the /2 flop).
 - Fix: the retimer's clock goes through two more small inverters (~50 ps): q_o is sampled
   ~700 ps after its edge, mid-way in its valid window. The ff_cold 650-1200 ps run then passed.
+
+### ser8: d_tx / d_tx_b skew at ss_hot at the 10 ps limit (open)
+- Final runs: skew 3.3 ps at tt, 2.8 ps at ff_cold, 9.9 ps at ss_hot (limit 10 ps). At ss_hot
+  d_tx_b leads d_tx by ~7 ps on the d_tx_b rising edges: the 3.2 kOhm dividers to ~0.75 V
+  help that edge most when the devices are slow.
+- Tried: a weaker complement first inverter (xoc1 1.6u/3u -> 1.4u/2.6u) moved d_tx_b only
+  ~1.5 ps later (11.4 -> 9.9 ps); a smaller last PMOS (7.2u -> 6.6u) made it worse (11.1 ps),
+  as it unloads the node before it and so advances both edges. Kept xoc1 1.4u/2.6u, xoc2 3.3u/7.2u.
+- Next step if margin is wanted: delay only the rising edge of d_tx_b (a weaker PMOS in xoc2 with
+  xoc1 sized up to keep its node's load), checked at all three corners.
