@@ -22,10 +22,14 @@ SR-4. Each row says what covers the finding now: a bench or test that runs in CI
        levels leaves about 140 mV pp of echo (about 12 dB).
      - blocks echo and eye rows
      - The replica's load is shaped (speed-up capacitors across its series resistors, a scaled
-       pad capacitance and ESD junction), fitted to the project channel.
-     - ``benches/hybrid_ac.sp`` prints ``shaping_error_db`` (pad against replica transfer on the
-       channel, 10 MHz to 1.2 GHz); the lane prints the transient residual as
-       ``echo_cal_pp_mv``. Pending: ``lane:spec:echo_rejection_mismatch`` (no hybrid bench row
+       pad capacitance and ESD junction), fitted to the project channel. On that channel (22.7
+       ohm of DC resistance, skin and dielectric loss fitted to 4 dB at 800 MHz) the input
+       impedance is 72.7 ohm at DC and about 121 ohm at -11 degrees at 800 MHz with the pads, so
+       the echo share runs 0.59 to 0.72, not 0.52 to 0.64 as first computed.
+     - ``benches/hybrid_ac.sp`` prints ``shaping_error_db`` and the project row
+       ``hybrid_shaping`` holds ``shaping_rejection_db`` to 36 dB at tt (not met: pending
+       ``lane:spec:hybrid_shaping``); the lane prints the transient residual as
+       ``echo_cal_pp_mv``. Pending: ``lane:spec:echo_rejection_mismatch`` (no hybrid bench
        yet).
    * - DR-2
      - Sampling at an unknown phase to the near end's own edges: 10 ps of main-to-replica skew
@@ -41,8 +45,9 @@ SR-4. Each row says what covers the finding now: a bench or test that runs in CI
      - blocks margin at ss_hot
      - ``fe`` is a tailed pair behind level-shift dividers returning to ``d_tx_b``, so the
        near end's own common mode cancels at the pair's gates.
-     - ``benches/fe.sp`` at near static 0 and 1: ``gain0``, ``gain1``, ``gain_ratio_pct``,
-       ``cm_out_swing_mv``, ``cm_to_diff_mv``.
+     - ``benches/fe.sp`` at near static 0 and 1, every corner: ``gain0``, ``gain1``, and the
+       project rows ``fe_gain_ratio`` (at most 15 %), ``fe_cm_out_swing`` (at most 50 mV) and
+       ``fe_cm_to_diff`` (at most 2 mV; not met: pending).
    * - DR-4
      - Neighbours running while the far end is parked put about 60 mV pp of NEXT into the
        echo figure.
@@ -81,8 +86,9 @@ SR-4. Each row says what covers the finding now: a bench or test that runs in CI
      - blocks echo in the product
      - ``txdrv`` has drv_z segments trimming R_out to 50 ohm +- 3 %; the lane's block run
        chooses the code.
-     - ``benches/txdrv.sp`` prints R_out at the chosen code. The hybrid bench with a txdrv far
-       end at both trim ends is open: pending ``hybrid-far-txdrv``.
+     - ``benches/txdrv.sp`` prints R_out at the chosen code; the project row ``driver_pu_pd``
+       holds PU - PD to 3 %. The hybrid bench with a txdrv far end at both trim ends is open:
+       pending ``hybrid-far-txdrv``.
    * - DR-10
      - Codes held from 25 C and woken at 125 C drift (0.11 UI of clock path; 21 to 36 mV of a
        replica whose legs differ from the main legs).

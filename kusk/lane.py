@@ -83,7 +83,6 @@ class Plan:
     """The lane run's timeline and patterns, all in seconds and UI from t = 0."""
 
     def __init__(self, scan=False):
-        self.scan = scan
         # ck_tx and the far end's clock both run from t = 0; the far end's data changes on
         # its clock's edges delayed by a quarter period (quadrature: clock edges mid-eye).
         self.t_ck = 0.1e-9
@@ -270,7 +269,7 @@ def ser_timing(sim, include_cells):
              "wrdata sertime.txt v(ck200_tx)", ".endc"]
     sim.run("ser_timing", "\n".join(body))
     w = read_wrdata(sim.folder / "sertime.txt", ["v(ck200_tx)"])
-    rises = measure.crossings(w["time"], w["v(ck200_tx)"], 0.6, "rise")
+    rises = measure.crossings(w["time"], w["v(ck200_tx)"], _vdd() / 2, "rise")
     rises = rises[rises > T_RST]
     if len(rises) < 2:
         raise SimError("the serialiser gave no ck200_tx after reset")
@@ -307,9 +306,9 @@ class Run:
         self.diff = self.w["v(xl.vsp)"] - self.w["v(xl.vsn)"]
 
     def instants(self):
-        """Sampling instants of slicer E (ck_rx rising) and O (ck_rx_b rising), mid-supply."""
-        e = measure.crossings(self.t, self.w["v(xl.ck_rx)"], 0.6, "rise")
-        o = measure.crossings(self.t, self.w["v(xl.ck_rx_b)"], 0.6, "rise")
+        """Sampling instants of slicer E (ck_rx rising) and O (ck_rx_b rising), at mid-supply."""
+        e = measure.crossings(self.t, self.w["v(xl.ck_rx)"], _vdd() / 2, "rise")
+        o = measure.crossings(self.t, self.w["v(xl.ck_rx_b)"], _vdd() / 2, "rise")
         return e, o
 
 
@@ -398,11 +397,11 @@ def near_to_far(plan, run, near_bits, t_near0):
 
 def far_to_near(plan, run):
     """rxd bytes read just before each ck200_rx rising edge, against the far end's PRBS."""
-    edges = measure.crossings(run.t, run.w["v(ck200_rx)"], 0.6, "rise")
+    edges = measure.crossings(run.t, run.w["v(ck200_rx)"], _vdd() / 2, "rise")
     edges = edges[edges > T_RST + 4 * TCK] - 20e-12
     stream = []
     for t in edges:
-        stream += [int(measure.sample(run.t, run.w[f"v(rxd{k})"], [t])[0] > 0.6) for k in range(8)]
+        stream += [int(measure.sample(run.t, run.w[f"v(rxd{k})"], [t])[0] > _vdd() / 2) for k in range(8)]
     stream = np.array(stream, dtype=int)
     # the k-th received bit was sent about (edges[0] - latency)/UI + k UI after t_far0
     first = int((edges[0] - plan.t_far0) / UI)
@@ -420,13 +419,14 @@ def main(argv=None):
     if args.header:
         # development run by hand: the given model header, the named blocks as behavioural
         # stand-ins and the rest from circuits/; never used by a sign-off bench
-        unknown = stand_ins - set(BLOCKS)
+        unknown = stand_ins - (set(BLOCKS) - {"ser8"})
         if unknown:
-            raise SimError(f"no such block: {', '.join(sorted(unknown))}")
+            raise SimError(f"no stand-in for: {', '.join(sorted(unknown))}")
         folder = ROOT / "build/lane_dev"
         folder.mkdir(parents=True, exist_ok=True)
         parts = [(ROOT / "bench/behavioural/common.sp").read_text()]
         parts += [(ROOT / ("bench/behavioural" if b in stand_ins else "circuits") / f"{b}.sp").read_text() for b in BLOCKS]
+        # (ser8 has no stand-in: the behavioural one never sent its bits in order)
         (folder / "cells.spice").write_text("\n".join(parts))
         sim = Sim(Path(args.header).resolve(), folder / "cells.spice", folder)
         _DEV_HEADER.append(args.header)

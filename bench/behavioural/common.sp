@@ -1,6 +1,6 @@
 * behavioural stand-ins for the lane's blocks, with the cells' own names and ports
 *
-* Used only to close the lane bench (kusk/lane.py --behavioural) before a block's transistors
+* Used only to close the lane bench (kusk/lane.py --header FILE --stand-in BLOCKS) before a block's transistors
 * exist, and to debug the bench script; never by a sign-off bench. They hold the ports, the
 * polarities, the bit order and roughly the timing of the transistor blocks in circuits/, and
 * nothing of their analog behaviour: drivers are ideal Thevenin sources, the front-end a
