@@ -512,7 +512,8 @@ def main(argv=None):
     if plots_dir:
         from . import plots
         corner = os.environ.get("SIGNOFF_CORNER", "dev")
-        plots.lane_eye(Path(plots_dir) / corner / "eye.png", run.t, run.diff, e, o, far_bit_at(plan, np.sort(np.concatenate([e, o])), delay), np.sort(np.concatenate([e, o])), plan.t_still_end)
+        plots.lane_eye(Path(plots_dir) / corner / "eye.png", run.t, run.diff, e, o, far_bit_at(plan, np.sort(np.concatenate([e, o])), delay), np.sort(np.concatenate([e, o])), plan.t_still_end,
+                       title=f"slicer input, lane run at {corner} (schematic)")
     return 0
 
 

@@ -45,10 +45,10 @@ Lane bench (`kusk/lane.py`), PRBS7 both ways at once at 1.6 Gb/s through pads an
 | bit errors, both directions | 0 | 0 | 0 | at most 0 (met) |
 | bits compared, the direction with fewer | 150 | 150 | 149 | at least 127 (met) |
 | bits compared, near to far | 190 | 189 | 190 | |
-| echo rejection at the slicer input (dB) | 27.9 | 19.9 | 24.5 | at least 24 (missed at ss_hot; pending) |
-| inner eye at the slicer input, both slicers (mV) | 99.2 | 92.0 | 311.0 | at least 70 (met) |
+| echo rejection at the slicer input (dB) | 27.9 | 19.7 | 24.2 | at least 24 (missed at ss_hot; pending) |
+| inner eye at the slicer input, both slicers (mV) | 99.2 | 94.9 | 315.4 | at least 70 (met) |
 | energy, the slice's supply over 1.6 Gb/s (pJ/bit) | 5.15 | 4.42 | 5.86 | stretch: at most 12 (met) |
-| own transmit edge to sampling instant (UI) | 0.91 | 0.58 | 0.12 | the one relative phase run |
+| own transmit edge to sampling instant (UI) | 0.91 | 0.57 | 0.12 | the one relative phase run |
 | codes: drv_z / replica trim / offset E, O / dly | 7 / 18 / 16, 16 / 56 | 13 / 19 / 16, 16 / 0 | 2 / 16 / 16, 16 / 40 | |
 
 The lane's codes come from a search in the bench script on the blocks' own runs at the same
