@@ -28,6 +28,13 @@ command's). Sections: the lane bench, then each block.
 5. **The delay table's block run carried its own copy of the line.** It drifted 20 ps from the
    channel netlist. Fix: the block run includes `bench/channel.sp` (found on ngspice's source
    path), like the other block runs.
+6. **`make lane` failed after a good lane run.** `signoff sim` exits non-zero while any row is
+   missed or not yet measured (model_agreement has no model yet), so make stopped before copying
+   the eye plot. Fix: the target counts the lane as run when it printed its figures line and wrote
+   its plot afresh; a lane that crashes still fails the target.
+7. **Corner figures moved between two runs.** The lane read clock and data crossings at 0.6 V at
+   every corner; at 1.14 V and 1.26 V that is not mid-supply. Fix: crossings at vdd/2; the
+   ss_hot echo figure moved from 19.9 to 19.7 dB, and the README and pending list carry the new run.
 
 ## Channel
 
