@@ -148,6 +148,14 @@ module cal_sequencer
     endcase
 
   // SEQUENCE
+  // request for one sweep
+  task automatic request_measure(input logic shape, input logic peak);
+    entered <= 1'b1;
+    measure <= 1'b1;
+    measure_shape <= shape;
+    measure_peak <= peak;
+  endtask
+
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
       state <= OFF;
@@ -212,10 +220,7 @@ module cal_sequencer
 
           ONES, ZEROS: begin
             if (!entered) begin
-              entered <= 1'b1;
-              measure <= 1'b1;
-              measure_shape <= 1'b0;
-              measure_peak <= 1'b0;
+              request_measure(1'b0, 1'b0);
             end else if (!measure && !measure_busy) begin
               entered <= 1'b0;
               if (measure_timeout && stage != OFFSETS) begin
@@ -285,10 +290,7 @@ module cal_sequencer
 
           SHAPE: begin
             if (!entered) begin
-              entered <= 1'b1;
-              measure <= 1'b1;
-              measure_shape <= 1'b1;
-              measure_peak <= 1'b0;
+              request_measure(1'b1, 1'b0);
             end else if (!measure && !measure_busy) begin
               entered <= 1'b0;
               d <= d_e + d_o;
@@ -335,10 +337,7 @@ module cal_sequencer
           // step to judge it by and flags.
           PEAK: begin
             if (!entered) begin
-              entered <= 1'b1;
-              measure <= 1'b1;
-              measure_shape <= 1'b1;
-              measure_peak <= 1'b1;
+              request_measure(1'b1, 1'b1);
             end else if (!measure && !measure_busy) begin
               entered <= 1'b0;
               measure_peak <= 1'b0;
