@@ -52,7 +52,7 @@ def calibrate_many(params_path, phases, seed=1, rotation=0, keep=False):
         timescale=("1ps", "1ps"), log_file=work / "sim.log",
         extra_env={"LOGIC_PARAMS": str(params_path), "LOGIC_PHASES": ",".join(repr(p) for p in phases),
                    "LOGIC_SEED": str(int(seed)), "LOGIC_ROTATION": str(int(rotation)),
-                   "LOGIC_RESULTS": str(results)})
+                   "LOGIC_RESULTS": str(results), **run.QUIET_THREADS})
     found = json.loads(results.read_text()) if results.exists() else []
     if len(found) != len(phases):
         raise RuntimeError(f"the calibration run wrote codes for {len(found)} of {len(phases)} phases;"

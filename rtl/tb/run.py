@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the logic bench (rtl/tb/test_logic.py) in Icarus and prints its figures."""
+"""Runs the logic bench (rtl/tb/test_logic.py): the cases in Verilator, the reset test in Icarus."""
 
 import argparse
 import json
@@ -16,14 +16,14 @@ for path in (str(ROOT), str(TB)):
         sys.path.insert(0, path)
 CASES = ROOT / "tests" / "cases" / "logic" / "cases.toml"
 UNMATCHABLE = ("unmatchable_strong", "unmatchable_weak")
+BUILD_JOBS = 2
+# numpy's BLAS threads spin between calls and would be charged to every simulation
+QUIET_THREADS = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
 
 
 def sources():
     rtl = sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "lane_pkg.sv")
     return [ROOT / "rtl" / "lane_pkg.sv"] + rtl + [TB / "tb_top.sv"]
-
-
-
 
 
 def build(build_dir):
@@ -34,15 +34,31 @@ def build(build_dir):
     return runner
 
 
-def simulate(build_dir, test_dir, results, tests, settings, log_file=None):
-    """One Icarus run of the named cocotb tests of rtl/tb/test_logic.py."""
+def build_verilator(build_dir, log_file=None):
+    """The two-state build that runs the cases; the reset test needs Icarus's X and Z."""
+    import cocotb_tools.runner as runners
+
+    # The runner's make -j follows this module constant, not an argument.
+    runners.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    runner = runners.get_runner("verilator")
+
+    # tb_top's clock copies are delayed by variables that are often 0, so a real #0 must be kept
+    runner.build(sources=sources(), hdl_toplevel="tb_top", build_dir=build_dir,
+                 build_args=["--timing", "--sched-zero-delay"], timescale=("1ps", "1ps"),
+                 always=True, log_file=log_file)
+    return runner
+
+
+def simulate(build_dir, test_dir, results, tests, settings, log_file=None, simulator="icarus"):
+    """One run of the named cocotb tests of rtl/tb/test_logic.py."""
     from cocotb_tools.runner import get_runner
-    runner = get_runner("icarus")
+    runner = get_runner(simulator)
     test_dir.mkdir(parents=True, exist_ok=True)
     results.unlink(missing_ok=True)
     runner.test(test_module="test_logic", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog",
                 testcase=tests, build_dir=build_dir, test_dir=test_dir, timescale=("1ps", "1ps"),
-                log_file=log_file, extra_env=dict(settings, LOGIC_RESULTS=str(results)))
+                log_file=log_file,
+                extra_env=dict(settings, **QUIET_THREADS, LOGIC_RESULTS=str(results)))
 
 
 def rtl_checks(work):
@@ -73,43 +89,60 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", default="", help="comma-separated case names")
     parser.add_argument("--parts", type=int, default=2, help="simulations run side by side")
-    parser.add_argument("--worker", type=int, default=None, help=argparse.SUPPRESS)
+    parser.add_argument("--worker", default=None, help=argparse.SUPPRESS)
     parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
     args = parser.parse_args()
     base = Path(args.build).resolve()
-    build_dir = base / "sim_build"
+    settings = {"LOGIC_CASES": str(CASES), "LOGIC_ONLY": args.only}
 
+    if args.worker == "reset":
+        simulate(base / "sim_build", base / "reset", base / "reset.json", ["reset_unknowns"],
+                 settings)
+        return 0
     if args.worker is not None:
-        tests = ["reset_unknowns", "logic_cases"] if args.worker == 0 else ["logic_cases"]
-        simulate(build_dir, base / f"part{args.worker}", base / f"part{args.worker}.json", tests,
-                 {"LOGIC_CASES": str(CASES), "LOGIC_ONLY": args.only})
+        part = f"part{args.worker}"
+        simulate(base / "verilator_build", base / part, base / f"{part}.json", ["logic_cases"],
+                 settings, simulator="verilator")
         return 0
 
     names = [c["name"] for c in tomllib.loads(CASES.read_text())["case"]]
     if args.only:
         names = args.only.split(",")
     base.mkdir(parents=True, exist_ok=True)
-    for stale in base.glob("part*.json"):
-        stale.unlink()
-    build(build_dir)
-    parts = [p for p in part_of(names, max(1, args.parts)) if p]
-    workers = [subprocess.Popen([sys.executable, __file__, "--worker", str(k), "--build",
-                                 str(base), "--only", ",".join(p)],
-                                stdout=open(base / f"part{k}.log", "w"), stderr=subprocess.STDOUT)
-               for k, p in enumerate(parts)]
-    results = {"cases": {"rtl_synthesis": rtl_checks(base)}}
-    codes = [w.wait() for w in workers]
+    for stale in [*base.glob("part*.json"), base / "reset.json"]:
+        stale.unlink(missing_ok=True)
 
-    for k in range(len(parts)):
-        path = base / f"part{k}.json"
+    # BUILDS AND THE RESET TEST
+    def worker(name, log, only=""):
+        return subprocess.Popen([sys.executable, __file__, "--worker", name, "--build", str(base),
+                                 "--only", only],
+                                stdout=open(base / log, "w"), stderr=subprocess.STDOUT)
+
+    build(base / "sim_build")
+    codes = [worker("reset", "reset.log").wait()]
+    log = base / "verilator_build.log"
+    try:
+        build_verilator(base / "verilator_build", log)
+    except RuntimeError as error:
+        tail = " ".join(log.read_text().split()[-40:]) if log.exists() else ""
+        print(f"# the Verilator build failed ({error}): {tail}")
+        return 1
+
+    # CASES
+    parts = [p for p in part_of(names, max(1, args.parts)) if p]
+    workers = [worker(str(k), f"part{k}.log", ",".join(p)) for k, p in enumerate(parts)]
+    results = {"cases": {"rtl_synthesis": rtl_checks(base)}}
+    codes += [w.wait() for w in workers]
+
+    for path in [base / "reset.json"] + [base / f"part{k}.json" for k in range(len(parts))]:
         if path.exists():
             data = json.loads(path.read_text())
             results["cases"].update(data["cases"])
             results.update({key: v for key, v in data.items() if key != "cases"})
-    return report(results, ["rtl_synthesis"] + names, codes)
+    return report(results, ["rtl_synthesis"] + names, codes, base)
 
 
-def report(results, names, codes):
+def report(results, names, codes, base=None):
     failures = 0
     complete = True
     for name in names:
@@ -137,10 +170,15 @@ def report(results, names, codes):
         case = results["cases"].get(name)
         ok = case is not None and all(ok for _, ok, _ in case["checks"])
         print(f"case_{name} = {int(ok)}")
+    for name in names:
+        case = results["cases"].get(name) or {}
+        if "cpu_s" in case:
+            print(f"# {name}: {case['cpu_s']:.1f} CPU-s")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     if any(codes) or not complete:
-        print(f"# a simulation failed (exit codes {codes}); see build/logic/part*.log")
+        print(f"# a simulation failed (exit codes {codes}); see the logs in "
+              f"{base or 'the build folder'}")
         return 1
     return 0
 

@@ -77,6 +77,17 @@ def stop(ends):
         end.tasks = []
 
 
+def two_ends(dut, params_a, params_b):
+    """Both RTL ends on one wire, each receiving the other through its own model."""
+    a, b = End(dut, "a"), End(dut, "b")
+    a.attach(params_a, phase=0.3, seed=11, own_latency=11)
+    b.attach(params_b, phase=0.7, seed=12, own_latency=14)
+    a.partner, b.partner = b, a
+    dut.forward_a.value = 1
+    dut.forward_b.value = 1
+    return a, b
+
+
 async def codes_of(end):
     return {name: await end.read(name) for name in ("trim", "shp", "os_e", "os_o")}
 
@@ -244,12 +255,7 @@ async def case_block_params(dut, corners, case, checks):
 # SEEDS
 async def case_seeds(dut, corners, case, checks):
     params = corner_params(figures_of(corners, case))
-    a, b = End(dut, "a"), End(dut, "b")
-    a.attach(params, phase=0.3, seed=11, own_latency=11)
-    b.attach(params, phase=0.7, seed=12, own_latency=14)
-    a.partner, b.partner = b, a
-    dut.forward_a.value = 1
-    dut.forward_b.value = 1
+    a, b = two_ends(dut, params, params)
     await start(dut, [a, b], run_b=True)
 
     found = {}
@@ -334,12 +340,7 @@ async def case_two_ends(dut, corners, case, checks):
     params_a = corner_params(figures_of(corners, case))
     figures_b = figures_of(corners, case, "figures_b")
     params_b = corner_params(figures_b)
-    a, b = End(dut, "a"), End(dut, "b")
-    a.attach(params_a, phase=0.3, seed=11, own_latency=11)
-    b.attach(params_b, phase=0.7, seed=12, own_latency=14)
-    a.partner, b.partner = b, a
-    dut.forward_a.value = 1
-    dut.forward_b.value = 1
+    a, b = two_ends(dut, params_a, params_b)
     dut.tx_delay_b.value = 1250
     dut.rx_delay_a.value = 3125
     dut.rx_delay_b.value = 625

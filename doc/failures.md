@@ -607,8 +607,11 @@ bench (testbenches/timing.sp, schematic), run by hand with the sign-off command'
 
 ## Logic
 
-Figures are from the logic bench (`python3 rtl/tb/run.py`), the RTL in Icarus with its loops
-closed around the decision-level model on synthetic parameters (tests/cases/logic/cases.toml).
+Figures are from the logic bench (`python3 rtl/tb/run.py`), the RTL with its loops closed
+around the decision-level model on synthetic parameters (tests/cases/logic/cases.toml). The
+entries below were found with every case in Icarus. The cases now run in Verilator and the reset
+test alone in Icarus, because only that test needs X and Z. The bench run on commit 5b5e336
+(every case in Icarus) and the run after the move gave the same codes and checks in all 51 cases.
 
 1. **The shape loop ended on the wrong code (shp 1 for an echo matching at 3.5, tt).** Every
    shape measurement read d within 8/16 of a code of zero, so the loop stepped on by noise.
