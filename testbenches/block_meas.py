@@ -1,8 +1,11 @@
-"""Waveform measures shared by the hybrid's block benches (txdrv, replica, fe post scripts).
+"""Waveform measures and run-folder helpers shared by the hybrid's post scripts (txdrv, replica,
+fe and hybrid benches).
 
-Each function refuses input it cannot judge (MeasureError); a refusal is never a pass.
+Each function refuses input it cannot judge (MeasureError, or SimError for a run's files); a
+refusal is never a pass.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +14,37 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kusk.measure import MeasureError, _series, crossings, mean_power, sample  # noqa: E402,F401
+from kusk.spice import SimError  # noqa: E402
+
+
+def named_file(folder, codes, prefix):
+    """The waveform file that a deck names as cal_file in its codes file (folder/codes). A name
+    with a folder in it or without the bench's prefix is refused."""
+    path = Path(folder) / codes
+    if not path.exists():
+        raise SimError(f"the deck wrote no {codes}")
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == "cal_file" and value.strip():
+            name = value.strip()
+            if "/" in name or not name.startswith(prefix):
+                raise SimError(f"unexpected file name {name!r} in {codes}")
+            return Path(folder) / name
+    raise SimError(f"{codes} names no cal_file")
+
+
+def run_in_folder(main, argv=None):
+    """Calls main(folder) on $SIGNOFF_DIR or the first argument. A refusal or an unreadable run
+    prints one error line and exits with status 1."""
+    argv = sys.argv if argv is None else argv
+    try:
+        folder = os.environ.get("SIGNOFF_DIR") or (argv[1] if len(argv) > 1 else None)
+        if not folder:
+            raise SimError("no run folder: set SIGNOFF_DIR or name it")
+        main(Path(folder))
+    except (SimError, MeasureError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def window(t, v, start, stop):

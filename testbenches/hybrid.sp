@@ -85,60 +85,35 @@ cfpm fpad 0 98f
 .control
 set num_threads=1
 
-* An operating point after a transient starts from a wrong state here, so every analysis that
-* follows a transient comes after alterparam and reset, which keep the mismatch draw. Options are
-* set in the netlist because reset drops those set here. Operating points start without gmin
-* stepping, which costs about 60 % of the run; an analysis that finds none is run again with it,
-* because one mismatch sample's operating point failed on the replica's junction without it.
+* An operating point after a transient is wrong on this channel (its coupled lines seem to keep
+* the last transient's state), so every analysis that follows a transient comes after alterparam
+* and reset, which keep the mismatch draw. Options are set in the netlist because reset drops those
+* set here. Operating points start without gmin stepping, which costs about 60 % of the run; an
+* analysis that finds none is run again with it, because one mismatch sample's operating point
+* failed on the replica's junction without it.
 setplot const
-op
-strcmp fresh $curplot const
-if $fresh = 0
-  echo "retrying with gmin stepping"
-  option gminsteps=1
-  op
-  option gminsteps=0
-end
-let tmp = v(vdd)
-set vvs = "$&tmp"
-destroy all
-setplot const
-let vv = $vvs
+let vv = @vdd[dc]
+let nvv = -vv
 let half = vv/2
 let ui = 625e-12
 let farz = @vfz[dc]
 let dtr = vector(32)
 let dsh = vector(8)
 
-* FAR DRIVER: R_out at drv_z 7 from two operating points, then the code nearest 50 ohm
+* FAR DRIVER: R_out at drv_z 7 from the near end's static 1 and 0, then the code nearest 50 ohm
 setplot const
-op
+dc vofs 0 $&nvv $&nvv
 strcmp fresh $curplot const
 if $fresh = 0
   echo "retrying with gmin stepping"
   option gminsteps=1
-  op
+  dc vofs 0 $&nvv $&nvv
   option gminsteps=0
 end
-set fv1 = "$&v(fpad)"
-set fi1 = "$&i(vfi)"
-destroy all
-setplot const
-alter vofs dc = -vv
-setplot const
-op
-strcmp fresh $curplot const
-if $fresh = 0
-  echo "retrying with gmin stepping"
-  option gminsteps=1
-  op
-  option gminsteps=0
-end
-let tmp = ($fv1 - v(fpad))/($fi1 - i(vfi))
+let tmp = (v(fpad)[0] - v(fpad)[1])/(i(vfi)[0] - i(vfi)[1])
 set rfs = "$&tmp"
 destroy all
 setplot const
-alter vofs dc = 0
 let rfar7 = abs($rfs)
 let zc = floor(((148 + 5*7)*rfar7/50 - 148)/5 + 0.5)
 if zc < 0
@@ -168,115 +143,115 @@ alter vf0 dc = (fc - 8*b3 - 4*b2 - 2*b1)*vv
 alterparam cz = $&zc
 alterparam cf = $&fc
 
-* STRENGTH: c1 - c0 from the static levels near 1 and near 0; two codes give the slope, then the
-* search steps from the estimate until c1 - c0 changes sign between neighbours, keeping the better
-let round = 0
+* STRENGTH: c1 - c0 from the static levels near 1 and near 0, to a sign change between neighbouring
+* codes, keeping the better. Each probe goes to the code below the zero of the line through the last
+* two (the first with 6 mV a code), inside the codes still open
+let lo = -1
+let hi = 32
 let cc = 16
-let lastc = -1
-let trim = -1
-while round < 9
+let prev = -1
+let probes = 0
+while hi - lo > 1
   setplot const
   let b4 = floor(cc/16)
   let b3 = floor((cc - 16*b4)/8)
   let b2 = floor((cc - 16*b4 - 8*b3)/4)
   let b1 = floor((cc - 16*b4 - 8*b3 - 4*b2)/2)
-  let b0 = cc - 16*b4 - 8*b3 - 4*b2 - 2*b1
   alter vt4 dc = b4*vv
   alter vt3 dc = b3*vv
   alter vt2 dc = b2*vv
   alter vt1 dc = b1*vv
-  alter vt0 dc = b0*vv
-  alter vofs dc = 0
-  setplot const
-  op
+  alter vt0 dc = (cc - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vv
+  dc vofs 0 $&nvv $&nvv
   strcmp fresh $curplot const
   if $fresh = 0
     echo "retrying with gmin stepping"
     option gminsteps=1
-    op
+    dc vofs 0 $&nvv $&nvv
     option gminsteps=0
   end
-  set fv1 = "$&v(fpad)"
-  set fi1 = "$&i(vfi)"
-  let tmpd = v(vsp) - v(vsn)
-  set d1s = "$&tmpd"
-  destroy all
-  alter vofs dc = -vv
-  setplot const
-  op
-  strcmp fresh $curplot const
-  if $fresh = 0
-    echo "retrying with gmin stepping"
-    option gminsteps=1
-    op
-    option gminsteps=0
-  end
-  let tmpd = 1000*($d1s - (v(vsp) - v(vsn)))
-  let tmpr = ($fv1 - v(fpad))/($fi1 - i(vfi))
+  let y = v(vsp) - v(vsn)
+  let tmpd = 1000*(y[0] - y[1])
+  let tmpr = (v(fpad)[0] - v(fpad)[1])/(i(vfi)[0] - i(vfi)[1])
   set dds = "$&tmpd"
   set rcs = "$&tmpr"
   destroy all
   setplot const
-  alter vofs dc = 0
   let rfar = abs($rcs)
   let dtr[cc] = $dds
   let dshow = dtr[cc]
   echo "trim $&cc: c1 - c0 = $&dshow mV"
-  if round = 0
-    let next = 8
-    if dtr[cc] > 0
-      let next = 24
+  if dtr[cc] < 0
+    let hi = cc
+  else
+    let lo = cc
+  end
+  let probes = probes + 1
+  let slope = 6
+  if prev >= 0
+    if (dtr[prev] - dtr[cc])/(cc - prev) > 0
+      let slope = (dtr[prev] - dtr[cc])/(cc - prev)
     end
   end
-  if round = 1
-    let next = floor(16 - dtr[16]*(cc - 16)/(dtr[cc] - dtr[16]))
-  end
-  if round > 1
-    if lastc >= 0
-      if dtr[cc]*dtr[lastc] <= 0
-        let trim = cc
-        if abs(dtr[lastc]) < abs(dtr[cc])
-          let trim = lastc
-        end
-        break
-      end
-    end
-    let lastc = cc
-    let next = cc - 1
-    if dtr[cc] > 0
-      let next = cc + 1
+  let zero = cc + dtr[cc]/slope
+  if lo >= 0
+    if hi <= 31
+      let zero = lo + dtr[lo]*(hi - lo)/(dtr[lo] - dtr[hi])
     end
   end
-  if next < 0
-    let next = 0
+  let prev = cc
+  let cc = floor(zero)
+  if cc <= lo
+    let cc = lo + 1
   end
-  if next > 31
-    let next = 31
+  if cc >= hi
+    let cc = hi - 1
   end
-  if round > 1
-    if next = cc
-      let trim = cc
-      break
-    end
-  end
-  let cc = next
-  let round = round + 1
 end
-if trim < 0
-  let trim = cc
+let trim = hi
+if hi > 31
+  let trim = lo
 end
+if lo >= 0
+  if hi <= 31
+    if abs(dtr[lo]) < abs(dtr[hi])
+      let trim = lo
+    end
+  end
+end
+let b4 = floor(trim/16)
+let b3 = floor((trim - 16*b4)/8)
+let b2 = floor((trim - 16*b4 - 8*b3)/4)
+let b1 = floor((trim - 16*b4 - 8*b3 - 4*b2)/2)
+alter vt4 dc = b4*vv
+alter vt3 dc = b3*vv
+alter vt2 dc = b2*vv
+alter vt1 dc = b1*vv
+alter vt0 dc = (trim - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vv
 alterparam ct = $&trim
+echo "trim_probes = $&probes"
 
-* SHAPE: the logic's offset-free difference after rising and falling edges, bisected on its sign;
-* the better of the two codes around the sign change is kept
+* SHAPE: the logic's offset-free difference after rising and falling edges, to a sign change between
+* neighbouring codes, keeping the better of the two. The probes follow the strength search's rule
+* (the first line with 4 mV a code). The first probe follows operating points only, so it needs no
+* reload
 let lo = -1
 let hi = 8
+let ss = 3
+let prev = -1
 let probes = 0
 while hi - lo > 1
   setplot const
-  let ss = floor((lo + hi)/2)
   alterparam cs = $&ss
-  reset
+  if probes > 0
+    reset
+  else
+    let s2 = floor(ss/4)
+    let s1 = floor((ss - 4*s2)/2)
+    alter vs2 dc = s2*vv
+    alter vs1 dc = s1*vv
+    alter vs0 dc = (ss - 4*s2 - 2*s1)*vv
+  end
   setplot const
   tran 5p 9.2n 0 20p
   strcmp fresh $curplot const
@@ -316,6 +291,26 @@ while hi - lo > 1
     let lo = ss
   end
   let probes = probes + 1
+  let slope = 4
+  if prev >= 0
+    if (dsh[ss] - dsh[prev])/(ss - prev) > 0
+      let slope = (dsh[ss] - dsh[prev])/(ss - prev)
+    end
+  end
+  let zero = ss - dsh[ss]/slope
+  if lo >= 0
+    if hi <= 7
+      let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
+    end
+  end
+  let prev = ss
+  let ss = floor(zero)
+  if ss <= lo
+    let ss = lo + 1
+  end
+  if ss >= hi
+    let ss = hi - 1
+  end
 end
 let shp = hi
 if hi > 7

@@ -7,33 +7,34 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vddb vddb 0 {vdd}
 ib vddb ibias 50u
+.options klu gminsteps=0
 
-* OPERATING POINTS: one swept index sc sets the near state, the trim offset and DC test currents into
-* pad and rep, so a DC sweep walks them from one solution to the next (0: near 0; 1, 2: trim 8 at near
-* 0 and 1; 3: near 1; 4, 5: pad and rep currents at near 1; 6, 7: rep and pad currents at near 0;
-* 8: near 0 again; the trim search moves points 1 and 2 to one code below). At sc = -1 the near end
-* sends the shape search's pattern
+* OPERATING POINTS: one swept index sc sets the near state and DC test currents into pad and rep, so
+* a DC sweep walks them from one solution to the next (0: near 0; 1: near 1; 2, 3: pad and rep
+* currents at near 1; 4, 5: rep and pad currents at near 0; 6: near 0 again). At sc = -1 the near end
+* sends the shape search's pattern. A B source's pwl goes on along its end segments, and two in one
+* expression read wrong, so each table has one source and ends flat where the index can reach
 vsc sc 0 -1
 vpat pat 0 pwl(0 {vdd} {t1} {vdd} {t1+30p} 0 {t1+6*ui} 0 {t1+6*ui+30p} {vdd})
-bdin din 0 v = v(sc) < -0.5 ? v(pat) : {vdd}*pwl(v(sc), 0,0, 1,0, 2,1, 5,1, 6,0, 8,0)
-vtrm trm 0 16
-vtof tof 0 -8                $ trim offset of points 1 and 2
-btc tc 0 v = v(trm) + v(tof)*pwl(v(sc), 0,0, 1,1, 2,1, 3,0, 8,0)
+bsend send 0 v = pwl(v(sc), -2,1, -1,1, 0,0, 1,0)
+blev lev 0 v = {vdd}*pwl(v(sc), -1,0, 0,0, 1,1, 3,1, 4,0, 6,0, 7,0)
+bdin din 0 v = v(send)*v(pat) + (1 - v(send))*v(lev)
 vdip dip 0 1m                $ test current into pad in A, as a voltage the control block can read
 vdir dir 0 0.25m             $ test current into rep
-bip 0 pad i = v(dip)*pwl(v(sc), 0,0, 3,0, 4,1, 5,0, 6,0, 7,1, 8,0)
-bir 0 rep i = v(dir)*pwl(v(sc), 0,0, 4,0, 5,1, 6,1, 7,0, 8,0)
+bip 0 pad i = v(dip)*pwl(v(sc), -1,0, 1,0, 2,1, 3,0, 4,0, 5,1, 6,0)
+bir 0 rep i = v(dir)*pwl(v(sc), -1,0, 2,0, 3,1, 4,1, 5,0, 6,0)
 
 * AC EXCITATION: Norton currents of the own step into pad and rep, set from the operating points
 iacp 0 pad dc 0 ac 0
 iacr 0 rep dc 0 ac 0
 
-* CODES
-bt4 trim4 0 v = {vdd}*floor((v(tc) + 0.5)/16)
-bt3 trim3 0 v = {vdd}*(floor((v(tc) + 0.5)/8) - 2*floor((v(tc) + 0.5)/16))
-bt2 trim2 0 v = {vdd}*(floor((v(tc) + 0.5)/4) - 2*floor((v(tc) + 0.5)/8))
-bt1 trim1 0 v = {vdd}*(floor((v(tc) + 0.5)/2) - 2*floor((v(tc) + 0.5)/4))
-bt0 trim0 0 v = {vdd}*(floor(v(tc) + 0.5) - 2*floor((v(tc) + 0.5)/2))
+* CODES (the trim bits are plain sources set by alter: bits from expressions of a swept source made
+* every operating point's source stepping walk the codes)
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
 vz3 drv_z3 0 0
 vz2 drv_z2 0 {vdd}
 vz1 drv_z1 0 {vdd}
@@ -92,13 +93,26 @@ cfpm fpad 0 98f
 
 .control
 set num_threads=1
-option noinit
-option noopiter
 
-* FAR END CODE: its park-mid resistance at drv_z 7 from a test current at its pad, then legs counted
+* FAR END CODE: its park-mid resistance at drv_z 7 from a test current at its pad, then legs counted.
+* An analysis that leaves no plot is run again with gmin stepping
+setplot const
 dc itf 0 1m 1m
+strcmp fresh $curplot const
+if $fresh = 0
+  echo "retrying with gmin stepping"
+  option gminsteps=1
+  dc itf 0 1m 1m
+  option gminsteps=0
+end
 let vh = v(vdd)[0]
 let rfar7 = abs((v(fpad)[1] - v(fpad)[0])/(i(vfi)[1] - i(vfi)[0]))
+set vhs = "$&vh"
+set rfs = "$&rfar7"
+destroy all
+setplot const
+let vh = $vhs
+let rfar7 = $rfs
 let zc = floor(((148 + 5*7)*rfar7/50 - 148)/5 + 0.5)
 if zc < 0
   let zc = 0
@@ -109,92 +123,155 @@ end
 let b3 = floor(zc/8 + 1e-6)
 let b2 = floor(zc/4 + 1e-6) - 2*b3
 let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
-let b0 = zc - 8*b3 - 4*b2 - 2*b1
 alter vz3 dc = b3*vh
 alter vz2 dc = b2*vh
 alter vz1 dc = b1*vh
-alter vz0 dc = b0*vh
+alter vz0 dc = (zc - 8*b3 - 4*b2 - 2*b1)*vh
 echo "far end park-mid resistance at drv_z 7: $&rfar7 ohm; drv_z $&zc"
-set vhs = "$&vh"
-set zcs = "$&zc"
 
-* STRENGTH: c1 - c0 at the slicer input at trims 16 and 8 gives an estimate; then pairs of neighbouring
-* codes are measured until c1 - c0 changes sign between them, keeping the better, as the hybrid bench's
-* search ends. The front-end compresses a large c1 - c0, so the first estimate alone can be codes off
-dc vsc 0 3 1
-let y = v(vsp) - v(vsn)
-let d16 = y[3] - y[0]
-let d8 = y[2] - y[1]
-let est = 16 - 8*d16/(d16 - d8)
-echo "c1 - c0 at the slicer input at trim 16: $&d16 V, at trim 8: $&d8 V"
-set ests = "$&est"
-alter vtof dc = -1
-setplot const
-let round = 0
-let trim = -1
-while round < 4
+* STRENGTH: c1 - c0 at the slicer input from the static levels, to a sign change between
+* neighbouring codes, keeping the better, as the hybrid bench's search ends. Each probe goes to the
+* code below the zero of the line through the last two (the first with 6 mV a code), inside the
+* codes still open. Separate operating points cost half of a sweep through them, whose steps of the
+* near state fall back to stepping
+let dtr = vector(32)
+let yv = vector(2)
+let lo = -1
+let hi = 32
+let cc = 16
+let prev = -1
+let probes = 0
+while hi - lo > 1
   setplot const
-  let est = $ests
-  let cc = floor(est + 1)
-  if cc < 1
-    let cc = 1
-  end
-  if cc > 31
-    let cc = 31
-  end
-  alter vtrm dc = cc
-  dc vsc 0 3 1
-  let y = v(vsp) - v(vsn)
-  let dhi = y[3] - y[0]
-  let dlo = y[2] - y[1]
-  let clo = cc - 1
-  echo "trim $&cc: c1 - c0 = $&dhi V; trim $&clo: $&dlo V"
-  if dhi*dlo <= 0
-    let nt = cc
-    if abs(dlo) < abs(dhi)
-      let nt = clo
-    end
-    set trims = "$&nt"
+  let b4 = floor(cc/16 + 1e-6)
+  let b3 = floor(cc/8 + 1e-6) - 2*b4
+  let b2 = floor(cc/4 + 1e-6) - 4*b4 - 2*b3
+  let b1 = floor(cc/2 + 1e-6) - 8*b4 - 4*b3 - 2*b2
+  alter vt4 dc = b4*vh
+  alter vt3 dc = b3*vh
+  alter vt2 dc = b2*vh
+  alter vt1 dc = b1*vh
+  alter vt0 dc = (cc - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vh
+  let pt = 0
+  while pt <= 1
+    alter vsc dc = pt
     setplot const
-    let trim = $trims
-    break
+    op
+    strcmp fresh $curplot const
+    if $fresh = 0
+      echo "retrying with gmin stepping"
+      option gminsteps=1
+      op
+      option gminsteps=0
+    end
+    let tmp = v(vsp) - v(vsn)
+    set ys = "$&tmp"
+    destroy all
+    setplot const
+    let yv[pt] = $ys
+    let pt = pt + 1
   end
-  let est = cc - dhi/(dhi - dlo)
-  set ests = "$&est"
-  let nt = cc
-  if abs(dlo) < abs(dhi)
-    let nt = clo
+  let dtr[cc] = 1000*(yv[1] - yv[0])
+  let dshow = dtr[cc]
+  echo "trim $&cc: c1 - c0 = $&dshow mV"
+  if dtr[cc] < 0
+    let hi = cc
+  else
+    let lo = cc
   end
-  set trims = "$&nt"
-  setplot const
-  let trim = $trims
-  let round = round + 1
+  let probes = probes + 1
+  let slope = 6
+  if prev >= 0
+    if (dtr[prev] - dtr[cc])/(cc - prev) > 0
+      let slope = (dtr[prev] - dtr[cc])/(cc - prev)
+    end
+  end
+  let zero = cc + dtr[cc]/slope
+  if lo >= 0
+    if hi <= 31
+      let zero = lo + dtr[lo]*(hi - lo)/(dtr[lo] - dtr[hi])
+    end
+  end
+  let prev = cc
+  let cc = floor(zero)
+  if cc <= lo
+    let cc = lo + 1
+  end
+  if cc >= hi
+    let cc = hi - 1
+  end
+end
+let trim = hi
+if hi > 31
+  let trim = lo
+end
+if lo >= 0
+  if hi <= 31
+    if abs(dtr[lo]) < abs(dtr[hi])
+      let trim = lo
+    end
+  end
 end
 echo "trim_code = $&trim"
-set trims = "$&trim"
-alter vtrm dc = trim
+echo "trim_probes = $&probes"
+let b4 = floor(trim/16 + 1e-6)
+let b3 = floor(trim/8 + 1e-6) - 2*b4
+let b2 = floor(trim/4 + 1e-6) - 4*b4 - 2*b3
+let b1 = floor(trim/2 + 1e-6) - 8*b4 - 4*b3 - 2*b2
+let b0 = trim - 16*b4 - 8*b3 - 4*b2 - 2*b1
+alter vt4 dc = b4*vh
+alter vt3 dc = b3*vh
+alter vt2 dc = b2*vh
+alter vt1 dc = b1*vh
+alter vt0 dc = b0*vh
+set tbs = ( "$&b4" "$&b3" "$&b2" "$&b1" "$&b0" )
 alter vsc dc = -1
-destroy all
 
 * SHAPE: the hybrid bench's search, the logic's offset-free difference after rising and falling edges
-* bisected on its sign, keeping the better of the two codes around the change. A transient after a
-* transient starts from the right state in this deck, so codes are set by alter without a reset
-setplot const
-let half = $vhs/2
+* from pattern runs, to a sign change between neighbouring codes, keeping the better of the two. The
+* probes follow the trim search's rule (the first line with 4 mV a code). An operating point after a
+* transient is wrong on this channel (pad at 2.09 V; its coupled lines seem to keep the last
+* transient's state), so every probe after the first follows a reload and the codes are set again
+let half = vh/2
 let ui = 625e-12
-let trim = $trims
 let dsh = vector(8)
 let lo = -1
 let hi = 8
+let ss = 3
+let prev = -1
+let probes = 0
 while hi - lo > 1
   setplot const
-  let ss = floor((lo + hi)/2)
+  if probes > 0
+    reset
+    let b3 = floor(zc/8 + 1e-6)
+    let b2 = floor(zc/4 + 1e-6) - 2*b3
+    let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
+    alter vz3 dc = b3*vh
+    alter vz2 dc = b2*vh
+    alter vz1 dc = b1*vh
+    alter vz0 dc = (zc - 8*b3 - 4*b2 - 2*b1)*vh
+    alter vt4 dc = $tbs[1]*vh
+    alter vt3 dc = $tbs[2]*vh
+    alter vt2 dc = $tbs[3]*vh
+    alter vt1 dc = $tbs[4]*vh
+    alter vt0 dc = $tbs[5]*vh
+    alter vsc dc = -1
+  end
   let s2 = floor(ss/4 + 1e-6)
   let s1 = floor(ss/2 + 1e-6) - 2*s2
-  alter vs2 dc = s2*$vhs
-  alter vs1 dc = s1*$vhs
-  alter vs0 dc = (ss - 4*s2 - 2*s1)*$vhs
+  alter vs2 dc = s2*vh
+  alter vs1 dc = s1*vh
+  alter vs0 dc = (ss - 4*s2 - 2*s1)*vh
+  setplot const
   tran 5p 8n 0 20p
+  strcmp fresh $curplot const
+  if $fresh = 0
+    echo "retrying with gmin stepping"
+    option gminsteps=1
+    tran 5p 8n 0 20p
+    option gminsteps=0
+  end
   meas tran tfall when v(pad)=$&half fall=1
   meas tran trise when v(pad)=$&half rise=1
   let te_f = tfall + 1.25*ui
@@ -218,44 +295,76 @@ while hi - lo > 1
   else
     let lo = ss
   end
+  let probes = probes + 1
+  let slope = 4
+  if prev >= 0
+    if (dsh[ss] - dsh[prev])/(ss - prev) > 0
+      let slope = (dsh[ss] - dsh[prev])/(ss - prev)
+    end
+  end
+  let zero = ss - dsh[ss]/slope
+  if lo >= 0
+    if hi <= 7
+      let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
+    end
+  end
+  let prev = ss
+  let ss = floor(zero)
+  if ss <= lo
+    let ss = lo + 1
+  end
+  if ss >= hi
+    let ss = hi - 1
+  end
 end
-let best = hi
+let shp = hi
 if hi > 7
-  let best = lo
+  let shp = lo
 end
 if lo >= 0
   if hi <= 7
     if abs(dsh[lo]) < abs(dsh[hi])
-      let best = lo
+      let shp = lo
     end
   end
 end
-echo "shp_code = $&best"
+echo "shp_code = $&shp"
+echo "shape_probes = $&probes"
 
-* An operating point after a transient starts from a wrong state here (as in the hybrid bench), so
-* the circuit is reloaded and the codes set again before the operating points and AC runs
+* The circuit is reloaded and the codes set again before the operating points and AC runs. Their
+* reltol is tight because the Norton currents come from differences of operating points, which at
+* 1e-3 moved both AC figures by 0.035 dB
 reset
+option reltol=1e-6
 setplot const
-let zc = $zcs
 let b3 = floor(zc/8 + 1e-6)
 let b2 = floor(zc/4 + 1e-6) - 2*b3
 let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
-alter vz3 dc = b3*$vhs
-alter vz2 dc = b2*$vhs
-alter vz1 dc = b1*$vhs
-alter vz0 dc = (zc - 8*b3 - 4*b2 - 2*b1)*$vhs
-alter vtrm dc = trim
-let s2 = floor(best/4 + 1e-6)
-let s1 = floor(best/2 + 1e-6) - 2*s2
-alter vs2 dc = s2*$vhs
-alter vs1 dc = s1*$vhs
-alter vs0 dc = (best - 4*s2 - 2*s1)*$vhs
-option noinit
-option noopiter
+alter vz3 dc = b3*vh
+alter vz2 dc = b2*vh
+alter vz1 dc = b1*vh
+alter vz0 dc = (zc - 8*b3 - 4*b2 - 2*b1)*vh
+alter vt4 dc = $tbs[1]*vh
+alter vt3 dc = $tbs[2]*vh
+alter vt2 dc = $tbs[3]*vh
+alter vt1 dc = $tbs[4]*vh
+alter vt0 dc = $tbs[5]*vh
+let s2 = floor(shp/4 + 1e-6)
+let s1 = floor(shp/2 + 1e-6) - 2*s2
+alter vs2 dc = s2*vh
+alter vs1 dc = s1*vh
+alter vs0 dc = (shp - 4*s2 - 2*s1)*vh
 
 * NORTON CURRENTS: the step's levels and the DC impedances at each near state, so that the AC
 * response at low frequency equals the static step of pad and of rep
-dc vsc 3 8 1
+dc vsc 1 6 1
+strcmp fresh $curplot const
+if $fresh = 0
+  echo "retrying with gmin stepping"
+  option gminsteps=1
+  dc vsc 1 6 1
+  option gminsteps=0
+end
 let vp = v(pad)
 let vr = v(rep)
 let dip = v(dip)[0]
@@ -298,7 +407,7 @@ while kk < 2
     set ips = $ip1s
     set irs = $ir1s
   end
-  alter vsc dc = 3*kk
+  alter vsc dc = kk
   let sgp = 90*(1 - $ips/abs($ips))
   let sgr = 90*(1 - $irs/abs($irs))
   alter @iacp[acmag] = abs($ips)
@@ -317,7 +426,7 @@ while kk < 2
   setplot const
   let rejn[kk] = $rejs
   let terrn[kk] = $tres
-  echo "near $&kk at shp $&best: residual $rejs dB under the pad's share, rep/pad against E(f) $tres dB"
+  echo "near $&kk at shp $&shp: residual $rejs dB under the pad's share, rep/pad against E(f) $tres dB"
   let kk = kk + 1
 end
 let shaping_rejection_db = min(rejn[0], rejn[1])

@@ -1,50 +1,36 @@
 """Echo rejection of the hybrid bench's runs (testbenches/hybrid.sp), worst over the phase."""
 
-import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kusk import hybrid_meas, measure  # noqa: E402
-from kusk.spice import SimError, read_wrdata  # noqa: E402
+import block_meas as m  # noqa: E402
+from kusk import hybrid_meas  # noqa: E402
+from kusk.spice import read_wrdata  # noqa: E402
 
 UI = 625e-12
 NAMES = ["v(vsp)", "v(vsn)", "v(pad)", "v(rep)"]
 
 
-def cal_file(folder):
-    """The calibrated run's file, as the deck names it in hybrid_codes.txt."""
-    path = folder / "hybrid_codes.txt"
-    if not path.exists():
-        raise SimError("the deck wrote no hybrid_codes.txt")
-    for line in path.read_text().splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == "cal_file" and value.strip():
-            name = value.strip()
-            if "/" in name or not name.startswith("hybrid_"):
-                raise SimError(f"unexpected calibrated file name {name!r}")
-            return folder / name
-    raise SimError("hybrid_codes.txt names no cal_file")
-
-
 def main(folder):
     off = read_wrdata(folder / "hybrid_off.txt", NAMES)
-    cal = read_wrdata(cal_file(folder), NAMES)
+    cal = read_wrdata(m.named_file(folder, "hybrid_codes.txt", "hybrid_"), NAMES)
     kick = read_wrdata(folder / "hybrid_kick.txt", ["v(vsp)", "v(vsn)", "v(cke)", "v(cko)"])
     mid = 0.5 * (cal["v(pad)"].max() + cal["v(pad)"].min())
-    edges = [measure.crossings(cal["time"], cal["v(pad)"], mid, edge) for edge in ("fall", "rise")]
+    edges = [m.crossings(cal["time"], cal["v(pad)"], mid, edge) for edge in ("fall", "rise")]
     if any(len(e) != 1 for e in edges):
-        raise measure.MeasureError("the calibrated run has not exactly one falling and one rising own edge")
+        raise m.MeasureError("the calibrated run has not exactly one falling and one rising own edge")
     edges = [float(e[0]) for e in edges]
 
     # slicers' kick: each slicer at its own clock's rising edges, after its first clocked period
     level = 0.5 * kick["v(cke)"].max()
     spreads = []
     for node in ("v(cke)", "v(cko)"):
-        rises = measure.crossings(kick["time"], kick[node], level, "rise")[1:]
+        rises = m.crossings(kick["time"], kick[node], level, "rise")[1:]
         if len(rises) < 2:
-            raise measure.MeasureError(f"the kick run clocked {node} fewer than three times")
+            raise m.MeasureError(f"the kick run clocked {node} fewer than three times")
         spreads.append(hybrid_meas.kick_bound(cal["time"], cal["v(vsp)"] - cal["v(vsn)"],
                                               kick["time"], kick["v(vsp)"] - kick["v(vsn)"], rises))
     kick_v = max(spreads)
@@ -60,11 +46,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-        if not folder:
-            raise SimError("no run folder: set SIGNOFF_DIR or name it")
-        main(Path(folder))
-    except (SimError, measure.MeasureError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    m.run_in_folder(main)

@@ -1,38 +1,32 @@
 replica bench: strength per trim code, trim and shape searched at the slicer input, swing and skew against the pad, rep_en off, power
 .include channel/channel.sp
 .param ui=625p t1=0.2n
+.param copies=1
 
-* Trim bits of a code c = n + f (0 <= f < 1): each bit moves linearly from its value at n to its value
-* at n + 1, so a DC sweep in half codes reaches every code in small steps. Whole-code jumps of
-* several bits do not converge at ss_hot and fall back to gmin stepping at every point.
+* The strength copies and the bench circuit are loaded in turn (.if on copies, alterparam and
+* reset), because the copies made every transient a third slower
+.options klu gminsteps=0
+
+* Trim bits of a copy's code c = n + f (0 <= f < 1): each bit moves linearly from its value at n to
+* its value at n + 1, so a DC sweep in half codes reaches every code in small steps. Whole-code
+* jumps of several bits do not converge at ss_hot and fall back to gmin stepping at every point.
 .func tbit(n, f, w) {(floor(n/w + 1e-6) - 2*floor(n/(2*w) + 1e-6))*(1 - f) + (floor((n + 1)/w + 1e-6) - 2*floor((n + 1)/(2*w) + 1e-6))*f}
 
-* SUPPLIES
+* SUPPLIES AND SHARED CODES
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdr vdr 0 {vdd}
-vddb vddb 0 {vdd}
-ib vddb ibias 50u
-
-* OPERATING POINTS: one swept index sc, in half steps (-1: transients; 0-3: the replica at trims
-* 16 and 15 at near 0 and 1; 4, 5: rep_en off at near 1 and 0; 6-37: the strength copies at codes
-* 0-31, off everywhere else)
 vsc sc 0 -1
-bofs din din0 v = {vdd}*pwl(v(sc), -1,0, 0,-1, 1,-1, 2,0, 4,0, 5,-1)
-vtrm trm 0 16
-btm tm 0 v = v(trm) + pwl(v(sc), 0,0, 1,-1, 2,-1, 3,0)
-bren rep_en 0 v = {vdd}*pwl(v(sc), 3,1, 4,0, 5,0, 6,1)
-btc tc 0 v = pwl(v(sc), 6,0, 37,31)
-brenc renc 0 v = {vdd}*pwl(v(sc), 5,0, 6,1)
+vs2 shp2 0 0
+vs1 shp1 0 {vdd}
+vs0 shp0 0 {vdd}
+vm1 mode1 0 0
+vm0 mode0 0 0
 
-* CODES
-bml ml 0 v = floor(v(tm))
-bmf mf 0 v = v(tm) - floor(v(tm))
-bt0 trim0 0 v = {vdd}*tbit(v(ml), v(mf), 1)
-bt1 trim1 0 v = {vdd}*tbit(v(ml), v(mf), 2)
-bt2 trim2 0 v = {vdd}*tbit(v(ml), v(mf), 4)
-bt3 trim3 0 v = {vdd}*tbit(v(ml), v(mf), 8)
-bt4 trim4 0 v = {vdd}*tbit(v(ml), v(mf), 16)
+.if (copies == 1)
+
+* STRENGTH: legs alone with rep held at vdd/2, copy a sending 1 and copy b sending 0, at trim
+* code 2*sc in half codes
+btc tc 0 v = pwl(v(sc), 0,0, 31,31)
 bcl cl 0 v = floor(v(tc))
 bcf cf 0 v = v(tc) - floor(v(tc))
 bc0 ctrim0 0 v = {vdd}*tbit(v(cl), v(cf), 1)
@@ -40,20 +34,7 @@ bc1 ctrim1 0 v = {vdd}*tbit(v(cl), v(cf), 2)
 bc2 ctrim2 0 v = {vdd}*tbit(v(cl), v(cf), 4)
 bc3 ctrim3 0 v = {vdd}*tbit(v(cl), v(cf), 8)
 bc4 ctrim4 0 v = {vdd}*tbit(v(cl), v(cf), 16)
-vz3 drv_z3 0 0
-vz2 drv_z2 0 {vdd}
-vz1 drv_z1 0 {vdd}
-vz0 drv_z0 0 {vdd}
-vs2 shp2 0 0
-vs1 shp1 0 {vdd}
-vs0 shp0 0 {vdd}
-vm1 mode1 0 0
-vm0 mode0 0 0
-vfm1 fmode1 0 {vdd}
-vfe fe_en 0 {vdd}
-vos4 os4 0 {vdd}
-
-* STRENGTH: legs alone with rep held at vdd/2, copy a sending 1 and copy b sending 0
+vrenc renc 0 {vdd}
 vpga pga 0 0
 vnga nga 0 0
 xrepa pga nga renc ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 shp2 shp1 shp0 mode1 mode0 repa vdd vss repdrv
@@ -62,6 +43,33 @@ vpgb pgb 0 {vdd}
 vngb ngb 0 {vdd}
 xrepb pgb ngb renc ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 shp2 shp1 shp0 mode1 mode0 repb vdd vss repdrv
 vrb repb 0 {vdd/2}
+
+.else
+
+* SUPPLIES OF THE BENCH CIRCUIT
+vdr vdr 0 {vdd}
+vddb vddb 0 {vdd}
+ib vddb ibias 50u
+
+* NEAR STATE AND REPLICA ENABLE from one swept index sc (-1: transients; 0, 1: near 0 and 1;
+* 2, 3: rep_en off at near 1 and 0). The trim bits are plain sources set by alter: bits from
+* expressions of a swept source made every operating point's source stepping walk the codes
+bofs din din0 v = {vdd}*pwl(v(sc), -1,0, 0,-1, 1,0, 2,0, 3,-1)
+bren rep_en 0 v = {vdd}*pwl(v(sc), -1,1, 1,1, 2,0, 3,0)
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* CODES
+vz3 drv_z3 0 0
+vz2 drv_z2 0 {vdd}
+vz1 drv_z1 0 {vdd}
+vz0 drv_z0 0 {vdd}
+vfm1 fmode1 0 {vdd}
+vfe fe_en 0 {vdd}
+vos4 os4 0 {vdd}
 
 * NEAR DATA: static 1, then 0^6 1^6 on the UI grid, as in the hybrid bench
 vsrc din0 0 pwl(0 {vdd} {t1} {vdd} {t1+30p} 0 {t1+6*ui} 0 {t1+6*ui+30p} {vdd})
@@ -96,44 +104,23 @@ xfar vss fmode1 vss drv_z3 drv_z2 drv_z1 drv_z0 fpadd fpg fng ftr vdd vss txdrv
 xfesd fpad vdd vss pad_esd
 cfpm fpad 0 98f
 
+.endif
+
 .control
 set num_threads=1
-option noinit
-option noopiter
 
-* FAR END CODE: its park-mid resistance at drv_z 7 from a test current at its pad, then legs counted
-dc itf 0 1m 1m
+* STRENGTH: output conductance of the legs as a share of code 16's, from the copies alone. They keep
+* gmin stepping, since alone at ss_hot they stop on a NaN at the replica's junction without it. The
+* tight reltol is for the half-code walk, which otherwise leaves the whole codes 0.4 % of a step off
+option gminsteps=1 reltol=1e-6
+dc vsc 0 31 0.5
 let vh = v(vdd)[0]
-let rfar7 = abs((v(fpad)[1] - v(fpad)[0])/(i(vfi)[1] - i(vfi)[0]))
-let zc = floor(((148 + 5*7)*rfar7/50 - 148)/5 + 0.5)
-if zc < 0
-  let zc = 0
-end
-if zc > 15
-  let zc = 15
-end
-let b3 = floor(zc/8 + 1e-6)
-let b2 = floor(zc/4 + 1e-6) - 2*b3
-let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
-let b0 = zc - 8*b3 - 4*b2 - 2*b1
-alter vz3 dc = b3*vh
-alter vz2 dc = b2*vh
-alter vz1 dc = b1*vh
-alter vz0 dc = b0*vh
-echo "far end park-mid resistance at drv_z 7: $&rfar7 ohm; drv_z $&zc"
-set vhs = "$&vh"
-set zcs = "$&zc"
-
-* SWEEP OF THE OPERATING POINTS: index 2 sc
-dc vsc 0 37 0.5
-
-* STRENGTH: output conductance of the legs as a share of code 16's
 let gpu = vector(32)
 let gpd = vector(32)
 let kk = 0
 while kk < 32
-  let gpu[kk] = abs(i(vra)[12 + 2*kk]/(v(vdd)[12 + 2*kk] - v(repa)[12 + 2*kk]))
-  let gpd[kk] = abs(i(vrb)[12 + 2*kk]/v(repb)[12 + 2*kk])
+  let gpu[kk] = abs(i(vra)[2*kk]/(v(vdd)[2*kk] - v(repa)[2*kk]))
+  let gpd[kk] = abs(i(vrb)[2*kk]/v(repb)[2*kk])
   let kk = kk + 1
 end
 let npu = gpu/gpu[16]
@@ -153,95 +140,183 @@ echo "replica strength at code 16: PU $&g16pu S, PD $&g16pd S"
 echo "ends: PU +$&rng_pu / -$&rng_pu0 %, PD +$&rng_pd / -$&rng_pd0 %; smallest step $&step_min_pct %"
 echo "trim_range_pct = $&trim_range_pct"
 echo "trim_step_pct = $&trim_step_pct"
-
-* MATCHED TRIM: c1 - c0 at the slicer input at trims 16 and 15 gives an estimate; then pairs of
-* neighbouring codes are measured until c1 - c0 changes sign between them, keeping the better, as the
-* hybrid bench's search ends (the front-end compresses a large c1 - c0)
-let y = v(vsp) - v(vsn)
-let d16 = y[6] - y[0]
-let d15 = y[4] - y[2]
-let est = 16 - d16/(d16 - d15)
-let x = v(pad) - v(rep)
-let p16 = x[6] - x[0]
-echo "c1 - c0 at the slicer input at trim 16: $&d16 V, at trim 15: $&d15 V; pad - rep at trim 16: $&p16 V"
-
-* REPLICA OFF: rep at vdd/2 at both near states
-let e1 = abs(v(rep)[8] - $vhs/2)
-let e0 = abs(v(rep)[10] - $vhs/2)
-let rep_off_error_mv = 1000*max(e0, e1)
-echo "rep_off_error_mv = $&rep_off_error_mv"
-
-* TRIM SEARCH from the estimate
-set ests = "$&est"
-setplot const
-let round = 0
-let trim = -1
-while round < 4
-  setplot const
-  let est = $ests
-  let cc = floor(est + 1)
-  if cc < 1
-    let cc = 1
-  end
-  if cc > 31
-    let cc = 31
-  end
-  alter vtrm dc = cc
-  dc vsc 0 3 1
-  let y = v(vsp) - v(vsn)
-  let dhi = y[3] - y[0]
-  let dlo = y[2] - y[1]
-  let clo = cc - 1
-  echo "trim $&cc: c1 - c0 = $&dhi V; trim $&clo: $&dlo V"
-  if dhi*dlo <= 0
-    let nt = cc
-    if abs(dlo) < abs(dhi)
-      let nt = clo
-    end
-    set trims = "$&nt"
-    setplot const
-    let trim = $trims
-    break
-  end
-  let est = cc - dhi/(dhi - dlo)
-  set ests = "$&est"
-  let nt = cc
-  if abs(dlo) < abs(dhi)
-    let nt = clo
-  end
-  set trims = "$&nt"
-  setplot const
-  let trim = $trims
-  let round = round + 1
-end
-alter vtrm dc = trim
-alter vsc dc = -1
-set trims = "$&trim"
+set vhs = "$&vh"
 destroy all
+
+* BENCH CIRCUIT. An analysis that leaves no plot is run again with gmin stepping
+alterparam copies = 0
+reset
+option gminsteps=0 reltol=1e-3
 setplot const
-let trim = $trims
-let zc = $zcs
-let half = $vhs/2
+let vh = $vhs
+let half = vh/2
 let ui = 625e-12
 
-* SHAPE: the hybrid bench's search, the logic's offset-free difference after rising and falling edges
-* bisected on its sign, keeping the better of the two codes around the change. Each probe is a pattern
-* run, and the probe at the final code is the one the post script reads. A transient after a transient
-* starts from the right state in this deck, so the codes are set by alter without a reset (a reset
-* reloads the circuit, about 15 CPU-s)
-let dsh = vector(8)
+* FAR END CODE: its park-mid resistance at drv_z 7 from a test current at its pad, then legs counted
+dc itf 0 1m 1m
+strcmp fresh $curplot const
+if $fresh = 0
+  echo "retrying with gmin stepping"
+  option gminsteps=1
+  dc itf 0 1m 1m
+  option gminsteps=0
+end
+let rfar7 = abs((v(fpad)[1] - v(fpad)[0])/(i(vfi)[1] - i(vfi)[0]))
+set rfs = "$&rfar7"
+destroy all
+setplot const
+let rfar7 = $rfs
+let zc = floor(((148 + 5*7)*rfar7/50 - 148)/5 + 0.5)
+if zc < 0
+  let zc = 0
+end
+if zc > 15
+  let zc = 15
+end
+let b3 = floor(zc/8 + 1e-6)
+let b2 = floor(zc/4 + 1e-6) - 2*b3
+let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
+alter vz3 dc = b3*vh
+alter vz2 dc = b2*vh
+alter vz1 dc = b1*vh
+alter vz0 dc = (zc - 8*b3 - 4*b2 - 2*b1)*vh
+echo "far end park-mid resistance at drv_z 7: $&rfar7 ohm; drv_z $&zc"
+
+* MATCHED TRIM: c1 - c0 at the slicer input from the static levels, to a sign change between
+* neighbouring codes, keeping the better, as the hybrid bench's search ends. Each probe goes to the
+* code below the zero of the line through the last two (the first with 6 mV a code), inside the
+* codes still open. The first probe, at code 16, also reads rep with rep_en off. Separate operating
+* points cost half of a sweep through them, whose steps of the near state fall back to stepping
+let dtr = vector(32)
+let yv = vector(4)
+let rv = vector(4)
 let lo = -1
-let hi = 8
+let hi = 32
+let cc = 16
+let prev = -1
 let probes = 0
 while hi - lo > 1
   setplot const
-  let ss = floor((lo + hi)/2)
+  let b4 = floor(cc/16 + 1e-6)
+  let b3 = floor(cc/8 + 1e-6) - 2*b4
+  let b2 = floor(cc/4 + 1e-6) - 4*b4 - 2*b3
+  let b1 = floor(cc/2 + 1e-6) - 8*b4 - 4*b3 - 2*b2
+  alter vt4 dc = b4*vh
+  alter vt3 dc = b3*vh
+  alter vt2 dc = b2*vh
+  alter vt1 dc = b1*vh
+  alter vt0 dc = (cc - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vh
+  let last = 1
+  if probes = 0
+    let last = 3
+  end
+  let pt = 0
+  while pt <= last
+    alter vsc dc = pt
+    setplot const
+    op
+    strcmp fresh $curplot const
+    if $fresh = 0
+      echo "retrying with gmin stepping"
+      option gminsteps=1
+      op
+      option gminsteps=0
+    end
+    let tmp = v(vsp) - v(vsn)
+    set ys = "$&tmp"
+    let tmp = v(rep)
+    set rs = "$&tmp"
+    destroy all
+    setplot const
+    let yv[pt] = $ys
+    let rv[pt] = $rs
+    let pt = pt + 1
+  end
+  let dds = 1000*(yv[1] - yv[0])
+  if probes = 0
+    let offs = 1000*max(abs(rv[2] - vh/2), abs(rv[3] - vh/2))
+  end
+  let dtr[cc] = dds
+  let dshow = dtr[cc]
+  echo "trim $&cc: c1 - c0 = $&dshow mV"
+  if dtr[cc] < 0
+    let hi = cc
+  else
+    let lo = cc
+  end
+  let probes = probes + 1
+  let slope = 6
+  if prev >= 0
+    if (dtr[prev] - dtr[cc])/(cc - prev) > 0
+      let slope = (dtr[prev] - dtr[cc])/(cc - prev)
+    end
+  end
+  let zero = cc + dtr[cc]/slope
+  if lo >= 0
+    if hi <= 31
+      let zero = lo + dtr[lo]*(hi - lo)/(dtr[lo] - dtr[hi])
+    end
+  end
+  let prev = cc
+  let cc = floor(zero)
+  if cc <= lo
+    let cc = lo + 1
+  end
+  if cc >= hi
+    let cc = hi - 1
+  end
+end
+let trim = hi
+if hi > 31
+  let trim = lo
+end
+if lo >= 0
+  if hi <= 31
+    if abs(dtr[lo]) < abs(dtr[hi])
+      let trim = lo
+    end
+  end
+end
+let rep_off_error_mv = offs
+echo "rep_off_error_mv = $&rep_off_error_mv"
+echo "trim_probes = $&probes"
+let b4 = floor(trim/16 + 1e-6)
+let b3 = floor(trim/8 + 1e-6) - 2*b4
+let b2 = floor(trim/4 + 1e-6) - 4*b4 - 2*b3
+let b1 = floor(trim/2 + 1e-6) - 8*b4 - 4*b3 - 2*b2
+alter vt4 dc = b4*vh
+alter vt3 dc = b3*vh
+alter vt2 dc = b2*vh
+alter vt1 dc = b1*vh
+alter vt0 dc = (trim - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vh
+alter vsc dc = -1
+
+* SHAPE: the logic's offset-free difference after rising and falling edges, from pattern runs, to a
+* sign change between neighbouring codes, keeping the better of the two as the hybrid bench does.
+* The probes follow the trim search's rule (the first line with 4 mV a code). The probe at the final
+* code is the one the post script reads. A transient after a transient starts from the right state on
+* this single line, so the codes are set by alter without a reset
+let dsh = vector(8)
+let lo = -1
+let hi = 8
+let ss = 3
+let prev = -1
+let probes = 0
+while hi - lo > 1
+  setplot const
   let s2 = floor(ss/4 + 1e-6)
   let s1 = floor(ss/2 + 1e-6) - 2*s2
-  alter vs2 dc = s2*$vhs
-  alter vs1 dc = s1*$vhs
-  alter vs0 dc = (ss - 4*s2 - 2*s1)*$vhs
+  alter vs2 dc = s2*vh
+  alter vs1 dc = s1*vh
+  alter vs0 dc = (ss - 4*s2 - 2*s1)*vh
   tran 5p 8n 0 20p
+  strcmp fresh $curplot const
+  if $fresh = 0
+    echo "retrying with gmin stepping"
+    option gminsteps=1
+    tran 5p 8n 0 20p
+    option gminsteps=0
+  end
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
@@ -272,6 +347,26 @@ while hi - lo > 1
     let lo = ss
   end
   let probes = probes + 1
+  let slope = 4
+  if prev >= 0
+    if (dsh[ss] - dsh[prev])/(ss - prev) > 0
+      let slope = (dsh[ss] - dsh[prev])/(ss - prev)
+    end
+  end
+  let zero = ss - dsh[ss]/slope
+  if lo >= 0
+    if hi <= 7
+      let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
+    end
+  end
+  let prev = ss
+  let ss = floor(zero)
+  if ss <= lo
+    let ss = lo + 1
+  end
+  if ss >= hi
+    let ss = hi - 1
+  end
 end
 let shp = hi
 if hi > 7

@@ -1,6 +1,5 @@
 """Swing, skew and power of the replica bench's run at the searched codes (testbenches/replica.sp)."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,28 +7,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import block_meas as m  # noqa: E402
-from kusk.spice import SimError, read_wrdata  # noqa: E402
+from kusk.spice import SimError, read_wrdata  # noqa: E402,F401
 
 # as the deck's .param and data source: static 1, then 0^6 1^6 from T1
 T1 = 0.2e-9
 UI = 625e-12
 ORDER = "fr"
 NAMES = ["v(pad)", "v(rep)", "v(vdr)", "i(vdr)"]
-
-
-def cal_file(folder):
-    """The run at the searched codes, as the deck names it in replica_codes.txt."""
-    path = folder / "replica_codes.txt"
-    if not path.exists():
-        raise SimError("the deck wrote no replica_codes.txt")
-    for line in path.read_text().splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == "cal_file" and value.strip():
-            name = value.strip()
-            if "/" in name or not name.startswith("replica_shp"):
-                raise SimError(f"unexpected file name {name!r}")
-            return folder / name
-    raise SimError("replica_codes.txt names no cal_file")
 
 
 def figures(wave):
@@ -64,7 +48,7 @@ def figures(wave):
 
 
 def main(folder):
-    values, every, levels = figures(read_wrdata(cal_file(folder), NAMES))
+    values, every, levels = figures(read_wrdata(m.named_file(folder, "replica_codes.txt", "replica_shp"), NAMES))
     for name, (low, high) in levels.items():
         print(f"{name} settled at {low:.4f} V (near 0) and {high:.4f} V (near 1)")
     print("rep crossing less the pad's, falling and rising edge (ps): " + " ".join(f"{d:.2f}" for d in every))
@@ -73,11 +57,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-        if not folder:
-            raise SimError("no run folder: set SIGNOFF_DIR or name it")
-        main(Path(folder))
-    except (SimError, m.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    m.run_in_folder(main)

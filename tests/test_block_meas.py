@@ -95,3 +95,52 @@ def test_edge_2080_known_answers():
 def test_edge_2080_refuses_a_flat_trace():
     with pytest.raises(m.MeasureError):
         m.edge_2080(T, np.full_like(T, 0.6), 1e-9, 150e-12)
+
+
+# ---- run folders ---------------------------------------------------------------------------
+
+def test_named_file_reads_the_deck_name(tmp_path):
+    (tmp_path / "replica_codes.txt").write_text("trim = 19\ncal_file = replica_shp3.txt\n")
+    assert m.named_file(tmp_path, "replica_codes.txt", "replica_shp") == tmp_path / "replica_shp3.txt"
+
+
+@pytest.mark.parametrize("text", ["", "cal_file =\n", "cal_file = ../replica_shp3.txt\n",
+                                  "cal_file = hybrid_off.txt\n", "calfile = replica_shp3.txt\n"])
+def test_named_file_refuses_a_garbled_codes_file(tmp_path, text):
+    (tmp_path / "replica_codes.txt").write_text(text)
+    with pytest.raises(m.SimError):
+        m.named_file(tmp_path, "replica_codes.txt", "replica_shp")
+
+
+def test_named_file_refuses_a_missing_codes_file(tmp_path):
+    with pytest.raises(m.SimError):
+        m.named_file(tmp_path, "hybrid_codes.txt", "hybrid_")
+
+
+def test_run_in_folder_takes_the_environment_first(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    m.run_in_folder(seen.append, ["post", str(tmp_path / "a")])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "b"))
+    m.run_in_folder(seen.append, ["post", str(tmp_path / "a")])
+    assert seen == [tmp_path / "a", tmp_path / "b"]
+
+
+@pytest.mark.parametrize("error", [m.MeasureError("no edge"), m.SimError("no file"), KeyError("v(pad)")])
+def test_run_in_folder_fails_on_a_refusal(tmp_path, monkeypatch, capsys, error):
+    def main(folder):
+        raise error
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        m.run_in_folder(main, ["post", str(tmp_path)])
+    assert stop.value.code == 1
+    assert capsys.readouterr().err.startswith("error: ")
+
+
+def test_run_in_folder_fails_without_a_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        m.run_in_folder(lambda folder: None, ["post"])
+    assert stop.value.code == 1
+    assert "no run folder" in capsys.readouterr().err

@@ -1,0 +1,92 @@
+"""Known answers for the trim and shape searches of the hybrid, replica and hybrid_ac decks: each
+deck's own search rule is run in ngspice on synthetic differences in place of its probes."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ["hybrid.sp", "replica.sp", "hybrid_ac.sp"]
+
+# each rule runs from the bracket update to the choice between the two codes around the sign change
+SHAPE = ("  if dsh[ss] > 0\n", "      let shp = lo\n    end\n  end\nend\n")
+TRIM = ("  if dtr[cc] < 0\n", "      let trim = lo\n    end\n  end\nend\n")
+SHAPE_START = "let dsh = vector(8)\nlet lo = -1\nlet hi = 8\nlet ss = 3\nlet prev = -1\nlet probes = 0\n"
+TRIM_START = "let dtr = vector(32)\nlet lo = -1\nlet hi = 32\nlet cc = 16\nlet prev = -1\nlet probes = 0\n"
+
+
+def rule(deck, marks):
+    text = (ROOT / "testbenches" / deck).read_text()
+    start = text.index(marks[0])
+    return text[start:text.index(marks[1], start) + len(marks[1])]
+
+
+def starts(deck):
+    """The deck's search starts (first codes and open brackets), as the tests assume them."""
+    text = (ROOT / "testbenches" / deck).read_text()
+    return all(re.search(rf"(?m)^let {name} = {value}$", text)
+               for name, value in (("ss", 3), ("hi", 8), ("cc", 16), ("hi", 32), ("lo", -1), ("prev", -1)))
+
+
+def search(deck, kind, values):
+    """Runs one deck's rule on `values` (the difference at every code, mV); returns the probed
+    codes and the final code."""
+    if kind == "shape":
+        start, loop, probe, name = SHAPE_START, "ss", "dsh[ss]", "shp"
+        body = rule(deck, SHAPE)
+    else:
+        start, loop, probe, name = TRIM_START, "cc", "dtr[cc]", "trim"
+        body = rule(deck, TRIM)
+    truth = [f"let truth = vector({len(values)})"] + [f"let truth[{k}] = {v:.6g}" for k, v in enumerate(values)]
+    text = "\n".join([
+        "* search rule", "r1 a 0 1", "v1 a 0 1", ".control", *truth, start.rstrip("\n"),
+        "while hi - lo > 1", f"  let {probe} = truth[{loop}]", f'  echo "probe $&{loop}"',
+        body.rstrip("\n"), f'echo "final $&{name}"', "quit", ".endc", ".end", ""])
+    out = subprocess.run(["ngspice", "-b"], input=text, capture_output=True, text=True, timeout=60)
+    probes = [int(x) for x in re.findall(r"(?m)^probe (-?\d+)", out.stdout)]
+    final = re.findall(r"(?m)^final (-?\d+)", out.stdout)
+    assert len(final) == 1, out.stdout + out.stderr
+    return probes, int(final[0])
+
+
+def line(slope, zero, count):
+    return [slope * (code - zero) for code in range(count)]
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_every_deck_starts_its_searches_alike(deck):
+    assert starts(deck)
+    assert rule(deck, SHAPE) == rule("hybrid.sp", SHAPE)
+    assert rule(deck, TRIM) == rule("hybrid.sp", TRIM)
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_shape_search_keeps_the_better_code_in_both_orders(deck):
+    # zero at 2.6: +1.6 mV at code 3 beats -2.4 mV at code 2; at 2.4 the order turns
+    assert search(deck, "shape", line(4, 2.6, 8)) == ([3, 2], 3)
+    assert search(deck, "shape", line(4, 2.4, 8)) == ([3, 2], 2)
+    # a slope twice the first guess lands on the same codes
+    assert search(deck, "shape", line(8, 2.6, 8)) == ([3, 2], 3)
+
+
+def test_shape_search_ends_and_a_bent_curve():
+    assert search("hybrid.sp", "shape", line(4, -3, 8)) == ([3, 0], 0)
+    assert search("hybrid.sp", "shape", line(4, 10, 8)) == ([3, 7], 7)
+    # the fast corner's differences (mV): the bracket closes on 6 and 7 after three probes
+    bent = list(np.interp(range(8), [0, 3, 5, 6, 7], [-27.5, -15.4, -7.27, -1.76, 3.12]))
+    assert search("hybrid.sp", "shape", bent) == ([3, 6, 7], 6)
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_trim_search_keeps_the_better_code_in_both_orders(deck):
+    # c1 - c0 falls 6 mV a code: zero at 18.6 keeps 19 (-2.4 mV against +3.6 mV), at 18.4 keeps 18
+    assert search(deck, "trim", line(-6, 18.6, 32)) == ([16, 18, 19], 19)
+    assert search(deck, "trim", line(-6, 18.4, 32)) == ([16, 18, 19], 18)
+
+
+def test_trim_search_ends():
+    assert search("hybrid.sp", "trim", line(-6, 40, 32)) == ([16, 31], 31)
+    assert search("hybrid.sp", "trim", line(-6, -5, 32)) == ([16, 0], 0)
