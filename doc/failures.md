@@ -319,12 +319,17 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
 
 21. **Bench: an operating point after a transient started from a wrong state.** Every transient
    after the first began with the pad at 2.18 V and settled in about 0.5 ns, and an operating point
-   after a transient gave c1 - c0 = 1370 mV. Cause: not found; an operating point or transient after
-   `reset` is right, with or without gmin stepping. Fix: the bench sets codes by alterparam and runs
-   `reset` before every analysis that follows a transient. reset also drops options set in the
-   control block, which had made each operating point 5 s instead of 1.6 s; the options
-   (klu, gminsteps=0, reltol=2e-3) are now in the netlist. gminsteps=0 gives the same operating
-   points within 2 uV at three corners, and reltol=2e-3 the same residual within 0.1 mV at tt.
+   after a transient gave c1 - c0 = 1370 mV. Cause: the three-line channel's coupled inductors.
+   After a transient the operating point is wrong with source stepping and with gmin stepping alike,
+   and the line's own nodes disagree at DC (far pad 1.29 V against 0.79 V, the near end of line 2
+   0.49 V against 1.00 V), while on the single-line channel of the replica bench, which has no K
+   elements, a transient after a transient matches a fresh run at the same codes within 0.3 uV. We
+   take it that ngspice keeps the last transient's integration state in the coupled inductors' DC
+   load (not checked in its source). Fix: the bench sets codes by alterparam and runs `reset` before
+   every analysis that follows a transient. reset also drops options set in the control block, which
+   had made each operating point 5 s instead of 1.6 s; the options (klu, gminsteps=0, reltol=2e-3)
+   are now in the netlist. gminsteps=0 gives the same operating points within 2 uV at three corners,
+   and reltol=2e-3 the same residual within 0.1 mV at tt.
 
 22. **Bench: the first kick measure was the slicer loading the echo.** The slicers' kick was first
    read on the replica-off run (clocked against held): 3.6 mV with the input at -430 mV and -4.8 mV
@@ -1112,3 +1117,70 @@ a private configuration.
    stepping. `signoff sim` of bench hybrid (a copy of signoff/lane.toml) with `--corner tt
    --samples 16 -j 4`: all 16 samples measured without a retry, 28.31 to 30.85 dB, 2219 CPU-s for
    the 17 runs (about 130 CPU-s a run, four at a time).
+
+13. **The replica bench's probes ran one trim code high, with rep_en at 6 V.** The deck's index
+   tables were B sources with pwl, which ngspice carries on along the end segments. At sc = -1, the
+   transients' index, the trim offset read +1 and rep_en 5 x vdd, and in the strength copies' part of
+   the sweep the bench circuit's data input went to -40 V and its trim to code 50. So the shape search
+   and the probe that the post script reads ran one code above the searched trim: 20 at tt, where the
+   trim search had ended on 19, 29 at ss_hot and 19 at ff_cold. Fix: the trim bits are plain sources
+   set by alter, every table ends flat where the index can reach, and the copies are loaded apart
+   from the bench circuit (entry 15). At the searched codes (same trim and shp as before at every corner), tt / ss_hot /
+   ff_cold: skew 1.92 / 0.61 / 1.93 ps (0.94 / 0.96 / 1.47 before), swing error 1.19 / 1.04 /
+   2.34 % (1.52 / 1.39 / 1.92), power 1.478 / 1.351 / 1.862 mW (1.483 / 1.354 / 1.869), rep off
+   25.07 / 21.03 / 25.80 mV (unchanged). The skew row (2 ps) is met with less room than the earlier
+   runs showed.
+
+14. **hybrid_ac's shape probes ran one trim code high, and every probe after the first started from a
+   wrong state.** The same pwl carried its trim offset to +1 at sc = -1, so the shape search ran at
+   trim 20 at tt while the AC runs used 19. And a transient after a transient on the three-line
+   channel starts from a wrong operating point there as in the hybrid bench (pad at 2.09 V, vsp - vsn
+   at 636 mV at the second probe's start; transmit side, entry 21), which the deck had taken as right.
+   Fix: flat tables, trim bits as plain sources, and a reload before every probe after the first
+   with the codes set again. The search still ends on the same codes (19 and 2 at tt, 28 and 1 at
+   ss_hot, 18 and 6 at ff_cold), and the AC figures stay within 0.003 dB: 29.31 / -28.34 dB at tt,
+   29.85 / -29.46 dB at ss_hot, 37.59 / -37.59 dB at ff_cold (shaping / transfer). At tt code 3 reads
+   +2.50 mV and code 2 -1.58 mV.
+
+15. **The three benches took 42 CPU-min of the sign-off run (hybrid, 19 runs), and the replica and
+   hybrid_ac about 190 and 146 CPU-s a corner.** Measured by hand (a copy of each deck with the CPU
+   time printed around every analysis, tt): in the replica bench the copies' 64 operating points took
+   114 s inside the bench circuit and the three pattern runs 27 s each; every fresh operating point
+   of the replica and hybrid_ac benches took 5 to 18 s, because their trim bits were expressions of a
+   swept source, so source stepping walked the codes (800 iterations against 150 with plain sources),
+   and gmin stepping took 1800. In the hybrid bench the pattern runs take 1.9 CPU-s a ns, 87 % of it
+   in the devices' load, with a step of 20 ps nearly throughout. Fixes, which leave the measurements
+   as they were:
+   - the trim and shape searches go to the code below the zero of the line through the last two
+     probes (the first with a set slope), inside the codes still open, and keep the better of the
+     two codes around the sign change as before. On 20 000 random monotonic curves they end on the
+     same codes as the bisection, with 2.7 shape probes on average against 3.25; two at tt against
+     three;
+   - the replica's strength copies are loaded alone (.if on a parameter, alterparam and reset), with
+     reltol 1e-6 for them, and the bench circuit without them. Alone at reltol 1e-3 they read the
+     trim step 0.4 % high; at 1e-6 every step is one leg of 45 (2.22222 %) at all three corners, where
+     the sign-off run had 2.2236 % at ff_cold;
+   - plain trim sources, gminsteps = 0 with the retry with gmin stepping, and KLU, in the replica and
+     hybrid_ac benches; hybrid_ac's Norton part at reltol 1e-6, because at 1e-3 its operating points
+     moved both AC figures by 0.035 dB;
+   - operating points one by one where a DC sweep through the near state fell back to stepping twice
+     (2.6 against 4.9 CPU-s a trim probe in hybrid_ac);
+   - in the hybrid bench, the first shp probe without a reload and no operating point only to read
+     vdd.
+   `signoff sim` on a private copy of signoff/lane.toml, `-j 1`, load average 5 to 7 on 8 cores, in
+   CPU-s a run:
+
+   | Bench | before, tt | after, tt | after, ss_hot | after, ff_cold |
+   |---|---|---|---|---|
+   | hybrid | 136 | 86 | 123 | 119 |
+   | hybrid, tt and samples 1 and 2 | 121 | 88 | | |
+   | hybrid, tt and 16 samples, two at a time | about 130 (last sign-off run) | 97 | | |
+   | replica | 257 | 47 | 63 | 75 |
+   | hybrid_ac | 127 | 54 | 73 | 88 |
+
+   The hybrid figures and codes are unchanged at the three corners and in 15 of the 16 samples;
+   sample 8 reads 30.22 dB against 30.21 dB, because its calibrated run now starts from the operating
+   points' solution instead of a reload. The replica's figures moved with entry 13. Still
+   over the 70 CPU-s aimed at: the hybrid bench, whose three pattern runs of 9.2 ns and kick run of
+   5.6 ns take about 70 CPU-s at tt. A step limit of 40 ps (trtol 2) saved nothing measurable in a
+   whole run and moved the residual by up to 0.6 mV at single phases.

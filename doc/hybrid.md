@@ -150,41 +150,60 @@ xfe and xrep stand for the instance names in the deck.
 `testbenches/hybrid.sp` runs the near txdrv, repdrv, pad_esd and fe with two slicers on the
 project channel, with a txdrv parked mid as far end. The control block:
 
-1. reads the far driver's R_out at drv_z 7 from two operating points and sets both drivers to the
-   code nearest 50 ohm (`--at farz=N` gives the far end its own code);
-2. searches trim on c1 - c0 from the static levels, by the slope of two codes and then steps until
-   the sign changes between neighbours, keeping the better;
-3. bisects shp on the sign of the logic's offset-free difference (thresholds 1.25 UI and 5.25 UI
-   after rising and falling edges), three probes or four, keeping the better of the two codes
-   around the sign change; the probe at the final code is the calibrated run;
+1. reads the far driver's R_out at drv_z 7 from the near end's static 1 and 0 (one DC analysis of
+   two points) and sets both drivers to the code nearest 50 ohm (`--at farz=N` gives the far end its
+   own code);
+2. searches trim on c1 - c0 from the static levels to a sign change between neighbouring codes,
+   keeping the better;
+3. searches shp in the same way on the logic's offset-free difference (thresholds 1.25 UI and
+   5.25 UI after rising and falling edges), one pattern run a probe; the probe at the final code is
+   the calibrated run;
 4. runs the calibrated codes once more with both slicers clocked at 800 MHz, and the replica off.
+
+Both searches start in the middle (trim 16, shp 3). Each next probe is the code below the zero of
+the line through the last two probes, kept inside the codes still open; the first line takes 6 mV a
+trim code and 4 mV a shp code. Where the difference is monotonic in the code, this ends on the same
+pair of codes as the logic's stepping and as a bisection, with fewer probes: three trim probes and
+two shp probes at tt, against four and three before. `tests/test_hybrid_search.py` runs each deck's
+rule in ngspice on synthetic differences.
 
 The post script reads the residual's worst-case peak-to-peak from the step responses at 16 phases
 and adds the slicers' kick. The kick is the change of the slicer input at each slicer's own sampling
 instants with the clocks running, against the calibrated run with them held. A kick equal at every
 instant only moves a threshold, so its spread (max - min, the worse slicer) is added to the
-residual. An operating point after a transient starts from a wrong state in this circuit (pad at
-2.18 V), so every analysis after a transient follows alterparam and reset.
+residual.
+
+An operating point after a transient is wrong on the three-line channel (pad at 2.18 V). The
+coupled lines appear to keep the last transient's state in their DC load, since the single-line
+channel of the replica bench does not show it (failures, transmit side, entry 21). So every
+transient after the first follows alterparam and reset, and the first shp probe, which follows only
+operating points, runs without one.
 
 | Corner | echo_rejection_db | residual, mV pp | kick, mV | echo off, mV pp | trim | shp | drv_z | far R_out, ohm |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30.54 | 26.9 | 0.08 | 907 | 19 | 3 | 8 | 49.7 |
-| ss_hot | 32.50 | 18.4 | 0.06 | 779 | 28 | 1 | 15 | 49.5 |
-| ff_cold | 30.57 | 29.1 | 0.11 | 987 | 18 | 6 | 3 | 49.8 |
+| tt | 30.55 | 26.85 | 0.09 | 907 | 19 | 3 | 8 | 49.7 |
+| ss_hot | 32.46 | 18.41 | 0.15 | 779 | 28 | 1 | 15 | 49.5 |
+| ff_cold | 30.56 | 29.12 | 0.13 | 987 | 18 | 6 | 3 | 49.8 |
 
-These are `signoff sim CONFIG hybrid --corner X --samples 0` on the present revision (schematic).
-Before the driver's edge change and the node step of code 1, the same bench gave 31.30, 28.94 and
-30.59 dB. A run
-took 130, 126 and 152 CPU-s (three, three and four shape probes) on this machine while other runs
-loaded it (load average about 8 on 8 cores); the runs of the earlier revision, on a less loaded
-machine, took 106 to 118 CPU-s.
+These are `signoff sim CONFIG hybrid --corner X --samples 0 -j 1` on the present revision
+(schematic), and they equal those of the bench before its searches were changed, figure for figure
+and code for code. A run took 86, 123 and 119 CPU-s (two, three and three shp probes) on this
+machine while other runs loaded it (load average 5 to 7 on 8 cores); the bench before the change
+took 136 CPU-s at tt in the same conditions. Of a tt run, the three transients of 9.2 ns and the
+kick run of 5.6 ns take about 70 CPU-s, three reloads and the operating points the rest. A step
+limit of 40 ps with trtol = 2 in place of 20 ps was tried. It moved the residual by up to 0.6 mV at
+single phases, saved 12 % on one transient alone and nothing measurable in a whole run, so it was
+dropped.
 
 With 16 mismatch samples at tt (`signoff sim CONFIG hybrid --corner tt --samples 16 -j 2`, present
-revision, gmin stepping on) the figure runs from 28.31 to 30.83 dB (residual 25.2 to 34.6 mV pp,
-trim 17 to 19, shp 2 or 3, kick spread at most 1.0 mV), and the nominal run of the same command
-gives 30.71 dB (the table's tt figure, 30.54 dB, is from the bench before gmin stepping was turned
-back on; ss_hot and ff_cold were not rerun). The 16 samples and the nominal run took 86 CPU-min with
-two at a time under the same load, about 5 CPU-min a run. The earlier revision gave 29.28 to
+revision) the figure runs from 28.31 to 30.85 dB (residual 25.2 to 34.6 mV pp, trim 17 to 19, shp 2
+or 3, kick spread at most 1.0 mV), every sample measured with three trim probes and two shp probes.
+The 17 runs took 1649 CPU-s, 97 CPU-s a run with two at a time under the same load, against about
+130 CPU-s a run in the previous sign-off run. Every sample gives the figures and codes of the bench
+before the change except sample 8, at 30.22 dB and 28.48 mV against 30.21 dB and 28.50 mV: its first
+shp probe, the calibrated run, now starts from the operating points' solution instead of a reload,
+and the two converged points differ within reltol. That is well inside the 0.3 mV by which the
+residual at tt moves between step limits of 20 and 10 ps. The earlier revision gave 29.28 to
 32.05 dB.
 
 With the far driver at its drv_z ends (DR-9, `--at farz=0,15 --samples 0`, tt, on the revision
@@ -213,37 +232,48 @@ a bump of about 5 mV near 1 ns.
 
 ## Other benches on these cells
 
-The replica and hybrid_ac benches search trim and shape as the hybrid bench does: c1 - c0 at the
-slicer input from the static levels, stepped to a sign change between neighbouring trim codes,
-then shp bisected on the logic's offset-free difference from pattern runs of static 1, 0^6, 1^6.
-The replica bench reads rep's swing, skew and power from the probe at the final codes; hybrid_ac
-drives the own step's Norton currents into pad and rep at those codes and both near states.
-Schematic, `signoff sim CONFIG BENCH --corner X`, present revision:
+The replica and hybrid_ac benches search trim and shape as the hybrid bench does, with the same
+rule: c1 - c0 at the slicer input from the static levels to a sign change between neighbouring trim
+codes, then shp on the logic's offset-free difference from pattern runs of static 1, 0^6, 1^6. Both
+hold the slicers in reset. The replica bench reads rep's swing, skew and power from the probe at the
+final codes, on the single-line channel. hybrid_ac drives the own step's Norton currents into pad
+and rep at those codes and both near states, on the three-line channel, so it reloads the circuit
+before every pattern run after the first and before its operating points and AC runs. The replica
+bench measures the strength copies (rep held at vdd/2) alone, before the bench circuit is loaded,
+because in the circuit they made every transient a third slower. Schematic, `signoff sim CONFIG
+BENCH --corner X -j 1`, present revision:
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| searched trim, shp (replica bench) | 19, 3 | 28, 1 | 18, 6 | |
-| replica trim range / step, % of code 16 | 33.3 / 2.23 | 33.3 / 2.22 | 33.3 / 2.22 | at least 30 / 2.0 to 2.5 |
-| replica power, mW | 1.48 | 1.35 | 1.87 | at most 3.2 |
-| rep swing against the pad's, % | 1.5 | 1.4 | 1.9 | at most 3 |
+| searched trim, shp (replica bench) | 19, 2 | 28, 1 | 18, 6 | |
+| replica trim range / step, % of code 16 | 33.3 / 2.22 | 33.3 / 2.22 | 33.3 / 2.22 | at least 30 / 2.0 to 2.5 |
+| replica power, mW | 1.48 | 1.35 | 1.86 | at most 3.2 |
+| rep swing against the pad's, % | 1.2 | 1.0 | 2.3 | at most 3 |
 | rep off, mV from vdd/2 | 25.1 | 21.0 | 25.8 | at most 50 |
-| rep's crossing against the pad's, falling / rising, ps | 0.94 / 0.26 | -0.05 / -0.96 | -0.01 / 1.47 | within 2 |
+| rep's crossing against the pad's, falling / rising, ps | 1.92 / 0.72 | 0.61 / -0.54 | 0.92 / 1.93 | within 2 |
 | searched trim, shp (hybrid_ac) | 19, 2 | 28, 1 | 18, 6 | |
-| slicer-input residual under the pad's share, dB, worse near state | 29.3 | 29.9 | 37.5 | at least 36 (tt only) |
-| rep/pad against E(f), dB, worse near state | -28.3 | -29.5 | -37.5 | at most -30 |
+| slicer-input residual under the pad's share, dB, worse near state | 29.3 | 29.9 | 37.6 | at least 36 (tt only) |
+| rep/pad against E(f), dB, worse near state | -28.3 | -29.5 | -37.6 | at most -30 |
+
+Until this revision both benches ran their pattern probes one trim code above the searched one,
+and hybrid_ac's probes after the first from a wrong operating point (failures, block benches,
+entries 13 and 14). The fix moved the replica's skew at tt from 0.94 to 1.92 ps and at ff_cold from
+1.47 to 1.93 ps, close to the 2 ps row, and left hybrid_ac's codes and AC figures as they were.
 
 hybrid_ac holds both slicers in reset, and at tt its search keeps code 2 where the hybrid bench,
-with slicer E evaluating, keeps 3; the logic's difference is within 2 mV of zero on both codes
-(failures, block benches, entry 11). In both AC figures the near-1 state is the worse by 4 to 6 dB: above 700 MHz rep/pad droops more
-with the near end sending 1 (failures, transmit side, entry 30). The node step of code 1 (Shape
+with slicer E evaluating, keeps 3; the logic's difference is within 2.6 mV of zero on both codes
+(failures, block benches, entry 11). In both AC figures the near-1 state is the worse by 4 to
+6 dB: above 700 MHz rep/pad droops more with the near end sending 1 (failures, transmit side,
+entry 30). The node step of code 1 (Shape
 trim) cost the AC figures at ss_hot: before it, hybrid_ac gave 33.5 dB and -33.0 dB there, and
 -31.2 dB against E(f) at tt, while rep crossed 2.5 ps ahead of the pad at ss_hot. We think the
 crossing and the echo residual weigh the large-signal edge, where the replica's junctions and
 disabled legs sweep their whole voltage range, while the AC figures weigh the static states only.
 The two disagree at ss_hot, and the crossing and echo rows were given the preference.
 
-Under this machine's load a replica run took 161 to 188 CPU-s and a hybrid_ac run 144 to 170 CPU-s
-(the earlier versions, without the searches, took 109 and 72 CPU-s at tt under the same load).
+A replica run took 47, 63 and 75 CPU-s and a hybrid_ac run 54, 73 and 88 CPU-s (tt, ss_hot,
+ff_cold) on this machine under a load average of 5 to 7; before this revision they took 257 and
+127 CPU-s at tt in the same conditions (failures, block benches, entry 15).
 
 ## The lane
 
