@@ -913,13 +913,52 @@ vsp - vsn at the instant from a staircase of x).
    q_o margin 56 to 68 ps. The three offset misses trim above code 16 (codes 20 to 24), where
    the near-state difference grows from 15.8 to 20.1 mV at code 16 to 19.5 to 22.7 mV at the
    trimmed code (entry 28). About 140 CPU-s a sample.
-30. **Open: CPU of the slicer bench above its 40 s budget.** The present bench takes 99, 108 and
-   153 CPU-s (tt, ss_hot, ff_cold, on a machine shared with other runs); the des28 timing run adds
-   about 20 of them (its own reset, operating point with des28, and transient). Most of the rest
-   is the transfer search: 59 % of the time points at tt are its two rounds (34 and 22 pairs),
-   because every test needs a forced partner slot before it. A schedule in which high tests serve
-   as the partners of the other slicer's tests would need about a third fewer slots; not written
-   yet (first attempt).
+30. **CPU of the slicer bench above its 40 s budget (second attempt, still above).** The bench
+   took 99 to 153 CPU-s a run (tt, ss_hot, ff_cold; about 140 a mismatch sample), 24 of them at tt
+   for kickback and the des28 timing run, which the 24 samples repeated although no row with
+   samples reads them. Most of the rest was the transfer search in transients that each started
+   from an operating point with two untested pairs: 59 % of the time points at tt were its two
+   rounds (34 and 22 pairs). The first attempt's schedule, in which high tests serve as the
+   partners of the other slicer's tests, was not written: the committed fe leaves 5.5 % of a
+   16 mV x step at the next instant (tt, fe alone with both slicers, one slot at 16 mV), so a test
+   right after the other slicer's test would take the two slicers' offset difference (up to
+   15 mV x in the mismatch run) as an x step of its own. Second attempt: kickback, power and q
+   timing moved to the bench slicer_timing, which runs the same deck switched over; the searches
+   run as chunks of three transients with a pause between chunks instead of a new operating
+   point; codes 0 and 31 start from one probe each and codes 7, 8, 23 and 24 from the lines
+   through the measured codes 0, 16 and 31; the near-static-0 trimmed codes start from the
+   near-static-1 ones (doc/slicer.md, Bench). `signoff sim` of bench slicer (a copy of
+   signoff/lane.toml) with `--samples 0 -j 1`: 58, 66 and 71 CPU-s (tt, ss_hot, ff_cold), and about
+   70 a mismatch sample; slicer_timing 61 to 78, 79 and 86 CPU-s. Open: the searches
+   still need about 70 pairs at 0.75 CPU-s each (26 thresholds, each a bracket of two tests with a
+   forced partner slot before each test, on about 60 time points a pair).
+31. **A probe placed before a low test moved a carry by 0.25 mV x (tt).** In the chunked bench's
+   first version the probe at code 0 (deciding 0) came just before code 15's low test of the same
+   slicer, which otherwise always follows the high test of the bracket before it (a 1): code 15
+   moved by 0.25 mV x and the largest step at tt from 3.28 to 3.56 mV. A slicer's threshold moves
+   with its own previous decision (entry 25). Fix: probes after a slicer's brackets, and a chunk's
+   first test of each slicer after a free slot forced to 1; the step went back to 3.28 mV.
+32. **A carry split over two chunks at ss_hot.** O's code-24 bracket missed in its round and was
+   found alone two chunks later: O's 23/24 step came out 3.79 mV x against E's 3.13 (the slicers
+   are equal at a corner), and the largest step at ss_hot 3.70 mV against 3.19 in the previous
+   bench. Fix: where one code of a carry still needs a round, its done partner is searched again
+   beside it; 3.13 mV at ss_hot.
+33. **Twins of a trimmed code seeded apart (ff_cold).** The near-static-0 seeds first came from
+   each partner state's own near-static-1 threshold, so the two tests of a pair had different
+   levels and no longer shared the x steps before them: partner shift 0.81 mV at ff_cold. Fix:
+   one seed for both. The partner shift still moves with the bracket's placement: 0.75 mV at
+   ff_cold, 0.63 mV with the seed 0.5 mV higher or lower, 0.57 mV in the previous bench (O at
+   near static 0 in each); at tt and ss_hot it agrees within 0.08 mV with the previous bench.
+34. **Mismatch run on the chunked bench (schematic).** `signoff sim` of bench slicer (a copy of
+   signoff/lane.toml) with `--corner tt --samples 24 -j 2`, all 24 resolved: offset after trim 4.3
+   to 13.5 mV, above 12 mV in samples 4, 8, 17 and 18 (12.7, 13.4, 13.5 and 12.3 mV, all O at near
+   static 0); sample 18 is new among them because O's midpoint code, 21.52 against 21.47 in entry
+   29, now rounds up to 22. Largest step 3.02 to 4.01 mV, above 4 mV in sample 17 (O's 23/24
+   carry, 3.98 mV in entry 29); smallest step 2.65 to 3.22 mV, below 2.67 in samples 4 and 15
+   (2.65 and 2.67 mV, both at 7/8); range 43.9 to 50.7 mV; partner shift 0.13 to 0.37 mV; raw
+   offset 17.2 mV sigma (E). No design change since entry 29: the moves are the bench's own spread
+   with the search's history and bracket placement (doc/slicer.md, Figures). About 70 CPU-s a
+   sample.
 
 ## Model
 

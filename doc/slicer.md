@@ -94,25 +94,63 @@ search requires:
 
 - Codes of the transfer (near static 1, and code 16 at near static 0): the partner decides 1,
   forced by code 0 and an x 4 mV above the next test's, or further where its code-0 threshold
-  needs it. The free slot just before a slicer's first test already takes that test's code,
-  because the DAC leaves 0.3 mV (tt, 16 codes) of a code change at the next instant.
+  needs it. The free slot just before a slicer's first test in a chunk already takes that test's
+  code, because the DAC leaves 0.3 mV (tt, 16 codes) of a code change at the next instant.
 - Trimmed codes: the partner keeps its trimmed code and decides 1 or 0 with x 2.5 mV beyond its
   own threshold, in a fixed order of ten slots in which a test with the partner at 1 and its twin
-  with the partner at 0 also share the slicer's own previous decision.
+  with the partner at 0 also share the slicer's own previous decision. Both twins start from one
+  seed, so they share their levels too.
 
-A code-16 ladder (both slicers, seven levels 16 mV apart) seeds the searches. The first two pairs
-of every run (three before the trimmed codes) carry no test, because a slicer's first decisions
-after the operating point are off by several mV while its trim nodes settle under the kicks.
-Thresholds at the slicer input are pad - rep times fe's gain at that near state (from two
-operating points at each). Every round prints its brackets ("bracket stage round search ...").
+A slicer's threshold also moves with its own previous decision (about 0.3 mV x at tt, up to
+1 mV at ss_hot). Every low test therefore follows a 1 of its own slicer (the high test of the
+bracket before it, or the forced free slot before a slicer's first test) and every high test
+its own low test. A single test placed before a low test once moved the 15/16 step by 0.25 mV x
+at tt.
 
-The last run puts des28 on q_e, q_o and ck as in the lane (the deck's part 2, through
-`alterparam` and `reset`; the searches load q with 5 fF instead). Both slicers sit at their
-trimmed codes at near static 1, 23 mV at the input beyond their own thresholds, deciding
-opposite values that toggle every cycle. The run writes ck, ckb, q_e, q_o, k4t and rdt to
-q_timing.txt, and testbenches/slicer_post.py times each q against the des28 edge that captures
-it. A q that still holds the other value at that edge fails the run. With a 20 ps step limit the
-margin agrees within 2 ps with a 4 ps limit (tt).
+The searches run in three transients, one for each stretch at one near state: near static 1
+(ladder, transfer, trimmed codes), near static 0 (code 16, trimmed codes), and near static 1
+again only if the measured near-state shift changes a trimmed code. Within a transient the
+searches go in chunks. The transient pauses (ngspice's stop and resume) after a chunk's last
+test has been read, the results plan the next chunk, its slots are appended to the x and code
+sources, and the run resumes. Only the first chunk of a transient starts from an operating
+point, so only it carries the untested first pairs (two, three before the trimmed codes) that
+a slicer needs while its trim nodes settle from their DC values. The log's line
+"doAnalyses: Too many iterations without convergence" at each transient's first pause comes from
+that operating point's failed direct attempt, not from the transient.
+
+The chunks at near static 1:
+
+1. A code-16 ladder of five levels 12 mV apart, both slicers deciding each level together,
+   centred on the fe's own offset from the operating point.
+2. Codes 15 and 16 in 2 mV brackets from the ladder, and one probe each at codes 0 and 31 from
+   kest (2.85 mV x a code). A probe's threshold is its latch state at the latest small read over
+   the latch state's slope at that read in the same slicer's code-16 bracket of the same chunk.
+3. Codes 0 and 31 in 6 mV brackets around the probes, and codes 7, 8, 23 and 24 in 2 mV
+   brackets on the lines from code 16 to codes 0 and 31 (within 0.8 mV x in the 27 runs of the
+   previous sign-off run).
+4. Brackets that missed. Where one code of a carry (7/8, 15/16, 23/24) still needs a round, its
+   done partner is searched again beside it, so that a step is always taken within one chunk: at
+   ss_hot a threshold searched alone in a later chunk came out 0.6 mV x off the other slicer's.
+5. The trimmed codes, from the near-state shift estimated from the operating points.
+
+At near static 0 the code-16 searches start from near static 1 shifted by the fe's own offset
+move, and the trimmed codes from code 16 plus their distance from code 16 at near static 1
+scaled by 1.1, because the trim weighs more at the lower input common mode. On the thresholds of
+the previous sign-off run (27 runs, both slicers) that seed lands within 1 mV of the partner-1
+threshold 53 times in 54, the plain shift 30 times. Thresholds at the slicer input are pad - rep times fe's gain at that near state
+(from two operating points at each). Every round prints its brackets ("bracket phase round
+search ...").
+
+Kickback, power and q timing are the bench slicer_timing (testbenches/slicer_timing.py). It runs
+the same deck with timing_run=1: the same ladder, transfer and code-16 searches, so the same
+trimmed codes, then kickback in a transient of its own, and a last run that puts des28 on q_e,
+q_o and ck as in the lane (the deck's part 2, through `alterparam` and `reset`; the searches load
+q with 5 fF instead). Both slicers sit at their trimmed codes at near static 1, 23 mV at the input
+beyond their thresholds on the measured transfer, deciding opposite values that toggle every
+cycle. The run writes ck, ckb, q_e, q_o, k4t and rdt to q_timing.txt, and the script times each q
+against the des28 edge that captures it. A q that still holds the other value at that edge fails
+the run. With a 20 ps step limit the margin agrees within 2 ps with a 4 ps limit (tt). No row of
+slicer_timing has samples, so the mismatch run does not repeat it.
 
 | figure | meaning |
 |---|---|
@@ -137,36 +175,56 @@ time of des28's capturing latches lies inside the 500 ps.
 
 ## Figures
 
-`signoff sim` of bench slicer on the schematic (a copy of signoff/lane.toml), with the fe as
-committed, `--samples 0 -j 1` at each corner and `--corner tt --samples 24 -j 2` for the
-mismatch run. Steps, ranges and offsets are at the slicer input.
+`signoff sim` of benches slicer and slicer_timing on the schematic (a copy of
+signoff/lane.toml), with the fe as committed, `--samples 0 -j 1` at each corner and
+`--corner tt --samples 24 -j 2` for the mismatch run (bench slicer only: slicer_timing has no
+row with samples). Steps, ranges and offsets are at the slicer input. CPU seconds are those of
+`signoff sim` on a machine shared with other runs.
 
 | figure | tt | ss_hot | ff_cold | tt, 24 mismatch samples |
 |---|---|---|---|---|
-| offset_raw_mv (E) | 7.2 | 4.5 | 10.1 | -24 to +56, sigma 17.2 |
-| offset_trimmed_mv | 6.8 | 5.9 | 8.6 | 4.3 to 13.6 (3 above 12) |
-| trim_range_mv | 47.1 | 47.1 | 49.3 | 44.0 to 50.8 |
-| trim_step_mv | 3.28 | 3.19 | 3.75 | 3.09 to 3.98 |
-| trim_step_min_mv | 3.03 | 2.76 | 3.56 | 2.55 to 3.30 (2 below 2.67) |
-| partner_shift_mv | 0.21 | 0.51 | 0.57 | 0.05 to 0.44 |
-| kickback_mv | 0.22 | 0.74 | 0.78 | 0.18 to 0.87 |
-| power_mw | 0.349 | 0.310 | 0.398 | 0.348 to 0.351 |
-| q_settle_ps | 211 | 292 | 156 | 208 to 216 |
-| q_valid_margin_e_ps | 206 | 240 | 183 | 195 to 216 |
-| q_valid_margin_o_ps | 61 | 35 | 81 | 56 to 68 |
-| CPU seconds | 99 | 108 | 153 | about 140 a sample |
+| offset_raw_mv (E) | 7.2 | 4.5 | 10.2 | -24 to +56, sigma 17.2 |
+| offset_trimmed_mv | 6.6 | 5.9 | 8.6 | 4.3 to 13.5 (4 above 12) |
+| trim_range_mv | 46.3 | 47.0 | 49.4 | 43.9 to 50.7 |
+| trim_step_mv | 3.28 | 3.13 | 3.71 | 3.02 to 4.01 (1 above 4) |
+| trim_step_min_mv | 3.10 | 2.90 | 3.60 | 2.65 to 3.22 (2 below 2.67) |
+| partner_shift_mv | 0.14 | 0.50 | 0.75 | 0.13 to 0.37 |
+| kickback_mv | 0.22 | 0.74 | 0.78 | |
+| power_mw | 0.349 | 0.310 | 0.398 | |
+| q_settle_ps | 211 | 292 | 156 | |
+| q_valid_margin_e_ps | 206 | 239 | 183 | |
+| q_valid_margin_o_ps | 61 | 35 | 81 | |
+| trimmed codes (E, O) | 14, 14 | 15, 15 | 13, 13 | 0 to 24 |
+| CPU seconds, slicer | 58 | 66 | 71 | 1742 for 25 runs (the samples and tt) |
+| CPU seconds, slicer_timing | 61, 78 (two runs) | 79 | 86 | |
 
-E - O over the mismatch samples gives 6.3 mV sigma for one slicer's own offset; the rest of the
+The bench before the chunked searches gave (same commands; kickback, power and q timing then in
+bench slicer) 7.2 / 4.5 / 10.1 mV raw offset, 6.8 / 5.9 / 8.6 mV trimmed, 47.1 / 47.1 / 49.3 mV
+range, 3.28 / 3.19 / 3.75 and 3.03 / 2.76 / 3.56 mV largest and smallest step and 0.21 / 0.51 /
+0.57 mV partner shift (tt / ss_hot / ff_cold), the same kickback and power, q_o margins of 61, 35
+and 81 ps, and 99 to 153 CPU-s a run (about 140 a mismatch sample). In the mismatch samples the
+two agree within 0.12 mV on the raw offsets and within 0.5 mV on every step. Single thresholds
+move by up to 0.5 mV x between the two benches, because a slicer's threshold follows its own
+history (most at ss_hot) and a bracket's interpolation its placement; the ends at codes 0 and 31,
+from 6 mV brackets, move by up to 1.3 mV x. Two figures cross a row's limit on such a move:
+
+- Sample 17's largest step, O's 23/24 carry, is 4.01 mV against 3.98 mV before (row at most 4).
+- Sample 18's trimmed offset is 12.3 mV against 10.3 mV before. O's midpoint code there is
+  21.52 against 21.47 before, so it now rounds to code 22, whose offset at near static 0 is 2 mV
+  larger.
+
+E - O over the mismatch samples gives 6.4 mV sigma for one slicer's own offset; the rest of the
 raw offset is common to both slicers, so it is the fe's.
 
 ## Open items
 
-- The offset after trim exceeds 12 mV in samples 4, 8 and 17 (12.6, 13.5 and 13.6 mV, all O).
-  Their near-state differences at the trimmed code are 19.5 to 22.7 mV: the fe's own difference
-  (13 mV at nominal) with its mismatch, widened by the trim's common-mode dependence, since all
-  three trim above code 16 (codes 20 to 24).
-- Samples 4 and 15 have a 7/8 step below 2.67 mV (2.55 and 2.63 mV). The measured carries
-  scatter more than the DAC's operating points explain.
-- The bench takes 99 to 153 CPU-s a corner run against a budget of 40.
+- The offset after trim exceeds 12 mV in samples 4, 8, 17 and 18 (12.7, 13.4, 13.5 and 12.3 mV,
+  all O at near static 0). Their near-state differences at the trimmed code are the fe's own
+  difference (13 mV at nominal) with its mismatch, widened by the trim's common-mode dependence,
+  since all four trim above code 16 (codes 20 to 24).
+- Samples 4 and 15 have a 7/8 step below 2.67 mV (2.65 and 2.67 mV), and sample 17 a 23/24 step
+  of 4.01 mV. The measured carries scatter more than the DAC's operating points explain.
+- The bench takes 58 to 71 CPU-s a corner run and about 70 a mismatch sample, slicer_timing 61 to
+  86 a corner run, against a budget of 40 (doc/failures.md, Slicer 30).
 - At ss_hot a slicer's threshold still moves by about 1 mV x with its own previous decision
-  (probe), and the partner shift is 0.51 mV.
+  (probe), and the partner shift is 0.50 mV.
