@@ -1,6 +1,6 @@
 fe bench: gains at near static 0 and 1, bandwidth, tail node, output common mode and CM-to-differential through own edges
 .include channel/channel.sp
-.param ui=625p t0=0.8n dfar=40m
+.param ui=625p t0=0.8n dfar=40m cmcopy=0
 
 * SUPPLIES: the front-end and the far end each on their own
 vdd vdd 0 {vdd}
@@ -9,7 +9,6 @@ vdf vdf 0 {vdd}
 vfac vddf vddf0 dc 0 ac 1
 vddb vddb 0 {vdd}
 ib vddb ibias 50u
-ibb vddb ibiasb 50u
 
 * OPERATING POINTS: one swept index sc sets the near state, a small step of the far end's supply and
 * the trim, so a DC sweep walks them from one solution to the next (0: transient and AC at near 0;
@@ -50,11 +49,6 @@ xbn1 db1 din2 vss vss sg13_lv_nmos w=1u l=0.13u
 xbp2 d_tx db1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xbn2 d_tx db1 vss vss sg13_lv_nmos w=2u l=0.13u
 cw_dtx d_tx 0 4f
-xbp3 dbb1 din2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xbn3 dbb1 din2 vss vss sg13_lv_nmos w=1u l=0.13u
-xbp4 d_txb dbb1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xbn4 d_txb dbb1 vss vss sg13_lv_nmos w=2u l=0.13u
-cw_dtxb d_txb 0 4f
 
 * SLICER CLOCKS: both slicers in reset for the operating points and AC runs (an evaluating latch has
 * no defined DC state); one of them is clocked into evaluation before the own edges and stays there
@@ -85,6 +79,14 @@ cfpm fpad 0 98f
 * COMMON-MODE COPY: a second near end whose front-end has both inputs on its pad, so the two inputs
 * carry one waveform and vsp - vsn is the front-end's own conversion; its far end is 50 ohm to vdd/2.
 * The evaluating slicer is at offset code 17: with equal inputs at code 16 it would hang half-way.
+* The copy bears on the own-edge run only, so the operating points and AC runs leave it out.
+.if (cmcopy == 1)
+ibb vddb ibiasb 50u
+xbp3 dbb1 din2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbn3 dbb1 din2 vss vss sg13_lv_nmos w=1u l=0.13u
+xbp4 d_txb dbb1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xbn4 d_txb dbb1 vss vss sg13_lv_nmos w=2u l=0.13u
+cw_dtxb d_txb 0 4f
 xtxb d_txb mode1 mode0 drv_z3 drv_z2 drv_z1 drv_z0 padb pgb ngb tx_refb vdd vss txdrv
 xesdb padb vdd vss pad_esd
 cpmb padb 0 98f
@@ -101,6 +103,7 @@ rfarb fpadb fmid 50
 vfmid fmid 0 {vdd/2}
 xfesdb fpadb vdd vss pad_esd
 cfpmb fpadb 0 98f
+.endif
 
 .control
 set num_threads=1
@@ -122,10 +125,18 @@ let b3 = floor(zc/8 + 1e-6)
 let b2 = floor(zc/4 + 1e-6) - 2*b3
 let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
 let b0 = zc - 8*b3 - 4*b2 - 2*b1
-alter vz3 dc = b3*vh
-alter vz2 dc = b2*vh
-alter vz1 dc = b1*vh
-alter vz0 dc = b0*vh
+let z3 = b3*vh
+let z2 = b2*vh
+let z1 = b1*vh
+let z0 = b0*vh
+set z3 = "$&z3"
+set z2 = "$&z2"
+set z1 = "$&z1"
+set z0 = "$&z0"
+alter vz3 dc = $z3
+alter vz2 dc = $z2
+alter vz1 dc = $z1
+alter vz0 dc = $z0
 echo "far end park-mid resistance at drv_z 7: $&rfar7 ohm; drv_z $&zc"
 
 * GAINS, TAIL AT DC, MATCHED TRIM
@@ -153,7 +164,8 @@ echo "gain0 = $&gain0"
 echo "gain1 = $&gain1"
 echo "gain_ratio_pct = $&gain_ratio_pct"
 echo "tail_dc_mv = $&tail_dc_mv"
-alter vtrm dc = trim
+set trims = "$&trim"
+alter vtrm dc = $trims
 
 * BANDWIDTH: a small signal on the far end's supply, vsp - vsn against pad - rep
 ac dec 20 10e6 10e9
@@ -171,7 +183,16 @@ echo "bandwidth: $f30s Hz (near 0), $&f31 Hz (near 1)"
 echo "bw_ghz = $&bw_ghz"
 
 * OWN EDGES
-alter vsc dc = 0
+* The reset brings in the CM copy and drops every alter, so the codes are set again.
+alterparam cmcopy=1
+reset
+option noinit
+option noopiter
+alter vz3 dc = $z3
+alter vz2 dc = $z2
+alter vz1 dc = $z1
+alter vz0 dc = $z0
+alter vtrm dc = $trims
 tran 5p 6.1n 0 20p
 set wr_singlescale
 set wr_vecnames

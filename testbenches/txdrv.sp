@@ -1,13 +1,12 @@
 txdrv bench: output resistance per drv_z code, edges, tx_ref crossing and power into the line
 .include channel/channel.sp
-.param ui=625p t0=0.3n
+.param ui=625p t0=0.3n part=1
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdt vdt 0 {vdd}
 vddb vddb 0 {vdd}
-ib vddb ibias 50u
 
 * CODES: drv_z from one swept voltage, so a DC sweep walks all 16 codes
 vzc zc 0 0
@@ -21,6 +20,10 @@ vfm1 fmode1 0 {vdd}
 vren rep_en 0 {vdd}
 vfe fe_en 0 {vdd}
 
+* The netlist holds one part at a time: part 1 the two R_OUT copies for the DC sweep, part 2 the
+* near end on the line for the pattern (alterparam and reset switch them).
+.if (part == 1)
+
 * R_OUT: copy a sends 1, copy b sends 0, each into 50 ohm to vdd/2
 vda da 0 {vdd}
 xtxa da mode1 mode0 drv_z3 drv_z2 drv_z1 drv_z0 pada pga nga trefa vdd vss txdrv
@@ -29,6 +32,10 @@ vdb db 0 0
 xtxb db mode1 mode0 drv_z3 drv_z2 drv_z1 drv_z0 padb pgb ngb trefb vdd vss txdrv
 rlb padb mid 50
 vmid mid 0 {vdd/2}
+
+.else
+
+ib vddb ibias 50u
 
 * NEAR DATA: 1110 0100 from t0, then 0; 30 ps source edges through a serialiser-like buffer
 vsrc din 0 pwl(0 0 {t0} 0 {t0+30p} {vdd} {t0+3*ui} {vdd} {t0+3*ui+30p} 0 {t0+5*ui} 0 {t0+5*ui+30p} {vdd}
@@ -52,6 +59,8 @@ xch pad fpad chan1
 xfar vss fmode1 vss drv_z3 drv_z2 drv_z1 drv_z0 fpad fpg fng ftr vdd vss txdrv
 xfesd fpad vdd vss pad_esd
 cfpm fpad 0 98f
+
+.endif
 
 .control
 set num_threads=1
@@ -89,8 +98,13 @@ echo "rout_best_error_pct = $&rout_best_error_pct"
 echo "pu_pd_mismatch_pct = $&pu_pd_mismatch_pct"
 
 * PATTERN AT THAT CODE
-alter vzc dc = best
-tran 5p 6.2n 0 10p
+set bests = "$&best"
+alterparam part=2
+reset
+option noinit
+option noopiter
+alter vzc dc = $bests
+tran 5p 5.8n 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -43,16 +43,33 @@ allows a word for it.
 
 ## Delay bench
 
-`testbenches/delay.sp` counts the code through 0..127 in one transient: dly[k] is a square wave
-of period 2^(k+1) windows, and a window is 5 clock periods (6.25 ns). Because a code change
-disturbs the line for a period, the delay in window c is read from the first rising pad edge at
-least 1.4 ns after the change (its crossing of the pad's mid level) to the ck_rx rising edge it
-launches, the first after the previous code's delay less T/4. A window gives no figure unless
-that edge and the falling edge after it lie inside the window, the delay moved by less than T/8
-from the previous code, and the high time is within T/8 of T/2. The window therefore holds
-delays up to about 4.1 ns; window_slack_ps shows how close the slowest code came. At code 0 the whole delay is
-read in three hops, each shorter than a period (pad to n4 to n12 to ck_rx), so no whole period
-can be lost.
+`testbenches/delay.sp` counts the code through 0..127 in one transient, one code a window.
+Because a code change disturbs the line for a period, the delay in window c is read from the
+first rising pad edge at least 1.4 ns after the change (its crossing of the pad's mid level) to
+the ck_rx rising edge it launches, the first after the previous code's delay less T/4. A window
+gives no figure unless that edge and the falling edge after it lie inside the window, the delay
+moved by less than T/8 from the previous code, and the high time is within T/8 of T/2. At code 0
+the whole delay is read in three hops, each shorter than a period (pad to n4 to n12 to ck_rx),
+so no whole period can be lost.
+
+A window is a whole number of clock periods (T = 1.25 ns) and must hold the settling after its
+change (about 1.47 ns to the edge read), the delay and the 0.75 ns of high time and ck_rx_b edge
+after it. The first window, code 0, is 5 periods long. The run stops at its end, and the deck
+sizes every later window from code 0's delay d0: the delay of code c is taken to be at most
+d0 (1 + 0.75 c/127) + 50 ps, since the range is 0.52 to 0.63 of d0 at the seven corners of
+doc/corners.md and the delay lies within 9 ps of a straight line between its ends (schematic, the
+last sign-off run's three corners). A window is the fewest periods that hold the settling, that
+bound and the 0.75 ns, but never more than 5. The register bits are then written as
+piecewise-linear sources with 100 ps edges, and the run resumes. At tt the windows are 4 periods
+up to code 99 and 5 after, so the sweep ends at 681 ns instead of 805 ns (225 against 255 CPU-s);
+at ss_hot 4 periods reach code 39 (756 ns, 267 against 298 CPU-s). These runs are `signoff sim` of
+the schematic on private copies of signoff/lane.toml. The bound only sizes the windows: a delay
+beyond it puts an edge outside its window, and the run prints no figures. window_slack_ps shows
+how close the slowest code came.
+
+The supply current is averaged over each window, so power_mw, the mean over codes, gives a
+little more weight to the code changes than with equal windows (0.7344 mW against 0.73406 mW at
+tt in the same runs).
 
 | figure | meaning |
 |---|---|
@@ -62,3 +79,4 @@ can be lost.
 | pair_err_ps | largest ck_rx rise to ck_rx_b rise less T/2 (the spacing of the two slicers' instants) |
 | skew_ps | largest ck_rx_b fall to ck_rx rise |
 | window_slack_ps | least time from a read ck_rx or ck_rx_b edge to the window's end |
+| sweep_ns | end of the last window, the simulated time of the sweep |

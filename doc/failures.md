@@ -529,6 +529,37 @@ Failures met while designing `circuits/ckrx.sp` and its benches, with cause and 
    locked corners the largest step is 14.1 ps (ss_hot, was 14.4) and the smallest range 722.8 ps
    (ff_cold, was 737.6); doc/corners.md has every figure.
 
+12. **The delay bench took 250 to 370 CPU-s a corner, over the 60 CPU-s a run aimed at.** The sweep
+   held 128 windows of 5 periods (805 ns) at 20 ps steps: at tt 52 000 time points, 3.8 Newton
+   iterations each, 87 % of the time in the devices' load. Each window was sized for the slowest
+   corner. Runs of the first 16 codes at tt (development copies of the deck, sign-off headers) show
+   why the steps stay: against 5 ps steps (largest step 8.40 ps, duty error 1.19 ps), 20 ps steps read
+   8.41 and 1.58 ps, 50 ps steps 17.2 and 11.0 ps, 100 ps steps 27.5 and 26.0 ps; trtol 1 with 50 or
+   100 ps limits took twice the CPU and read 9.4 ps and 2.8 to 3.1 ps, gear integration 9.0 and
+   1.4 ps with more CPU. Reading codes closer together moved the figures too. Code changes placed
+   between two reads two periods apart, while the earlier read's edges had passed n6 and before the
+   later one reached n5 (0.8 ns of margin both ways), gave per-code delays 0.7 ps (sd) and up to
+   2.5 ps off the bench's at tt in counting order (largest step 10.3 against 9.0 ps, smallest 4.7
+   against 6.8 ps), and in Gray order up to 7 ps of delay and 9 ps of high time off at ss_hot. Runs with windows of
+   8 periods and chosen code sequences also show how far the bench's own reads can be trusted: an
+   edge launched 1.41 ns after a change of every bit (0 to 127) read 4.4 ps of delay and 6.1 ps of
+   high time off the settled value at ss_hot (0.4 ps at tt), and code 0 read 3.2 ps longer after
+   code 127 than from the start of the run at tt. Fix: the run reads code 0 first and sizes every
+   later window from its delay (doc/ckrx.md, delay bench), 4 instead of 5 periods where the delay
+   allows, and saves only the vectors it reads. `signoff sim` on private copies of
+   signoff/lane.toml (load average 1 to 3 on 8 cores):
+
+   | corner | CPU-s before | CPU-s after | step_ps | range_ps | duty_err_ps | pair_err_ps | window_slack_ps |
+   |---|---|---|---|---|---|---|---|
+   | tt | 255 | 225 | 9.0 / 9.1 | 995.09 / 995.09 | 2.3 / 2.3 | 1.9 / 1.9 | 1443 / 414 |
+   | ss_hot | 298 | 267 | 14.1 / 14.1 | 1319.75 / 1319.8 | 4.9 / 4.9 | 5.711 / 5.711 | 626 / 288 |
+
+   Figures are before / after; skew_ps, min_step_ps and the delays of codes 0 and 127 are
+   unchanged, power_mw moved from 0.73406 to 0.7344 mW (tt) and from 0.64855 to 0.64865 mW (ss_hot).
+   The 0.1 ps of step at tt is the quantum of the edge times read late in the run. Still missed
+   (attempt 1): with one code in flight at a time, a code costs its settling, its delay and its high
+   time, 3 to 5 periods at 20 ps steps.
+
 ## Serialiser and deserialiser: ser8, des28
 
 Entries 1 to 5, and the 9.9 ps of entry 6, are from the first lane's own serialiser and
@@ -609,6 +640,17 @@ bench (testbenches/timing.sp, schematic), run by hand with the sign-off command'
    from two inverters, the last latches (xla2, xlb3) and xqai, xqbi twice as wide. A mux input now
    settles 171 ps (ss_hot) to 300 ps (tt) before selection, and still changes at least 356 ps
    after the ck_tx edge that closes its gate.
+
+12. **Open: the timing bench takes 110 to 140 CPU-s a run on a loaded machine (67 to 77 on a quiet
+   one), over the 60 CPU-s aimed at.** A development copy at tt spends 79 s on the 53 ns ser8 run
+   (3262 time points, 20 ps steps nearly throughout) and 42 s on the 32 ns des28 run. No cut kept the
+   figures: step limits of 30 and 40 ps saved 30 % but moved ser8_jitter_pp_ps from 3.87 to 6.91 and
+   4.95 ps and d_tx_b's jitter from 4.75 to 7.15 and 13.96 ps; des28 alone read setup 2367.2, 2366.5
+   and 2361.1 ps with 10, 20 and 30 ps steps (hold 2503.1, 2504.0, 2505.0 ps). Neither run has time
+   to spare: the last label leaves d_tx 0.37 to 0.52 ns before the ser8 run ends, and des28's last
+   checked hold ends on data edges 0.9 to 1.3 ns before its run ends. Dropping a probe byte would
+   need a bracket half as wide, but the boundaries the searches found in the last sign-off run span
+   -133 ps (ff_cold) to -336 ps (ss_hot). Attempt 1.
 
 ## Logic
 
@@ -1223,3 +1265,20 @@ a private configuration.
    over the 70 CPU-s aimed at: the hybrid bench, whose three pattern runs of 9.2 ns and kick run of
    5.6 ns take about 70 CPU-s at tt. A step limit of 40 ps (trtol 2) saved nothing measurable in a
    whole run and moved the residual by up to 0.6 mV at single phases.
+
+16. **The fe bench took 92 to 122 CPU-s a run.** Every Newton iteration of its 6750-equation netlist
+   cost about 20 ms at tt, and the DC and AC runs, five operating points with gmin stepping among
+   them, also solved the CM copy, which only the own-edge run reads. Source stepping in place of
+   gmin stepping (gminsteps = 0) found no operating point in 640 CPU-s, and KLU left the DC runs
+   without a solution. Fix: the CM copy and its data buffer sit under `.if (cmcopy == 1)`; the DC
+   and AC runs go without them (3802 equations), and alterparam with a reset brings them in for
+   the own-edge run, with the far end's drv_z and the matched trim set again. Every figure is
+   unchanged at tt and ss_hot. `signoff sim` on private copies of signoff/lane.toml, load average
+   3: 100 to 72 CPU-s at tt, 92 to 72 CPU-s at ss_hot. Still over 60 CPU-s (attempt 1): the
+   own-edge run, with its reset and operating point, takes about 41 CPU-s, and 30 or 40 ps step
+   limits moved cm_out_swing_mv from 41.77 to 42.25 and 45.34 mV while saving at most 5 CPU-s.
+17. **The txdrv bench took 57 to 70 CPU-s a run.** The 16-code DC sweep solved the near end, the
+   channel and the far end, and the pattern run the two R_out copies. Fix: the copies and the
+   near end are two parts of the netlist (alterparam and reset), and the pattern run ends at 5.8
+   ns, since the power window ends by 5.53 ns at ss_hot. Every figure is unchanged at tt and
+   ss_hot; 57 to 30 CPU-s at tt and 64 to 34 CPU-s at ss_hot (as entry 16).
