@@ -556,10 +556,11 @@ Failures met while designing `circuits/ckrx.sp` and its benches, with cause and 
    | ff_cold | not run | 236 | 6.7 / 6.8 | 722.83 / 722.83 | 1.2 / 1.2 | 1.6 / 1.6 | 2077 / 217 |
 
    Figures are before / after, the ff_cold ones before from the last sign-off run; skew_ps,
-   min_step_ps and the delays of codes 0 and 127 are unchanged, power_mw moved from 0.73406 to 0.7344 mW (tt) and from 0.64855 to 0.64865 mW (ss_hot).
-   The 0.1 ps of step at tt and ff_cold is the quantum of the edge times read late in the run. Still missed
-   (attempt 1): with one code in flight at a time, a code costs its settling, its delay and its high
-   time, 3 to 5 periods at 20 ps steps.
+   min_step_ps and the delays of codes 0 and 127 are unchanged, and power_mw moved from 0.73406
+   to 0.7344 mW (tt), from 0.64855 to 0.64865 mW (ss_hot) and from 0.84856 to 0.84908 mW
+   (ff_cold). The 0.1 ps of step at tt and ff_cold is the quantum of the edge times read late in
+   the run. Still missed (attempt 1): with one code in flight at a time, a code costs its
+   settling, its delay and its high time, 3 to 5 periods at 20 ps steps.
 
 ## Serialiser and deserialiser: ser8, des28
 
