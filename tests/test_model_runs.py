@@ -201,3 +201,72 @@ def test_shp_codes_refuse_a_missing_neighbour(gone):
     del pulses[gone]
     with pytest.raises(SimError, match=str(gone)):
         runs.by_code(pulses)
+
+
+# RUNNING THE JOBS
+
+class FakeRun:
+    def __init__(self, name, log, ticks, cached):
+        self.name, self.log, self.ticks, self.cached = name, log, ticks, cached
+        self.cpu, self.killed = (0.0 if cached else 1.5), False
+
+    def poll(self):
+        self.ticks -= 1
+        return self.ticks <= 0
+
+    def kill(self):
+        self.killed = True
+
+
+class FakeSim:
+    """Runs that end after a few polls; a run named in `fail` fails when finished."""
+
+    def __init__(self, ticks, cached=(), fail=()):
+        self.ticks, self.cached, self.fail = ticks, set(cached), set(fail)
+        self.log, self.running, self.most, self.runs = [], set(), 0, {}
+
+    def start(self, name, text):
+        self.log.append(("start", name))
+        self.running.add(name)
+        self.most = max(self.most, len(self.running))
+        self.runs[name] = FakeRun(name, self.log, self.ticks[name], name in self.cached)
+        return self.runs[name]
+
+    def finish(self, run):
+        self.running.discard(run.name)
+        self.log.append(("finish", run.name))
+        if run.name in self.fail:
+            raise SimError(f"ngspice run {run.name} failed")
+        return {"value": 1.0}
+
+
+def fake_jobs():
+    return [runs.Job("a", "drvz"), runs.Job("b", "drvz"), runs.Job("c", "drvz", after=["a"]),
+            runs.Job("d", "drvz", after=["c", "b"])]
+
+
+def test_run_jobs_in_dependency_order_two_at_a_time(monkeypatch):
+    monkeypatch.setattr(runs.time, "sleep", lambda seconds: None)
+    sim = FakeSim({"a": 3, "b": 1, "c": 1, "d": 1}, cached=["b"])
+    done = runs.run_jobs(sim, fake_jobs())
+    order = [name for what, name in sim.log if what == "start"]
+    assert sim.log.index(("start", "c")) > sim.log.index(("finish", "a"))
+    assert sim.log.index(("start", "d")) > max(sim.log.index(("finish", "b")), sim.log.index(("finish", "c")))
+    assert sim.most == 2 and sorted(order) == ["a", "b", "c", "d"]
+    # a run copied from the cache counts no CPU seconds
+    assert done["b"]["cpu_s"] == 0.0 and done["a"]["cpu_s"] == 1.5
+
+
+def test_run_jobs_stops_the_others_when_one_fails(monkeypatch):
+    monkeypatch.setattr(runs.time, "sleep", lambda seconds: None)
+    sim = FakeSim({"a": 1, "b": 50, "c": 1, "d": 1}, fail=["a"])
+    with pytest.raises(SimError, match="a failed"):
+        runs.run_jobs(sim, fake_jobs())
+    assert sim.runs["b"].killed and "c" not in sim.runs
+
+
+def test_run_jobs_refuses_a_job_waiting_for_a_missing_one(monkeypatch):
+    monkeypatch.setattr(runs.time, "sleep", lambda seconds: None)
+    sim = FakeSim({"a": 1})
+    with pytest.raises(SimError, match="never ran"):
+        runs.run_jobs(sim, [runs.Job("a", "drvz", after=["x"])])
