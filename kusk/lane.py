@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure
 from .prbs import prbs7
-from .spice import ROOT, Sim, SimError, read_wrdata, wait_cpu
+from .spice import CACHE, ROOT, Sim, SimError, read_wrdata, wait_cpu
 
 UI = 625e-12
 TCK = 2 * UI                 # forwarded and transmit clocks: 800 MHz, half rate
@@ -21,9 +21,11 @@ EDGE = 60e-12                # bench sources' 0-100 % edge (about 36 ps 20-80 %)
 T_RST = 2.0e-9 + UI / 2      # reset released between two ck_tx edges
 ECHO_SETTLE_UI = 12          # own PRBS before the echo window: the echo pulse's length and a margin
 STILL_UI = 32                # far end parked mid and neighbours still while the echo is read
-PRBS_UI = 156                # far-end PRBS7: 127 compared bits and the deserialiser's latency
+PRBS_UI = 152                # far-end PRBS7: 127 compared bits, the deserialiser's latency and a byte of alignment
 LEAVE_PARK_UI = 2            # the far end holds its first data bit this long after leaving park
 SHORT_PRBS_UI = 40           # development runs only
+LEAST_BITS = 127             # compared bits each way that the rows ask for
+SHORT_LEAST_BITS = 16
 C_PAD = 150e-15              # pad + ESD at the far clock and the neighbours' ends (bench capacitors)
 FAR_DTX_R = 200              # the partner's serialiser output stage behind its d_tx (as in the model)
 TSTEP = "10p"
@@ -50,13 +52,37 @@ def pwl_bits(bits, t0, ui, v1, v0=0.0, edge=EDGE, idle=None):
     return pts
 
 
-def pwl_text(pts):
+def _rising(pts):
     out, prev = [], -1.0
     for t, v in pts:
         t = max(t, prev + 1e-15)
-        out.append(f"{t:.6e} {v:.6g}")
+        out.append((t, v))
         prev = t
-    return "pwl(" + " ".join(out) + ")"
+    return out
+
+
+def pwl_text(pts):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in _rising(pts)) + ")"
+
+
+def time_source(name, node, pts):
+    """A bench source of a piecewise-linear voltage, as a behavioural source of time. ngspice
+    sets no breakpoints for it: a voltage source's corner would start the next step at a tenth
+    of the last, and the lane's clocks, data and neighbours have about 16 corners a ns."""
+    # The pwl function goes on along its first and last segments outside its points, so both
+    # ends get a flat segment of 1 us.
+    pts = _rising(pts)
+    pts = [(pts[0][0] - 1e-6, pts[0][1])] + pts + [(pts[-1][0] + 1e-6, pts[-1][1])]
+    return f"b{name} {node} 0 v=pwl(time, " + ", ".join(f"{t:.6e}, {v:.6g}" for t, v in pts) + ")"
+
+
+def clock_points(t0, rise, fall, high, period, stop, vdd):
+    """Points of a 0 / vdd clock whose first edge starts at t0, to stop and a period beyond."""
+    pts, t = [(0.0, 0.0)], t0
+    while t < stop + period:
+        pts += [(t, 0.0), (t + rise, vdd), (t + rise + high, vdd), (t + rise + high + fall, 0.0)]
+        t += period
+    return pts
 
 
 def static(name, node, high, r="1k"):
@@ -119,7 +145,7 @@ def far_clock_start(t_ck, own_edge, phase, path):
     return t_ck + (own_edge + phase * UI - path - t_ck) % UI
 
 
-def deck(plan, codes, txd_pwl, c_pad_metal, save, wave, replica=True):
+def deck(plan, codes, txd_points, c_pad_metal, save, wave, replica=True):
     """The lane deck's body. With replica=False the replica is off (rep_en = 0) and the run
     ends with the echo window."""
     vdd = _vdd()
@@ -128,13 +154,14 @@ def deck(plan, codes, txd_pwl, c_pad_metal, save, wave, replica=True):
          f'.include "{ROOT / "model/decks/far_end.sp"}"', "vddip vdd 0 {vdd}", "vddb vddb 0 {vdd}", "iib vddb ibias 50u"]
 
     # near end's clock, reset and byte
-    s.append(f"vck ckts 0 pulse(0 {{vdd}} {plan.t_ck:.4e} 30p 30p {UI - 30e-12:.4e} {TCK:.4e})")
+    stop = plan.t_end if replica else plan.t_still_end
+    s.append(time_source("ck", "ckts", clock_points(plan.t_ck, 30e-12, 30e-12, UI - 30e-12, TCK, stop, vdd)))
     s.append("rck ckts ck_tx 100")
     s.append("crst rst 0 2f")
     s.append(f"vrst rsts 0 pwl(0 {{vdd}} {T_RST:.4e} {{vdd}} {T_RST + 50e-12:.4e} 0)")
     s.append("rrst rsts rst 1k")
     for k in range(8):
-        s.append(f"vtxd{k} txds{k} 0 {txd_pwl[k]}")
+        s.append(time_source(f"txd{k}", f"txds{k}", txd_points[k]))
         s.append(f"rtxd{k} txds{k} txd{k} 1k")
 
     # control pins and codes
@@ -148,9 +175,9 @@ def deck(plan, codes, txd_pwl, c_pad_metal, save, wave, replica=True):
 
     # far end: the partner's txdrv at the same drv_z code, its replica loading pg and ng, on a
     # supply of its own; parked mid until its first data bit, then in data mode
-    far_dtx = pwl_text(pwl_bits(plan.far_dtx, plan.t_far0, UI, vdd, 0))
     park = pwl_text([(0.0, vdd), (plan.t_far_switch, vdd), (plan.t_far_switch + EDGE, 0.0)])
-    s += ["vddf vddf 0 {vdd}", f"vfd fdtxs 0 {far_dtx}", f"rfd fdtxs fdtx {FAR_DTX_R}",
+    s += ["vddf vddf 0 {vdd}", time_source("fd", "fdtxs", pwl_bits(plan.far_dtx, plan.t_far0, UI, vdd, 0)),
+          f"rfd fdtxs fdtx {FAR_DTX_R}",
           f"vfm1 fm1s 0 {park}", "rfm1 fm1s fm1 1k", static("fm0", "fm0", False)]
     for k, b in enumerate(code_bits(codes["drv_z"], 4)):
         s.append(static(f"fz{k}", f"fz{k}", b))
@@ -162,8 +189,8 @@ def deck(plan, codes, txd_pwl, c_pad_metal, save, wave, replica=True):
         s.append("xfar fdtx fm1 fm0 fz3 fz2 fz1 fz0 fpad fpg fng vddf 0 far_pad cpm={cpm}")
 
     # forwarded clock over its own copy of the line
-    clock = f"pulse(0 {{vdd}} {plan.t_far_clock:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {TCK:.4e})"
-    s += [f"vfck fcks 0 {clock}", "rfck fcks fckp 50", f"cfck fckp 0 {C_PAD:g}",
+    clock = clock_points(plan.t_far_clock, EDGE, EDGE, UI - EDGE, TCK, stop, vdd)
+    s += [time_source("fck", "fcks", clock), "rfck fcks fckp 50", f"cfck fckp 0 {C_PAD:g}",
           "xchc ckpad fckp chan1", "cckm ckpad 0 {cpm}"]
 
     # channel and the near pad's metal
@@ -171,8 +198,8 @@ def deck(plan, codes, txd_pwl, c_pad_metal, save, wave, replica=True):
 
     # neighbours: duplex PRBS7 sources at both ends of both aggressor lines, resting low at first
     for k, (node, (t0, bits)) in enumerate(zip(NEIGHBOURS, plan.neighbours)):
-        src = pwl_text(pwl_bits(bits, t0, UI, vdd, 0, idle=0))
-        s += [f"vnb{k} nbs{k} 0 {src}", f"rnb{k} nbs{k} {node} 50", f"cnb{k} {node} 0 {C_PAD:g}"]
+        src = time_source(f"nb{k}", f"nbs{k}", pwl_bits(bits, t0, UI, vdd, 0, idle=0))
+        s += [src, f"rnb{k} nbs{k} {node} 50", f"cnb{k} {node} 0 {C_PAD:g}"]
 
     pins = ([f"txd{k}" for k in range(8)] + ["ck_tx ser_en rst mode1 mode0"]
             + [f"drv_z{k}" for k in (3, 2, 1, 0)] + ["rep_en"] + [f"trim{k}" for k in (4, 3, 2, 1, 0)]
@@ -183,7 +210,6 @@ def deck(plan, codes, txd_pwl, c_pad_metal, save, wave, replica=True):
     s += [f"crxd{k} rxd{k} 0 5f" for k in range(8)]
     s += ["cl200r ck200_rx 0 10f", "cl200t ck200_tx 0 10f", "clckw ckw 0 10f"]
 
-    stop = plan.t_end if replica else plan.t_still_end
     s.append(".options klu")
     s.append(f".tran {TSTEP} {stop:.6e} 0 {TMAX}")
     s += [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -204,9 +230,10 @@ def timing_run(sim, dly, c_pad_metal):
     Returns ck200_tx's first rising edge after reset, where d_tx's crossings sit in the UI, and
     the time from the far clock source's start to slicer E's instants, modulo one UI."""
     t_src = 0.1e-9
-    clock = f"pulse(0 {{vdd}} {t_src:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {TCK:.4e})"
+    vdd, stop = _vdd(), 16e-9
     body = [f".param cpm={c_pad_metal:g}", f'.include "{ROOT / "channel/channel.sp"}"', "vdd vdd 0 {vdd}",
-            f"vck ckts 0 pulse(0 {{vdd}} {0.1e-9:.4e} 30p 30p {UI - 30e-12:.4e} {TCK:.4e})", "rck ckts ck_tx 100",
+            time_source("ck", "ckts", clock_points(t_src, 30e-12, 30e-12, UI - 30e-12, TCK, stop, vdd)),
+            "rck ckts ck_tx 100",
             f"vrst rsts 0 pwl(0 {{vdd}} {T_RST:.4e} {{vdd}} {T_RST + 50e-12:.4e} 0)", "rrst rsts rst 1k",
             "crst rst 0 2f"]
     body += [f"vt{k} txd{k} 0 {'{vdd}' if k % 2 == 0 else 0}" for k in range(8)] + ["ven ser_en 0 {vdd}"]
@@ -215,7 +242,8 @@ def timing_run(sim, dly, c_pad_metal):
              "c2 ck200_tx 0 10f", "cw ckw 0 10f"]
 
     # forwarded clock into the receiver, loaded as in the lane
-    body += [f"vfck fcks 0 {clock}", "rfck fcks fckp 50", f"cfck fckp 0 {C_PAD:g}", "xchc ckpad fckp chan1",
+    body += [time_source("fck", "fcks", clock_points(t_src, EDGE, EDGE, UI - EDGE, TCK, stop, vdd)),
+             "rfck fcks fckp 50", f"cfck fckp 0 {C_PAD:g}", "xchc ckpad fckp chan1",
              "xckesd ckpad vdd 0 pad_esd", "cckm ckpad 0 {cpm}", static("cken", "ck_en", True)]
     for k, b in enumerate(code_bits(dly, 7)):
         body.append(static(f"dly{k}", f"dly{k}", b))
@@ -225,12 +253,16 @@ def timing_run(sim, dly, c_pad_metal):
              "cwck ck_rx 0 5f       $ wire load (estimate), as in the lane top",
              "cslo ck_rx_b 0 15f    $ slicer O's clock input (estimate)",
              "cwckb ck_rx_b 0 4f    $ wire load (estimate), as in the lane top"]
-    body += [".options klu", f".tran {TSTEP} 16n 0 {TMAX}", ".control", "set num_threads=1", "run",
+    body += [".options klu", f".tran {TSTEP} {stop:.4e} 0 {TMAX}", ".control", "set num_threads=1", "run",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata timing.txt v(ck200_tx) v(d_tx) v(ck_rx)", ".endc"]
     sim.run("timing", "\n".join(body))
+    return timing_edges(sim.folder / "timing.txt", t_src)
 
-    w = read_wrdata(sim.folder / "timing.txt", ["v(ck200_tx)", "v(d_tx)", "v(ck_rx)"])
+
+def timing_edges(path, t_src=0.1e-9):
+    """What timing_run returns, from its waveform file."""
+    w = read_wrdata(path, ["v(ck200_tx)", "v(d_tx)", "v(ck_rx)"])
     t, half = w["time"], _vdd() / 2
     rises = measure.crossings(t, w["v(ck200_tx)"], half, "rise")
     rises = rises[rises > T_RST]
@@ -249,14 +281,14 @@ def timing_run(sim, dly, c_pad_metal):
 
 
 def txd_sources(t_first_rise, t_end, near_bits, vdd):
-    """PWL texts for txd0..7. The serialiser samples txd on ck200_tx's falling edges; word w
+    """PWL points for txd0..7. The serialiser samples txd on ck200_tx's falling edges; word w
     changes on the w-th rising edge counted from the first after reset (w = 0), so it is
-    sampled half a period later with half a period of set-up and hold. Returns (pwl texts,
-    bits sent in order)."""
+    sampled half a period later with half a period of set-up and hold. Returns (points of each
+    source, bits sent in order)."""
     period = 4 * TCK
     words = int((t_end - t_first_rise) / period) + 2
     bits = near_bits[: 8 * words].reshape(words, 8)
-    texts = []
+    sources = []
     for k in range(8):
         pts, last = [(0.0, 0.0)], 0.0
         for w in range(words):
@@ -265,8 +297,8 @@ def txd_sources(t_first_rise, t_end, near_bits, vdd):
             if v != last:
                 pts += [(t, last), (t + 50e-12, v)]
                 last = v
-        texts.append(pwl_text(pts))
-    return texts, bits.reshape(-1)
+        sources.append(pts)
+    return sources, bits.reshape(-1)
 
 
 # CALIBRATION BY THE LOGIC
@@ -383,7 +415,7 @@ def align_far(plan, times, values):
     return best[1], far_bit_at(plan, times, best[1])
 
 
-def near_to_far(plan, run, near_bits, t_near0, own_pulse):
+def near_to_far(plan, run, near_bits, t_near0, own_pulse, least=LEAST_BITS):
     """The far end's ideal receiver while both ends send: fpad less the far end's own transmit
     (its pad pulse from the model's block runs superposed on the bits it sent), sampled once a
     UI at its best phase, against the near end's bits. Both ends send PRBS7, one sequence at two
@@ -401,7 +433,7 @@ def near_to_far(plan, run, near_bits, t_near0, own_pulse):
         v = measure.sample(run.t, run.w["v(fpad)"], times) - superpose(own_pulse, far, times)
         rx = (v > np.median(v)).astype(int)
         try:
-            _, _, lag = measure.compare_bits(near_bits, rx, range(-skip - 2, -skip + 16), least=127)
+            _, _, lag = measure.compare_bits(near_bits, rx, range(-skip - 2, -skip + 16), least=least)
         except measure.MeasureError:
             continue
         j = np.arange(max(0, lag), min(len(rx), len(near_bits) + lag))
@@ -416,7 +448,7 @@ def near_to_far(plan, run, near_bits, t_near0, own_pulse):
     return best
 
 
-def far_to_near(plan, run):
+def far_to_near(plan, run, least=LEAST_BITS):
     """rxd bytes read 20 ps before each ck200_rx rising edge, rxd0 first, against the far end's
     PRBS. Returns (errors, compared, lag): stream bit j is the far end's bit j - lag."""
     edges = measure.crossings(run.t, run.w["v(ck200_rx)"], _vdd() / 2, "rise")
@@ -424,7 +456,7 @@ def far_to_near(plan, run):
     rxd = np.array([measure.sample(run.t, run.w[f"v(rxd{k})"], edges) for k in range(8)])
     stream = (rxd.T.reshape(-1) > _vdd() / 2).astype(int)
     first = int((edges[0] - plan.t_far0) / UI)
-    return measure.compare_bits(plan.far_bits, stream, range(-first - 8, -first + 64), least=127)
+    return measure.compare_bits(plan.far_bits, stream, range(-first - 8, -first + 64), least=least)
 
 
 def rxd0_slicer(lag, e_indices):
@@ -436,51 +468,14 @@ def rxd0_slicer(lag, e_indices):
     return "e" if (-int(lag)) % 2 == parities.pop() else "o"
 
 
-# MAIN
+# FIGURES OF THE LANE RUN
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="The transistor lane at one corner: block runs, the model, "
-                                             "the logic's calibration on it, then PRBS7 both ways.")
-    ap.add_argument("--header", help="development only: a model header for a run by hand (else $SIGNOFF_HEADER)")
-    ap.add_argument("--stand-in", help="development only, with --header: blocks to take from standins, comma-separated")
-    ap.add_argument("--short", action="store_true",
-                    help=f"development only: {SHORT_PRBS_UI} UI of far-end PRBS, too few bits for the rows")
-    ap.add_argument("--plots", help="folder for the eye plot (also $KUSK_PLOTS); one subfolder a corner")
-    args = ap.parse_args(argv)
-    started = time.time()
-    sim = _simulator(args)
-    corner = os.environ.get("SIGNOFF_CORNER", "dev")
-    vdd = _vdd()
-
-    # BLOCK RUNS, MODEL AND THE LOGIC'S CALIBRATION
-    from model.bench import run_model
+def analyse(plan, run, off_run, params, codes, near_sent, t_near0, least=LEAST_BITS):
+    """The lane's figures from its run and the replica-off run, with at least `least` bits
+    compared each way. Returns (figures, slicers): slicers holds each slicer's instants while the
+    far end sends and the far bits they decide."""
     from model.eye import error_pct, model_eye
-    calibration = LogicCalibration(sim.folder / "logic")
-    model_sim = Sim(sim.header, sim.netlist, sim.folder / "model")
-    params, model_figures = run_model(model_sim, corner, calibrate=calibration)
-    worst_phase = float(model_figures["echo_worst_phase_ui"])
-    found = calibration.at(params, worst_phase)
-    if not found["done"]:
-        raise SimError(f"the logic's calibration did not finish at phase {worst_phase:.4g} UI")
-    codes = {"trim": int(found["trim"]), "shp": int(found["shp"]), "os_e": int(found["os_e"]),
-             "os_o": int(found["os_o"]), "drv_z": int(model_figures["drv_z_code"]),
-             "dly": int(model_figures["dly_code"])}
-    c_pad_metal = 1e-15 * float(model_figures["c_pad_metal_ff"])
-
-    # FAR CLOCK PHASE
-    t_first, own_edge, path = timing_run(sim, codes["dly"], c_pad_metal)
-    t_near0 = t_first + 4 * TCK   # the first word's bits leave no earlier than one word later
-    t_far_clock = far_clock_start(0.1e-9, own_edge, worst_phase, path)
-    path_model = EDGE / 2 + params.clock_flight + params.delay[codes["dly"]]
-    plan = Plan(t_far_clock, t_near0, SHORT_PRBS_UI if args.short else PRBS_UI)
-
-    # LANE, AND BESIDE IT THE SAME START WITH THE REPLICA OFF TO THE END OF THE ECHO WINDOW
-    txd, near_sent = txd_sources(t_first, plan.t_end, prbs7(4096, seed=0x3C).astype(int), vdd)
-    procs = [sim.start("lane", deck(plan, codes, txd, c_pad_metal, SAVE, "lane.txt")),
-             sim.start("echo_off", deck(plan, codes, txd, c_pad_metal, SAVE_OFF, "echo_off.txt", replica=False))]
-    for proc in procs:
-        sim.finish(proc)
-    run, off_run = Run(sim.folder / "lane.txt"), Run(sim.folder / "echo_off.txt", SAVE_OFF)
+    vdd = _vdd()
     e, o = run.instants()
     inst = np.sort(np.concatenate([e, o]))
 
@@ -518,8 +513,8 @@ def main(argv=None):
     # errors both ways
     if params.far_pad_pulse is None:
         raise SimError("the model's block runs gave no far-end pad pulse for the far receiver")
-    err_nf, bits_nf, eye_far, _ = near_to_far(plan, run, near_sent, t_near0, params.far_pad_pulse)
-    err_fn, bits_fn, lag_fn = far_to_near(plan, run)
+    err_nf, bits_nf, eye_far, _ = near_to_far(plan, run, near_sent, t_near0, params.far_pad_pulse, least)
+    err_fn, bits_fn, lag_fn = far_to_near(plan, run, least)
     rxd0 = rxd0_slicer(lag_fn, far_index(plan, sending(e), delay))
 
     # energy: the slice's supply while both directions run
@@ -530,10 +525,6 @@ def main(argv=None):
     edges = edges[edges > plan.t_echo]
     after = lambda times: times[times > plan.t_echo]
 
-    lane_ui = plan.t_end / UI
-    cpu_lane, cpu_off = sim.cpu["lane"], sim.cpu["echo_off"]
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "errors": err_nf + err_fn, "bits_each": min(bits_nf, bits_fn),
         "errors_near_to_far": err_nf, "bits_near_to_far": bits_nf,
@@ -548,9 +539,71 @@ def main(argv=None):
         "scan_open_ui": float((scan > 0).sum()) / SCAN_STEPS,
         "far_rx_eye_mv": 1e3 * eye_far,
         "energy_pj_per_bit": power / 1.6e9 * 1e12, "power_mw": power * 1e3,
-        "model_worst_phase_ui": worst_phase,
         "own_edge_to_sample_ui": measure.relative_phase(edges, after(e), UI),
         "own_edge_to_sample_o_ui": measure.relative_phase(edges, after(o), UI),
+    }
+    slicers = {name: (sending(times), far_bit_at(plan, sending(times), delay)) for name, times in (("e", e), ("o", o))}
+    return figures, slicers
+
+
+# MAIN
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="The transistor lane at one corner: block runs, the model, "
+                                             "the logic's calibration on it, then PRBS7 both ways.")
+    ap.add_argument("--header", help="development only: a model header for a run by hand (else $SIGNOFF_HEADER)")
+    ap.add_argument("--stand-in", help="development only, with --header: blocks to take from standins, comma-separated")
+    ap.add_argument("--short", action="store_true",
+                    help=f"development only: {SHORT_PRBS_UI} UI of far-end PRBS, compared from {SHORT_LEAST_BITS} "
+                         "bits each way, too few for the rows")
+    ap.add_argument("--plots", help="folder for the eye plot (also $KUSK_PLOTS); one subfolder a corner")
+    args = ap.parse_args(argv)
+    started = time.time()
+    sim = _simulator(args)
+    corner = os.environ.get("SIGNOFF_CORNER", "dev")
+    vdd = _vdd()
+
+    # BLOCK RUNS, MODEL AND THE LOGIC'S CALIBRATION
+    from model.bench import run_model
+    calibration = LogicCalibration(sim.folder / "logic")
+    model_sim = Sim(sim.header, sim.netlist, sim.folder / "model", cache=CACHE)
+    params, model_figures = run_model(model_sim, corner, calibrate=calibration)
+    worst_phase = float(model_figures["echo_worst_phase_ui"])
+    found = calibration.at(params, worst_phase)
+    if not found["done"]:
+        raise SimError(f"the logic's calibration did not finish at phase {worst_phase:.4g} UI")
+    codes = {"trim": int(found["trim"]), "shp": int(found["shp"]), "os_e": int(found["os_e"]),
+             "os_o": int(found["os_o"]), "drv_z": int(model_figures["drv_z_code"]),
+             "dly": int(model_figures["dly_code"])}
+    c_pad_metal = 1e-15 * float(model_figures["c_pad_metal_ff"])
+
+    # FAR CLOCK PHASE
+    t_first, own_edge, path = timing_run(sim, codes["dly"], c_pad_metal)
+    t_near0 = t_first + 4 * TCK   # the first word's bits leave no earlier than one word later
+    t_far_clock = far_clock_start(0.1e-9, own_edge, worst_phase, path)
+    path_model = EDGE / 2 + params.clock_flight + params.delay[codes["dly"]]
+    plan = Plan(t_far_clock, t_near0, SHORT_PRBS_UI if args.short else PRBS_UI)
+
+    # LANE, AND BESIDE IT THE SAME START WITH THE REPLICA OFF TO THE END OF THE ECHO WINDOW
+    txd, near_sent = txd_sources(t_first, plan.t_end, prbs7(4096, seed=0x3C).astype(int), vdd)
+    procs = [sim.start("lane", deck(plan, codes, txd, c_pad_metal, SAVE, "lane.txt")),
+             sim.start("echo_off", deck(plan, codes, txd, c_pad_metal, SAVE_OFF, "echo_off.txt", replica=False))]
+    try:
+        for proc in procs:
+            sim.finish(proc)
+    finally:
+        for proc in procs:
+            proc.kill()
+    run, off_run = Run(sim.folder / "lane.txt"), Run(sim.folder / "echo_off.txt", SAVE_OFF)
+    least = SHORT_LEAST_BITS if args.short else LEAST_BITS
+    figures, slicers = analyse(plan, run, off_run, params, codes, near_sent, t_near0, least)
+
+    lane_ui = plan.t_end / UI
+    cpu_lane, cpu_off = sim.cpu["lane"], sim.cpu["echo_off"]
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.update({
+        "model_worst_phase_ui": worst_phase,
         "far_clock_shift_ps": 1e12 * (plan.t_far_clock - plan.t_ck),
         "clock_path_model_error_ps": 1e12 * ((path_model - path + UI / 2) % UI - UI / 2),
         "neighbours_still_ui": STILL_UI,
@@ -564,16 +617,16 @@ def main(argv=None):
         "lane_ui": lane_ui, "cpu_s_per_bit": cpu_lane / lane_ui,
         "cpu_lane_s": cpu_lane, "cpu_echo_off_s": cpu_off, "cpu_timing_s": sim.cpu["timing"],
         "cpu_block_runs_s": float(model_figures["block_runs_cpu_s"]), "cpu_calibration_s": calibration.cpu,
+        "block_runs_from_cache": float(model_figures["block_runs_from_cache"]),
         "cpu_s": own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime,
         "wall_s": time.time() - started,
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 
     plots_dir = args.plots or os.environ.get("KUSK_PLOTS")
     if plots_dir:
         from . import plots
-        slicers = {name: (sending(times), far_bit_at(plan, sending(times), delay)) for name, times in (("e", e), ("o", o))}
         plots.lane_eye(ROOT / plots_dir / corner / "eye.png", run.t, run.diff, slicers,
                        title=f"slicer input, lane at {corner} (schematic)")
     return 0

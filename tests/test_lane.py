@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 
@@ -22,6 +23,41 @@ def test_pwl_bits_edges_and_parking():
     assert pts[-1] == pytest.approx((1e-9 + 4 * UI + 50e-12, 1.2))
 
 
+def test_time_source_is_a_behavioural_pwl_of_rising_time():
+    line = lane.time_source("fd", "fdtxs", [(0.0, 0.0), (1e-9, 0.0), (1e-9, 1.2), (2e-9, 1.2)])
+    assert line.startswith("bfd fdtxs 0 v=pwl(time, ")
+    values = [float(x) for x in re.search(r"pwl\(time, (.*)\)$", line)[1].split(", ")]
+    times = values[0::2]
+    # flat a microsecond before and after, and a repeated time moved on by a femtosecond
+    assert times[0] == pytest.approx(-1e-6) and times[-1] == pytest.approx(2e-9 + 1e-6)
+    assert times[3] == pytest.approx(1e-9 + 1e-15, abs=1e-21) and np.all(np.diff(times) > 0)
+    assert values[1::2] == [0.0, 0.0, 0.0, 1.2, 1.2, 1.2]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_time_source_holds_its_last_value_in_ngspice(tmp_path):
+    # a rise that ends at 1 ns, read at 3 ns: a pwl that went on along its last segment would
+    # give 1.2 V * 2 ns / 60 ps more
+    rise = lane.time_source("s", "a", [(0.0, 0.0), (0.94e-9, 0.0), (1e-9, 1.2)])
+    fall = lane.time_source("f", "b", [(0.0, 1.2), (0.94e-9, 1.2), (1e-9, 0.0)])
+    deck = (f"* hold\n{rise}\nra a 0 1k\n{fall}\nrb b 0 1k\n.tran 10p 3n\n.control\nrun\n"
+            "let a3 = v(a)[length(v(a)) - 1]\nlet b3 = v(b)[length(v(b)) - 1]\n"
+            'echo "a3 = $&a3"\necho "b3 = $&b3"\n.endc\n.end\n')
+    (tmp_path / "hold.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = dict(re.findall(r"^(a3|b3) = (\S+)", out.stdout, re.M))
+    assert float(values["a3"]) == pytest.approx(1.2, abs=1e-9)
+    assert float(values["b3"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_clock_points_rise_fall_and_period():
+    pts = lane.clock_points(0.1e-9, 30e-12, 30e-12, UI - 30e-12, lane.TCK, 3e-9, 1.2)
+    expected = [(0.0, 0.0), (0.1e-9, 0.0), (0.13e-9, 1.2), (0.1e-9 + UI, 1.2), (0.13e-9 + UI, 0.0)]
+    assert np.allclose(np.array(pts[:5]), np.array(expected), rtol=0, atol=1e-18)
+    rises = [t for (t, v), (_, w) in zip(pts, pts[1:]) if v == 0.0 and w == 1.2]
+    assert np.allclose(np.diff(rises), lane.TCK) and rises[-1] >= 3e-9
+
+
 def test_code_bits_lsb_first_and_range():
     assert lane.code_bits(5, 4) == [1, 0, 1, 0]
     assert lane.code_bits(16, 5) == [0, 0, 0, 0, 1]
@@ -33,9 +69,9 @@ def test_code_bits_lsb_first_and_range():
 
 def test_txd_sources_change_on_rising_edges():
     bits = np.array([1, 0, 0, 0, 0, 0, 0, 0] + [0, 1, 0, 0, 0, 0, 0, 0] * 5)
-    texts, sent = lane.txd_sources(3e-9, 3e-9 + 3 * 4 * lane.TCK, bits, 1.2)
+    sources, sent = lane.txd_sources(3e-9, 3e-9 + 3 * 4 * lane.TCK, bits, 1.2)
     assert list(sent[:16]) == list(bits[:16])
-    times = [float(x) for x in re.findall(r"([\d.]+e[-+]\d+) ", texts[0])]
+    times = [t for t, _ in sources[0]]
     # txd0 is 1 in word 0 only: it rises at the first ck200_tx rising edge and falls one period later
     assert any(abs(t - 3e-9) < 1e-15 for t in times)
     assert any(abs(t - (3e-9 + 4 * lane.TCK)) < 1e-15 for t in times)
@@ -88,7 +124,7 @@ def test_deck_has_a_txdrv_far_end_parked_until_its_data(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     plan = lane.Plan(0.3e-9, 8e-9, prbs_ui=150)
     codes = {"drv_z": 11, "trim": 16, "shp": 4, "os_e": 16, "os_o": 16, "dly": 40}
-    text = lane.deck(plan, codes, ["pwl(0 0)"] * 8, 98e-15, ["v(pad)"], "x.txt")
+    text = lane.deck(plan, codes, [[(0.0, 0.0)]] * 8, 98e-15, ["v(pad)"], "x.txt")
     far = [line for line in text.splitlines() if line.startswith("xfar ")]
     assert far == ["xfar fdtx fm1 fm0 fz3 fz2 fz1 fz0 fpad vddf 0 far_end cpm={cpm}"]
     # drv_z 11 = 1011: the far end takes the near end's code
@@ -97,7 +133,12 @@ def test_deck_has_a_txdrv_far_end_parked_until_its_data(monkeypatch):
     assert float(park[-4]) == pytest.approx(plan.t_far_switch, abs=1e-15) and float(park[-1]) == 0
     assert "frp" not in text and "rfar " not in text
     # the replica-off run stops while the far end is parked: its driver alone
-    off = lane.deck(plan, codes, ["pwl(0 0)"] * 8, 98e-15, ["v(pad)"], "x.txt", replica=False)
+    # clocks, data and neighbours are behavioural sources of time, with no breakpoints
+    sources = [line.split()[0] for line in text.splitlines() if "pwl(time" in line]
+    assert sorted(sources) == sorted(["bck", "bfd", "bfck"] + [f"btxd{k}" for k in range(8)]
+                                     + [f"bnb{k}" for k in range(4)])
+    assert "pulse(" not in text
+    off = lane.deck(plan, codes, [[(0.0, 0.0)]] * 8, 98e-15, ["v(pad)"], "x.txt", replica=False)
     assert [line for line in off.splitlines() if line.startswith("xfar ")] == [
         "xfar fdtx fm1 fm0 fz3 fz2 fz1 fz0 fpad fpg fng vddf 0 far_pad cpm={cpm}"]
     assert float(re.search(r"^\.tran \S+ (\S+)", off, re.M)[1]) <= plan.t_far_switch + 1e-15
@@ -240,6 +281,19 @@ def test_far_receiver_subtracts_its_own_transmit():
         assert errors > 0 and eye < 0
     with pytest.raises(Exception):
         lane.near_to_far(plan, run, near_bits, 8e-9, own[:10])
+
+
+def test_far_receiver_asks_for_the_rows_bits_unless_told_fewer():
+    from model.cases import box
+    own = box(0.5, 0.65, 1.65, 4) + box(0.1, 1.65, 2.65, 4)
+    near_bits = prbs7(400, seed=0x3C).astype(int)
+    plan = lane.Plan(0.1e-9, 8e-9, prbs_ui=lane.SHORT_PRBS_UI)
+    run = far_pad_run(plan, own, near_bits, 8e-9)
+    with pytest.raises(measure.MeasureError, match="no alignment"):
+        lane.near_to_far(plan, run, near_bits, 8e-9, own)
+    errors, compared, eye, _ = lane.near_to_far(plan, run, near_bits, 8e-9, own, least=lane.SHORT_LEAST_BITS)
+    assert errors == 0 and lane.SHORT_LEAST_BITS <= compared < lane.LEAST_BITS
+    assert eye == pytest.approx(0.3, abs=1e-6)
 
 
 def test_rxd0_slicer_from_lag_and_parity():
