@@ -78,9 +78,10 @@ xfar fdtx 0 0 drv_z3 drv_z2 drv_z1 drv_z0 fpad vdd 0 far_end cpm={cpm}
 .tran 10p {t0+(nnext+2)*tgap} 0 50p
 .csparam near={near}
 * The front-end's operating points need gmin stepping: going to it at once saves about a hundred
-* plain Newton iterations a point. Source stepping alone is four times faster but found no point
-* for the own run at ff_cold.
-.options noopiter klu
+* plain Newton iterations a point. Ten fixed decades of gmin (gminsteps=10) take about 300
+* iterations for the own run's first point at tt, where ngspice's dynamic stepping took 2100.
+* Source stepping alone found no point for the own run at ff_cold.
+.options noopiter klu gminsteps=10
 .control
 set noaskquit
 run
@@ -95,6 +96,9 @@ let vv = v(vdd)
 setplot const
 let vh = tran1.vv[0]
 reset
+* static points to a relative tolerance of 1e-5: at the default 1e-3 the far end's whole step at
+* ff_cold came out 0.28 mV apart between two gmin schemes
+option reltol=1e-5
 alter @vfd[pwl] = [ 0 0 1 0 ]
 op
 let dlo = v(vsp) - v(vsn)

@@ -39,11 +39,14 @@ rf3 fb3 0 50
 cf3 fb3 0 150f
 
 * The front-end's operating points need gmin stepping: going to it at once saves about a hundred
-* plain Newton iterations a point. Source stepping alone is four times faster but found no point
-* for the own run at ff_cold.
-.options noopiter klu
+* plain Newton iterations a point. Ten fixed decades of gmin (gminsteps=10) take about 300
+* iterations for the own run's first point at tt, where ngspice's dynamic stepping took 2100.
+* Source stepping alone found no point for the own run at ff_cold.
+.options noopiter klu gminsteps=10
 .control
 set noaskquit
+* static points to a relative tolerance of 1e-5, as in far_next
+option reltol=1e-5
 setplot const
 let vh = vsupply
 let lv = vector(10)

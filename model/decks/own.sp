@@ -77,9 +77,10 @@ cq4b q4b 0 5f
 .csparam t2={t0+tgap}
 .csparam t3={t0+tgap+edge}
 * The front-end's operating points need gmin stepping: going to it at once saves about a hundred
-* plain Newton iterations a point. Source stepping alone is four times faster but found no point
-* for the own run at ff_cold.
-.options noopiter klu
+* plain Newton iterations a point. Ten fixed decades of gmin (gminsteps=10) take about 300
+* iterations for the own run's first point at tt, where ngspice's dynamic stepping took 2100.
+* Source stepping alone found no point for the own run at ff_cold.
+.options noopiter klu gminsteps=10
 .csparam vsupply={vdd}
 .control
 set noaskquit

@@ -26,9 +26,10 @@ ib0 vdd ib0 50u
 xfe0 pm rep0 g0 shp2 shp1 shp0 fe_en ib0 sp0 sn0 vdd 0 fe
 
 * The front-end's operating points need gmin stepping: going to it at once saves about a hundred
-* plain Newton iterations a point. Source stepping alone is four times faster but found no point
-* for the own run at ff_cold.
-.options noopiter klu
+* plain Newton iterations a point. Ten fixed decades of gmin (gminsteps=10) take about 300
+* iterations for the own run's first point at tt, where ngspice's dynamic stepping took 2100.
+* Source stepping alone found no point for the own run at ff_cold.
+.options noopiter klu gminsteps=10
 .csparam vsupply={vdd}
 .control
 set noaskquit
