@@ -8,24 +8,24 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 |---|---|---|---|---|---|---|---|
 | prbs_tt_errors | at most 0 bits | 0 | - | - | met | schematic simulation | lane |
 | prbs_tt_bits | at least 127 bits | 141 | - | - | met | schematic simulation | lane |
-| prbs_errors | at most 0 bits | - | - | - | not measured | schematic simulation | lane |
-| prbs_bits | at least 127 bits | - | - | - | not measured | schematic simulation | lane |
-| echo_rejection | at least 24 dB | - | - | - | not measured | schematic simulation | lane |
-| echo_rejection_30db | at least 30 dB | - | - | - | not measured (stretch) | schematic simulation | lane |
+| prbs_errors | at most 0 bits | 0 | 0 | 0 | met | schematic simulation | lane |
+| prbs_bits | at least 127 bits | 141 | 142 | 140 | met | schematic simulation | lane |
+| echo_rejection | at least 24 dB | 30.18 | 31.39 | 29.01 | met | schematic simulation | lane |
+| echo_rejection_30db | at least 30 dB | 30.18 | 31.39 | 29.01 | missed (stretch) | schematic simulation | lane |
 | echo_rejection_mismatch | at least 24 dB | 28.31 to 30.85 (16 samples) | - | - | met | schematic simulation | hybrid |
-| eye_height | at least 70 mV | - | - | - | not measured | schematic simulation | lane |
-| energy_per_bit | at most 12 pJ/bit | - | - | - | not measured (stretch) | schematic simulation | lane |
-| model_agreement | at most 20 % | - | - | - | not measured | schematic simulation | lane |
-| slicer_offset_trimmed | at most 12 mV | 4.314 to 13.62 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
-| slicer_offset_raw | no limit | 17.22 (sigma, 24 samples) | - | - | measured (stretch) | schematic simulation | slicer |
-| slicer_trim_range | at least 40 mV | 47.1 | 47.06 | 49.29 | met | schematic simulation | slicer |
-| slicer_trim_step | at most 4 mV | 3.28 | 3.188 | 3.746 | met | schematic simulation | slicer |
+| eye_height | at least 70 mV | 354.4 | 277.3 | 393.9 | met | schematic simulation | lane |
+| energy_per_bit | at most 12 pJ/bit | 5.815 | 5.039 | 6.711 | met (stretch) | schematic simulation | lane |
+| model_agreement | at most 20 % | 0.5592 | 7.581 | 5.56 | met | schematic simulation | lane |
+| slicer_offset_trimmed | at most 12 mV | 4.326 to 13.47 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
+| slicer_offset_raw | no limit | 17.23 (sigma, 24 samples) | - | - | measured (stretch) | schematic simulation | slicer |
+| slicer_trim_range | at least 40 mV | 46.26 | 47.01 | 49.37 | met | schematic simulation | slicer |
+| slicer_trim_step | at most 4 mV | 3.279 | 3.125 | 3.713 | met | schematic simulation | slicer |
 | replica_trim_range | at least 30 % | 33.33 | 33.33 | 33.33 | met | schematic simulation | replica |
-| replica_trim_step | at most 2.5 % | 2.222 | 2.222 | 2.224 | met | schematic simulation | replica |
-| delay_step | at most 20 ps | 9 | 14.1 | 6.7 | met | schematic simulation | delay |
+| replica_trim_step | at most 2.5 % | 2.222 | 2.222 | 2.222 | met | schematic simulation | replica |
+| delay_step | at most 20 ps | 9.1 | 14.1 | 6.8 | met | schematic simulation | delay |
 | delay_range | at least 625 ps | 995.1 | 1320 | 722.8 | met | schematic simulation | delay |
-| voltage_margin | at least 20 mV | - | - | - | not measured | model | model |
-| timing_margin | at least 0.2 UI | - | - | - | not measured | model | model |
+| voltage_margin | at least 20 mV | 133.6 | 99.27 | 129.5 | met | model | model |
+| timing_margin | at least 0.2 UI | 0.3564 | 0.3239 | 0.3256 | met | model | model |
 | wake_full_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
 | wake_half_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
 | logic_failures | at most 0 checks | 0 | - | - | met | RTL bench | logic |
@@ -50,20 +50,20 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | fe_tail_dc | at least 150 mV | 223.2 | 182.7 | 273.7 | met | schematic simulation | fe |
 | fe_tail_min | at least 80 mV | 221 | 181.6 | 272.5 | met | schematic simulation | fe |
 | fe_power | at most 0.8 mW | 0.6258 | 0.5442 | 0.7484 | met | schematic simulation | fe |
-| replica_swing | at most 3 % | 1.518 | 1.388 | 1.921 | met | schematic simulation | replica |
-| main_replica_skew | at most 2 ps | 0.9362 | 0.9626 | 1.472 | met | schematic simulation | replica |
+| replica_swing | at most 3 % | 1.186 | 1.042 | 2.338 | met | schematic simulation | replica |
+| main_replica_skew | at most 2 ps | 1.924 | 0.6107 | 1.929 | met | schematic simulation | replica |
 | replica_off | at most 50 mV | 25.07 | 21.03 | 25.8 | met | schematic simulation | replica |
-| replica_power | at most 3.2 mW | 1.483 | 1.354 | 1.869 | met | schematic simulation | replica |
+| replica_power | at most 3.2 mW | 1.478 | 1.351 | 1.862 | met | schematic simulation | replica |
 | hybrid_transfer | at most -30 dB | -28.34 | -29.46 | -37.59 | missed, pending | schematic simulation | hybrid_ac |
 | hybrid_echo_rejection | at least 24 dB | 30.55 | 32.46 | 30.56 | met | schematic simulation | hybrid |
-| slicer_trim_step_mismatch | at most 4 mV | 3.086 to 3.975 (24 samples) | - | - | met | schematic simulation | slicer |
-| slicer_trim_step_min | at least 2.67 mV | 3.028 | 2.761 | 3.558 | met | schematic simulation | slicer |
-| slicer_trim_step_min_mismatch | at least 2.67 mV | 2.546 to 3.303 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
-| slicer_partner_shift | at most 1 mV | 0.2124 | 0.5099 | 0.5698 | met | schematic simulation | slicer |
-| slicer_partner_shift_mismatch | at most 1 mV | 0.05222 to 0.4445 (24 samples) | - | - | met | schematic simulation | slicer |
-| slicer_kickback | at most 5 mV | 0.2219 | 0.7401 | 0.7766 | met | schematic simulation | slicer |
-| slicer_power | at most 0.4 mW | 0.3493 | 0.31 | 0.3979 | met | schematic simulation | slicer |
-| slicer_q_valid | at least 0 ps | 61.26 | 35.46 | 80.73 | met | schematic simulation | slicer |
+| slicer_trim_step_mismatch | at most 4 mV | 3.02 to 4.01 (24 samples) | - | - | missed | schematic simulation | slicer |
+| slicer_trim_step_min | at least 2.67 mV | 3.1 | 2.901 | 3.6 | met | schematic simulation | slicer |
+| slicer_trim_step_min_mismatch | at least 2.67 mV | 2.646 to 3.221 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
+| slicer_partner_shift | at most 1 mV | 0.1366 | 0.4984 | 0.7541 | met | schematic simulation | slicer |
+| slicer_partner_shift_mismatch | at most 1 mV | 0.1306 to 0.3693 (24 samples) | - | - | met | schematic simulation | slicer |
+| slicer_kickback | at most 5 mV | 0.2219 | 0.7401 | 0.7766 | met | schematic simulation | slicer_timing |
+| slicer_power | at most 0.4 mW | 0.3493 | 0.31 | 0.3979 | met | schematic simulation | slicer_timing |
+| slicer_q_valid | at least 0 ps | 61.37 | 34.97 | 81.19 | met | schematic simulation | slicer_timing |
 | ser8_setup | at least 50 ps | 2130 | 1983 | 2228 | met | schematic simulation | timing |
 | ser8_hold | at least 50 ps | 2783 | 2897 | 2706 | met | schematic simulation | timing |
 | des28_setup | at least 50 ps | 2366 | 2311 | 2406 | met | schematic simulation | timing |
@@ -74,19 +74,12 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | ser8_power | at most 1.5 mW | 0.5169 | 0.421 | 0.622 | met | schematic simulation | timing |
 | des28_power | at most 0.6 mW | 0.2157 | 0.1911 | 0.2476 | met | schematic simulation | timing |
 
-Rows by status: 1 measured, 47 met, 5 missed, 14 not measured.
+Rows by status: 1 measured, 54 met, 7 missed, 5 not measured.
 
 ## Rows not measured or failed
 
 | row | reason given by the run |
 |---|---|
-| prbs_errors | 1 of 3 runs gave no value: at ff_cold, the command of bench lane exited with 1: error: ngspice run own_0 failed: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. |
-| prbs_bits | 1 of 3 runs gave no value: at ff_cold, the command of bench lane exited with 1: error: ngspice run own_0 failed: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. |
-| echo_rejection | 1 of 3 runs gave no value: at ff_cold, the command of bench lane exited with 1: error: ngspice run own_0 failed: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. |
-| eye_height | 1 of 3 runs gave no value: at ff_cold, the command of bench lane exited with 1: error: ngspice run own_0 failed: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. |
-| model_agreement | 1 of 3 runs gave no value: at ff_cold, the command of bench lane exited with 1: error: ngspice run own_0 failed: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. |
-| voltage_margin | 1 of 3 runs gave no value: at ff_cold, the command of bench model exited with 1: error: ngspice run own_0 failed: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. |
-| timing_margin | 1 of 3 runs gave no value: at ff_cold, the command of bench model exited with 1: error: ngspice run own_0 failed: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully. |
 | wake_full_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_full = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 58 more) |
 | wake_half_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_half = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 58 more) |
 | flow_setup_slack | there is no [[bench]] named flow yet |
