@@ -77,7 +77,14 @@ command's). Sections: the lane bench, then each block.
    replica is off in park). On commit 5ed8287 the bench took 3108 CPU-s at ss_hot (replica-off
    run 373) and 3473 at ff_cold (replica-off run 500). The budget is still missed after
    attempt 2 (best figure 1806 CPU-s at ff_cold with the ideal far end, 3108 CPU-s at ss_hot
-   with the txdrv far end).
+   with the txdrv far end). Attempt 3: the bench's clocks, txd bytes, far d_tx and neighbours
+   are behavioural sources of time, which set no breakpoints (entry 14 and doc/lane.md, CPU),
+   the far PRBS is 152 UI long, and the model's block runs go through a cache that the model
+   bench at the same corner copies (model, entry 11). On commit 00416d6 the tt bench took
+   2665 CPU-s and 32 min of wall time (lane transient 1461, replica-off 364, timing 53, block
+   runs 510, calibration 267; machine load 4 to 14), against 3078 CPU-s in the sign-off run of
+   eb32803, and the model bench after it 10 CPU-s. ff_cold took 2529 CPU-s against 3199 on
+   cbed232. The budget is still missed after attempt 3 (best figure 2529 CPU-s at ff_cold).
 11. **The far end was an ideal source.** It was 0 / vdd through 50 ohm with 150 fF, and the far
    receiver subtracted its own transmit with a copy of the same source into a quiet copy of the
    line. A real partner's R_out and edges change the echo and the eye (DR-9). Fix: the far end
@@ -95,6 +102,13 @@ command's). Sections: the lane bench, then each block.
    a period. In its known-answer test with nothing subtracted, that search found the far end's
    own bits at one of them and reported 0 errors over 127 bits. Fix: the alignment is searched
    over 0 to 16 UI of the near end's latency only, and the test now fails that receiver.
+14. **A behavioural source ran away after its last point.** In a development run of the lane
+   with its clocks, txd bytes, far d_tx and neighbours as behavioural `pwl(time, ...)` sources
+   (tt, 40 UI of far PRBS), txd0 climbed to hundreds of volts after its last change, the near end
+   sent other bits than the bench compared, and the far receiver saw one error in 33 bits with an
+   eye of 5 mV. Cause: ngspice's `pwl` function goes on along its last segment beyond its last
+   point, where a PWL voltage source holds. Fix: each such source gets a flat segment of 1 us at
+   both ends, and a test reads one in ngspice 2 ns after its last point.
 
 ## Channel
 
@@ -1087,6 +1101,18 @@ rather than the final design.
    401 CPU-s (own 142 against 201, load about 7), and on commit 5ed8287 the runs took 479, 420
    and 511 CPU-s at tt, ss_hot and ff_cold (load 5 to 8). The budget is still missed after
    attempt 1 (best figure 401 CPU-s at tt); CPU seconds on this machine also grow with its load.
+   With gmin stepping back on (entry 12) the runs took 842 CPU-s at tt and 716 at ff_cold. Attempt
+   2: ngspice's dynamic gmin stepping took about 2100 Newton iterations for the own run's first
+   point at tt, and ten fixed decades of gmin (gminsteps=10) about 300 for the same point, so
+   own, far_next, levels and rep_gain step gmin so; thresholds keeps the dynamic stepping, which
+   cost no more there. At the default relative tolerance the far end's whole step at ff_cold
+   then came out 0.28 mV from the dynamic stepping's (0.509437 against 0.509161 V), and at a
+   tolerance of 1e-5 both schemes give 0.509161 V, so far_next and levels solve their static
+   points to 1e-5. Against the decks before (`signoff sim` bench model at tt and ff_cold) the
+   margins moved by at most 0.004 mV and 1e-5 UI, and no code or phase changed. The lane bench
+   then took 510 CPU-s of block runs at tt, and the model bench takes its block runs from the
+   lane bench's cache at the same corner (kusk/spice.py), so they are paid once a corner. The
+   budget is still missed after attempt 2 (best figure 510 CPU-s at tt, once a corner).
 12. **The own run found no operating point at ff_cold after the slicer's output latch changed.**
    The sign-off run of the lane bench stopped in the model's block runs: "Transient op failed,
    timestep too small" in own_0 at ff_cold (commit eb32803). Cause: the block decks ran their

@@ -12,7 +12,8 @@ that model, and the lane takes the logic's codes. The lane then sends PRBS7 both
 1. **Block runs and model.** `model.bench.run_model` runs the model's block decks at the corner
    and analyses the margins over 64 relative phases of own edges to sampling instants. The
    model chooses `drv_z` and `dly`, and gives the pad metal, the clock's flight and the delay
-   table.
+   table. The block runs go through the cache described under CPU, so the model bench at the
+   same corner takes them from this bench rather than running them again.
 2. **Calibration by the logic.** The model's `calibrate` hook is the RTL's calibration turn in
    Icarus around the decision-level model (`rtl/tb/calibrate.py`). It runs at 16 phases a UI,
    split over two Icarus simulations of 8 turns each, with a reset before every turn. Each of
@@ -84,10 +85,11 @@ left of the far end's own.
 | start-up | reset at 2.31 ns, first own word about 5 ns later | static, then PRBS7 | parked mid | resting low |
 | own echo settles | 12 UI | PRBS7 | parked mid | resting low |
 | echo window | 32 UI | PRBS7 | parked mid | resting low |
-| data | 156 UI | PRBS7 | first bit held 2 UI, then PRBS7 | PRBS7 at both ends |
+| data | 152 UI | PRBS7 | first bit held 2 UI, then PRBS7 | PRBS7 at both ends |
 
 The replica-off run ends with the echo window. Both runs use `.tran 10p` with a 10 ps largest
-step and KLU (see CPU below).
+step and KLU, and the bench's clocks, txd bytes, far d_tx and neighbours are behavioural
+sources of time (see CPU below).
 
 ## Figures
 
@@ -107,7 +109,8 @@ step and KLU (see CPU below).
 | `model_worst_phase_ui`, `own_edge_to_sample_ui` | the phase asked for and the phase run |
 | `calibration_*` | the flags of the lane's own turn, and in how many of the 16 phases the echo loop flagged or the turn did not finish |
 | `cpu_s_per_bit` | CPU seconds of the lane transient over the UIs it simulated |
-| `cpu_*_s`, `cpu_s` | CPU seconds of each step, and of the whole bench with its children |
+| `cpu_*_s`, `cpu_s` | CPU seconds of each step, and of the whole bench with its children (a block run taken from the cache counts 0) |
+| `block_runs_from_cache` | how many of the nine block runs were copied from the cache |
 
 The scan reads the slicer input at instants where no slicer decided, so the slicers' kickback
 at their own instants is not moved with them. It places the model's sampling instant in the
@@ -121,27 +124,95 @@ a low error rate.
 
 ## CPU
 
-The bench runs two ngspice or Icarus processes at a time. Device evaluation takes about 80 % of
-the transient, and the serialiser and deserialiser hold more than half of the IP's 1625 MOS
-transistors; the far end adds 352. Every run takes 10 ps steps almost throughout. These settings
-were chosen on short tt runs:
+The bench runs two ngspice or Icarus processes at a time. Loading the devices takes about 90 %
+of a lane transient (ngspice's own statistics), and the serialiser and deserialiser hold more
+than half of the lane's 1617 MOS transistors; the far end adds 352. Every lane run takes steps
+of at most 10 ps. These settings were chosen on tt runs:
 
+- The bench's clocks, txd bytes, far d_tx and neighbours are behavioural sources of time
+  (`b... v=pwl(time, ...)`), not PWL or PULSE voltage sources. ngspice sets a breakpoint at
+  every corner of a voltage source and starts the step after it at a tenth of the last, so each
+  of the lane's 8 to 16 corners a ns cost about four extra time points. The pwl function goes on
+  along its end segments, so each source is held flat for 1 us at both ends. We reran the
+  sign-off run's tt lane and replica-off decks (commit eb32803) with such sources: the lane took
+  15397 time points against 20664 (1456 CPU-s against 1870 in the sign-off run), with 0 + 0
+  errors over the same 149 and 141 bits. Echo rejection came to 30.44 dB against 30.18
+  (calibrated echo 26.43 against 27.21 mV pp, replica off 878.6 against 878.8 mV pp), the eye
+  to 354.46 against 354.43 mV, the model error to 0.562 against 0.561 %, the far receiver's eye
+  to 350.1 against 348.7 mV and the power to 9.305 against 9.304 mW. Over the first 30 ns of
+  the same deck against a run with a 5 ps step, the calibrated echo's samples (peak to peak over
+  the part of the window covered) came out 0.24 mV from it with the new sources and 0.95 mV with
+  the old, and ck_rx crossed 2.0 and 1.8 ps late, so the echo figure moved toward the finer run.
+- A 15, 20 or 25 ps largest step was measured and not taken. Over the first 30 ns against the
+  5 ps run, ck_rx crossed 5.1 ps late at 15 ps (behavioural sources), and 7.1 and 9.4 ps late at
+  20 and 25 ps (voltage sources). Over the whole tt deck a 15 ps step saved only 4 % more, because
+  the truncation error sets the step for much of the data window.
 - `.options klu` saves 9 to 19 % of the transient. In a study of an earlier tt deck it settled
   some bistable start-up nodes into another state than the default solver, and the front-end's
   common mode then differed by 13 to 40 mV for tens of ns. The echo window therefore opens 12 UI
   after the near end's first word. We reran the ff_cold lane and replica-off decks of that
   revision to the end of the echo window both ways: the slicer input at the instants agreed
   within 10 nV and the echo figure within 0.0001 dB, and KLU took 15 % less CPU.
-- A 20 ps largest step would save about a quarter more, but it moves the ck_rx crossings by 4 to
-  8 ps, which is too much for a bench that places its sampling phase to a few ps.
+- The far end sends 152 UI of PRBS. That left 145 and 141 bits at tt and 145 and 140 at ff_cold
+  (near to far, far to near), where 156 UI gave 149 and 140 to 142 at the three corners, so the
+  rxd stream keeps more than a byte above the 127 bits that the rows ask for.
 - The replica-off run stops at the end of the echo window and takes the far driver without its
   replica, which is off in park. The scan needs no run of its own.
+- The model's block runs go through a cache under `build/spice_cache` (`kusk/spice.py`). Its key
+  is what ngspice reads: the deck with the contents of every included file (the corner's header
+  and the cells' netlist among them, comment lines left out) in place of their paths, the
+  start-up file with its device models, and ngspice's version. A run that passed is stored there,
+  and an equal run later is copied at no CPU cost and printed as a cache hit. A lock per key
+  makes the second of two benches wait for a run the first has started, and a failed run is
+  never stored. The sign-off run starts the lane bench before the model bench, so the model
+  bench at each corner takes its nine block runs from the lane's. `KUSK_SPICE_CACHE=off` turns
+  the cache off. The lane's own runs are not cached.
+- The block decks that hold the front-end (own, far_next, levels, rep_gain) run their operating
+  points with ten fixed decades of gmin (`gminsteps=10`) rather than ngspice's dynamic gmin
+  stepping, which took about 2100 Newton iterations for the own run's first point at tt against
+  about 300. thresholds keeps the dynamic stepping, which cost no more there. far_next and
+  levels solve their static points to a relative tolerance of 1e-5, because at the default the
+  two schemes gave the far end's whole step at ff_cold 0.28 mV apart. Against the decks before,
+  the model's margins moved by at most 0.004 mV and 1e-5 UI at tt and ff_cold, and the block runs
+  at tt took about 430 CPU-s against 842, summed over runs of bench model (model, entry 11 in
+  doc/failures.md).
+- The calibration takes 16 turns at about 20 CPU-s each with about 8 CPU-s of build and start-up
+  a process. The model's margins at every phase and its worst phase read those codes, so the
+  number of phases stays.
 
-The budget is 25 CPU-min a corner, and the bench misses it by about a factor of two (see
-Results, and doc/failures.md, lane bench, entry 10). CPU seconds on this shared machine also grow
-with its load, which was 5 to 9 on 8 cores during these runs.
+On commit 00416d6 the tt bench took 2665 CPU-s (lane transient 1461, replica-off run 364, timing
+run 53, block runs 510, calibration 267) and 32 min of wall time, against 3078 CPU-s and 46 min in
+the sign-off run of eb32803, while three other lane transients ran on the machine (load 4 to 14 on
+8 cores). ff_cold took 2529 CPU-s and 31 min at load 1 to 2, against 3199 CPU-s and 40 min on
+cbed232. The model bench after each took 10 to 11 CPU-s. The budget is 25 CPU-min a corner for
+both benches, and they miss it by about 17 to 20 CPU-min (doc/failures.md, lane bench, entry 10).
 
 ## Results
+
+On commit 00416d6, `signoff sim` of a development copy of `signoff/lane.toml` gave these schematic
+figures, beside the sign-off run of `.ci/run` on eb32803 at tt (voltage sources, 156 UI of far
+PRBS) and a development run at ff_cold on cbed232.
+
+| figure | tt, eb32803 | tt, 00416d6 | ff_cold, cbed232 | ff_cold, 00416d6 |
+|---|---|---|---|---|
+| errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+| bits compared (near to far, far to near) | 149, 141 | 145, 141 | 149, 140 | 145, 140 |
+| echo rejection (dB) | 30.18 | 30.46 | 29.01 | 28.96 |
+| eye height (mV), model error (%) | 354.4, 0.56 | 354.8, 0.48 | 393.9, 5.56 | 394.0, 5.63 |
+| far receiver's eye (mV) | 348.7 | 350.1 | 348.7 | 348.4 |
+| power (mW) | 9.30 | 9.28 | 10.74 | 10.69 |
+| phase run (UI), model's clock path less the timing run's (ps) | 0.535, 4.5 | 0.535, 4.2 | 0.595, 2.2 | 0.596, 2.1 |
+| CPU-s: lane, replica-off, timing, block runs, calibration | 1870, 393, 51, 417, 337 | 1461, 364, 53, 510, 267 | 1880, 380, 48, 584, 298 | 1448, 340, 41, 496, 195 |
+| whole bench (CPU-s, wall s) | 3078, 2770 | 2665, 1938 | 3199, 2398 | 2529, 1861 |
+
+The codes and the model's worst phase are those of the runs before at both corners (tt: drv_z 7,
+trim 18, shp 0, os 13 and 13, dly 79, 0.531 UI; ff_cold: 2, 18, 6, 13, 13, 52, 0.594 UI), and at
+ff_cold one of the 16 calibrated phases still ends with echo_timeout. Echo rejection moved by
++0.28 dB at tt, toward a run with a 5 ps step (see CPU), and by -0.05 dB at ff_cold. The model
+bench after each lane run took its nine block runs from the cache (`block_runs_from_cache = 9`):
+133.57 mV and 0.3564 UI at tt in 10 CPU-s, and 129.50 mV and 0.3256 UI at ff_cold in 11 CPU-s.
+
+The runs below came before these changes.
 
 Schematic runs of `signoff sim`, bench `lane`, with a development copy of `signoff/lane.toml`
 (its configuration renamed) at each corner. ss_hot and ff_cold ran alone in a clean checkout of
