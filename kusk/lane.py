@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure
 from .prbs import prbs7
-from .spice import CACHE, ROOT, Sim, SimError, read_wrdata, wait_cpu
+from .spice import ROOT, Sim, SimError, read_wrdata, wait_cpu
 
 UI = 625e-12
 TCK = 2 * UI                 # forwarded and transmit clocks: 800 MHz, half rate
@@ -566,7 +566,7 @@ def main(argv=None):
     # BLOCK RUNS, MODEL AND THE LOGIC'S CALIBRATION
     from model.bench import run_model
     calibration = LogicCalibration(sim.folder / "logic")
-    model_sim = Sim(sim.header, sim.netlist, sim.folder / "model", cache=CACHE)
+    model_sim = Sim(sim.header, sim.netlist, sim.folder / "model")
     params, model_figures = run_model(model_sim, corner, calibrate=calibration)
     worst_phase = float(model_figures["echo_worst_phase_ui"])
     found = calibration.at(params, worst_phase)
@@ -617,7 +617,6 @@ def main(argv=None):
         "lane_ui": lane_ui, "cpu_s_per_bit": cpu_lane / lane_ui,
         "cpu_lane_s": cpu_lane, "cpu_echo_off_s": cpu_off, "cpu_timing_s": sim.cpu["timing"],
         "cpu_block_runs_s": float(model_figures["block_runs_cpu_s"]), "cpu_calibration_s": calibration.cpu,
-        "block_runs_from_cache": float(model_figures["block_runs_from_cache"]),
         "cpu_s": own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime,
         "wall_s": time.time() - started,
     })

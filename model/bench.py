@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from kusk.spice import CACHE, Sim, SimError
+from kusk.spice import Sim, SimError
 
 from . import margins, runs
 from .codes import codes_by_search
@@ -24,14 +24,13 @@ def run_model(sim, corner, calibrate=None):
     figures, _, _ = margins.analyse(params, calibrate or codes_by_search)
     figures["codes_from_logic"] = 0 if calibrate is None else 1
     figures["block_runs_cpu_s"] = sum(cpu.values())
-    figures["block_runs_from_cache"] = sum(name in sim.hits for name in cpu)
     figures.update({f"cpu_{name}_s": value for name, value in cpu.items()})
     figures.update(params.figures)
     return params, figures
 
 
 def main():
-    sim = Sim.from_env("model", cache=CACHE)
+    sim = Sim.from_env("model")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner:
         raise SimError("SIGNOFF_CORNER not set: run this bench through 'signoff sim' or 'signoff run'")

@@ -5,6 +5,7 @@ netlist in front of them. At most two ngspice processes run at once; a run start
 the runs whose results it needs have finished.
 """
 
+import os
 import time
 
 import numpy as np
@@ -45,8 +46,7 @@ def body(deck, params):
 
 def run_jobs(sim, jobs, parallel=PARALLEL):
     """Runs the jobs, each once every job it names in `after` is done; returns their printed
-    values by name, with each run's CPU seconds under cpu_s (0 when it came from the cache). A
-    failed run stops the others and raises SimError."""
+    values by name. A failed run stops the others and raises SimError."""
     waiting, running, done = list(jobs), {}, {}
     try:
         while waiting or running:
@@ -57,17 +57,29 @@ def run_jobs(sim, jobs, parallel=PARALLEL):
                 running[job.name] = sim.start(job.name, body(job.deck, job.params(done)))
             if not running:
                 raise SimError(f"runs {', '.join(j.name for j in waiting)} wait for runs that never ran")
-            finished = [name for name, run in running.items() if run.poll()]
+            finished = [name for name, proc in running.items() if _reaped(proc)]
             for name in finished:
-                run = running.pop(name)
-                done[name] = sim.finish(run)
-                done[name]["cpu_s"] = run.cpu
+                proc = running.pop(name)
+                done[name] = sim.finish(proc)
+                done[name]["cpu_s"] = proc.kusk_cpu
             if not finished:
                 time.sleep(0.1)
     finally:
-        for run in running.values():
-            run.kill()
+        for proc in running.values():
+            proc.kill()
+            proc.wait()
+            proc.kusk_log.close()
     return done
+
+
+def _reaped(proc):
+    """True once the run has ended; its CPU seconds go to proc.kusk_cpu."""
+    pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+    if pid == 0:
+        return False
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    proc.kusk_cpu = usage.ru_utime + usage.ru_stime
+    return True
 
 
 def need(values, name):

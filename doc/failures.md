@@ -79,8 +79,8 @@ command's). Sections: the lane bench, then each block.
    attempt 2 (best figure 1806 CPU-s at ff_cold with the ideal far end, 3108 CPU-s at ss_hot
    with the txdrv far end). Attempt 3: the bench's clocks, txd bytes, far d_tx and neighbours
    are behavioural sources of time, which set no breakpoints (entry 14 and doc/lane.md, CPU),
-   the far PRBS is 152 UI long, and the model's block runs go through a cache that the model
-   bench at the same corner copies (model, entry 11). On commit 00416d6 the tt bench took
+   the far PRBS is 152 UI long, and the model's block runs went through a cache that the model
+   bench at the same corner copied (model, entry 11; the cache is out again, entry 15). On commit 00416d6 the tt bench took
    2665 CPU-s and 32 min of wall time (lane transient 1461, replica-off 364, timing 53, block
    runs 510, calibration 267; machine load 4 to 14), against 3078 CPU-s in the sign-off run of
    eb32803, and the model bench after it 10 CPU-s. ff_cold took 2529 CPU-s against 3199 on
@@ -109,6 +109,12 @@ command's). Sections: the lane bench, then each block.
    eye of 5 mV. Cause: ngspice's `pwl` function goes on along its last segment beyond its last
    point, where a PWL voltage source holds. Fix: each such source gets a flat segment of 1 us at
    both ends, and a test reads one in ngspice 2 ns after its last point.
+15. **A run cache shared between benches.** The model's block runs went through a cache keyed by
+   what ngspice reads, so that the model bench copied the lane bench's runs at the same corner
+   (commit 883090b; the model bench then took 10 CPU-s at tt instead of about 500). Cause of the
+   removal: in this project's sign-off, benches share no results and write no cache, so that
+   every bench's figures come from its own runs. Fix: the cache was reverted; the model bench
+   runs its block decks again.
 
 ## Channel
 
@@ -1110,9 +1116,9 @@ rather than the final design.
    tolerance of 1e-5 both schemes give 0.509161 V, so far_next and levels solve their static
    points to 1e-5. Against the decks before (`signoff sim` bench model at tt and ff_cold) the
    margins moved by at most 0.004 mV and 1e-5 UI, and no code or phase changed. The lane bench
-   then took 510 CPU-s of block runs at tt, and the model bench takes its block runs from the
-   lane bench's cache at the same corner (kusk/spice.py), so they are paid once a corner. The
-   budget is still missed after attempt 2 (best figure 510 CPU-s at tt, once a corner).
+   then took 510 CPU-s of block runs at tt. A cache that let the model bench copy the lane's
+   block runs was taken out again (Lane 15), so they are paid twice a corner. The budget is
+   still missed after attempt 2 (best figure 510 CPU-s at tt).
 12. **The own run found no operating point at ff_cold after the slicer's output latch changed.**
    The sign-off run of the lane bench stopped in the model's block runs: "Transient op failed,
    timestep too small" in own_0 at ff_cold (commit eb32803). Cause: the block decks ran their

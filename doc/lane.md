@@ -12,8 +12,8 @@ that model, and the lane takes the logic's codes. The lane then sends PRBS7 both
 1. **Block runs and model.** `model.bench.run_model` runs the model's block decks at the corner
    and analyses the margins over 64 relative phases of own edges to sampling instants. The
    model chooses `drv_z` and `dly`, and gives the pad metal, the clock's flight and the delay
-   table. The block runs go through the cache described under CPU, so the model bench at the
-   same corner takes them from this bench rather than running them again.
+   table. The model bench at the same corner runs the same block decks again, because benches
+   share no results.
 2. **Calibration by the logic.** The model's `calibrate` hook is the RTL's calibration turn in
    Icarus around the decision-level model (`rtl/tb/calibrate.py`). It runs at 16 phases a UI,
    split over two Icarus simulations of 8 turns each, with a reset before every turn. Each of
@@ -109,8 +109,7 @@ sources of time (see CPU below).
 | `model_worst_phase_ui`, `own_edge_to_sample_ui` | the phase asked for and the phase run |
 | `calibration_*` | the flags of the lane's own turn, and in how many of the 16 phases the echo loop flagged or the turn did not finish |
 | `cpu_s_per_bit` | CPU seconds of the lane transient over the UIs it simulated |
-| `cpu_*_s`, `cpu_s` | CPU seconds of each step, and of the whole bench with its children (a block run taken from the cache counts 0) |
-| `block_runs_from_cache` | how many of the nine block runs were copied from the cache |
+| `cpu_*_s`, `cpu_s` | CPU seconds of each step, and of the whole bench with its children |
 
 The scan reads the slicer input at instants where no slicer decided, so the slicers' kickback
 at their own instants is not moved with them. It places the model's sampling instant in the
@@ -158,15 +157,9 @@ of at most 10 ps. These settings were chosen on tt runs:
   rxd stream keeps more than a byte above the 127 bits that the rows ask for.
 - The replica-off run stops at the end of the echo window and takes the far driver without its
   replica, which is off in park. The scan needs no run of its own.
-- The model's block runs go through a cache under `build/spice_cache` (`kusk/spice.py`). Its key
-  is what ngspice reads: the deck with the contents of every included file (the corner's header
-  and the cells' netlist among them, comment lines left out) in place of their paths, the
-  start-up file with its device models, and ngspice's version. A run that passed is stored there,
-  and an equal run later is copied at no CPU cost and printed as a cache hit. A lock per key
-  makes the second of two benches wait for a run the first has started, and a failed run is
-  never stored. The sign-off run starts the lane bench before the model bench, so the model
-  bench at each corner takes its nine block runs from the lane's. `KUSK_SPICE_CACHE=off` turns
-  the cache off. The lane's own runs are not cached.
+- A cache of the model's block runs, shared with the model bench, was built and then taken out,
+  because benches share no results (doc/failures.md, Lane 15). The model bench runs its nine
+  block runs itself, about 8 CPU-min a corner.
 - The block decks that hold the front-end (own, far_next, levels, rep_gain) run their operating
   points with ten fixed decades of gmin (`gminsteps=10`) rather than ngspice's dynamic gmin
   stepping, which took about 2100 Newton iterations for the own run's first point at tt against
@@ -209,8 +202,9 @@ The codes and the model's worst phase are those of the runs before at both corne
 trim 18, shp 0, os 13 and 13, dly 79, 0.531 UI; ff_cold: 2, 18, 6, 13, 13, 52, 0.594 UI), and at
 ff_cold one of the 16 calibrated phases still ends with echo_timeout. Echo rejection moved by
 +0.28 dB at tt, toward a run with a 5 ps step (see CPU), and by -0.05 dB at ff_cold. The model
-bench after each lane run took its nine block runs from the cache (`block_runs_from_cache = 9`):
-133.57 mV and 0.3564 UI at tt in 10 CPU-s, and 129.50 mV and 0.3256 UI at ff_cold in 11 CPU-s.
+bench after each lane run gave 133.57 mV and 0.3564 UI at tt and 129.50 mV and 0.3256 UI at
+ff_cold; it took its block runs from the cache that was then in place, so its CPU seconds of
+those runs (10 and 11) do not stand for the bench without it.
 
 The runs below came before these changes.
 
