@@ -1,20 +1,14 @@
 """Known answers for the txdrv, replica and fe benches' post scripts on synthetic runs of their patterns
 (1110 0100 from T0 for txdrv and fe; static 1, then 0^6 1^6 from T1 for the replica; one UI of 625 ps)."""
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / f"testbenches/{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 txdrv = load("txdrv_post")

@@ -1,20 +1,14 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "testbenches/txdrv.sp"
 UI = 625e-12
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / f"testbenches/{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 txdrv = load("txdrv_post")
