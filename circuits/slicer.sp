@@ -113,12 +113,15 @@ xs1p tp os1 s1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
 xs1n tn os1b s1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
 xs2p tp os2 s2 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
 xs2n tn os2b s2 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
-xs3p tp t1 s3 vss sg13_lv_nmos w=1e-6 l=0.13e-6        $ 6 uA: wider to keep the drop small
-xs3n tn t1b s3 vss sg13_lv_nmos w=1e-6 l=0.13e-6
-xs4p tp t2 s4 vss sg13_lv_nmos w=1e-6 l=0.13e-6
+* In the clocked bench each element's switch width sets its own carry, a wider switch giving a
+* smaller step (in operating points it is the other way round, and slight). The widths keep the
+* three carries within 5 % of the binary steps at tt, where 1 um for all gave 1.01 to 1.06.
+xs3p tp t1 s3 vss sg13_lv_nmos w=0.9e-6 l=0.13e-6      $ 6 uA; 0.9 um sets the 7/8 carry
+xs3n tn t1b s3 vss sg13_lv_nmos w=0.9e-6 l=0.13e-6
+xs4p tp t2 s4 vss sg13_lv_nmos w=1e-6 l=0.13e-6        $ 1 um sets the 15/16 carry
 xs4n tn t2b s4 vss sg13_lv_nmos w=1e-6 l=0.13e-6
-xs5p tp t3 s5 vss sg13_lv_nmos w=1e-6 l=0.13e-6
-xs5n tn t3b s5 vss sg13_lv_nmos w=1e-6 l=0.13e-6
+xs5p tp t3 s5 vss sg13_lv_nmos w=1.15e-6 l=0.13e-6     $ 1.15 um sets the 23/24 carry
+xs5n tn t3b s5 vss sg13_lv_nmos w=1.15e-6 l=0.13e-6
 
 * TRIM LOADS
 * Strips of two of fe's load units in series (w=1u l=15u), so that 16 units of ibias/64

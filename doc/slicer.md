@@ -74,6 +74,14 @@ drains the steering switches put on tp and tn, halved the carries' scatter in op
 (no clock) but raised the step by 9 % and made the carries measured in the bench scatter more,
 so they were not kept (doc/failures.md, Slicer).
 
+The steering switches of the three elements set their own carries in the same way. Moving an
+element from tn to tp also moves its switch and sink capacitance, and in the bench a wider switch
+gives a smaller step at that element's carry, although in operating points (no clock) it gives a
+slightly larger one. With all three switches at 1 um the carries came out 1.01, 1.02 and 1.06
+times the mean binary step at tt (7/8, 15/16, 23/24), with 0.5 um 1.18 to 1.22 and with 1.5 um
+0.91 to 0.97. Each element's switch moves only its own carry, so t1 has 0.9 um, t2 1 um and t3
+1.15 um, which puts the three carries at 1.02 to 1.05 times the binary step.
+
 The trim's weight against the input pair also follows the input common mode, which the fe moves
 by about 41 mV between the near states (840 and 881 mV at tt). At tt the step between codes 16
 and 14 is 3.4 mV at near static 0 and 3.1 mV at near static 1, so the difference between the
