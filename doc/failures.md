@@ -1026,27 +1026,46 @@ vsp - vsn at the instant from a staircase of x).
 
 35. **Largest step in sample 17 above 4 mV: the carries were not centred (RV-7, second attempt of
    slicer_trim_step_mismatch).** In the bench at tt (no mismatch) the 7/8, 15/16 and 23/24 carries
-   came out 1.01, 1.02 to 1.05 and 1.06 times the mean step within the binary runs (codes 0 to 7,
-   8 to 15, 16 to 23, 24 to 31), while operating points (clock stopped) give 0.99 at all three.
-   Each element's steering switches set its own carry, the other way round from their small effect
-   at DC: all three at 0.5 um gave 1.18 to 1.22 and a largest step of 3.67 mV, all at 1.5 um 0.91
-   to 0.97 and 2.86 mV smallest (one tt run each, the bench deck of `signoff sim` run by hand with
-   the circuit changed). In sample 17 the operating points put O's 23/24 carry at 1.15 times its
-   binary step (DAC mismatch) and the bench at 1.26, about that plus the 0.07 which the bench adds
-   at nominal. Fix: the
-   switches of t1, t2 and t3 are 0.9, 1 and 1.15 um, for carries of 1.02 to 1.05 at tt. `signoff
-   sim` of bench slicer (a copy of signoff/lane.toml) at every corner and with 24 samples, `-j 1`:
-   largest step 3.02 to 3.90 mV over the samples (sample 17: 3.90 against 4.01; met), smallest
-   step 2.72 to 3.22 mV (samples 4 and 15: 2.72 and 2.74 against 2.65 and 2.67; met, fifth
-   attempt of slicer_trim_step_min_mismatch), offset after trim 4.3 to 13.6 mV (above 12 in
-   samples 4, 8, 17 and 18 as before; sample 17 13.6 against 13.5), range 43.9 to 50.7 mV,
-   partner shift 0.12 to 0.47 mV (sample 14, 0.37 before), raw offset 17.2 mV sigma (E). At tt,
-   ss_hot and ff_cold: range 46.2, 47.1 and 49.2 mV, largest step 3.21, 3.09 and 3.73 mV, smallest
-   3.14, 2.90 and 3.47 mV, trimmed offset 6.7, 5.9 and 8.4 mV, partner shift 0.14, 0.50 and
-   0.75 mV. Bench slicer_timing at the three corners: kickback 0.22, 0.74 and 0.78 mV, power
-   0.349, 0.310 and 0.398 mW, q_o margin 61, 35 and 81 ps, as before. The fe bench at tt gives the
-   same figures as with the previous slicer (cm_to_diff 0.0942 mV, power 0.626 mW). The lane and
-   the model bench were not run on this slicer.
+   came out 1.01, 1.02 to 1.05 and 1.06 times the mean step within the binary runs (codes 0 to 7, 8
+   to 15, 16 to 23, 24 to 31), while operating points (clock stopped) give 0.99 at all three. Each
+   element's steering switches set its own carry, the other way round from their small effect at DC:
+   all three at 0.5 um gave 1.18 to 1.22 and a largest step of 3.67 mV, all at 1.5 um 0.91 to 0.97
+   and 2.86 mV smallest (one tt run each, the bench deck of `signoff sim` run by hand with the
+   circuit changed). In sample 17 the operating points put O's 23/24 carry at 1.15 times its binary
+   step (DAC mismatch) and the bench at 1.26, about that plus the 0.07 which the bench adds at
+   nominal. Fix: the switches of t1, t2 and t3 are 0.9, 1 and 1.15 um, for carries of 1.02 to 1.05
+   at tt. `signoff sim` of bench slicer (a copy of signoff/lane.toml) at every corner and with 24
+   samples, `-j 1`: largest step 3.02 to 3.90 mV over the samples (sample 17: 3.90 against 4.01;
+   met), smallest step 2.72 to 3.22 mV (samples 4 and 15: 2.72 and 2.74 against 2.65 and 2.67; met,
+   fifth attempt of slicer_trim_step_min_mismatch), offset after trim 4.3 to 13.6 mV (above 12 in
+   samples 4, 8, 17 and 18 as before; sample 17 13.6 against 13.5), range 43.9 to 50.7 mV, partner
+   shift 0.12 to 0.47 mV (sample 14, 0.37 before), raw offset 17.2 mV sigma (E). At tt, ss_hot and
+   ff_cold: range 46.2, 47.1 and 49.2 mV, largest step 3.21, 3.09 and 3.73 mV, smallest 3.14, 2.90
+   and 3.47 mV, trimmed offset 6.7, 5.9 and 8.4 mV, partner shift 0.14, 0.50 and 0.75 mV. Bench
+   slicer_timing at the three corners: kickback 0.22, 0.74 and 0.78 mV, power 0.349, 0.310 and 0.398
+   mW, q_o margin 61, 35 and 81 ps, as before. The fe bench at tt gives the same figures as with the
+   previous slicer (cm_to_diff 0.0942 mV, power 0.626 mW). The lane and the model bench were not run
+   on this slicer.
+
+36. **CPU of the slicer bench above its budget of 45 CPU-s a run (third attempt, nothing kept).**
+   ngspice's own statistics for the tt run (the deck of `signoff sim`, run by hand with `rusage
+   all`): 70 pairs of instants (87.5 ns), 4272 time points, 16178 Newton iterations in the
+   transients and 1141 in seven operating points, 50 of 56 s of analysis in loading the devices (268
+   MOS instances, 44 poly resistors and 10 MIM capacitors, 1277 equations). That is about 61 time
+   points and 0.75 CPU-s a pair, and the chunked searches of entry 30 already need close to the
+   fewest pairs that brackets of two tests allow. Measured at tt against the same deck (1 um
+   switches unless noted), iterations and points against 16178 and 4272: largest step 100 ps instead
+   of 50 ps, -2.4 % and -7.5 %; reltol 2e-3, -7.9 % and -5.5 %; trtol 10, -4.6 % and -5.2 %; both of
+   the first two (switches of entry 35, against 16216 and 4276), -14 % and -16 %; abstol 1e-10 and
+   vntol 1e-5, -2.4 % and none; KLU, none (factoring takes 4 % of the time); Gear, +21 % and +14 %;
+   the clocks as behavioural sources without breakpoints, +11 % and -4.5 %, with one search left
+   unresolved; saving only the vectors that are read, none. Each change of step or tolerance moved
+   single thresholds by 0.1 to 0.3 mV x through the brackets' placement, and the partner shift most:
+   0.14 mV at tt became 0.38 (100 ps), 0.26 (reltol), 0.39 (trtol), 0.44 (Gear) and 0.77 mV (100 ps
+   with reltol 2e-3). None was kept, so the bench's CPU is that of entry 30. A run of 45 CPU-s needs
+   about 20 pairs fewer, which means thresholds from one test each: a test would then need its own
+   previous decision forced as well as the partner's (three slots a test), and its threshold would
+   come from the latch state's slope taken elsewhere. That bench was not written.
 
 ## Model
 

@@ -184,55 +184,59 @@ time of des28's capturing latches lies inside the 500 ps.
 ## Figures
 
 `signoff sim` of benches slicer and slicer_timing on the schematic (a copy of
-signoff/lane.toml), with the fe as committed, `--samples 0 -j 1` at each corner and
-`--corner tt --samples 24 -j 2` for the mismatch run (bench slicer only: slicer_timing has no
-row with samples). Steps, ranges and offsets are at the slicer input. CPU seconds are those of
-`signoff sim` on a machine shared with other runs.
+signoff/lane.toml), with the fe as committed and the steering switches of 0.9, 1 and 1.15 um:
+`signoff sim CONFIG slicer -j 1` (the three corners and 24 mismatch samples at tt) and `signoff
+sim CONFIG slicer_timing -j 1` (no row of slicer_timing has samples). Steps, ranges and offsets
+are at the slicer input.
 
 | figure | tt | ss_hot | ff_cold | tt, 24 mismatch samples |
 |---|---|---|---|---|
-| offset_raw_mv (E) | 7.2 | 4.5 | 10.2 | -24 to +56, sigma 17.2 |
-| offset_trimmed_mv | 6.6 | 5.9 | 8.6 | 4.3 to 13.5 (4 above 12) |
-| trim_range_mv | 46.3 | 47.0 | 49.4 | 43.9 to 50.7 |
-| trim_step_mv | 3.28 | 3.13 | 3.71 | 3.02 to 4.01 (1 above 4) |
-| trim_step_min_mv | 3.10 | 2.90 | 3.60 | 2.65 to 3.22 (2 below 2.67) |
-| partner_shift_mv | 0.14 | 0.50 | 0.75 | 0.13 to 0.37 |
+| offset_raw_mv (E) | 7.3 | 4.5 | 10.4 | -24 to +56, sigma 17.2 |
+| offset_trimmed_mv | 6.7 | 5.9 | 8.4 | 4.3 to 13.6 (4 above 12) |
+| trim_range_mv | 46.2 | 47.1 | 49.2 | 43.9 to 50.7 |
+| trim_step_mv | 3.21 | 3.09 | 3.73 | 3.02 to 3.90 |
+| trim_step_min_mv | 3.14 | 2.90 | 3.47 | 2.72 to 3.22 |
+| partner_shift_mv | 0.14 | 0.50 | 0.75 | 0.12 to 0.47 |
 | kickback_mv | 0.22 | 0.74 | 0.78 | |
 | power_mw | 0.349 | 0.310 | 0.398 | |
 | q_settle_ps | 211 | 292 | 156 | |
 | q_valid_margin_e_ps | 206 | 239 | 183 | |
 | q_valid_margin_o_ps | 61 | 35 | 81 | |
 | trimmed codes (E, O) | 14, 14 | 15, 15 | 13, 13 | 0 to 24 |
-| CPU seconds, slicer | 58 | 66 | 71 | 1742 for 25 runs (the samples and tt) |
-| CPU seconds, slicer_timing | 61, 78 (two runs) | 79 | 86 | |
 
-The bench before the chunked searches gave (same commands; kickback, power and q timing then in
-bench slicer) 7.2 / 4.5 / 10.1 mV raw offset, 6.8 / 5.9 / 8.6 mV trimmed, 47.1 / 47.1 / 49.3 mV
-range, 3.28 / 3.19 / 3.75 and 3.03 / 2.76 / 3.56 mV largest and smallest step and 0.21 / 0.51 /
-0.57 mV partner shift (tt / ss_hot / ff_cold), the same kickback and power, q_o margins of 61, 35
-and 81 ps, and 99 to 153 CPU-s a run (about 140 a mismatch sample). In the mismatch samples the
-two agree within 0.12 mV on the raw offsets and within 0.5 mV on every step. Single thresholds
-move by up to 0.5 mV x between the two benches, because a slicer's threshold follows its own
-history (most at ss_hot) and a bracket's interpolation its placement; the ends at codes 0 and 31,
-from 6 mV brackets, move by up to 1.3 mV x. Two figures cross a row's limit on such a move:
+The 27 runs of bench slicer took 30 min of wall time one after another, about 67 CPU-s a run on a
+machine with a load of 4 to 6. The tt run took 66 CPU-s on a quiet machine with 1 um switches, and
+54 to 77 CPU-s as the same deck run by hand at loads of 5 to 7, with the same number of Newton
+iterations within 0.3 %, so a run's CPU time follows the machine's load by about 20 %.
 
-- Sample 17's largest step, O's 23/24 carry, is 4.01 mV against 3.98 mV before (row at most 4).
-- Sample 18's trimmed offset is 12.3 mV against 10.3 mV before. O's midpoint code there is
-  21.52 against 21.47 before, so it now rounds to code 22, whose offset at near static 0 is 2 mV
-  larger.
+Over the 24 samples the carries come out 1.03, 1.04 and 1.03 times the binary step on average
+(7/8, 15/16, 23/24), each with a standard deviation of 6 to 7.5 %, against 1.00, 1.04 and 1.07
+with 1 um switches on all three elements. The corners move all three together: 0.94 to 1.00 at
+ss_hot and 1.07 to 1.15 at ff_cold, with either switch sizing.
+
+The bench before the chunked searches gave (same circuit as the chunked bench, 1 um switches;
+kickback, power and q timing then in bench slicer) 7.2 / 4.5 / 10.1 mV raw offset, 6.8 / 5.9 /
+8.6 mV trimmed, 47.1 / 47.1 / 49.3 mV range, 3.28 / 3.19 / 3.75 and 3.03 / 2.76 / 3.56 mV
+largest and smallest step and 0.21 / 0.51 / 0.57 mV partner shift (tt / ss_hot / ff_cold), and
+99 to 153 CPU-s a run. In the mismatch samples the two benches agreed within 0.12 mV on the raw
+offsets and within 0.5 mV on every step. Single thresholds move by up to 0.5 mV x between the two
+benches, because a slicer's threshold follows its own history (most at ss_hot) and a bracket's
+interpolation its placement; the ends at codes 0 and 31, from 6 mV brackets, move by up to
+1.3 mV x. The same spread appears when only the time step or the tolerances change (doc/failures.md,
+Slicer 36), so a figure within 0.3 mV of a limit can cross it between runs of one circuit.
 
 E - O over the mismatch samples gives 6.4 mV sigma for one slicer's own offset; the rest of the
 raw offset is common to both slicers, so it is the fe's.
 
 ## Open items
 
-- The offset after trim exceeds 12 mV in samples 4, 8, 17 and 18 (12.7, 13.4, 13.5 and 12.3 mV,
+- The offset after trim exceeds 12 mV in samples 4, 8, 17 and 18 (12.7, 13.5, 13.6 and 12.5 mV,
   all O at near static 0). Their near-state differences at the trimmed code are the fe's own
   difference (13 mV at nominal) with its mismatch, widened by the trim's common-mode dependence,
   since all four trim above code 16 (codes 20 to 24).
-- Samples 4 and 15 have a 7/8 step below 2.67 mV (2.65 and 2.67 mV), and sample 17 a 23/24 step
-  of 4.01 mV. The measured carries scatter more than the DAC's operating points explain.
-- The bench takes 58 to 71 CPU-s a corner run and about 70 a mismatch sample, slicer_timing 61 to
-  86 a corner run, against a budget of 40 (doc/failures.md, Slicer 30).
+- The largest step is 3.90 mV in sample 17 (row at most 4) and 3.73 mV at ff_cold, where the
+  carries stand 7 to 15 % above the binary step, so the margin is about the bench's own spread.
+- The bench takes about 55 to 77 CPU-s a run, slicer_timing about 60 to 86, against a budget of
+  45 for bench slicer (doc/failures.md, Slicer 30 and 36).
 - At ss_hot a slicer's threshold still moves by about 1 mV x with its own previous decision
   (probe), and the partner shift is 0.50 mV.
