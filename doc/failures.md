@@ -1044,8 +1044,13 @@ vsp - vsn at the instant from a staircase of x).
    and 3.47 mV, trimmed offset 6.7, 5.9 and 8.4 mV, partner shift 0.14, 0.50 and 0.75 mV. Bench
    slicer_timing at the three corners: kickback 0.22, 0.74 and 0.78 mV, power 0.349, 0.310 and 0.398
    mW, q_o margin 61, 35 and 81 ps, as before. The fe bench at tt gives the same figures as with the
-   previous slicer (cm_to_diff 0.0942 mV, power 0.626 mW). The lane and the model bench were not run
-   on this slicer.
+   previous slicer (cm_to_diff 0.0942 mV, power 0.626 mW). The model bench at tt (its block runs one
+   at a time, `signoff sim` of a development entry) runs on this slicer: voltage margin 133.46
+   against 133.57 mV with the previous slicer on the same model code, timing margin 0.3567 against
+   0.3564 UI. Its threshold table, built from single bits toggled at code 16, has the same mean step
+   (2.22 against 2.23 mV) and a largest step of 2.69 against 2.45 mV, but its os0 step moved by 0.24
+   mV as well, which the switches do not touch, so that deck's thresholds carry a spread like the
+   bench's. The lane was not run on this slicer.
 
 36. **CPU of the slicer bench above its budget of 45 CPU-s a run (third attempt, nothing kept).**
    ngspice's own statistics for the tt run (the deck of `signoff sim`, run by hand with `rusage
