@@ -235,7 +235,8 @@ raw offset is common to both slicers, so it is the fe's.
   difference (13 mV at nominal) with its mismatch, widened by the trim's common-mode dependence,
   since all four trim above code 16 (codes 20 to 24).
 - The largest step is 3.90 mV in sample 17 (row at most 4) and 3.73 mV at ff_cold, where the
-  carries stand 7 to 15 % above the binary step, so the margin is about the bench's own spread.
+  carries stand 7 to 15 % above the binary step. The margin is about the bench's own spread:
+  sample 17's deck run by hand with a 100 ps step limit instead of 50 ps gave 3.68 mV.
 - The bench takes about 55 to 77 CPU-s a run, slicer_timing about 60 to 86, against a budget of
   45 for bench slicer (doc/failures.md, Slicer 30 and 36).
 - At ss_hot a slicer's threshold still moves by about 1 mV x with its own previous decision
