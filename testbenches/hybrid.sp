@@ -2,7 +2,9 @@
 .include channel/channel.sp
 .param ui=625p t1=1n farz=-1
 .param cz=7 cf=7 ct=16 cs=3 cren=1 ckick=0
-.options klu reltol=2e-3 gminsteps=0
+* abstol and vntol at 1 nA and 10 uV take a fifth fewer Newton iterations than the defaults, with
+* the residual at every phase within 0.1 mV
+.options klu reltol=2e-3 gminsteps=0 abstol=1e-9 vntol=1e-5
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -50,10 +52,16 @@ cpm pad 0 98f
 xfe pad rep tx_ref shp2 shp1 shp0 fe_en ibias vsp vsn vdd vss fe
 cw_txref tx_ref 0 8f
 
-* SLICERS: E evaluating and O in reset, as at a sampling instant; one run clocks both at 800 MHz
-vcke ckes 0 pulse({vdd*(1-ckick)} {vdd} {t1+0.25*ui} 30p 30p 595p 1.25n)
+* SLICERS: E evaluating and O in reset, as at a sampling instant; one run clocks both at 800 MHz.
+* The held clocks are plain sources, because a pulse source cuts the time step at its corners
+.if (ckick == 1)
+vcke ckes 0 pulse(0 {vdd} {t1+0.25*ui} 30p 30p 595p 1.25n)
+vcko ckos 0 pulse({vdd} 0 {t1+0.25*ui} 30p 30p 595p 1.25n)
+.else
+vcke ckes 0 {vdd}
+vcko ckos 0 0
+.endif
 rcke ckes cke 100
-vcko ckos 0 pulse({vdd*ckick} 0 {t1+0.25*ui} 30p 30p 595p 1.25n)
 rcko ckos cko 100
 xse vsp vsn cke vdd 0 0 0 0 ibias qe qeb vdd vss slicer
 xso vsp vsn cko vdd 0 0 0 0 ibias qo qob vdd vss slicer
@@ -144,11 +152,12 @@ alterparam cz = $&zc
 alterparam cf = $&fc
 
 * STRENGTH: c1 - c0 from the static levels near 1 and near 0, to a sign change between neighbouring
-* codes, keeping the better. Each probe goes to the code below the zero of the line through the last
-* two (the first with 6 mV a code), inside the codes still open
+* codes, keeping the better. The first probe is code 18, where tt and its mismatch samples land
+* within a code. Each next probe goes to the code below the zero of the line through the last two
+* (the first with 6 mV a code), inside the codes still open
 let lo = -1
 let hi = 32
-let cc = 16
+let cc = 18
 let prev = -1
 let probes = 0
 while hi - lo > 1
@@ -331,7 +340,8 @@ set sfx = "$&shp"
 set calname = "hybrid_shp{$sfx}.txt"
 echo "cal_file = $calname" > hybrid_codes.txt
 
-* SLICERS CLOCKED at the final codes, against the calibrated run, for their kick
+* SLICERS CLOCKED at the final codes, against the calibrated run, for their kick. It keeps the 20 ps
+* step limit: the kick is read where a clock crosses mid-rail, and with 40 ps its spread read 1.2 mV
 alterparam ckick = 1
 reset
 setplot const
@@ -350,17 +360,17 @@ wrdata hybrid_kick.txt v(vsp) v(vsn) v(cke) v(cko)
 destroy all
 setplot const
 
-* REPLICA OFF: the echo itself
+* REPLICA OFF: the echo itself. An 80 ps step limit gives its span within 0.1 % of a 5 ps one
 alterparam ckick = 0
 alterparam cren = 0
 reset
 setplot const
-tran 5p 9.2n 0 20p
+tran 5p 9.2n 0 80p
 strcmp fresh $curplot const
 if $fresh = 0
   echo "retrying with gmin stepping"
   option gminsteps=1
-  tran 5p 9.2n 0 20p
+  tran 5p 9.2n 0 80p
   option gminsteps=0
 end
 set wr_singlescale

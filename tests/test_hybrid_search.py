@@ -15,7 +15,9 @@ DECKS = ["hybrid.sp", "replica.sp", "hybrid_ac.sp"]
 SHAPE = ("  if dsh[ss] > 0\n", "      let shp = lo\n    end\n  end\nend\n")
 TRIM = ("  if dtr[cc] < 0\n", "      let trim = lo\n    end\n  end\nend\n")
 SHAPE_START = "let dsh = vector(8)\nlet lo = -1\nlet hi = 8\nlet ss = 3\nlet prev = -1\nlet probes = 0\n"
-TRIM_START = "let dtr = vector(32)\nlet lo = -1\nlet hi = 32\nlet cc = 16\nlet prev = -1\nlet probes = 0\n"
+TRIM_START = "let dtr = vector(32)\nlet lo = -1\nlet hi = 32\nlet cc = {}\nlet prev = -1\nlet probes = 0\n"
+# first trim probe: the hybrid bench starts where tt and its mismatch samples land
+FIRST_TRIM = {"hybrid.sp": 18, "replica.sp": 16, "hybrid_ac.sp": 16}
 
 
 def rule(deck, marks):
@@ -28,7 +30,8 @@ def starts(deck):
     """The deck's search starts (first codes and open brackets), as the tests assume them."""
     text = (ROOT / "testbenches" / deck).read_text()
     return all(re.search(rf"(?m)^let {name} = {value}$", text)
-               for name, value in (("ss", 3), ("hi", 8), ("cc", 16), ("hi", 32), ("lo", -1), ("prev", -1)))
+               for name, value in (("ss", 3), ("hi", 8), ("cc", FIRST_TRIM[deck]), ("hi", 32), ("lo", -1),
+                                   ("prev", -1)))
 
 
 def search(deck, kind, values):
@@ -38,7 +41,7 @@ def search(deck, kind, values):
         start, loop, probe, name = SHAPE_START, "ss", "dsh[ss]", "shp"
         body = rule(deck, SHAPE)
     else:
-        start, loop, probe, name = TRIM_START, "cc", "dtr[cc]", "trim"
+        start, loop, probe, name = TRIM_START.format(FIRST_TRIM[deck]), "cc", "dtr[cc]", "trim"
         body = rule(deck, TRIM)
     truth = [f"let truth = vector({len(values)})"] + [f"let truth[{k}] = {v:.6g}" for k, v in enumerate(values)]
     text = "\n".join([
@@ -57,7 +60,7 @@ def line(slope, zero, count):
 
 
 @pytest.mark.parametrize("deck", DECKS)
-def test_every_deck_starts_its_searches_alike(deck):
+def test_every_deck_shares_the_search_rules(deck):
     assert starts(deck)
     assert rule(deck, SHAPE) == rule("hybrid.sp", SHAPE)
     assert rule(deck, TRIM) == rule("hybrid.sp", TRIM)
@@ -83,10 +86,15 @@ def test_shape_search_ends_and_a_bent_curve():
 @pytest.mark.parametrize("deck", DECKS)
 def test_trim_search_keeps_the_better_code_in_both_orders(deck):
     # c1 - c0 falls 6 mV a code: zero at 18.6 keeps 19 (-2.4 mV against +3.6 mV), at 18.4 keeps 18
-    assert search(deck, "trim", line(-6, 18.6, 32)) == ([16, 18, 19], 19)
-    assert search(deck, "trim", line(-6, 18.4, 32)) == ([16, 18, 19], 18)
+    probes = [18, 19] if FIRST_TRIM[deck] == 18 else [16, 18, 19]
+    assert search(deck, "trim", line(-6, 18.6, 32)) == (probes, 19)
+    assert search(deck, "trim", line(-6, 18.4, 32)) == (probes, 18)
+    # from below and from above the start: the slow corner's 28 and a sample's 17
+    assert search(deck, "trim", line(-6, 28.3, 32))[1] == 28
+    assert search(deck, "trim", line(-6, 16.8, 32))[1] == 17
 
 
 def test_trim_search_ends():
-    assert search("hybrid.sp", "trim", line(-6, 40, 32)) == ([16, 31], 31)
-    assert search("hybrid.sp", "trim", line(-6, -5, 32)) == ([16, 0], 0)
+    assert search("hybrid.sp", "trim", line(-6, 40, 32)) == ([18, 31], 31)
+    assert search("hybrid.sp", "trim", line(-6, -5, 32)) == ([18, 0], 0)
+    assert search("replica.sp", "trim", line(-6, 40, 32)) == ([16, 31], 31)
