@@ -435,6 +435,36 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    ss_hot (best met, attempt 2, with rep 2.5 ps ahead at ss_hot). Meeting all of them needs a replica
    whose disabled legs and junctions follow the main's at every corner, not only a linear node bank.
 
+32. **Bench: a hybrid run took 85 CPU-s at tt and 120 with three shp probes (CI leaves it 60).** A tt
+   run alone took 84.5 CPU-s: four netlist loads of about 3.2 s, mostly the kit's MOS subcircuits,
+   each of which carries its own model cards; four DC analyses of two points, about 2 s each, whose
+   operating points meet a singular matrix and fall back to source stepping; and four transients of
+   about 6000 Newton iterations at 10 ms. Fix, in the transients:
+   - The held slicer clocks are plain sources (`.if` on ckick). A pulse source with equal levels still
+     cut the time step at each of its corners, 557 time points against 483 in 9.2 ns.
+   - abstol 1 nA and vntol 10 uV. A time point then takes 2.4 Newton iterations in place of 2.9, and
+     the residual at every phase stays within 0.1 mV.
+   - The replica-off run has an 80 ps step limit. Its worst-phase span is 907.1 mV at 80 ps, 20 ps
+     and 5 ps alike.
+   - The trim search starts at code 18, one DC analysis fewer at tt and in its samples.
+
+   Run one after the other under similar load (load average 4 to 6), tt took 60.7 against
+   93.0 CPU-s and ss_hot 79.3 against 128.3 CPU-s. The figures before and after are in the hybrid
+   note. Tried and dropped:
+   - A 40 ps step limit on the shape probes. The tt residual moved 0.3 mV further from a run at 5 ps
+     (27.21 mV), and each shape difference by 0.2 mV, more than ss_hot's -0.13 mV at shp 1.
+   - A 40 ps step limit on the kick run. The kick is read where a clock crosses mid-rail, on the
+     slicer's own kickback, and its spread read 1.2 mV against 0.15 mV at 20 ps.
+   - The pattern starting at 0.4 ns. The evaluating slicer has not settled by then (entry 14), and
+     the residual read 25.25 mV.
+   - ngspice's optran in place of the reloads (the operating point diverged), srcsteps = 8 (no
+     operating point) and rshunt = 1e12 (still singular).
+
+   The reloads stay. Entry 21's cause is now checked against ngspice's source: the inductor load
+   stamps each coupling as M times the integration coefficient ag0 in every analysis, DC included,
+   and ag0 keeps the value of the last transient step. A later ngspice source clears it when a
+   transient ends.
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).

@@ -160,12 +160,13 @@ project channel, with a txdrv parked mid as far end. The control block:
    the calibrated run;
 4. runs the calibrated codes once more with both slicers clocked at 800 MHz, and the replica off.
 
-Both searches start in the middle (trim 16, shp 3). Each next probe is the code below the zero of
-the line through the last two probes, kept inside the codes still open; the first line takes 6 mV a
-trim code and 4 mV a shp code. Where the difference is monotonic in the code, this ends on the same
-pair of codes as the logic's stepping and as a bisection, with fewer probes: three trim probes and
-two shp probes at tt, against four and three before. `tests/test_hybrid_search.py` runs each deck's
-rule in ngspice on synthetic differences.
+The trim search starts at code 18, where tt and its mismatch samples land within a code, and the
+shape search in the middle (shp 3). Each next probe is the code below the zero of the line through
+the last two probes, kept inside the codes still open; the first line takes 6 mV a trim code and
+4 mV a shp code. Where the difference is monotonic in the code, this ends on the same pair of codes
+as the logic's stepping from its reset codes (trim 16, shp 3) and as a bisection, with fewer probes:
+two trim probes and two shp probes at tt. `tests/test_hybrid_search.py` runs each deck's rule in
+ngspice on synthetic differences.
 
 The post script reads the residual's worst-case peak-to-peak from the step responses at 16 phases
 and adds the slicers' kick. The kick is the change of the slicer input at each slicer's own sampling
@@ -173,38 +174,50 @@ instants with the clocks running, against the calibrated run with them held. A k
 instant only moves a threshold, so its spread (max - min, the worse slicer) is added to the
 residual.
 
-An operating point after a transient is wrong on the three-line channel (pad at 2.18 V). The
-coupled lines appear to keep the last transient's state in their DC load, since the single-line
-channel of the replica bench does not show it (failures, transmit side, entry 21). So every
-transient after the first follows alterparam and reset, and the first shp probe, which follows only
-operating points, runs without one.
+An operating point after a transient is wrong on the three-line channel (pad at 2.18 V). ngspice
+stamps each inductor coupling with the integration coefficient of the last transient step, in DC
+as well, and only the three-line channel has couplings (failures, transmit side, entries 21 and 32).
+So every transient after the first follows alterparam and reset, and the first shp probe, which
+follows only operating points, runs without one.
 
 | Corner | echo_rejection_db | residual, mV pp | kick, mV | echo off, mV pp | trim | shp | drv_z | far R_out, ohm |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30.55 | 26.85 | 0.09 | 907 | 19 | 3 | 8 | 49.7 |
-| ss_hot | 32.46 | 18.41 | 0.15 | 779 | 28 | 1 | 15 | 49.5 |
-| ff_cold | 30.56 | 29.12 | 0.13 | 987 | 18 | 6 | 3 | 49.8 |
+| tt | 30.56 | 26.73 | 0.15 | 907 | 19 | 3 | 8 | 49.7 |
+| ss_hot | 32.39 | 18.55 | 0.15 | 779 | 28 | 1 | 15 | 49.5 |
+| ff_cold | 30.55 | 29.15 | 0.14 | 987 | 18 | 6 | 3 | 49.8 |
 
-These are `signoff sim CONFIG hybrid --corner X --samples 0 -j 1` on the present revision
-(schematic), and they equal those of the bench before its searches were changed, figure for figure
-and code for code. A run took 86, 123 and 119 CPU-s (two, three and three shp probes) on this
-machine while other runs loaded it (load average 5 to 7 on 8 cores); the bench before the change
-took 136 CPU-s at tt in the same conditions. Of a tt run, the three transients of 9.2 ns and the
-kick run of 5.6 ns take about 70 CPU-s, three reloads and the operating points the rest. A step
-limit of 40 ps with trtol = 2 in place of 20 ps was tried. It moved the residual by up to 0.6 mV at
-single phases, saved 12 % on one transient alone and nothing measurable in a whole run, so it was
-dropped.
+These are `signoff sim CONFIG hybrid --corner X --samples 0` on the present revision (schematic).
+With 16 mismatch samples at tt (`--corner tt --samples 16 -j 1`) the figure runs from 28.27 to
+30.83 dB (residual 25.2 to 34.8 mV pp, trim 17 to 19, shp 2 or 3, kick spread at most 1.0 mV).
 
-With 16 mismatch samples at tt (`signoff sim CONFIG hybrid --corner tt --samples 16 -j 2`, present
-revision) the figure runs from 28.31 to 30.85 dB (residual 25.2 to 34.6 mV pp, trim 17 to 19, shp 2
-or 3, kick spread at most 1.0 mV), every sample measured with three trim probes and two shp probes.
-The 17 runs took 1649 CPU-s, 97 CPU-s a run with two at a time under the same load, against about
-130 CPU-s a run in the previous sign-off run. Every sample gives the figures and codes of the bench
-before the change except sample 8, at 30.22 dB and 28.48 mV against 30.21 dB and 28.50 mV: its first
-shp probe, the calibrated run, now starts from the operating points' solution instead of a reload,
-and the two converged points differ within reltol. That is well inside the 0.3 mV by which the
-residual at tt moves between step limits of 20 and 10 ps. The earlier revision gave 29.28 to
-32.05 dB.
+### Run time
+
+A run took 60.7, 79.3 and 81.7 CPU-s at tt, ss_hot and ff_cold (two, three and three shp probes),
+and the 17 runs with samples 1175 CPU-s, 69 CPU-s a run, while other work loaded the machine (load
+average 4 to 8 on 8 cores). The bench before this revision took 93.0 CPU-s at tt and 128.3 CPU-s at
+ss_hot, run just before under the same load, and 84.5 CPU-s at tt run alone. Most of the saving is
+in the transients: the held slicer clocks are plain sources, so no pulse corner cuts the time step,
+abstol and vntol are 1 nA and 10 uV, and the replica-off run has an 80 ps step limit. The trim
+search's start at 18 saves one DC analysis. Four netlist loads (about 3.2 CPU-s each, mostly the
+kit's MOS subcircuits) and the operating points, which fall back to source stepping, are left as
+they were. The failures list (transmit side, entry 32) gives what was tried and dropped.
+
+We held the change to the same codes, the same worst phase, 0.3 dB and 1 mV of residual. In all 19
+runs (tt, ss_hot, ff_cold and 16 samples) the codes and the worst phase are unchanged, the echo
+rejection moved by at most 0.11 dB and the residual by at most 0.36 mV, and the kick spread rose by
+up to 0.14 mV, which only widens the residual:
+
+| Run | echo_rejection_db before / after | residual, mV pp, before / after |
+|---|---|---|
+| tt | 30.55 / 30.56 | 26.85 / 26.73 |
+| ss_hot | 32.46 / 32.39 | 18.41 / 18.55 |
+| ff_cold | 30.56 / 30.55 | 29.12 / 29.15 |
+| 16 samples at tt | 28.31 to 30.85 / 28.27 to 30.83 | 25.2 to 34.6 / 25.2 to 34.8 |
+
+The figures before are those of the sign-off run of commit e5717b5 on the same circuits, and tt and
+ss_hot were run again before the change with the same result. For scale, the bench before the change
+with a 5 ps step limit in place of 20 ps gives 30.45 dB and 27.21 mV at tt (development run), so the
+20 ps bench reads the tt residual 0.36 mV low before the change and 0.48 mV low after it.
 
 With the far driver at its drv_z ends (DR-9, `--at farz=0,15 --samples 0`, tt, on the revision
 before the driver's edge change and the node step) the echo rejection falls to
