@@ -93,14 +93,24 @@ cfpm fpad 0 98f
 .control
 set num_threads=1
 
-* An operating point after a transient is wrong on this channel (its coupled lines seem to keep
-* the last transient's state), so every analysis that follows a transient comes after alterparam
-* and reset, which keep the mismatch draw. Options are set in the netlist because reset drops those
-* set here. Operating points start without gmin stepping, which costs about 60 % of the run; an
-* analysis that finds none is run again with it, because one mismatch sample's operating point
-* failed on the replica's junction without it.
+* An operating point after a transient is wrong on this channel (ngspice keeps the coupled lines'
+* last integration coefficient in their DC load), so every analysis that follows a transient comes
+* after alterparam and reset, which keep the mismatch draw. Options are set in the netlist because
+* reset drops those set here. Operating points start without gmin stepping, which costs about 60 %
+* of the run; an analysis that leaves no data is run again with it, because one mismatch sample's
+* operating point failed on the replica's junction without it. An aborted analysis still leaves a
+* plot, so each check counts its points. Below 0 C at the low supply (ss at -40 C, a crossing outside
+* CI) source stepping finds no operating point, and a failed try voids the run, so there gmin
+* stepping is on from the start (gs = 1)
 setplot const
 let vv = @vdd[dc]
+let gs = 0
+if $temp < 0
+  if vv < 1.2
+    let gs = 1
+  end
+end
+option gminsteps=$&gs
 let nvv = -vv
 let half = vv/2
 let ui = 625e-12
@@ -111,13 +121,19 @@ let dsh = vector(8)
 * FAR DRIVER: R_out at drv_z 7 from the near end's static 1 and 0, then the code nearest 50 ohm
 setplot const
 dc vofs 0 $&nvv $&nvv
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.vsp)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
   dc vofs 0 $&nvv $&nvv
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 let tmp = (v(fpad)[0] - v(fpad)[1])/(i(vfi)[0] - i(vfi)[1])
 set rfs = "$&tmp"
 destroy all
@@ -172,13 +188,19 @@ while hi - lo > 1
   alter vt1 dc = b1*vv
   alter vt0 dc = (cc - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vv
   dc vofs 0 $&nvv $&nvv
-  strcmp fresh $curplot const
-  if $fresh = 0
+  set runplot = $curplot
+  setplot const
+  let npts = 0
+  let npts = length({$runplot}.vsp)
+  if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
     dc vofs 0 $&nvv $&nvv
-    option gminsteps=0
+    set runplot = $curplot
+    setplot const
+    option gminsteps=$&gs
   end
+  setplot $runplot
   let y = v(vsp) - v(vsn)
   let tmpd = 1000*(y[0] - y[1])
   let tmpr = (v(fpad)[0] - v(fpad)[1])/(i(vfi)[0] - i(vfi)[1])
@@ -254,6 +276,8 @@ while hi - lo > 1
   alterparam cs = $&ss
   if probes > 0
     reset
+    setplot const
+    option gminsteps=$&gs
   else
     let s2 = floor(ss/4)
     let s1 = floor((ss - 4*s2)/2)
@@ -263,13 +287,19 @@ while hi - lo > 1
   end
   setplot const
   tran 5p 9.2n 0 20p
-  strcmp fresh $curplot const
-  if $fresh = 0
+  set runplot = $curplot
+  setplot const
+  let npts = 0
+  let npts = length({$runplot}.vsp)
+  if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
     tran 5p 9.2n 0 20p
-    option gminsteps=0
+    set runplot = $curplot
+    setplot const
+    option gminsteps=$&gs
   end
+  setplot $runplot
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
@@ -345,14 +375,21 @@ echo "cal_file = $calname" > hybrid_codes.txt
 alterparam ckick = 1
 reset
 setplot const
+option gminsteps=$&gs
 tran 5p 5.6n 0 20p
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.vsp)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
   tran 5p 5.6n 0 20p
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -365,14 +402,21 @@ alterparam ckick = 0
 alterparam cren = 0
 reset
 setplot const
+option gminsteps=$&gs
 tran 5p 9.2n 0 80p
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.vsp)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
   tran 5p 9.2n 0 80p
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

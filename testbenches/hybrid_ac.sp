@@ -95,16 +95,24 @@ cfpm fpad 0 98f
 set num_threads=1
 
 * FAR END CODE: its park-mid resistance at drv_z 7 from a test current at its pad, then legs counted.
-* An analysis that leaves no plot is run again with gmin stepping
+* An analysis that leaves no data is run again with gmin stepping; an aborted analysis still leaves
+* a plot, so each check counts its points
 setplot const
+let gs = 0
 dc itf 0 1m 1m
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.fpad)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
   dc itf 0 1m 1m
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 let vh = v(vdd)[0]
 let rfar7 = abs((v(fpad)[1] - v(fpad)[0])/(i(vfi)[1] - i(vfi)[0]))
 set vhs = "$&vh"
@@ -157,13 +165,19 @@ while hi - lo > 1
     alter vsc dc = pt
     setplot const
     op
-    strcmp fresh $curplot const
-    if $fresh = 0
+    set runplot = $curplot
+    setplot const
+    let npts = 0
+    let npts = length({$runplot}.vsp)
+    if npts < 1
       echo "retrying with gmin stepping"
       option gminsteps=1
       op
-      option gminsteps=0
+      set runplot = $curplot
+      setplot const
+      option gminsteps=$&gs
     end
+    setplot $runplot
     let tmp = v(vsp) - v(vsn)
     set ys = "$&tmp"
     destroy all
@@ -244,6 +258,8 @@ while hi - lo > 1
   setplot const
   if probes > 0
     reset
+    setplot const
+    option gminsteps=$&gs
     let b3 = floor(zc/8 + 1e-6)
     let b2 = floor(zc/4 + 1e-6) - 2*b3
     let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
@@ -265,13 +281,19 @@ while hi - lo > 1
   alter vs0 dc = (ss - 4*s2 - 2*s1)*vh
   setplot const
   tran 5p 8n 0 20p
-  strcmp fresh $curplot const
-  if $fresh = 0
+  set runplot = $curplot
+  setplot const
+  let npts = 0
+  let npts = length({$runplot}.vsp)
+  if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
     tran 5p 8n 0 20p
-    option gminsteps=0
+    set runplot = $curplot
+    setplot const
+    option gminsteps=$&gs
   end
+  setplot $runplot
   meas tran tfall when v(pad)=$&half fall=1
   meas tran trise when v(pad)=$&half rise=1
   let te_f = tfall + 1.25*ui
@@ -335,8 +357,8 @@ echo "shape_probes = $&probes"
 * reltol is tight because the Norton currents come from differences of operating points, which at
 * 1e-3 moved both AC figures by 0.035 dB
 reset
-option reltol=1e-6
 setplot const
+option reltol=1e-6 gminsteps=$&gs
 let b3 = floor(zc/8 + 1e-6)
 let b2 = floor(zc/4 + 1e-6) - 2*b3
 let b1 = floor(zc/2 + 1e-6) - 4*b3 - 2*b2
@@ -358,13 +380,19 @@ alter vs0 dc = (shp - 4*s2 - 2*s1)*vh
 * NORTON CURRENTS: the step's levels and the DC impedances at each near state, so that the AC
 * response at low frequency equals the static step of pad and of rep
 dc vsc 1 6 1
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.pad)
+if npts < 6
   echo "retrying with gmin stepping"
   option gminsteps=1
   dc vsc 1 6 1
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 let vp = v(pad)
 let vr = v(rep)
 let dip = v(dip)[0]

@@ -143,24 +143,39 @@ echo "trim_step_pct = $&trim_step_pct"
 set vhs = "$&vh"
 destroy all
 
-* BENCH CIRCUIT. An analysis that leaves no plot is run again with gmin stepping
+* BENCH CIRCUIT. An analysis that leaves no data is run again with gmin stepping; an aborted
+* analysis still leaves a plot, so the check counts its points. Below 0 C at the low supply (ss at
+* -40 C, a crossing outside CI) source stepping finds no operating point of this circuit, and a
+* failed try voids the run, so there gmin stepping is on from the start (gs = 1)
 alterparam copies = 0
 reset
-option gminsteps=0 reltol=1e-3
 setplot const
 let vh = $vhs
+let gs = 0
+if $temp < 0
+  if vh < 1.2
+    let gs = 1
+  end
+end
+option gminsteps=$&gs reltol=1e-3
 let half = vh/2
 let ui = 625e-12
 
 * FAR END CODE: its park-mid resistance at drv_z 7 from a test current at its pad, then legs counted
 dc itf 0 1m 1m
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.fpad)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
   dc itf 0 1m 1m
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 let rfar7 = abs((v(fpad)[1] - v(fpad)[0])/(i(vfi)[1] - i(vfi)[0]))
 set rfs = "$&rfar7"
 destroy all
@@ -215,12 +230,20 @@ while hi - lo > 1
     alter vsc dc = pt
     setplot const
     op
-    strcmp fresh $curplot const
-    if $fresh = 0
+    set runplot = $curplot
+    setplot const
+    let npts = 0
+    let npts = length({$runplot}.rep)
+    if npts < 1
       echo "retrying with gmin stepping"
       option gminsteps=1
       op
-      option gminsteps=0
+      set runplot = $curplot
+      setplot const
+      option gminsteps=$&gs
+      setplot $runplot
+    else
+      setplot $runplot
     end
     let tmp = v(vsp) - v(vsn)
     set ys = "$&tmp"
@@ -310,12 +333,20 @@ while hi - lo > 1
   alter vs1 dc = s1*vh
   alter vs0 dc = (ss - 4*s2 - 2*s1)*vh
   tran 5p 8n 0 20p
-  strcmp fresh $curplot const
-  if $fresh = 0
+  set runplot = $curplot
+  setplot const
+  let npts = 0
+  let npts = length({$runplot}.rep)
+  if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
     tran 5p 8n 0 20p
-    option gminsteps=0
+    set runplot = $curplot
+    setplot const
+    option gminsteps=$&gs
+    setplot $runplot
+  else
+    setplot $runplot
   end
   set wr_singlescale
   set wr_vecnames

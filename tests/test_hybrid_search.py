@@ -98,3 +98,15 @@ def test_trim_search_ends():
     assert search("hybrid.sp", "trim", line(-6, 40, 32)) == ([18, 31], 31)
     assert search("hybrid.sp", "trim", line(-6, -5, 32)) == ([18, 0], 0)
     assert search("replica.sp", "trim", line(-6, 40, 32)) == ([16, 31], 31)
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_every_analysis_counts_its_points(deck):
+    # an aborted analysis still leaves a plot, so a retry keyed on a new plot never runs
+    lines = (ROOT / "testbenches" / deck).read_text().splitlines()
+    analyses = [k for k, text in enumerate(lines)
+                if re.match(r"\s*(op\s*$|dc |tran )", text) and not text.strip().startswith("dc vsc 0 31")]
+    assert analyses
+    for k in analyses:
+        assert lines[k + 1].strip() == "set runplot = $curplot", (deck, lines[k])
+    assert not any("strcmp fresh" in text for text in lines)

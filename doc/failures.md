@@ -465,6 +465,20 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    and ag0 keeps the value of the last transient step. A later ngspice source clears it when a
    transient ends.
 
+33. **Bench: the retries never ran, and the replica bench found no operating point at ss_cold.** The
+   hybrid, replica and hybrid_ac benches ran an analysis again with gmin stepping when it left no
+   plot. An aborted DC sweep still leaves one, so the retry was skipped and the control block went on
+   with missing vectors. At ss and -40 C (a crossing outside CI) the replica bench's first operating
+   point of the bench circuit fails with source stepping, also with gmin raised to 1e-10 or 1e-11 S.
+   After that failed try gmin stepping failed as well, while on a fresh load it converged. signoff
+   voids a run on any ngspice error, so a retry cannot rescue a sign-off run in any case. Fix: each
+   check counts the points of the analysis's plot, and below 0 C at the low supply the hybrid and
+   replica benches use gmin stepping from the start (their control blocks read the temperature and
+   the supply). The replica bench at ss_cold then gives trim 8 and shp 0, swing error 6.65 %, skew
+   19.87 ps, rep off 31.1 mV and 0.94 mW in 214 CPU-s (`signoff sim CONFIG replica --corner ss_cold`,
+   a copy with the crossed corners). Gmin stepping at every corner was not kept: the replica bench
+   took 184 CPU-s at tt with it against 74 CPU-s without, with the same figures.
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).

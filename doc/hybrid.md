@@ -288,6 +288,13 @@ A replica run took 47, 63 and 75 CPU-s and a hybrid_ac run 54, 73 and 88 CPU-s (
 ff_cold) on this machine under a load average of 5 to 7; before this revision they took 257 and
 127 CPU-s at tt in the same conditions (failures, block benches, entry 15).
 
+The three benches find their operating points without gmin stepping, and an analysis that leaves no
+data runs again with it, for runs by hand (signoff voids a run on any ngspice error). At ss and
+-40 C, a crossing outside CI, source stepping finds no operating point of the replica bench's
+circuit, so below 0 C at the low supply the hybrid and replica benches use gmin stepping from the
+start (failures, transmit side, entry 33). The replica bench then measures at ss_cold: trim 8, shp
+0, swing error 6.65 %, skew 19.87 ps.
+
 ## The lane
 
 The lane (kusk/lane.py) parks its far end as 50 ohm and 150 fF, without a driver's output
