@@ -477,7 +477,10 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    the supply). The replica bench at ss_cold then gives trim 8 and shp 0, swing error 6.65 %, skew
    19.87 ps, rep off 31.1 mV and 0.94 mW in 214 CPU-s (`signoff sim CONFIG replica --corner ss_cold`,
    a copy with the crossed corners). Gmin stepping at every corner was not kept: the replica bench
-   took 184 CPU-s at tt with it against 74 CPU-s without, with the same figures.
+   took 184 CPU-s at tt with it against 74 CPU-s without, with the same figures. Still open: the
+   hybrid bench at ss_cold now passes its first operating point but stops at the first trim probe,
+   whose near-0 point (the second of its DC sweep) finds none on the replica's junction
+   (d.xrep.xjn.d1).
 
 ## Receive front: fe, slicer
 

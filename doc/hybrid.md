@@ -293,7 +293,8 @@ data runs again with it, for runs by hand (signoff voids a run on any ngspice er
 -40 C, a crossing outside CI, source stepping finds no operating point of the replica bench's
 circuit, so below 0 C at the low supply the hybrid and replica benches use gmin stepping from the
 start (failures, transmit side, entry 33). The replica bench then measures at ss_cold: trim 8, shp
-0, swing error 6.65 %, skew 19.87 ps.
+0, swing error 6.65 %, skew 19.87 ps. The hybrid bench there still stops on the near-0 point of its
+first trim probe.
 
 ## The lane
 
