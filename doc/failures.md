@@ -449,8 +449,10 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    - The trim search starts at code 18, one DC analysis fewer at tt and in its samples.
 
    Run one after the other under similar load (load average 4 to 6), tt took 60.7 against
-   93.0 CPU-s and ss_hot 79.3 against 128.3 CPU-s. The figures before and after are in the hybrid
-   note. Tried and dropped:
+   93.0 CPU-s and ss_hot 79.3 against 128.3 CPU-s; a second tt pair under more load took 85.0
+   against 105.6 CPU-s. A tt run now takes about 4700 Newton iterations against 7000, about
+   61 CPU-s alone by that count, so the row of the budget is not yet shown to be met. The figures
+   before and after are in the hybrid note. Tried and dropped:
    - A 40 ps step limit on the shape probes. The tt residual moved 0.3 mV further from a run at 5 ps
      (27.21 mV), and each shape difference by 0.2 mV, more than ss_hot's -0.13 mV at shp 1.
    - A 40 ps step limit on the kick run. The kick is read where a clock crosses mid-rail, on the

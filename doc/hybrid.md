@@ -195,12 +195,16 @@ With 16 mismatch samples at tt (`--corner tt --samples 16 -j 1`) the figure runs
 A run took 60.7, 79.3 and 81.7 CPU-s at tt, ss_hot and ff_cold (two, three and three shp probes),
 and the 17 runs with samples 1175 CPU-s, 69 CPU-s a run, while other work loaded the machine (load
 average 4 to 8 on 8 cores). The bench before this revision took 93.0 CPU-s at tt and 128.3 CPU-s at
-ss_hot, run just before under the same load, and 84.5 CPU-s at tt run alone. Most of the saving is
-in the transients: the held slicer clocks are plain sources, so no pulse corner cuts the time step,
-abstol and vntol are 1 nA and 10 uV, and the replica-off run has an 80 ps step limit. The trim
-search's start at 18 saves one DC analysis. Four netlist loads (about 3.2 CPU-s each, mostly the
-kit's MOS subcircuits) and the operating points, which fall back to source stepping, are left as
-they were. The failures list (transmit side, entry 32) gives what was tried and dropped.
+ss_hot, run just before under the same load, and 84.5 CPU-s at tt run alone. A second pair at tt,
+later and under more load, took 105.6 CPU-s before and 85.0 after. By Newton iterations, which do
+not depend on the load, a tt run went from about 7000 to 4700, so a run alone should take about 61
+CPU-s against the 60 that CI leaves it; we did not get the machine quiet enough to measure that.
+Most of the saving is in the transients: the held slicer clocks are plain sources, so no pulse
+corner cuts the time step, abstol and vntol are 1 nA and 10 uV, and the replica-off run has an 80 ps
+step limit. The trim search's start at 18 saves one DC analysis. Four netlist loads (about 3.2 CPU-s
+each, mostly the kit's MOS subcircuits) and the operating points, which fall back to source
+stepping, are left as they were. The failures list (transmit side, entry 32) gives what was tried
+and dropped.
 
 We held the change to the same codes, the same worst phase, 0.3 dB and 1 mV of residual. In all 19
 runs (tt, ss_hot, ff_cold and 16 samples) the codes and the worst phase are unchanged, the echo
