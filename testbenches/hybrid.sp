@@ -2,7 +2,9 @@
 .include channel/channel.sp
 .param ui=625p t1=1n farz=-1
 .param cz=7 cf=7 ct=16 cs=3 cren=1 ckick=0
-.options klu reltol=2e-3 gminsteps=0
+* abstol and vntol at 1 nA and 10 uV take a fifth fewer Newton iterations than the defaults, with
+* the residual at every phase within 0.1 mV
+.options klu reltol=2e-3 gminsteps=0 abstol=1e-9 vntol=1e-5
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -50,10 +52,16 @@ cpm pad 0 98f
 xfe pad rep tx_ref shp2 shp1 shp0 fe_en ibias vsp vsn vdd vss fe
 cw_txref tx_ref 0 8f
 
-* SLICERS: E evaluating and O in reset, as at a sampling instant; one run clocks both at 800 MHz
-vcke ckes 0 pulse({vdd*(1-ckick)} {vdd} {t1+0.25*ui} 30p 30p 595p 1.25n)
+* SLICERS: E evaluating and O in reset, as at a sampling instant; one run clocks both at 800 MHz.
+* The held clocks are plain sources, because a pulse source cuts the time step at its corners
+.if (ckick == 1)
+vcke ckes 0 pulse(0 {vdd} {t1+0.25*ui} 30p 30p 595p 1.25n)
+vcko ckos 0 pulse({vdd} 0 {t1+0.25*ui} 30p 30p 595p 1.25n)
+.else
+vcke ckes 0 {vdd}
+vcko ckos 0 0
+.endif
 rcke ckes cke 100
-vcko ckos 0 pulse({vdd*ckick} 0 {t1+0.25*ui} 30p 30p 595p 1.25n)
 rcko ckos cko 100
 xse vsp vsn cke vdd 0 0 0 0 ibias qe qeb vdd vss slicer
 xso vsp vsn cko vdd 0 0 0 0 ibias qo qob vdd vss slicer
@@ -85,14 +93,24 @@ cfpm fpad 0 98f
 .control
 set num_threads=1
 
-* An operating point after a transient is wrong on this channel (its coupled lines seem to keep
-* the last transient's state), so every analysis that follows a transient comes after alterparam
-* and reset, which keep the mismatch draw. Options are set in the netlist because reset drops those
-* set here. Operating points start without gmin stepping, which costs about 60 % of the run; an
-* analysis that finds none is run again with it, because one mismatch sample's operating point
-* failed on the replica's junction without it.
+* An operating point after a transient is wrong on this channel (ngspice keeps the coupled lines'
+* last integration coefficient in their DC load), so every analysis that follows a transient comes
+* after alterparam and reset, which keep the mismatch draw. Options are set in the netlist because
+* reset drops those set here. Operating points start without gmin stepping, which costs about 60 %
+* of the run; an analysis that leaves no data is run again with it, because one mismatch sample's
+* operating point failed on the replica's junction without it. An aborted analysis still leaves a
+* plot, so each check counts its points. Below 0 C at the low supply (ss at -40 C, a crossing outside
+* CI) source stepping finds no operating point, and a failed try voids the run, so there gmin
+* stepping is on from the start (gs = 1)
 setplot const
 let vv = @vdd[dc]
+let gs = 0
+if $temp < 0
+  if vv < 1.2
+    let gs = 1
+  end
+end
+option gminsteps=$&gs
 let nvv = -vv
 let half = vv/2
 let ui = 625e-12
@@ -103,13 +121,19 @@ let dsh = vector(8)
 * FAR DRIVER: R_out at drv_z 7 from the near end's static 1 and 0, then the code nearest 50 ohm
 setplot const
 dc vofs 0 $&nvv $&nvv
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.vsp)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
   dc vofs 0 $&nvv $&nvv
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 let tmp = (v(fpad)[0] - v(fpad)[1])/(i(vfi)[0] - i(vfi)[1])
 set rfs = "$&tmp"
 destroy all
@@ -144,11 +168,12 @@ alterparam cz = $&zc
 alterparam cf = $&fc
 
 * STRENGTH: c1 - c0 from the static levels near 1 and near 0, to a sign change between neighbouring
-* codes, keeping the better. Each probe goes to the code below the zero of the line through the last
-* two (the first with 6 mV a code), inside the codes still open
+* codes, keeping the better. The first probe is code 18, where tt and its mismatch samples land
+* within a code. Each next probe goes to the code below the zero of the line through the last two
+* (the first with 6 mV a code), inside the codes still open
 let lo = -1
 let hi = 32
-let cc = 16
+let cc = 18
 let prev = -1
 let probes = 0
 while hi - lo > 1
@@ -163,13 +188,19 @@ while hi - lo > 1
   alter vt1 dc = b1*vv
   alter vt0 dc = (cc - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vv
   dc vofs 0 $&nvv $&nvv
-  strcmp fresh $curplot const
-  if $fresh = 0
+  set runplot = $curplot
+  setplot const
+  let npts = 0
+  let npts = length({$runplot}.vsp)
+  if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
     dc vofs 0 $&nvv $&nvv
-    option gminsteps=0
+    set runplot = $curplot
+    setplot const
+    option gminsteps=$&gs
   end
+  setplot $runplot
   let y = v(vsp) - v(vsn)
   let tmpd = 1000*(y[0] - y[1])
   let tmpr = (v(fpad)[0] - v(fpad)[1])/(i(vfi)[0] - i(vfi)[1])
@@ -245,6 +276,8 @@ while hi - lo > 1
   alterparam cs = $&ss
   if probes > 0
     reset
+    setplot const
+    option gminsteps=$&gs
   else
     let s2 = floor(ss/4)
     let s1 = floor((ss - 4*s2)/2)
@@ -254,13 +287,19 @@ while hi - lo > 1
   end
   setplot const
   tran 5p 9.2n 0 20p
-  strcmp fresh $curplot const
-  if $fresh = 0
+  set runplot = $curplot
+  setplot const
+  let npts = 0
+  let npts = length({$runplot}.vsp)
+  if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
     tran 5p 9.2n 0 20p
-    option gminsteps=0
+    set runplot = $curplot
+    setplot const
+    option gminsteps=$&gs
   end
+  setplot $runplot
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
@@ -331,18 +370,26 @@ set sfx = "$&shp"
 set calname = "hybrid_shp{$sfx}.txt"
 echo "cal_file = $calname" > hybrid_codes.txt
 
-* SLICERS CLOCKED at the final codes, against the calibrated run, for their kick
+* SLICERS CLOCKED at the final codes, against the calibrated run, for their kick. It keeps the 20 ps
+* step limit: the kick is read where a clock crosses mid-rail, and with 40 ps its spread read 1.2 mV
 alterparam ckick = 1
 reset
 setplot const
+option gminsteps=$&gs
 tran 5p 5.6n 0 20p
-strcmp fresh $curplot const
-if $fresh = 0
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.vsp)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
   tran 5p 5.6n 0 20p
-  option gminsteps=0
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -350,19 +397,26 @@ wrdata hybrid_kick.txt v(vsp) v(vsn) v(cke) v(cko)
 destroy all
 setplot const
 
-* REPLICA OFF: the echo itself
+* REPLICA OFF: the echo itself. An 80 ps step limit gives its span within 0.1 % of a 5 ps one
 alterparam ckick = 0
 alterparam cren = 0
 reset
 setplot const
-tran 5p 9.2n 0 20p
-strcmp fresh $curplot const
-if $fresh = 0
+option gminsteps=$&gs
+tran 5p 9.2n 0 80p
+set runplot = $curplot
+setplot const
+let npts = 0
+let npts = length({$runplot}.vsp)
+if npts < 2
   echo "retrying with gmin stepping"
   option gminsteps=1
-  tran 5p 9.2n 0 20p
-  option gminsteps=0
+  tran 5p 9.2n 0 80p
+  set runplot = $curplot
+  setplot const
+  option gminsteps=$&gs
 end
+setplot $runplot
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

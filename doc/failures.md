@@ -435,6 +435,55 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    ss_hot (best met, attempt 2, with rep 2.5 ps ahead at ss_hot). Meeting all of them needs a replica
    whose disabled legs and junctions follow the main's at every corner, not only a linear node bank.
 
+32. **Bench: a hybrid run took 85 CPU-s at tt and 120 with three shp probes (CI leaves it 60).** A tt
+   run alone took 84.5 CPU-s: four netlist loads of about 3.2 s, mostly the kit's MOS subcircuits,
+   each of which carries its own model cards; four DC analyses of two points, about 2 s each, whose
+   operating points meet a singular matrix and fall back to source stepping; and four transients of
+   about 6000 Newton iterations at 10 ms. Fix, in the transients:
+   - The held slicer clocks are plain sources (`.if` on ckick). A pulse source with equal levels still
+     cut the time step at each of its corners, 557 time points against 483 in 9.2 ns.
+   - abstol 1 nA and vntol 10 uV. A time point then takes 2.4 Newton iterations in place of 2.9, and
+     the residual at every phase stays within 0.1 mV.
+   - The replica-off run has an 80 ps step limit. Its worst-phase span is 907.1 mV at 80 ps, 20 ps
+     and 5 ps alike.
+   - The trim search starts at code 18, one DC analysis fewer at tt and in its samples.
+
+   Run one after the other under similar load (load average 4 to 6), tt took 60.7 against
+   93.0 CPU-s and ss_hot 79.3 against 128.3 CPU-s; a second tt pair under more load took 85.0
+   against 105.6 CPU-s. A tt run now takes about 4700 Newton iterations against 7000, about
+   61 CPU-s alone by that count, so the row of the budget is not yet shown to be met. The figures
+   before and after are in the hybrid note. Tried and dropped:
+   - A 40 ps step limit on the shape probes. The tt residual moved 0.3 mV further from a run at 5 ps
+     (27.21 mV), and each shape difference by 0.2 mV, more than ss_hot's -0.13 mV at shp 1.
+   - A 40 ps step limit on the kick run. The kick is read where a clock crosses mid-rail, on the
+     slicer's own kickback, and its spread read 1.2 mV against 0.15 mV at 20 ps.
+   - The pattern starting at 0.4 ns. The evaluating slicer has not settled by then (entry 14), and
+     the residual read 25.25 mV.
+   - ngspice's optran in place of the reloads (the operating point diverged), srcsteps = 8 (no
+     operating point) and rshunt = 1e12 (still singular).
+
+   The reloads stay. Entry 21's cause is now checked against ngspice's source: the inductor load
+   stamps each coupling as M times the integration coefficient ag0 in every analysis, DC included,
+   and ag0 keeps the value of the last transient step. A later ngspice source clears it when a
+   transient ends.
+
+33. **Bench: the retries never ran, and the replica bench found no operating point at ss_cold.** The
+   hybrid, replica and hybrid_ac benches ran an analysis again with gmin stepping when it left no
+   plot. An aborted DC sweep still leaves one, so the retry was skipped and the control block went on
+   with missing vectors. At ss and -40 C (a crossing outside CI) the replica bench's first operating
+   point of the bench circuit fails with source stepping, also with gmin raised to 1e-10 or 1e-11 S.
+   After that failed try gmin stepping failed as well, while on a fresh load it converged. signoff
+   voids a run on any ngspice error, so a retry cannot rescue a sign-off run in any case. Fix: each
+   check counts the points of the analysis's plot, and below 0 C at the low supply the hybrid and
+   replica benches use gmin stepping from the start (their control blocks read the temperature and
+   the supply). The replica bench at ss_cold then gives trim 8 and shp 0, swing error 6.65 %, skew
+   19.87 ps, rep off 31.1 mV and 0.94 mW in 214 CPU-s (`signoff sim CONFIG replica --corner ss_cold`,
+   a copy with the crossed corners). Gmin stepping at every corner was not kept: the replica bench
+   took 184 CPU-s at tt with it against 74 CPU-s without, with the same figures. Still open: the
+   hybrid bench at ss_cold now passes its first operating point but stops at the first trim probe,
+   whose near-0 point (the second of its DC sweep) finds none on the replica's junction
+   (d.xrep.xjn.d1).
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).
