@@ -4,7 +4,8 @@ xn y a vss vss sg13_lv_nmos w={wn} l=0.13u      $ set per instance
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u      $ P/N = 2 gives equal rise and fall in this kit
 .ends
 
-* tri-state inverter; the enable devices sit at the output so that the clock sets the edge
+* tri-state inverter; the enable devices sit at the output so that the clock sets the edge and a
+* closed gate leaves no inner node on its output
 .subckt ser8_tinv a y en enb vdd vss wn=0.5u wp=1u
 xn1 y en n1 vss sg13_lv_nmos w={wn} l=0.13u     $ set per instance
 xn2 n1 a vss vss sg13_lv_nmos w={wn} l=0.13u    $ as xn1
@@ -18,13 +19,6 @@ xn a c y vss sg13_lv_nmos w={wn} l=0.13u        $ set per instance
 xp a cb y vdd sg13_lv_pmos w={wp} l=0.13u       $ twice the NMOS for a flat on-resistance
 .ends
 
-.subckt ser8_nand2 a b y vdd vss wn=0.6u wp=0.8u
-xn1 y a n1 vss sg13_lv_nmos w={wn} l=0.13u      $ widened against the stack
-xn2 n1 b vss vss sg13_lv_nmos w={wn} l=0.13u    $ as xn1
-xp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u     $ parallel pull-up
-xp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u     $ as xp1
-.ends
-
 .subckt ser8_nor2 a b y vdd vss wn=0.4u wp=1.2u
 xn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u     $ parallel pull-down
 xn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u     $ as xn1
@@ -32,36 +26,49 @@ xp1 y a p1 vdd sg13_lv_pmos w={wp} l=0.13u      $ widened against the stack
 xp2 p1 b vdd vdd sg13_lv_pmos w={wp} l=0.13u    $ as xp1
 .ends
 
-* static latch, transparent while c = 1; s scales the two stages in the data path
-.subckt ser8_lat d q c cb vdd vss s=1
-xin d x c cb vdd vss ser8_tinv wn={0.5u*s} wp={1u*s}    $ input stage: one latch load at these rates
-xo x q vdd vss ser8_inv wn={0.5u*s} wp={1u*s}           $ drives one or two gates per unit of s
-xfb q x cb c vdd vss ser8_tinv wn=0.3u wp=0.3u  $ keeper: only holds x while c = 0
-.ends
-
-* static latch with asynchronous reset (q = 0 while rst = 1), transparent while c = 1; s scales
-* the widths of the divider flops, which drive clock buffers
-.subckt ser8_latr d q c cb rst vdd vss s=1
-xin d x c cb vdd vss ser8_tinv wn={0.5u*s} wp={1u*s}    $ input stage, 0.5u/1u per unit of s
+* DIVIDER FLOP
+* Rising-edge toggle flop, q = 0 while rst = 1. Its state must survive a stopped clock, because
+* the /4 and /8 clocks stand still for as long as rst is held, so the slave is static. The master
+* is a clocked NOR that reset pulls low whatever the clock does; every master is transparent at
+* the level its clock stands at in reset, so the first toggle comes on the first rising edge
+* after release. s scales the data path.
+.subckt ser8_div q c cb rst vdd vss s=1
+xmp1 p1 rst vdd vdd sg13_lv_pmos w={1u*s} l=0.13u       $ three in series: one width for all, m has half a period to settle
+xmp2 p2 q p1 vdd sg13_lv_pmos w={1u*s} l=0.13u          $ as xmp1
+xmp3 m c p2 vdd sg13_lv_pmos w={1u*s} l=0.13u           $ clock next to m, as xmp1
+xmn1 m cb n1 vss sg13_lv_nmos w={0.5u*s} l=0.13u        $ clock next to m
+xmn2 n1 q vss vss sg13_lv_nmos w={0.5u*s} l=0.13u       $ as xmn1
+xmn3 m rst vss vss sg13_lv_nmos w=0.3u l=0.13u          $ reset only holds m low
+xin m x c cb vdd vss ser8_tinv wn={0.5u*s} wp={1u*s}    $ slave input, 0.5u/1u per unit of s
 xo x rst q vdd vss ser8_nor2 wn={0.5u*s} wp={1.5u*s}    $ forces q = 0 in reset; 1.5u series PMOS for a rise close to the fall
 xfb q x cb c vdd vss ser8_tinv wn=0.3u wp=0.3u          $ keeper: holds x = 1 in reset and while closed
 .ends
 
-* rising-edge D flop with asynchronous reset (master transparent while c = 0)
-.subckt ser8_dffr d q c cb rst vdd vss s=1
-xm d qm cb c rst vdd vss ser8_latr s={s}
-xs qm q c cb rst vdd vss ser8_latr s={s}
+* DATA LATCHES
+* The data latches are clocked inverters with no keeper: the held bit sits on the next gate for
+* at most 2.5 ns, and the clocks run whenever the data matter (they stop only in reset).
+
+* 8:4 stage on the 200 MHz clock: a and b sampled on c falling; yn = not a while c = 0 and
+* not b while c = 1
+.subckt ser8_st3 a b yn c cb vdd vss
+xla a an c cb vdd vss ser8_tinv                 $ a: closes on c falling
+xai an ai vdd vss ser8_inv                      $ a's path gets b's count of inversions
+xlb1 b bm c cb vdd vss ser8_tinv                $ b: falling-edge flop, master
+xlb2 bm bs cb c vdd vss ser8_tinv               $ b: slave, holds while c = 1
+xma ai yn cb c vdd vss ser8_tinv                $ mux input: one latch and a wire to drive
+xmb bs yn c cb vdd vss ser8_tinv                $ as xma
+cw yn vss 1f                                    $ wire load (estimate)
 .ends
 
-* one 2:1 stage: a and b sampled on c falling; y = a while c = 0, y = b while c = 1
-.subckt ser8_st a b y c cb vdd vss
-xla a qa c cb vdd vss ser8_lat                  $ a: closes on c falling, selected while c = 0
-xlb1 b bm c cb vdd vss ser8_lat                 $ b: falling-edge flop, master
-xlb2 bm qb cb c vdd vss ser8_lat                $ b: slave, selected while c = 1
-xma qa yn cb c vdd vss ser8_tinv wn=0.5u wp=1u  $ mux input: one latch and a gate to drive
-xmb qb yn c cb vdd vss ser8_tinv wn=0.5u wp=1u  $ as xma
-xo yn y vdd vss ser8_inv wn=0.5u wp=1u          $ drives the next stage's latch input and a gate
-cw yn vss 1f                                    $ wire load (estimate)
+* 4:2 stage on the 400 MHz clock: y = a while c = 0, b while c = 1. a is sampled on c falling and
+* b on the next rise; both inputs change some 200 ps after c rises, which is their hold time
+* for b.
+.subckt ser8_st2 a b y c cb vdd vss
+xla a an c cb vdd vss ser8_tinv                 $ a: closes on c falling, held while selected
+xlb b bn cb c vdd vss ser8_tinv                 $ b: closes on c rising, held while selected
+xma an y cb c vdd vss ser8_tinv                 $ mux input: one gate to drive
+xmb bn y c cb vdd vss ser8_tinv                 $ as xma
+cw y vss 1f                                     $ wire load (estimate)
 .ends
 
 * TOP
@@ -84,23 +91,19 @@ cwk8b k8b vss 5f                                $ wire load (estimate)
 
 * RESET AND ENABLE
 xr1 rst rstb vdd vss ser8_inv wn=0.5u wp=1u     $ static control
-xr2 rstb rsti vdd vss ser8_inv wn=1u wp=2u      $ drives six reset NOR inputs
-xe1 ser_en enb vdd vss ser8_inv wn=0.5u wp=1u   $ static control
-xe2 enb eni vdd vss ser8_inv wn=0.5u wp=1u      $ drives two NAND inputs
+xr2 rstb rsti vdd vss ser8_inv wn=1u wp=2u      $ drives three reset NORs and three masters
+xe1 ser_en enb vdd vss ser8_inv wn=0.5u wp=1u   $ static control, two NOR inputs
 
 * DIVIDERS
 * Toggle flops on rising edges, rippling: /2 on ck_tx, /4 on the buffered 400 MHz clock, /8 on
 * the buffered 200 MHz clock.
-xd4 k4n k4 k8 k8b rsti vdd vss ser8_dffr s=2    $ /2, twice the width: it drives the 400 MHz buffer
-xd4i k4 k4n vdd vss ser8_inv wn=0.5u wp=1u      $ feedback of the /2
-xb4a k4 k4c vdd vss ser8_inv wn=1.5u wp=3u      $ 4:2 stage, /4 and xb4b (~20 fF)
-xb4b k4c k4t vdd vss ser8_inv wn=1.5u wp=3u     $ true 400 MHz clock, ~15 fF
-xd2 k2n k2 k4t k4c rsti vdd vss ser8_dffr s=1.5 $ /4, 1.5 times the width for its clock buffer
-xd2i k2 k2n vdd vss ser8_inv wn=0.5u wp=1u      $ feedback of the /4
-xb2a k2 k2c vdd vss ser8_inv wn=1.5u wp=3u      $ 8:4 stage and the /8 (~25 fF)
+xd4 k4 k8 k8b rsti vdd vss ser8_div s=2         $ /2, twice the width: it drives the 400 MHz buffer
+xb4a k4 k4c vdd vss ser8_inv wn=1.5u wp=3u      $ 4:2 stage, /4 and xb4b (~15 fF)
+xb4b k4c k4t vdd vss ser8_inv wn=1.5u wp=3u     $ true 400 MHz clock, ~12 fF
+xd2 k2 k4t k4c rsti vdd vss ser8_div s=1.5      $ /4, 1.5 times the width for its clock buffer
+xb2a k2 k2c vdd vss ser8_inv wn=1.5u wp=3u      $ 8:4 stage and the /8 (~20 fF)
 xb2b k2c k2t vdd vss ser8_inv wn=1.5u wp=3u     $ true 200 MHz clock: 8:4 stage and ck200_tx buffer
-xd1 k1n k1 k2t k2c rsti vdd vss ser8_dffr       $ /8, the 100 MHz word clock
-xd1i k1 k1n vdd vss ser8_inv wn=0.5u wp=1u      $ feedback of the /8
+xd1 k1 k2t k2c rsti vdd vss ser8_div            $ /8, the 100 MHz word clock
 xo200a k2t o200 vdd vss ser8_inv wn=0.5u wp=1u  $ light load on k2t
 xo200b o200 ck200_tx vdd vss ser8_inv wn=1.5u wp=3u   $ ~20 fF of logic clock and wire at ~40 ps edges
 xowa k1 owa vdd vss ser8_inv wn=0.5u wp=1u      $ light load on k1
@@ -111,37 +114,37 @@ cwk2 k2c vss 5f                                 $ wire load (estimate)
 cwk2t k2t vss 5f                                $ wire load (estimate)
 
 * 8:4 ON THE 200 MHZ CLOCK, 4:2 ON THE 400 MHZ CLOCK
-* txd is sampled on k2t falling. y2a carries bits 0, 2, 4, 6 and y2b bits 1, 3, 5, 7.
-xs3a txd0 txd4 y30 k2t k2c vdd vss ser8_st
-xs3b txd2 txd6 y32 k2t k2c vdd vss ser8_st
-xs3c txd1 txd5 y31 k2t k2c vdd vss ser8_st
-xs3d txd3 txd7 y33 k2t k2c vdd vss ser8_st
-xs2a y30 y32 y2a k4t k4c vdd vss ser8_st
-xs2b y31 y33 y2b k4t k4c vdd vss ser8_st
+* txd is sampled on k2t falling. y2a carries bits 0, 2, 4, 6 and y2b bits 1, 3, 5, 7, inverted.
+xs3a txd0 txd4 y30 k2t k2c vdd vss ser8_st3
+xs3b txd2 txd6 y32 k2t k2c vdd vss ser8_st3
+xs3c txd1 txd5 y31 k2t k2c vdd vss ser8_st3
+xs3d txd3 txd7 y33 k2t k2c vdd vss ser8_st3
+xs2a y30 y32 y2a k4t k4c vdd vss ser8_st2
+xs2b y31 y33 y2b k4t k4c vdd vss ser8_st2
 
 * ENABLE GATE
 * It sits before the last stage's sampling, so it adds nothing to the output edges.
-xga y2a eni gan vdd vss ser8_nand2
-xgai gan ga vdd vss ser8_inv wn=0.5u wp=1u      $ one flop input
-xgb y2b eni gbn vdd vss ser8_nand2
-xgbi gbn gb vdd vss ser8_inv wn=0.5u wp=1u      $ one flop input
+xga y2a enb ga vdd vss ser8_nor2                $ ga = bit while enabled, 0 otherwise
+xgb y2b enb gb vdd vss ser8_nor2                $ as xga
 
 * LAST 2:1 ON CK_TX
 * ga and gb change ~0.4 ns after ck_tx rises, so both are sampled on the next rise of a copy of
 * ck_tx delayed by ~200 ps (kd): no mux input may change while the mux switches, because an
 * input that changes as its gate turns off couples into the mux node (~10 ps of data jitter).
-* ga is sent while ck_tx is low, gb while it is high. A mux input then settles 300 ps (tt) and
-* 170 ps (ss_hot) before its mux selects it; a longer kd chain left 96 ps at ss_hot.
+* ga is sent while ck_tx is low, from a flop on kd rising. gb is sent while ck_tx is high, from the
+* same flop followed by a latch open while kd is low.
 xkd1 k8 kd1 vdd vss ser8_inv wn=0.5u wp=1u      $ delay chain, light load on k8
-xkd4 kd1 kd vdd vss ser8_inv wn=1u wp=2u        $ kd: clock gates of five latches (~8 fF)
+xkd4 kd1 kd vdd vss ser8_inv wn=1u wp=2u        $ kd: clock gates of five latches
 xkd5 kd kdb vdd vss ser8_inv wn=1u wp=2u        $ kdb: the same five latches
-xla1 ga am kdb kd vdd vss ser8_lat              $ ga: rising-edge flop, master
-xla2 am qa kd kdb vdd vss ser8_lat s=2          $ ga: slave, ~300 ps after ck_tx rises (tt); twice the width for its two mux buffers
-xlb1 gb bm kdb kd vdd vss ser8_lat              $ gb: rising-edge flop, master
-xlb2 bm bs kd kdb vdd vss ser8_lat              $ gb: slave
-xlb3 bs qb kdb kd vdd vss ser8_lat s=2          $ gb: latch open while ck_tx is low, ~300 ps after the fall (tt); as xla2
-xqai qa qan vdd vss ser8_inv wn=1u wp=2u        $ drives xdta, half its width
-xqbi qb qbn vdd vss ser8_inv wn=1u wp=2u        $ as xqai
+xla1 ga am kdb kd vdd vss ser8_tinv             $ ga: rising-edge flop, master
+xla2 am as kd kdb vdd vss ser8_tinv             $ ga: slave, ~300 ps after ck_tx rises (tt)
+xqa as qa vdd vss ser8_inv wn=1u wp=2u          $ static drive for xdta and xqai
+xlb1 gb bm kdb kd vdd vss ser8_tinv             $ gb: rising-edge flop, master
+xlb2 bm bf kd kdb vdd vss ser8_tinv             $ gb: slave
+xlb3 bf bs kdb kd vdd vss ser8_tinv             $ gb: open while kd is low, changes ~300 ps after ck_tx falls (tt)
+xqb bs qb vdd vss ser8_inv wn=1u wp=2u          $ static drive for xdcb and xqbi
+xqai qa qan vdd vss ser8_inv wn=1u wp=2u        $ drives xdca, half its width
+xqbi qb qbn vdd vss ser8_inv wn=1u wp=2u        $ drives xdtb, half its width
 
 * OUTPUT MUXES
 * Two equal muxes of static inverters into transmission gates, each followed by two inverters,
@@ -150,13 +153,13 @@ xqbi qb qbn vdd vss ser8_inv wn=1u wp=2u        $ as xqai
 * The mux node's rising edge (a high passed by the gate) is the slow one, and how slow moves with
 * the corner; a strong mux keeps that edge short, so d_tx's rise and fall stay within 4 ps of
 * each other from ss at -40 C to ff at 1.14 V and 125 C.
-xdta qan dta vdd vss ser8_inv wn=2u wp=4u       $ first bit: drives the mux gate, as wide as it
+xdta qa dta vdd vss ser8_inv wn=2u wp=4u        $ first bit: drives the mux gate, as wide as it
 xdtb qbn dtb vdd vss ser8_inv wn=2u wp=4u       $ second bit: as xdta
 xmta dta mtn k8b k8 vdd vss ser8_tg wn=2u wp=4u $ passes the first bit while ck_tx is low; twice xot1's input for a short mtn edge
 xmtb dtb mtn k8 k8b vdd vss ser8_tg wn=2u wp=4u $ second bit while ck_tx is high
 xot1 mtn mt vdd vss ser8_inv wn=1.1u wp=2u      $ fanout ~3; NMOS-heavy since its fall makes d_tx rise through a PMOS path
 xot2 mt d_tx vdd vss ser8_inv wn=1.9u wp=4.3u   $ ~20 fF of driver gates and wire at ~20 ps edges; P/N 2.3 sets d_tx's rise against its fall mid-way between the corners
-xdca qa dca vdd vss ser8_inv wn=2u wp=4u        $ as xdta
+xdca qan dca vdd vss ser8_inv wn=2u wp=4u       $ as xdta
 xdcb qb dcb vdd vss ser8_inv wn=2u wp=4u        $ as xdtb
 xmca dca mcn k8b k8 vdd vss ser8_tg wn=2u wp=4u $ as xmta
 xmcb dcb mcn k8 k8b vdd vss ser8_tg wn=2u wp=4u $ as xmtb

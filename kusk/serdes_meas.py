@@ -61,8 +61,9 @@ def read_plan(path: str | Path, key: str) -> tuple[int, list[int]]:
     return count, [values[i] for i in range(len(values))]
 
 
-def read_probes(path: str | Path) -> list[tuple[int, int, int, int]]:
-    """Probe lines 'read BYTE BIT SEARCH OFFSET GOT' as (byte, bit, search, got)."""
+def read_probes(path: str | Path) -> list[tuple[int, int, int, int, float]]:
+    """Probe lines 'read BYTE BIT SEARCH OFFSET GOT LEVEL' as (byte, bit, search, got, level);
+    LEVEL is the first stage's node over the supply."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no probe file {path}")
@@ -72,15 +73,18 @@ def read_probes(path: str | Path) -> list[tuple[int, int, int, int]]:
         if not words:
             continue
         try:
-            if words[0] != "read" or len(words) != 6:
+            if words[0] != "read" or len(words) != 7:
                 raise ValueError
             byte, bit, search, got = (int(float(words[i])) for i in (1, 2, 3, 5))
             float(words[4])
+            level = float(words[6])
         except ValueError:
             raise ValueError(f"{path}: unreadable line {line!r}") from None
-        if not (0 <= bit < 8 and 0 <= search < 8 and got in (0, 1)):
+        if not (0 <= bit < 8 and 0 <= search < 8 and got in (0, 1) and -0.5 <= level <= 1.5):
             raise ValueError(f"{path}: out of range in {line!r}")
-        probes.append((byte, bit, search, got))
+        if got != int(level > 0.5):
+            raise ValueError(f"{path}: the level does not give the bit read in {line!r}")
+        probes.append((byte, bit, search, got, level))
     if not probes:
         raise ValueError(f"{path} holds no probe")
     return probes
@@ -277,6 +281,11 @@ def search_margin(offsets: Sequence[float], passed: Sequence[bool]) -> tuple[flo
 
 # ---------------------------------------------------------------- the two blocks
 
+# A first-stage latch that closes right on its input's edge keeps a level near mid-supply (it has
+# no keeper to resolve it), and the stages after it decide the bit. Within this distance of
+# mid-supply, as a share of the supply, d_tx's bit counts and the read need not agree with it.
+UNDECIDED = 0.25
+
 SER8_NAMES = ["v(vdd)", "v(ck200_tx)", "v(d_tx)", "v(d_tx_b)"] + [f"v(txd{k})" for k in range(8)]
 DES28_NAMES = ["v(vdd)", "v(ck200_rx)"] + [f"v(rxd{k})" for k in range(8)]
 
@@ -321,7 +330,7 @@ def ser8_figures(wave: dict, nprobe: int, values: Sequence[int], probes) -> dict
         raise ValueError(f"the last label was sent as {word_from_bits(last):#04x}, not {values[-1]:#04x}")
 
     found = {}
-    for byte, k, search, got in probes:
+    for byte, k, search, got, level in probes:
         if not 3 <= byte <= nprobe + 2:
             raise ValueError(f"a probe on byte {byte}, outside the probe bytes")
         hold = k % 4 >= 2
@@ -339,7 +348,7 @@ def ser8_figures(wave: dict, nprobe: int, values: Sequence[int], probes) -> dict
             raise ValueError(f"byte {byte} bit {k}: {edges.size} probe edges on txd{k}")
         offset = r1 - edges[0] if hold else edges[0] - r0
         sent = slot(byte, k)
-        if sent != got:
+        if sent != got and abs(level - 0.5) >= UNDECIDED:
             raise ValueError(f"byte {byte} bit {k}: the first stage held {got}, d_tx sent {sent}")
         found.setdefault(search, []).append((offset, sent == new))
     if sorted(found) != list(range(8)):

@@ -201,8 +201,8 @@ while j <= last
 end
 
 save v(vdd) v(ck200_tx) v(d_tx) v(d_tx_b) v(txd0) v(txd1) v(txd2) v(txd3) v(txd4) v(txd5) v(txd6)
-+ v(txd7) v(xdut.k2t) v(xdut.xs3a.qa) v(xdut.xs3b.qa) v(xdut.xs3c.qa) v(xdut.xs3d.qa) v(xdut.xs3a.qb)
-+ v(xdut.xs3b.qb) v(xdut.xs3c.qb) v(xdut.xs3d.qb) i(vser)
++ v(txd7) v(xdut.k2t) v(xdut.xs3a.ai) v(xdut.xs3b.ai) v(xdut.xs3c.ai) v(xdut.xs3d.ai) v(xdut.xs3a.bs)
++ v(xdut.xs3b.bs) v(xdut.xs3c.bs) v(xdut.xs3d.bs) i(vser)
 let vs = @vser[dc]
 let tstop = 0.515e-9 + (4*nbyte - 3)*tck + 0.625e-9 + 8*tck/2 + 0.7e-9
 let placed = vector(8)*0
@@ -272,24 +272,26 @@ while j <= last
     let fall1 = fone
   end
 
-* read the probes of byte j from the first stage's latches and flops
+* read the probes of byte j from the first stage's latches and flops, with their levels: a
+* latch that closed on its input's edge can hold a level near mid-supply, which the stages after
+* it resolve
   if j >= 3
     let sampled = vector(8)*0
-    let qq = v(xdut.xs3a.qa)
+    let qq = v(xdut.xs3a.ai)
     let sampled[0] = qq[length(qq)-1]
-    let qq = v(xdut.xs3c.qa)
+    let qq = v(xdut.xs3c.ai)
     let sampled[1] = qq[length(qq)-1]
-    let qq = v(xdut.xs3b.qa)
+    let qq = v(xdut.xs3b.ai)
     let sampled[2] = qq[length(qq)-1]
-    let qq = v(xdut.xs3d.qa)
+    let qq = v(xdut.xs3d.ai)
     let sampled[3] = qq[length(qq)-1]
-    let qq = v(xdut.xs3a.qb)
+    let qq = v(xdut.xs3a.bs)
     let sampled[4] = qq[length(qq)-1]
-    let qq = v(xdut.xs3c.qb)
+    let qq = v(xdut.xs3c.bs)
     let sampled[5] = qq[length(qq)-1]
-    let qq = v(xdut.xs3b.qb)
+    let qq = v(xdut.xs3b.bs)
     let sampled[6] = qq[length(qq)-1]
-    let qq = v(xdut.xs3d.qb)
+    let qq = v(xdut.xs3d.bs)
     let sampled[7] = qq[length(qq)-1]
     let k = 0
     while k < 8
@@ -304,7 +306,8 @@ while j <= last
       else
         let high[s] = u
       end
-      echo "read $&j $&k $&s $&u $&got" >> ser8_reads.txt
+      let level = sampled[k]/vs
+      echo "read $&j $&k $&s $&u $&got $&level" >> ser8_reads.txt
       let k = k + 1
     end
   end

@@ -250,12 +250,22 @@ def test_read_plan_and_probes(tmp_path):
         m.read_plan(tmp_path / "absent.txt", "byte")
 
     reads = tmp_path / "reads.txt"
-    reads.write_text("\nread 3 0 0 -1.5E-10 1\nread 3 2 3 1.5E-10 0\n")
-    assert m.read_probes(reads) == [(3, 0, 0, 1), (3, 2, 3, 0)]
-    reads.write_text("read 3 0 0 -1.5E-10 2\n")
+    reads.write_text("\nread 3 0 0 -1.5E-10 1 0.98\nread 3 2 3 1.5E-10 0 0.41\n")
+    assert m.read_probes(reads) == [(3, 0, 0, 1, 0.98), (3, 2, 3, 0, 0.41)]
+    reads.write_text("read 3 0 0 -1.5E-10 2 0.98\n")
     with pytest.raises(ValueError):
         m.read_probes(reads)
     reads.write_text("read 3 0 0\n")
+    with pytest.raises(ValueError):
+        m.read_probes(reads)
+    reads.write_text("read 3 0 0 -1.5E-10 1\n")
+    with pytest.raises(ValueError):
+        m.read_probes(reads)
+    reads.write_text("read 3 0 0 -1.5E-10 1 x\n")
+    with pytest.raises(ValueError):
+        m.read_probes(reads)
+    # a level on the other side of mid-supply from the bit read
+    reads.write_text("read 3 0 0 -1.5E-10 1 0.3\n")
     with pytest.raises(ValueError):
         m.read_probes(reads)
     reads.write_text("\n")
@@ -305,7 +315,7 @@ def ser8_case(fail_setup=2250e-12, fail_hold=2750e-12, swap_slots=False):
                 falling = not bit(j, k)
                 if not passing:
                     sent[j][k] = bit(j - 1, k)
-            probes.append((j, k, m.search_of(k, hold, falling), sent[j][k]))
+            probes.append((j, k, m.search_of(k, hold, falling), sent[j][k], float(sent[j][k])))
         wave[f"v(txd{k})"] = steps(t, bit(0, k), changes)
 
     stream = [0, 0, 0]
@@ -343,13 +353,31 @@ def test_ser8_refuses_swapped_bits_and_wrong_reads():
     with pytest.raises(ValueError):
         m.ser8_figures(*ser8_case(swap_slots=True))
     wave, nprobe, values, probes = ser8_case()
-    probes[0] = probes[0][:3] + (1 - probes[0][3],)
+    probes[0] = probes[0][:3] + (1 - probes[0][3], float(1 - probes[0][3]))
+    with pytest.raises(ValueError):
+        m.ser8_figures(wave, nprobe, values, probes)
+    # the wrong bit at a level just outside the undecided band
+    wave, nprobe, values, probes = ser8_case()
+    wrong = 1 - probes[0][3]
+    probes[0] = probes[0][:3] + (wrong, 0.5 + (m.UNDECIDED + 0.01) * (1 if wrong else -1))
     with pytest.raises(ValueError):
         m.ser8_figures(wave, nprobe, values, probes)
     with pytest.raises(ValueError):
         m.ser8_figures(wave, nprobe, values[:-1], probes)
     with pytest.raises(ValueError):
         m.ser8_figures(wave, nprobe, values, [p for p in probes if p[0] == 3])
+
+
+def test_ser8_undecided_read_follows_d_tx():
+    # a first stage left near mid-supply on the wrong side: d_tx's bit decides, so the margins
+    # are those of the clean case, whichever byte (passing or failing) holds the level
+    clean = m.ser8_figures(*ser8_case())
+    for byte in (3, 4):
+        wave, nprobe, values, probes = ser8_case()
+        i = next(n for n, p in enumerate(probes) if p[0] == byte and p[1] == 4)
+        wrong = 1 - probes[i][3]
+        probes[i] = probes[i][:3] + (wrong, 0.5 + 0.1 * (1 if wrong else -1))
+        assert m.ser8_figures(wave, nprobe, values, probes) == clean
 
 
 # ---------------------------------------------------------------- des28
