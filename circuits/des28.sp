@@ -38,26 +38,31 @@ xfb q x cb c vdd vss des28_tinv wn=0.3u wp=0.3u         $ keeper: holds x = 1 in
 * The data latches are clocked inverters with no keeper. A held bit sits on the next gate for at
 * most 2.5 ns while ck_rx runs. ck_rx stands still only while the receiver is off, and the logic
 * realigns the words on the marker after every wake, so no data bit has to outlive a stopped clock.
+* In reset the 400 and 200 MHz clocks stand still, so every node that a closed latch then holds
+* has a minimum NMOS to vss on rst, as in ser8; so have both of the retimer's nodes, whose clock runs.
 
-* rising-edge flop, non-inverting
-.subckt des28_ff d q c cb vdd vss
+* rising-edge flop, non-inverting; only the slave's node is held while c stands low
+.subckt des28_ff d q c cb rst vdd vss
 xm d qm cb c vdd vss des28_tinv                 $ master, open while c = 0
 xs qm q c cb vdd vss des28_tinv                 $ slave, open while c = 1
+xr q rst vss vss sg13_lv_nmos w=0.15u l=0.13u    $ reset of the held node: minimum; a longer one leaked more at 125 C
 .ends
 
 * 1:2 on both edges of c: on c rising, qa takes d sampled at this rise and qb not d sampled at
 * the fall before
-.subckt des28_dm d qa qb c cb vdd vss
-xa d qa c cb vdd vss des28_ff                   $ newer sample: rising-edge flop
+.subckt des28_dm d qa qb c cb rst vdd vss
+xa d qa c cb rst vdd vss des28_ff               $ newer sample: rising-edge flop
 xl d dl c cb vdd vss des28_tinv                 $ older sample: closes on c falling
-xb dl qb c cb vdd vss des28_ff                  $ released with the newer one on c rising
+xr dl rst vss vss sg13_lv_nmos w=0.15u l=0.13u   $ as in des28_ff
+xb dl qb c cb rst vdd vss des28_ff              $ released with the newer one on c rising
 .ends
 
 * 2:4 on both edges of c: qo takes d sampled on c rising and holds it for a period, qn not d
 * sampled on the fall after; both hold across the fall after that, where they are read
-.subckt des28_dm2 d qo qn c cb vdd vss
-xo d qo c cb vdd vss des28_ff                   $ older sample: rising-edge flop
+.subckt des28_dm2 d qo qn c cb rst vdd vss
+xo d qo c cb rst vdd vss des28_ff               $ older sample: rising-edge flop
 xn d qn c cb vdd vss des28_tinv                 $ newer sample: closes on c falling
+xr qn rst vss vss sg13_lv_nmos w=0.15u l=0.13u   $ as in des28_ff
 .ends
 
 * TOP
@@ -71,7 +76,7 @@ cwr8t r8t vss 3f                                $ wire load (estimate)
 
 * RESET
 xr1 rst rstb vdd vss des28_inv wn=0.5u wp=1u    $ static control
-xr2 rstb rsti vdd vss des28_inv wn=1u wp=2u     $ drives two reset NORs and two masters
+xr2 rstb rsti vdd vss des28_inv wn=1u wp=2u     $ drives two reset NORs, two masters and sixteen held nodes
 
 * Q_O RETIMER
 * q_o is valid from ~150 ps to 1250 ps after the ck_rx fall that decided it. The retimer runs on
@@ -79,7 +84,10 @@ xr2 rstb rsti vdd vss des28_inv wn=1u wp=2u     $ drives two reset NORs and two 
 xdl1 r8t rd1 vdd vss des28_inv wn=0.3u wp=0.6u      $ delay stage, narrow: rdt keeps the delay the slicers' q timing was set against
 xdl2 rd1 rdt vdd vss des28_inv wn=0.5u wp=1u    $ delayed true clock: one flop and xdl3
 xdl3 rdt rdc vdd vss des28_inv wn=0.5u wp=1u    $ delayed complement: one flop
-xro q_o qo1 rdt rdc vdd vss des28_ff
+xrm q_o rqm rdc rdt vdd vss des28_tinv          $ retimer master, open while rdt is low
+xrs rqm qo1 rdt rdc vdd vss des28_tinv          $ retimer slave
+xrr1 rqm rsti vss vss sg13_lv_nmos w=0.15u l=0.13u   $ as in des28_ff; loses to its latch while that is open
+xrr2 qo1 rsti vss vss sg13_lv_nmos w=0.15u l=0.13u   $ as xrr1
 
 * DIVIDERS
 xd4 k4 r8c r8t rsti vdd vss des28_div s=1.5     $ /2 on ck_rx falling; 1.5 times the width for its buffer
@@ -98,12 +106,12 @@ cwk2t k2t vss 5f                                $ wire load (estimate)
 * 1:2 ON CK400 RISING, 2:4 ON CK200
 * q_e is sampled on ck_rx falling (the ck400 edges follow it), mid-way through its window. e_o
 * and o_o carry their bits inverted.
-xdme q_e e_n e_o k4t k4c vdd vss des28_dm
-xdmo qo1 o_n o_o k4t k4c vdd vss des28_dm
-xdmen e_n en0 en1 k2t k2c vdd vss des28_dm2
-xdmeo e_o eo0 eo1 k2t k2c vdd vss des28_dm2
-xdmon o_n on0 on1 k2t k2c vdd vss des28_dm2
-xdmoo o_o oo0 oo1 k2t k2c vdd vss des28_dm2
+xdme q_e e_n e_o k4t k4c rsti vdd vss des28_dm
+xdmo qo1 o_n o_o k4t k4c rsti vdd vss des28_dm
+xdmen e_n en0 en1 k2t k2c rsti vdd vss des28_dm2
+xdmeo e_o eo0 eo1 k2t k2c rsti vdd vss des28_dm2
+xdmon o_n on0 on1 k2t k2c rsti vdd vss des28_dm2
+xdmoo o_o oo0 oo1 k2t k2c rsti vdd vss des28_dm2
 
 * OUTPUTS
 * rxd0 is the oldest decision. rxd is read on ck200_rx rising, just after k2t falls: the older

@@ -46,14 +46,20 @@ xfb q x cb c vdd vss ser8_tinv wn=0.3u wp=0.3u          $ keeper: holds x = 1 in
 
 * DATA LATCHES
 * The data latches are clocked inverters with no keeper: the held bit sits on the next gate for
-* at most 2.5 ns, and the clocks run whenever the data matter (they stop only in reset).
+* at most 2.5 ns, and the clocks run whenever the data matter. In reset the 200 and 400 MHz clocks
+* stand still, so every node that a closed latch holds then has a minimum NMOS to vss on rst. It keeps
+* the next gate off mid-supply for as long as reset lasts, and gives the node a level at the
+* operating point. A node whose clock runs in reset gets the same device, which only loses to the
+* latch while it is open.
 
 * 8:4 stage on the 200 MHz clock: a and b sampled on c falling; yn = not a while c = 0 and
 * not b while c = 1
-.subckt ser8_st3 a b yn c cb vdd vss
+.subckt ser8_st3 a b yn c cb rst vdd vss
 xla a an c cb vdd vss ser8_tinv                 $ a: closes on c falling
+xra an rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ reset of the held node: minimum; a longer one leaked more at 125 C
 xai an ai vdd vss ser8_inv                      $ a's path gets b's count of inversions
 xlb1 b bm c cb vdd vss ser8_tinv                $ b: falling-edge flop, master
+xrb bm rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xra
 xlb2 bm bs cb c vdd vss ser8_tinv               $ b: slave, holds while c = 1
 xma ai yn cb c vdd vss ser8_tinv                $ mux input: one latch and a wire to drive
 xmb bs yn c cb vdd vss ser8_tinv                $ as xma
@@ -63,8 +69,9 @@ cw yn vss 1f                                    $ wire load (estimate)
 * 4:2 stage on the 400 MHz clock: y = a while c = 0, b while c = 1. a is sampled on c falling and
 * b on the next rise; both inputs change some 200 ps after c rises, which is their hold time
 * for b.
-.subckt ser8_st2 a b y c cb vdd vss
+.subckt ser8_st2 a b y c cb rst vdd vss
 xla a an c cb vdd vss ser8_tinv                 $ a: closes on c falling, held while selected
+xra an rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ as in ser8_st3
 xlb b bn cb c vdd vss ser8_tinv                 $ b: closes on c rising, held while selected
 xma an y cb c vdd vss ser8_tinv                 $ mux input: one gate to drive
 xmb bn y c cb vdd vss ser8_tinv                 $ as xma
@@ -91,7 +98,7 @@ cwk8b k8b vss 5f                                $ wire load (estimate)
 
 * RESET AND ENABLE
 xr1 rst rstb vdd vss ser8_inv wn=0.5u wp=1u     $ static control
-xr2 rstb rsti vdd vss ser8_inv wn=1u wp=2u      $ drives three reset NORs and three masters
+xr2 rstb rsti vdd vss ser8_inv wn=1u wp=2u      $ drives three reset NORs, three masters and fifteen held nodes
 xe1 ser_en enb vdd vss ser8_inv wn=0.5u wp=1u   $ static control, two NOR inputs
 
 * DIVIDERS
@@ -115,12 +122,12 @@ cwk2t k2t vss 5f                                $ wire load (estimate)
 
 * 8:4 ON THE 200 MHZ CLOCK, 4:2 ON THE 400 MHZ CLOCK
 * txd is sampled on k2t falling. y2a carries bits 0, 2, 4, 6 and y2b bits 1, 3, 5, 7, inverted.
-xs3a txd0 txd4 y30 k2t k2c vdd vss ser8_st3
-xs3b txd2 txd6 y32 k2t k2c vdd vss ser8_st3
-xs3c txd1 txd5 y31 k2t k2c vdd vss ser8_st3
-xs3d txd3 txd7 y33 k2t k2c vdd vss ser8_st3
-xs2a y30 y32 y2a k4t k4c vdd vss ser8_st2
-xs2b y31 y33 y2b k4t k4c vdd vss ser8_st2
+xs3a txd0 txd4 y30 k2t k2c rsti vdd vss ser8_st3
+xs3b txd2 txd6 y32 k2t k2c rsti vdd vss ser8_st3
+xs3c txd1 txd5 y31 k2t k2c rsti vdd vss ser8_st3
+xs3d txd3 txd7 y33 k2t k2c rsti vdd vss ser8_st3
+xs2a y30 y32 y2a k4t k4c rsti vdd vss ser8_st2
+xs2b y31 y33 y2b k4t k4c rsti vdd vss ser8_st2
 
 * ENABLE GATE
 * It sits before the last stage's sampling, so it adds nothing to the output edges.
@@ -138,10 +145,15 @@ xkd4 kd1 kd vdd vss ser8_inv wn=1u wp=2u        $ kd: clock gates of five latche
 xkd5 kd kdb vdd vss ser8_inv wn=1u wp=2u        $ kdb: the same five latches
 xla1 ga am kdb kd vdd vss ser8_tinv             $ ga: rising-edge flop, master
 xla2 am as kd kdb vdd vss ser8_tinv             $ ga: slave, ~300 ps after ck_tx rises (tt)
+xra1 am rsti vss vss sg13_lv_nmos w=0.15u l=0.13u    $ reset of a held node, as in ser8_st3
+xra2 as rsti vss vss sg13_lv_nmos w=0.15u l=0.13u    $ as xra1
 xqa as qa vdd vss ser8_inv wn=1u wp=2u          $ static drive for xdta and xqai
 xlb1 gb bm kdb kd vdd vss ser8_tinv             $ gb: rising-edge flop, master
 xlb2 bm bf kd kdb vdd vss ser8_tinv             $ gb: slave
 xlb3 bf bs kdb kd vdd vss ser8_tinv             $ gb: open while kd is low, changes ~300 ps after ck_tx falls (tt)
+xrb1 bm rsti vss vss sg13_lv_nmos w=0.15u l=0.13u    $ as xra1
+xrb2 bf rsti vss vss sg13_lv_nmos w=0.15u l=0.13u    $ as xra1
+xrb3 bs rsti vss vss sg13_lv_nmos w=0.15u l=0.13u    $ as xra1
 xqb bs qb vdd vss ser8_inv wn=1u wp=2u          $ static drive for xdcb and xqbi
 xqai qa qan vdd vss ser8_inv wn=1u wp=2u        $ drives xdca, half its width
 xqbi qb qbn vdd vss ser8_inv wn=1u wp=2u        $ drives xdtb, half its width
