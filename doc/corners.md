@@ -76,7 +76,24 @@ Stage resistor alone, by an operating-point run of each resistor at 0.1 V:
 
 ## Serialiser and deserialiser: timing bench
 
-The current design (ser8 of revision bc5329b, des28 unchanged):
+The current design (ser8 and des28 of revision 5c9082b, keeperless latches, doc/serdes.md), run
+with `-j 1`; each command also runs the case at 1.14 V and 125 C, so its CPU-s are for two runs:
+
+| corner | ser8 setup / hold (ps) | ser8_jitter_pp_ps | d_tx_b jitter (ps) | des28 setup / hold (ps) | ser8 / des28 power (mW) | CPU-s | command |
+|---|---|---|---|---|---|---|---|
+| tt | 2171 / 2734 | 4.00 | 4.30 | 1415 / 2450 | 0.451 / 0.152 | 133 | `signoff sim dev.toml timing --corner tt` |
+| ss_hot | 2030 / 2835 | 4.00 | 6.82 | 1478 / 2429 | 0.342 / 0.135 | 159 | `signoff sim dev.toml timing --corner ss_hot -j 1` |
+| ff_cold | 2261 / 2670 | 3.77 | 3.13 | 1368 / 2464 | 0.481 / 0.172 | 170 | `signoff sim dev.toml timing --corner ff_cold -j 1` |
+| ss_cold | 2042 / 2827 | 6.15 | 7.35 | 1476 / 2436 | 0.335 / 0.134 | 149 | `signoff sim xc.toml timing --corner ss_cold` |
+| ff_hot_low | 2198 / 2718 | 6.66 | 6.75 | 1393 / 2451 | 0.446 / 0.142 | 159 | `signoff sim xc.toml timing --corner ff_hot_low -j 1` |
+| tt_rc_wcs | 2171 / 2734 | 4.00 | 4.30 | 1415 / 2450 | 0.451 / 0.152 | 144 | `signoff sim xc.toml timing --corner tt_rc_wcs -j 1` |
+| tt_rc_bcs | 2171 / 2734 | 4.00 | 4.30 | 1415 / 2450 | 0.451 / 0.152 | 171 | `signoff sim xc.toml timing --corner tt_rc_bcs -j 1` |
+| tt at 1.14 V, 125 C | 2126 / 2770 | 3.18 | 3.40 | 1432 / 2441 | 0.415 / 0.139 | with tt | `signoff sim dev.toml timing --corner tt` (row ser8_jitter_hot_low) |
+
+Every timing row is met at every corner above. dev.toml is a copy of signoff/lane.toml under
+another name. The tt and ss_cold commands ran their two cases side by side.
+
+The static-latch design (ser8 of revision bc5329b, des28 of b8e9024), one run a command:
 
 | corner | ser8 setup / hold (ps) | ser8_jitter_pp_ps | d_tx_b jitter (ps) | des28 setup / hold (ps) | ser8 / des28 power (mW) | CPU-s | command |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +107,7 @@ The current design (ser8 of revision bc5329b, des28 unchanged):
 | tt at 1.14 V, 125 C | 2071 / 2765 | 2.56 | 2.93 | 2349 / 2504 | 0.406 / 0.197 | 67 | `signoff sim signoff/lane.toml timing --corner tt` (row ser8_jitter_hot_low) |
 
 Every timing row (setup and hold at least 50 ps, jitter at most 10 ps, power at most 1.5 and
-0.6 mW) is met at every corner above. The blocks hold no kit resistor or capacitor, so the two
+0.6 mW) is met at every corner above too. The blocks hold no kit resistor or capacitor, so the two
 passive crossings equal tt. The ss_cold run shared the machine with more work than the others,
 which shows in its CPU time.
 

@@ -672,7 +672,42 @@ bench (testbenches/timing.sp, schematic), run by hand with the sign-off command'
    to spare: the last label leaves d_tx 0.37 to 0.52 ns before the ser8 run ends, and des28's last
    checked hold ends on data edges 0.9 to 1.3 ns before its run ends. Dropping a probe byte would
    need a bracket half as wide, but the boundaries the searches found in the last sign-off run span
-   -133 ps (ff_cold) to -336 ps (ss_hot). Attempt 1.
+   -133 ps (ff_cold) to -336 ps (ss_hot). Attempt 1. Closed by the keeperless latches of
+   doc/serdes.md (886 MOS in both blocks down to 462), with the deck's steps unchanged: a tt run
+   took 61.5 CPU-s against 112.9 CPU-s for the earlier circuits, the two run at once on the same
+   load (ngspice alone on the bench's deck at tt).
+13. **ser8's last stage with one latch for gb sent each second bit from the next pair (tt).** The
+   first pass of the keeperless design passed gb through one latch open while kd is low, to save
+   its flop, and d_tx sent 0x66 as 0011 0011. Cause: ga arrives too late to be sent in its own
+   ck_tx period, so its flop sends it one period later, while a latch open during kd low passes gb
+   in the period it arrives. Fix: gb goes through a flop on kd rising and then the latch, as in the
+   static design, which costs two more clocked inverters (8 MOS).
+14. **Bench: a first-stage read at ss_hot disagreed with d_tx (byte 8 bit 4, bisection step 6).**
+   The b flop's master closed within a few ps of txd4's edge and kept 0.60 V (mid-supply 0.57 V).
+   Its slave gave 0.38 V, read as 0, while the stages after it resolved the bit to 1, so the post
+   script stopped. Cause: a keeperless latch does not regenerate, so a probe right at the
+   boundary leaves a mid-supply level that a later stage decides. Fix: the deck writes each level
+   beside its read, and a read within a quarter of the supply of mid-supply is undecided, so d_tx's
+   bit counts (the margins always came from d_tx). A read outside that band must still agree with
+   d_tx.
+15. **des28's capture edges came earlier without the keepers' load (slicer_timing, ss_hot).** k4t
+   came 25 ps and rdt 8 ps earlier after ck_rx, and slicer O's q_valid_margin_ps fell from 34.97
+   to 25.93 ps (row slicer_q_valid, at least 0 ps). Fix: xdl1 at 0.3u/0.6u and xb4a at 0.7u/1.4u.
+   In a deck of des28 alone at ss 1.14 V 125 C, rdt then rises 198.5 ps after ck_rx (197.0 ps
+   before) and k4t 406.9 ps after its fall (407.9 ps before). slicer_timing at ss_hot gives 34.47
+   ps for O and 241.7 ps for E with the circuits of entry 16 (34.97 and 239.3 ps in the sign-off
+   run of e5717b5).
+16. **The timing bench's des28 operating point failed at ss 1.14 V -40 C (crossed corner ss_cold).**
+   gmin and source stepping both failed, and at ff_cold one of the bench's two operating points
+   needed source stepping. Cause: in reset the 400 and 200 MHz clocks stand still, and a closed
+   keeperless latch leaves its node tied to off devices only, whose leakage at -40 C sets no
+   level (in an operating point that did converge, e_n sat at 0.70 V). With 1 Tohm resistors
+   from those nodes to vss (a diagnostic copy, not committed) gmin stepping finished at once.
+   Fix: a minimum NMOS on rst at every held node, 15 in ser8 and 16 in des28, which also keeps the
+   next gates off mid-supply through a long reset. Both operating points at ss_cold and at
+   ff_cold then converge by dynamic gmin stepping, and so does the lane deck's at ff_cold (the
+   deck of a tt lane run with the ff_cold header, run for 0.3 ns). A reset device of 0.15u/0.5u was tried first and let a held high
+   fall by a tenth of the supply in 20 ns at ff 1.14 V 125 C, against 52 ns for 0.15u/0.13u.
 
 ## Logic
 
