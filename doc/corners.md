@@ -351,8 +351,10 @@ crossed runs.
 
 The delay bench costs the same as before: run in pairs on the same load, the first and the
 current ckrx with the first and current bench took 149 and 146 CPU-s at tt, 142 and 137 CPU-s at
-ss_hot. The timing bench took 67 to 74 CPU-s a locked corner with the current ser8, against 76
-to 78 CPU-s (tt, ss_hot) with the first.
+ss_hot. The timing bench took 67 to 74 CPU-s a locked corner with the ser8 of bc5329b, against
+76 to 78 CPU-s (tt, ss_hot) with the first. With the keeperless latches of 5c9082b the deck at tt
+took 64.7 CPU-s against 107.1 CPU-s for the static-latch circuits, the two run at once by ngspice
+alone.
 
 The block benches took 43 to 164 CPU-s a crossing, within the spread of their locked corners, and
 the replica bench of 852cf4b 195 to 276 CPU-s against 180 to 191 at the locked corners. The model

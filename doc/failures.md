@@ -673,8 +673,8 @@ bench (testbenches/timing.sp, schematic), run by hand with the sign-off command'
    checked hold ends on data edges 0.9 to 1.3 ns before its run ends. Dropping a probe byte would
    need a bracket half as wide, but the boundaries the searches found in the last sign-off run span
    -133 ps (ff_cold) to -336 ps (ss_hot). Attempt 1. Closed by the keeperless latches of
-   doc/serdes.md (886 MOS in both blocks down to 462), with the deck's steps unchanged: a tt run
-   took 61.5 CPU-s against 112.9 CPU-s for the earlier circuits, the two run at once on the same
+   doc/serdes.md (886 MOS in both blocks down to 493), with the deck's steps unchanged: a tt run
+   took 64.7 CPU-s against 107.1 CPU-s for the earlier circuits, the two run at once on the same
    load (ngspice alone on the bench's deck at tt).
 13. **ser8's last stage with one latch for gb sent each second bit from the next pair (tt).** The
    first pass of the keeperless design passed gb through one latch open while kd is low, to save

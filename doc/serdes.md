@@ -162,3 +162,23 @@ energy_pj_per_bit 5.72 and eye_model_error_pct 0.13. The sign-off run of e5717b5
 lane transient, 325 for the replica-off run, 43.6 for the timing run, 476 for the block runs and
 268 for the calibration, 2626 CPU-s for the whole command (1980 s of wall time), with the
 machine's load average between 5 and 11 on 8 cores.
+
+## CPU
+
+The timing bench's deck at tt, run by ngspice alone with the sign-off command's models, took 64.7
+CPU-s against 107.1 CPU-s for the static-latch circuits, the two run at once on the same load.
+
+The lane's transient does not fall with the device count alone. We ran the first 40 ns of the tt
+lane deck above, once with these circuits and once with the static-latch ones, side by side:
+
+| | static latches | keeperless latches |
+|---|---|---|
+| MOS in the lane with the far end | 1969 | 1576 |
+| transient, 4092 and 4088 time points | 357.8 s | 289.4 s |
+| operating point | 15.9 s | 35.7 s |
+| whole run | 379.6 CPU-s | 329.7 CPU-s |
+
+The transient falls by 19 %, close to the share of devices taken out. The operating point takes
+about twice as many Newton iterations (2416 against 867 in a 5 ns run), so the whole 40 ns run
+falls by 13 %. Over the lane's 131 ns the transient should fall by about 220 CPU-s at tt.
+
