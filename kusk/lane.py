@@ -315,18 +315,20 @@ def nearest_phase(grid, phase):
 
 
 class LogicCalibration:
-    """calibrate(params, phase) for the model: the RTL's calibration turn in Icarus around the
-    decision-level model. The first call runs `phases` phases a UI, split over `parallel`
-    simulations (one build each, the turn repeated with a reset per phase); every other phase
-    takes the codes of the nearest calibrated one."""
+    """calibrate(params, phase) for the model: the RTL's calibration turn in Verilator around the
+    decision-level model. The first call builds the RTL once and runs `phases` phases a UI, split
+    over `parallel` simulations of that build (the turn repeated with a reset per phase); every
+    other phase takes the codes of the nearest calibrated one."""
 
-    def __init__(self, folder, phases=CALIBRATION_PHASES, seed=CALIBRATION_SEED, parallel=2):
+    def __init__(self, folder, phases=CALIBRATION_PHASES, seed=CALIBRATION_SEED, parallel=2,
+                 simulator="verilator"):
         self.folder = Path(folder)
         self.grid = [j / phases for j in range(phases)]
-        self.seed, self.parallel = seed, parallel
+        self.seed, self.parallel, self.simulator = seed, parallel, simulator
         self.found = None
         self.cpu = 0.0
         self.params_path = self.folder / "lane_params.json"
+        self.build_dir = None
 
     def __call__(self, params, phase):
         if self.found is None:
@@ -340,9 +342,24 @@ class LogicCalibration:
                 return dict(self.found[j])
         return self.run(params, [phase])[0]
 
+    def build(self):
+        folder = self.folder / f"{self.simulator}_build"
+        command = [sys.executable, str(ROOT / "rtl/tb/calibrate.py"), "--simulator", self.simulator,
+                   "--build-only", str(folder)]
+        with open(self.folder / "build.out", "w") as log:
+            proc = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            wait_cpu(proc)
+        self.cpu += proc.kusk_cpu
+        if proc.returncode != 0:
+            raise SimError(f"the logic's {self.simulator} build failed (exit {proc.returncode});"
+                           f" see {folder.name}.log and build.out")
+        self.build_dir = folder
+
     def run(self, params, phases):
         self.folder.mkdir(parents=True, exist_ok=True)
         params.to_json(self.params_path, "kusk/lane.py")
+        if self.build_dir is None:
+            self.build()
         parts = [phases[k::self.parallel] for k in range(self.parallel)]
         parts = [p for p in parts if p]
         procs = []
@@ -350,7 +367,8 @@ class LogicCalibration:
             out = self.folder / f"calibration_{len(phases)}_{k}.json"
             out.unlink(missing_ok=True)
             command = [sys.executable, str(ROOT / "rtl/tb/calibrate.py"), str(self.params_path),
-                       "--seed", str(self.seed), "--json", str(out)]
+                       "--seed", str(self.seed), "--json", str(out), "--simulator", self.simulator,
+                       "--build", str(self.build_dir)]
             command += [arg for p in part for arg in ("--phase", repr(float(p)))]
             log = open(self.folder / f"calibration_{len(phases)}_{k}.log", "w")
             procs.append((subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log, out))

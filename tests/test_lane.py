@@ -176,10 +176,19 @@ def synthetic_params(tmp_path_factory):
     return path
 
 
-def test_calibrate_batch_equals_single_turns(synthetic_params):
+@pytest.fixture(scope="module")
+def verilator_build(tmp_path_factory):
+    # one build for the module's turns, made the way the bench makes it
+    calibration = lane.LogicCalibration(tmp_path_factory.mktemp("build"))
+    calibration.build()
+    assert calibration.cpu > 1.0
+    return calibration.build_dir
+
+
+def test_calibrate_batch_equals_single_turns(synthetic_params, verilator_build):
     sys.path.insert(0, str(lane.ROOT / "rtl" / "tb"))
     import calibrate
-    batch = calibrate.calibrate_many(synthetic_params, [0.25, 0.6, 0.25])
+    batch = calibrate.calibrate_many(synthetic_params, [0.25, 0.6, 0.25], build_dir=verilator_build)
     assert [codes["phase"] for codes in batch] == [0.25, 0.6, 0.25]
     keys = ("trim", "shp", "os_e", "os_o", "done", "echo_timeout", "offset_timeout")
     # the reset between turns leaves nothing behind: the repeated phase gives the same codes
@@ -187,19 +196,35 @@ def test_calibrate_batch_equals_single_turns(synthetic_params):
     for codes in batch:
         assert codes["done"] == 1 and codes["echo_timeout"] == 0
         assert abs(codes["trim"] - 17.3) <= 1 and abs(codes["shp"] - 3.5) <= 1
-    single = calibrate.calibrate(synthetic_params, 0.6)
+    single = calibrate.calibrate(synthetic_params, 0.6, build_dir=verilator_build)
     assert all(single[k] == batch[1][k] for k in keys)
 
+    # Icarus, four-state and event-ordered differently, ends the same turn in the same state
+    icarus = calibrate.calibrate(synthetic_params, 0.6, simulator="icarus")
+    assert icarus == single
 
-def test_logic_calibration_runs_the_batch_beside_itself(tmp_path):
+
+def test_logic_calibration_runs_the_batch_beside_itself(tmp_path, verilator_build):
     from model.decision import synthetic
     params = synthetic(match_trim=14.6, match_shp=2.5)
     calibration = lane.LogicCalibration(tmp_path, phases=2, parallel=2)
+    calibration.build_dir = verilator_build
     first = calibration(params, 0.4)                  # nearest grid phase 0.5
     assert first["phase"] == 0.5 and first["done"] == 1
     assert abs(first["trim"] - 14.6) <= 1 and abs(first["shp"] - 2.5) <= 1
     assert [c["phase"] for c in calibration.found] == [0.0, 0.5]
     assert calibration.cpu > 1.0                      # both simulations' seconds are counted
+
+
+def test_logic_calibration_fails_without_a_build(tmp_path):
+    from model.decision import synthetic
+    calibration = lane.LogicCalibration(tmp_path, phases=2, simulator="none")
+    with pytest.raises(lane.SimError, match="build failed"):
+        calibration(synthetic(match_trim=14.6, match_shp=2.5), 0.4)
+    calibration = lane.LogicCalibration(tmp_path, phases=2)
+    calibration.build_dir = tmp_path / "no_build"
+    with pytest.raises(lane.SimError, match="no codes"):
+        calibration(synthetic(match_trim=14.6, match_shp=2.5), 0.4)
 
 
 def test_calibrate_refuses_garbled_input(tmp_path, synthetic_params):
@@ -216,6 +241,8 @@ def test_calibrate_refuses_garbled_input(tmp_path, synthetic_params):
         calibrate.calibrate_many(synthetic_params, [1.0])
     with pytest.raises(ValueError):
         calibrate.calibrate_many(synthetic_params, [])
+    with pytest.raises(ValueError):
+        calibrate.calibrate_many(synthetic_params, [0.25], simulator="xcelium")
 
 
 # READING THE RUN

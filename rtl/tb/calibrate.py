@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the RTL's calibration turn in Icarus around the decision-level model of a LaneParams
-file and prints the codes and flags it ends with."""
+"""Runs the RTL's calibration turn in Verilator (or Icarus) around the decision-level model of a
+LaneParams file and prints the codes and flags it ends with."""
 
 import argparse
 import json
@@ -18,6 +18,7 @@ import run  # noqa: E402
 
 from model.decision import load  # noqa: E402
 
+SIMULATORS = ("verilator", "icarus")
 KEYS = ("trim", "shp", "os_e", "os_o", "done", "echo_timeout", "offset_timeout", "delay",
         "strength", "shape", "residual", "strength_steps", "crossings")
 
@@ -32,23 +33,49 @@ def _phases(phases):
     return phases
 
 
-def calibrate_many(params_path, phases, seed=1, rotation=0, keep=False):
-    """One Icarus run that repeats the calibration turn at each phase, with a reset before
-    each. Returns a list of code dictionaries in the order of `phases`. A missing or garbled
-    file raises ParamsError; a run that ends without every turn's codes keeps its folder under
-    build/logic/calibrate and raises RuntimeError."""
+def build(build_dir, simulator="verilator", log_file=None):
+    """The RTL and its testbench built for the calibration turn; returns the build folder."""
+    if simulator not in SIMULATORS:
+        raise ValueError(f"no simulator {simulator!r}")
+    build_dir = Path(build_dir).resolve()
+    if simulator == "icarus":
+        run.build(build_dir)
+        return build_dir
+    import cocotb_tools.runner as runners
+    runners.MAX_PARALLEL_BUILD_JOBS = run.BUILD_JOBS
+
+    # One C++ file at -O1 builds in about 40 CPU-s against 57 for the split -Os default, and the
+    # turn runs faster too, because its time goes into the testbench's Python model. -O0 would
+    # build in 32 CPU-s but runs each turn three times slower.
+    runners.get_runner("verilator").build(
+        sources=run.sources(), hdl_toplevel="tb_top", build_dir=build_dir,
+        build_args=["--timing", "--sched-zero-delay", "--output-split", "0", "-CFLAGS", "-O1"],
+        timescale=("1ps", "1ps"), always=True, log_file=log_file)
+    return build_dir
+
+
+def calibrate_many(params_path, phases, seed=1, rotation=0, keep=False, simulator="verilator",
+                   build_dir=None):
+    """One simulation that repeats the calibration turn at each phase, with a reset before
+    each. Returns a list of code dictionaries in the order of `phases`. build_dir names a build
+    made by build() for the same simulator; without it the run builds its own. A missing or
+    garbled file raises ParamsError; a run that ends without every turn's codes keeps its folder
+    under build/logic/calibrate and raises RuntimeError."""
     params_path = Path(params_path).resolve()
     load(params_path)
     phases = _phases(phases)
+    if simulator not in SIMULATORS:
+        raise ValueError(f"no simulator {simulator!r}")
     scratch = run.ROOT / "build" / "logic" / "calibrate"
     scratch.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="run-", dir=scratch))
     from cocotb_tools.runner import get_runner
-    run.build(work / "sim_build")
+    if build_dir is None:
+        build_dir = build(work / "sim_build", simulator, work / "build.log")
     results = work / "codes.json"
-    get_runner("icarus").test(
+    get_runner(simulator).test(
         test_module="calibrate", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog",
-        testcase=["calibrate_phases"], build_dir=work / "sim_build", test_dir=work / "test",
+        testcase=["calibrate_phases"], build_dir=Path(build_dir).resolve(), test_dir=work / "test",
         timescale=("1ps", "1ps"), log_file=work / "sim.log",
         extra_env={"LOGIC_PARAMS": str(params_path), "LOGIC_PHASES": ",".join(repr(p) for p in phases),
                    "LOGIC_SEED": str(int(seed)), "LOGIC_ROTATION": str(int(rotation)),
@@ -62,9 +89,10 @@ def calibrate_many(params_path, phases, seed=1, rotation=0, keep=False):
     return found
 
 
-def calibrate(params_path, phase=0.25, seed=1, rotation=0, keep=False):
+def calibrate(params_path, phase=0.25, seed=1, rotation=0, keep=False, simulator="verilator",
+              build_dir=None):
     """Codes and flags of one calibration turn."""
-    return calibrate_many(params_path, [phase], seed, rotation, keep)[0]
+    return calibrate_many(params_path, [phase], seed, rotation, keep, simulator, build_dir)[0]
 
 
 @cocotb.test()
@@ -85,15 +113,25 @@ async def calibrate_phases(dut):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="LaneParams JSON file")
+    parser.add_argument("params", nargs="?", help="LaneParams JSON file")
     parser.add_argument("--phase", type=float, action="append",
                         help="sampling instant after the own bit's edge, UI (repeat for a batch; default 0.25)")
     parser.add_argument("--seed", type=int, default=1, help="noise seed")
     parser.add_argument("--rotation", type=int, default=0, help="own echo's rotation, UI")
     parser.add_argument("--keep", action="store_true", help="keep the run folder")
     parser.add_argument("--json", help="also write the codes of every phase to this file")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="verilator")
+    parser.add_argument("--build", help="a build folder made by --build-only for the same simulator")
+    parser.add_argument("--build-only", metavar="FOLDER", help="only build into this folder")
     args = parser.parse_args()
-    found = calibrate_many(args.params, args.phase or [0.25], args.seed, args.rotation, args.keep)
+    if args.build_only:
+        folder = Path(args.build_only)
+        build(folder, args.simulator, folder.parent / f"{folder.name}.log")
+        return 0
+    if not args.params:
+        parser.error("a LaneParams file is needed")
+    found = calibrate_many(args.params, args.phase or [0.25], args.seed, args.rotation, args.keep,
+                           args.simulator, args.build)
     if args.json:
         Path(args.json).write_text(json.dumps(found) + "\n")
     for codes in found:
