@@ -18,14 +18,19 @@ from .spice import ROOT, Sim, SimError, read_wrdata, wait_cpu
 UI = 625e-12
 TCK = 2 * UI                 # forwarded and transmit clocks: 800 MHz, half rate
 EDGE = 60e-12                # bench sources' 0-100 % edge (about 36 ps 20-80 %)
-T_RST = 2.0e-9 + UI / 2      # reset released between two ck_tx edges
-ECHO_SETTLE_UI = 12          # own PRBS before the echo window: the echo pulse's length and a margin
+T_RST = 0.75e-9 + UI / 2     # reset released between two ck_tx edges, one period after the first
+ECHO_SETTLE_UI = 8           # own PRBS before the echo window: the echo pulse's length
 STILL_UI = 32                # far end parked mid and neighbours still while the echo is read
 PRBS_UI = 152                # far-end PRBS7: 127 compared bits, the deserialiser's latency and a byte of alignment
 LEAVE_PARK_UI = 2            # the far end holds its first data bit this long after leaving park
 SHORT_PRBS_UI = 40           # development runs only
 LEAST_BITS = 127             # compared bits each way that the rows ask for
 SHORT_LEAST_BITS = 16
+# PRBS7 phases of the near end and of the far end and neighbours, in bits. They move on with
+# every cut of the start-up, so that the echo and data windows keep their bits and the figures
+# stay comparable from run to run.
+NEAR_LEAD = 4
+FAR_LEAD = 6
 C_PAD = 150e-15              # pad + ESD at the far clock and the neighbours' ends (bench capacitors)
 FAR_DTX_R = 200              # the partner's serialiser output stage behind its d_tx (as in the model)
 TSTEP = "10p"
@@ -120,7 +125,7 @@ class Plan:
         # legs change mode. far_bits holds the bits compared (-1 where none is), far_sent what
         # the far end drives (-1 while parked) and far_dtx its d_tx.
         data = first + LEAVE_PARK_UI
-        self.far_bits = prbs7(n_ui, seed=0x5A).astype(int)
+        self.far_bits = prbs7(n_ui + FAR_LEAD, seed=0x5A)[FAR_LEAD:].astype(int)
         self.far_bits[:data] = -1
         self.far_sent = self.far_bits.copy()
         self.far_sent[first:data] = self.far_bits[data]
@@ -131,7 +136,7 @@ class Plan:
         self.t_far_data = self.t_far0 + data * UI
         self.neighbours = []
         for k, seed in enumerate((0x13, 0x2F, 0x4C, 0x71)):
-            bits = prbs7(n_ui, seed=seed).astype(int)
+            bits = prbs7(n_ui + FAR_LEAD, seed=seed)[FAR_LEAD:].astype(int)
             bits[:first] = -1
             self.neighbours.append((self.t_far0 + (k + 1) * UI / 5, bits))
 
@@ -230,7 +235,7 @@ def timing_run(sim, dly, c_pad_metal):
     Returns ck200_tx's first rising edge after reset, where d_tx's crossings sit in the UI, and
     the time from the far clock source's start to slicer E's instants, modulo one UI."""
     t_src = 0.1e-9
-    vdd, stop = _vdd(), 16e-9
+    vdd, stop = _vdd(), 13.5e-9
     body = [f".param cpm={c_pad_metal:g}", f'.include "{ROOT / "channel/channel.sp"}"', "vdd vdd 0 {vdd}",
             time_source("ck", "ckts", clock_points(t_src, 30e-12, 30e-12, UI - 30e-12, TCK, stop, vdd)),
             "rck ckts ck_tx 100",
@@ -603,7 +608,7 @@ def main(argv=None):
     plan = Plan(t_far_clock, t_near0, SHORT_PRBS_UI if args.short else PRBS_UI)
 
     # LANE, AND BESIDE IT THE SAME START WITH THE REPLICA OFF TO THE END OF THE ECHO WINDOW
-    txd, near_sent = txd_sources(t_first, plan.t_end, prbs7(4096, seed=0x3C).astype(int), vdd)
+    txd, near_sent = txd_sources(t_first, plan.t_end, prbs7(4096 + NEAR_LEAD, seed=0x3C)[NEAR_LEAD:].astype(int), vdd)
     procs = [sim.start("lane", deck(plan, codes, txd, c_pad_metal, SAVE, "lane.txt")),
              sim.start("echo_off", deck(plan, codes, txd, c_pad_metal, SAVE_OFF, "echo_off.txt", replica=False))]
     try:

@@ -120,6 +120,17 @@ def test_plan_timeline_and_parked_far_end():
         lane.Plan(0.1e-9 + 2 * lane.TCK, 8e-9)
 
 
+def test_plan_sequences_start_at_their_lead():
+    plan = lane.Plan(0.3e-9, 8e-9, prbs_ui=150)
+    n = len(plan.far_bits)
+    data = plan.far_first + lane.LEAVE_PARK_UI
+    # bit n of each sequence is PRBS7 bit n + FAR_LEAD (a lag instead of a lead would fail)
+    assert np.array_equal(plan.far_bits[data:], prbs7(n + lane.FAR_LEAD, seed=0x5A)[lane.FAR_LEAD:][data:])
+    assert not np.array_equal(plan.far_bits[data:], prbs7(n, seed=0x5A)[data:])
+    _, bits = plan.neighbours[0]
+    assert np.array_equal(bits[plan.far_first:], prbs7(n + lane.FAR_LEAD, seed=0x13)[lane.FAR_LEAD:][plan.far_first:])
+
+
 def test_deck_has_a_txdrv_far_end_parked_until_its_data(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     plan = lane.Plan(0.3e-9, 8e-9, prbs_ui=150)
