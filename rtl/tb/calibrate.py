@@ -44,9 +44,9 @@ def build(build_dir, simulator="verilator", log_file=None):
     import cocotb_tools.runner as runners
     runners.MAX_PARALLEL_BUILD_JOBS = run.BUILD_JOBS
 
-    # One C++ file at -O1 builds in about 40 CPU-s against 57 for the split -Os default, and the
-    # turn runs faster too, because its time goes into the testbench's Python model. -O0 would
-    # build in 32 CPU-s but runs each turn three times slower.
+    # One C++ file at -O1 builds in about 40 CPU-s against 57 for the split -Os default and runs
+    # a turn no slower, since most of a turn is the testbench's Python model. -O0 builds in
+    # 32 CPU-s but runs a turn three times slower.
     runners.get_runner("verilator").build(
         sources=run.sources(), hdl_toplevel="tb_top", build_dir=build_dir,
         build_args=["--timing", "--sched-zero-delay", "--output-split", "0", "-CFLAGS", "-O1"],

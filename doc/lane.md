@@ -15,15 +15,16 @@ that model, and the lane takes the logic's codes. The lane then sends PRBS7 both
    table. The model bench at the same corner runs the same block decks again, because benches
    share no results.
 2. **Calibration by the logic.** The model's `calibrate` hook is the RTL's calibration turn in
-   Icarus around the decision-level model (`rtl/tb/calibrate.py`). It runs at 16 phases a UI,
-   split over two Icarus simulations of 8 turns each, with a reset before every turn. Each of
-   the other 48 phases takes the codes of the nearest calibrated phase (a tie goes to the
-   smaller phase). The lane prints `calibration_phases = 16`.
+   Verilator around the decision-level model (`rtl/tb/calibrate.py`). The RTL is built once a
+   corner, and the turn runs at 16 phases a UI, split over two simulations of 8 turns each, with
+   a reset before every turn. Each of the other 48 phases takes the codes of the nearest
+   calibrated phase (a tie goes to the smaller phase). The lane prints `calibration_phases = 16`.
+   `calibrate.py --simulator icarus` runs the same turn in Icarus.
 3. **Lane codes.** The model's worst phase for the calibrated echo (`model_worst_phase_ui`) is
    calibrated once more on its own, unless it is one of the 16. That turn gives `trim`, `shp`,
-   `os_e` and `os_o`. `drv_z` and `dly` come from the model. The bench fails if that turn does
-   not finish.
-4. **Timing run.** A 16 ns run of `ser8` alone, sending 0x55, beside the forwarded clock's
+   `os_e` and `os_o`, on the same build. `drv_z` and `dly` come from the model. The bench fails
+   if that turn does not finish.
+4. **Timing run.** A 13.5 ns run of `ser8` alone, sending 0x55, beside the forwarded clock's
    path (line, pad with ESD and metal, `ckrx` at the model's `dly`, the slicers' and the
    deserialiser's clock inputs as estimated capacitors). It gives ck200_tx's first rising edge
    after reset (the txd sources change on it), where d_tx's crossings sit in the UI, and the time
@@ -82,8 +83,8 @@ left of the far end's own.
 
 | window | length | near end | far end | neighbours |
 |---|---|---|---|---|
-| start-up | reset at 2.31 ns, first own word about 5 ns later | static, then PRBS7 | parked mid | resting low |
-| own echo settles | 12 UI | PRBS7 | parked mid | resting low |
+| start-up | reset at 1.06 ns, first own word about 6 ns later | static, then PRBS7 | parked mid | resting low |
+| own echo settles | 8 UI | PRBS7 | parked mid | resting low |
 | echo window | 32 UI | PRBS7 | parked mid | resting low |
 | data | 152 UI | PRBS7 | first bit held 2 UI, then PRBS7 | PRBS7 at both ends |
 
@@ -123,10 +124,13 @@ a low error rate.
 
 ## CPU
 
-The bench runs two ngspice or Icarus processes at a time. Loading the devices takes about 90 %
-of a lane transient (ngspice's own statistics), and the serialiser and deserialiser hold more
-than half of the lane's 1617 MOS transistors; the far end adds 352. Every lane run takes steps
-of at most 10 ps. These settings were chosen on tt runs:
+The bench runs two ngspice or Verilator processes at a time. Loading the devices takes about
+90 % of a lane transient (ngspice's own statistics), and the serialiser and deserialiser hold
+more than half of the lane's 1617 MOS transistors; the far end adds 352. Every lane run takes
+steps of at most 10 ps. In the first 14 ns of the tt lane deck, ngspice took 1414 time points
+(none rejected) and 3.9 Newton iterations a point, and 89 % of the transient went into loading
+the devices. An absolute current tolerance of 1e-10 A cut the iterations by 2 % only, so the
+tolerances stay at ngspice's defaults. These settings were chosen on tt runs:
 
 - The bench's clocks, txd bytes, far d_tx and neighbours are behavioural sources of time
   (`b... v=pwl(time, ...)`), not PWL or PULSE voltage sources. ngspice sets a breakpoint at
@@ -148,10 +152,27 @@ of at most 10 ps. These settings were chosen on tt runs:
   the truncation error sets the step for much of the data window.
 - `.options klu` saves 9 to 19 % of the transient. In a study of an earlier tt deck it settled
   some bistable start-up nodes into another state than the default solver, and the front-end's
-  common mode then differed by 13 to 40 mV for tens of ns. The echo window therefore opens 12 UI
-  after the near end's first word. We reran the ff_cold lane and replica-off decks of that
-  revision to the end of the echo window both ways: the slicer input at the instants agreed
-  within 10 nV and the echo figure within 0.0001 dB, and KLU took 15 % less CPU.
+  common mode then differed by 13 to 40 mV for tens of ns. We reran the ff_cold lane and
+  replica-off decks of that revision to the end of the echo window both ways: the slicer input
+  at the instants agreed within 10 nV and the echo figure within 0.0001 dB, and KLU took 15 %
+  less CPU.
+- The start-up is as short as the circuit allows. The operating point of the tt lane deck with
+  KLU and with the default solver differs only in slicer O's latch (q_o, qb_o) and in des28's
+  demultiplexing and retiming latches, which sit at 0 V in one and 1.2 V in the other. These are
+  clocked latches that the first clock edges overwrite, so no `.nodeset` or `.ic` is needed. In
+  the tt lane of the sign-off run of e5717b5, the slicer input at each slicer's instants held
+  within 0.05 mV (calibrated) and 0.9 mV (replica off) from 5.1 ns until the first own bits
+  arrived at about 9.4 ns, and ck_rx's instants were within 0.7 ps of their final grid from 8.2
+  ns, once the receiver's coupling had settled. The serialiser's reset is asynchronous, so it is
+  released in ck_tx's first low phase (1.06 ns) rather than its second (2.31 ns), and the echo
+  window opens 8 UI after the first own word rather than 12. The model's calibrated echo pulse
+  at tt (the sign-off run's parameters) stays below 0.5 mV in each UI from its sixth on, with
+  0.8 mV of slow tail in all. The echo window then opens at about 12.1 ns at tt. The near
+  sequence starts 4 bits and the far and neighbour sequences 6 bits further into their PRBS7
+  (`NEAR_LEAD`, `FAR_LEAD`), so that every window holds the same bits as before the cut. The
+  timing run with the earlier reset, 13.5 ns long, placed ck200_tx's first edge 1.2500 ns
+  earlier, d_tx's crossings 0.02 ps earlier and the clock path 0.008 ps shorter than the 16 ns
+  run with the reset at 2.31 ns (tt, the sign-off run's codes, both on the same sources).
 - The far end sends 152 UI of PRBS. That left 145 and 141 bits at tt and 145 and 140 at ff_cold
   (near to far, far to near), where 156 UI gave 149 and 140 to 142 at the three corners, so the
   rxd stream keeps more than a byte above the 127 bits that the rows ask for.
@@ -169,9 +190,16 @@ of at most 10 ps. These settings were chosen on tt runs:
   the model's margins moved by at most 0.004 mV and 1e-5 UI at tt and ff_cold, and the block runs
   at tt took about 430 CPU-s against 842, summed over runs of bench model (model, entry 11 in
   doc/failures.md).
-- The calibration takes 16 turns at about 20 CPU-s each with about 8 CPU-s of build and start-up
-  a process. The model's margins at every phase and its worst phase read those codes, so the
-  number of phases stays.
+- The calibration runs in Verilator. One build a corner, a single C++ file at -O1 of about 45
+  CPU-s, serves both simulations of 8 turns and the lane's own turn. A turn takes about 5 CPU-s
+  against 13 in Icarus, and most of it goes into the testbench's Python model. The split -Os
+  build that the logic bench uses took 57 CPU-s and 5.8 CPU-s a turn, and a -O0 build 32 CPU-s
+  and 18 CPU-s a turn. On the LaneParams files of the sign-off run of e5717b5 at tt, ss_hot and
+  ff_cold (the RTL and the decision model have not changed since), every turn in Verilator ended
+  with the same codes, flags, delay, strength, shape, residual and step counts as that run's
+  Icarus turns: 16 phases at each corner and the lane's own turn at tt and ff_cold. A test
+  holds the two simulators equal on one turn of a synthetic model. The model's margins at every
+  phase and its worst phase read those codes, so the number of phases stays.
 
 On commit 00416d6 the tt bench took 2665 CPU-s (lane transient 1461, replica-off run 364, timing
 run 53, block runs 510, calibration 267) and 32 min of wall time, against 3078 CPU-s and 46 min in
