@@ -90,9 +90,10 @@ command's). Sections: the lane bench, then each block.
    than 12, and the timing run is 13.5 ns long (doc/lane.md, CPU). On commit 9926e5a the tt
    bench took 2482 CPU-s and 35 min of wall time (lane transient 1532, replica-off 316, timing 38,
    block runs 467, calibration 121) and ss_hot 2421 CPU-s, both at once at a machine load of 6 to
-   10, with the tt figures within 0.05 dB and 0.2 mV of those before. The parts the lane bench
-   owns took 2006 CPU-s at tt against 2145, and the lane transient 67 time points a UI against
-   72. The budget is still missed after attempt 4 (best figure 2421 CPU-s at ss_hot).
+   10, and ff_cold 2841 CPU-s at a load of 3 to 9, with the tt and ff_cold figures within 0.05 dB
+   and 0.2 mV of those before. The parts the lane bench owns took 2006 CPU-s at tt against 2145,
+   and the lane transient 67 time points a UI against 72. The budget is still missed after
+   attempt 4 (best figure 2421 CPU-s at ss_hot).
 11. **The far end was an ideal source.** It was 0 / vdd through 50 ohm with 150 fF, and the far
    receiver subtracted its own transmit with a copy of the same source into a quiet copy of the
    line. A real partner's R_out and edges change the echo and the eye (DR-9). Fix: the far end

@@ -176,7 +176,7 @@ tolerances stay at ngspice's defaults. These settings were chosen on tt runs:
 - The far end sends 152 UI of PRBS. That left 145 and 141 bits at tt and 145 and 140 at ff_cold
   (near to far, far to near), where 156 UI gave 149 and 140 to 142 at the three corners, so the
   rxd stream keeps more than a byte above the 127 bits that the rows ask for. After the shorter
-  start-up (9926e5a) tt left 145 and 139 bits and ss_hot 145 and 140.
+  start-up (9926e5a) tt left 145 and 139 bits, ss_hot 145 and 140 and ff_cold 145 and 138.
 - The replica-off run stops at the end of the echo window and takes the far driver without its
   replica, which is off in park. The scan needs no run of its own.
 - A cache of the model's block runs, shared with the model bench, was built and then taken out,
@@ -207,44 +207,48 @@ run 53, block runs 510, calibration 267) and 32 min of wall time, against 3078 C
 in the sign-off run of eb32803, while three other lane transients ran on the machine (load 4 to
 14 on 8 cores). ff_cold took 2529 CPU-s and 31 min at load 1 to 2, against 3199 CPU-s and 40 min
 on cbed232. The model bench after each took 10 to 11 CPU-s. On commit 9926e5a the tt bench took
-2482 CPU-s and ss_hot 2421 (Results), and the model bench runs its own block runs of about 8
-CPU-min a corner, so the two benches together still miss the budget of 25 CPU-min a corner by
-about 24 CPU-min (doc/failures.md, lane bench, entry 10).
+2482 CPU-s, ss_hot 2421 and ff_cold 2841 (Results), and the model bench runs its own block runs
+of about 8 CPU-min a corner, so the two benches together still miss the budget of 25 CPU-min a
+corner by about 24 CPU-min (doc/failures.md, lane bench, entry 10).
 
 ## Results
 
 On commit 9926e5a (the calibration in Verilator, the shorter start-up and timing run), `signoff
 sim` of development copies of `signoff/lane.toml` gave these schematic figures at tt and ss_hot,
-both benches running at once (machine load 6 to 10 on 8 cores). They stand beside the tt run on
-00416d6 below and the ss_hot run in the sign-off run of `.ci/run` on e5717b5 (voltage sources,
-156 UI of far PRBS).
+both benches running at once (machine load 6 to 10 on 8 cores), and then at ff_cold (load 3 to
+9). They stand beside the tt and ff_cold runs on 00416d6 below and the ss_hot run in the sign-off
+run of `.ci/run` on e5717b5 (voltage sources, 156 UI of far PRBS).
 
-| figure | tt, 00416d6 | tt, 9926e5a | ss_hot, e5717b5 | ss_hot, 9926e5a |
-|---|---|---|---|---|
-| errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
-| bits compared (near to far, far to near) | 145, 141 | 145, 139 | 149, 142 | 145, 140 |
-| echo rejection (dB) | 30.46 | 30.44 | 31.39 | 31.18 |
-| echo, replica off / calibrated (mV pp) | not kept | 879.4 / 26.44 | 771.8 / 20.80 | 774.5 / 21.38 |
-| eye height (mV), model error (%) | 354.8, 0.48 | 354.6, 0.53 | 277.3, 7.58 | 277.4, 7.60 |
-| far receiver's eye (mV) | 350.1 | 350.0 | 330.5 | 330.4 |
-| power (mW) | 9.28 | 9.28 | 8.06 | 8.08 |
-| phase run (UI), model's clock path less the timing run's (ps) | 0.535, 4.2 | 0.535, 4.2 | 0.189, 4.0 | 0.189, 3.8 |
-| lane transient (UI, time points) | 209, not kept | 203, 13660 | 214, 20483 | 204, 13662 |
-| CPU-s: lane, replica-off, timing, block runs, calibration | 1461, 364, 53, 510, 267 | 1532, 316, 38, 467, 121 | 1919, 443, 53, 681, 307 | 1455, 311, 37, 455, 153 |
-| whole bench (CPU-s, wall s) | 2665, 1938 | 2482, 2111 | 3413, 3437 | 2421, 2036 |
+| figure | tt, 00416d6 | tt, 9926e5a | ss_hot, e5717b5 | ss_hot, 9926e5a | ff_cold, 00416d6 | ff_cold, 9926e5a |
+|---|---|---|---|---|---|---|
+| errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+| bits compared (near to far, far to near) | 145, 141 | 145, 139 | 149, 142 | 145, 140 | 145, 140 | 145, 138 |
+| echo rejection (dB) | 30.46 | 30.44 | 31.39 | 31.18 | 28.96 | 28.95 |
+| echo, replica off / calibrated (mV pp) | not kept | 879.4 / 26.44 | 771.8 / 20.80 | 774.5 / 21.38 | not kept | 949.4 / 33.88 |
+| eye height (mV), model error (%) | 354.8, 0.48 | 354.6, 0.53 | 277.3, 7.58 | 277.4, 7.60 | 394.0, 5.63 | 394.0, 5.62 |
+| far receiver's eye (mV) | 350.1 | 350.0 | 330.5 | 330.4 | 348.4 | 348.2 |
+| power (mW) | 9.28 | 9.28 | 8.06 | 8.08 | 10.69 | 10.69 |
+| phase run (UI), model's clock path less the timing run's (ps) | 0.535, 4.2 | 0.535, 4.2 | 0.189, 4.0 | 0.189, 3.8 | 0.596, 2.1 | 0.596, 2.1 |
+| lane transient (UI, time points) | 209, not kept | 203, 13660 | 214, 20483 | 204, 13662 | 209, not kept | 203, 13942 |
+| CPU-s: lane, replica-off, timing, block runs, calibration | 1461, 364, 53, 510, 267 | 1532, 316, 38, 467, 121 | 1919, 443, 53, 681, 307 | 1455, 311, 37, 455, 153 | 1448, 340, 41, 496, 195 | 1574, 410, 51, 673, 125 |
+| whole bench (CPU-s, wall s) | 2665, 1938 | 2482, 2111 | 3413, 3437 | 2421, 2036 | 2529, 1861 | 2841, 2111 |
 
-The codes and the model's worst phase are those of the runs before at both corners, and no
-calibrated phase flagged. At tt the echo figure moved by -0.02 dB, the eyes by -0.2 and -0.1 mV,
-the model error by +0.05 points (it was 0.56 % in the rerun of eb32803 on the same sources),
+The codes and the model's worst phase are those of the runs before at every corner. No
+calibrated phase flagged at tt and ss_hot, and at ff_cold one of the 16 still ends with
+echo_timeout, not the lane's. At tt the echo figure moved by -0.02 dB, the eyes by -0.2 and -0.1
+mV, the model error by +0.05 points (it was 0.56 % in the rerun of eb32803 on the same sources),
 while the phase run and the clock path error stayed at 0.535 UI and 4.2 ps. The calibrated echo
 came out 26.44 mV pp against 26.43 in that rerun. The far-to-near count lost 2 bits at tt,
 because the earlier reset moved the deserialiser's word boundaries by 2 UI and the far data by
 6. At ss_hot the echo figure moved by -0.21 dB, about as far as the change of sources moved it
 at tt (+0.26 dB), and the other figures by at most 0.1 mV, 0.02 points of model error, 0.02 mW
-and 0.4 ps of phase. The lane transient took 7.5 CPU-s a UI at tt against 7.0 before, at a
-higher load, while it took 67 time points a UI against 72 in the rerun of eb32803, so the CPU
-seconds of the two runs do not compare one for one. The parts the lane bench owns (lane,
-replica-off, timing run and calibration) took 2006 CPU-s at tt against 2145.
+and 0.4 ps of phase. At ff_cold every figure stayed within 0.01 dB, 0.2 mV, 0.01 points and 0.1
+ps of the run on 00416d6, and far to near kept 138 bits, 11 above the rows' 127. The lane
+transient took 7.5 CPU-s a UI at tt against 7.0 before, at a higher load, while it took 67 time
+points a UI against 72 in the rerun of eb32803, so the CPU seconds of the two runs do not
+compare one for one. The parts the lane bench owns (lane, replica-off, timing run and
+calibration) took 2006 CPU-s at tt against 2145. At ff_cold they took 2160 against 2024, at a
+load of 3 to 9 against 1 to 2, with 69 time points a UI in the lane.
 
 On commit 00416d6, `signoff sim` of a development copy of `signoff/lane.toml` gave these schematic
 figures, beside the sign-off run of `.ci/run` on eb32803 at tt (voltage sources, 156 UI of far
