@@ -18,7 +18,7 @@ from .spice import ROOT, Sim, SimError, read_wrdata, wait_cpu
 UI = 625e-12
 TCK = 2 * UI                 # forwarded and transmit clocks: 800 MHz, half rate
 EDGE = 60e-12                # bench sources' 0-100 % edge (about 36 ps 20-80 %)
-T_RST = 0.75e-9 + UI / 2     # reset released in the middle of ck_tx's first low phase
+T_RST = 0.75e-9 + UI / 2     # reset released in ck_tx's first low phase
 ECHO_SETTLE_UI = 8           # own PRBS before the echo window: the echo pulse's length
 STILL_UI = 32                # far end parked mid and neighbours still while the echo is read
 PRBS_UI = 152                # far-end PRBS7: 127 compared bits, the deserialiser's latency and a byte of alignment
