@@ -285,19 +285,23 @@ tt_rc_bcs 15.7 to 19.3 ps, ff_hot_low 11.4 to 15.5 ps). On 38df519 the fall edge
 | tt | 19 / 2 | 33.3 / 2.23 | 1.52 | 0.94 | 25.1 | 1.48 | none | 191 | `signoff sim xc.toml replica --corner tt` |
 | ss_hot | 28 / 1 | 33.3 / 2.22 | 1.39 | 0.96 | 21.0 | 1.35 | none | 182 | `signoff sim xc.toml replica --corner ss_hot` |
 | ff_cold | 18 / 6 | 33.3 / 2.22 | 1.92 | 1.47 | 25.8 | 1.87 | none | 180 | `signoff sim xc.toml replica --corner ff_cold` |
-| ss_cold | none | none | none | none | none | none | not measured: the transient's operating point failed | 249 | `signoff sim xc.toml replica --corner ss_cold` |
-| ff_hot_low | 31 / 7 | 33.3 / 2.22 | 29.26 | 19.0 | 15.7 | 1.87 | replica_swing, main_replica_skew | 195 | `signoff sim xc.toml replica --corner ff_hot_low` |
-| tt_rc_wcs | 13 / 0 | 33.3 / 2.23 | 5.77 | 9.1 | 28.3 | 1.20 | replica_swing, main_replica_skew | 233 | `signoff sim xc.toml replica --corner tt_rc_wcs` |
-| tt_rc_bcs | 28 / 7 | 33.3 / 2.23 | 3.92 | 5.4 | 21.1 | 1.95 | replica_swing, main_replica_skew | 276 | `signoff sim xc.toml replica --corner tt_rc_bcs` |
+| ss_cold | 8 / 0 | 33.3 / 2.22 | 6.65 | 19.87 | 31.1 | 0.94 | replica_swing, main_replica_skew | 214 | `signoff sim xc.toml replica --corner ss_cold -j 1` |
+| ff_hot_low | 31 / 7 | 33.3 / 2.22 | 9.89 | 8.55 | 15.7 | 2.13 | replica_swing, main_replica_skew | 42 | `signoff sim xc.toml replica --corner ff_hot_low -j 1` |
+| tt_rc_wcs | 13 / 0 | 33.3 / 2.22 | 5.35 | 10.19 | 28.3 | 1.20 | replica_swing, main_replica_skew | 56 | `signoff sim xc.toml replica --corner tt_rc_wcs -j 1` |
+| tt_rc_bcs | 28 / 7 | 33.3 / 2.22 | 4.31 | 4.80 | 21.1 | 1.94 | replica_swing, main_replica_skew | 76 | `signoff sim xc.toml replica --corner tt_rc_bcs -j 1` |
 
 R_x is rhigh, which is 40 % low at ff_hot_low and 43 % high at ss_cold against tt (stage-resistor
-table above), while the legs are mostly rppd. At ff_hot_low the trim ends at code 31 and rep's
-swing is 29 % short at the searched codes. On the passive crossings the shape search ends on shp 0
-or 7, and rep crosses 5 to 9 ps from the pad. These are the cases HR-1, HR-3 and HR-4 of the design
-review predicted. At ss_cold the bench's trim search reaches trim 8 (c1 - c0 = 3.3 mV), and the
-transient that follows fails its operating point on the replica's junction diode (d.xrepa.xjn.d1),
-with gmin and source stepping both tried. The bench of 38df519 ran there (trim 7, shp held at 4)
-and gave 4.46 % and 26.3 ps.
+table above), while the legs are mostly rppd. The four crossed rows come from the replica bench
+after its one-code-high probe was mended (ff_hot_low, tt_rc_wcs and tt_rc_bcs on 9fcd944, ss_cold
+on 746f6a9), so they replace the earlier 29.3 % and 19.0 ps at ff_hot_low. Every crossing misses
+replica_swing and main_replica_skew. At ff_hot_low the trim ends at code 31 and shp at 7 with
+c1 - c0 still at +54 mV; on the passive crossings the shape search ends on shp 0 or 7. These are
+the cases HR-1, HR-3 and HR-4 of the design review predicted. At ss_cold the bench's first
+operating point failed before 746f6a9, and its retry never ran because an aborted analysis still
+leaves a plot; the deck now counts the points of each analysis and steps gmin from the start below
+0 C at the low supply. The skew column gives the falling edge's, the larger; the rising edges'
+were 5.88, 6.08, 2.38 and 12.59 ps (ff_hot_low, tt_rc_wcs, tt_rc_bcs, ss_cold). The locked-corner
+rows above are from the bench before these changes.
 
 ## Hybrid bench
 
@@ -317,10 +321,12 @@ Every crossing misses the 24 dB row, and each ends at the end of a trim. At ff_h
 shape both end (trim 31, shp 7), at tt_rc_wcs shape ends on 0 and at tt_rc_bcs on 7. The figures of
 38df519 were within 0.3 dB of these.
 
-At ss_cold the bench sets `gminsteps=0`, and its first operating point does not converge at -40 C.
-With gmin stepping left on (a diagnostic copy of the deck, not committed) the run gives 16.92 dB, a
-residual of 133.6 mV pp against 941 mV pp, trim 8 and shp 0 with the logic's difference still at
-+25.7 mV, in 262 CPU-s (16.99 dB on 38df519).
+At ss_cold the bench sets `gminsteps=0`, and its first operating point does not converge at -40 C. Since 746f6a9 the
+bench steps gmin from the start there and passes its first operating point, but it stops on the near-0
+point of its first trim probe (the replica's junction diode xrep.xjn.d1).
+Before that change, a diagnostic copy of the deck with gmin stepping left on throughout (not
+committed) gave 16.92 dB, a residual of 133.6 mV pp against 941 mV pp, trim 8 and shp 0 with the
+logic's difference still at +25.7 mV, in 262 CPU-s (16.99 dB on 38df519).
 
 ## Rows for crossed cases
 
