@@ -16,11 +16,12 @@ from .params import DLY_CODES, OS_CODES, SHP_CODES, STEPS, TRIM_CODES, UI, LaneP
 
 DECKS = ROOT / "model" / "decks"
 RECORD_UI = 10          # pulse record before the lumped tail
-T0 = 1e-9               # first step of a pulse run
+T0 = 0.25e-9            # first step of a pulse run: the circuit rests at its operating point until then
 GAP = 6.75e-9           # steps of a pulse run this far apart (the record and a margin)
 EDGE = 60e-12           # bench sources' 0-100 % edge
 CLOCK_START = 5e-9      # the clock run's first code change, after the receiver's bias has settled
-CLOCK_WINDOW = 7.5e-9   # time at each measured delay code: the read edge and its way through the line
+CLOCK_WINDOW = 7.5e-9   # the clock run's first and longest window: the read edge and its way through the line
+CLOCK_CODES = 17        # windows of the clock run: codes 0, 8, ..., 120 and 127
 CLOCK_LINE = ("v(xdut.n4)", "v(xdut.n8)", "v(xdut.n12)", "v(xdut.n16)")   # hops of the first window
 HOP_LIMIT = 0.75        # periods: a hop must be well short of one to be followed without doubt
 SHP_START = 4           # shaping code of every run that holds one
@@ -127,10 +128,12 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
 
 
-def clock_table(t, source, pad, ck, ckb, line, vdd, start=CLOCK_START, window=CLOCK_WINDOW, settle=1.4e-9):
+def clock_table(t, source, pad, ck, ckb, line, vdd, windows=None, settle=1.4e-9):
     """Delay and duty error per measured code, and the clock's flight from its source to the pad.
 
-    In window w the first pad edge at least `settle` after the code change is read. The receiver
+    `windows` holds the start of each window and the end of the last (the clock run prints them;
+    by default windows of CLOCK_WINDOW from CLOCK_START). In window w the first pad edge at least
+    `settle` after the code change is read. The receiver
     swallows edges while its AC coupling settles, so pad and ck_rx edges can't be paired by
     count. In the first window the edge is followed through the line instead: `line` holds the
     waveforms of line nodes in order (each rising with the pad), and every hop is taken to the
@@ -141,7 +144,13 @@ def clock_table(t, source, pad, ck, ckb, line, vdd, start=CLOCK_START, window=CL
     window, each after the source edge just before it. Returns (codes, delays, duty errors,
     flight)."""
     period = 2 * UI
-    if t[-1] < start + 17 * window - 0.1e-9:
+    if windows is None:
+        windows = CLOCK_START + CLOCK_WINDOW * np.arange(CLOCK_CODES + 1)
+    windows = np.asarray(windows, dtype=float)
+    if windows.shape != (CLOCK_CODES + 1,) or not np.all(np.isfinite(windows)) or np.any(np.diff(windows) < 2 * period):
+        raise SimError(f"the clock run needs {CLOCK_CODES} windows of two periods or more")
+    start = windows[0]
+    if t[-1] < windows[-1] - 0.1e-9:
         raise SimError("the clock run ends before its last window")
     mid_pad = 0.5 * (np.percentile(pad, 5) + np.percentile(pad, 95))
     src = crossings(t, source, vdd / 2)
@@ -150,14 +159,14 @@ def clock_table(t, source, pad, ck, ckb, line, vdd, start=CLOCK_START, window=CL
     nodes = [crossings(t, v, vdd / 2) for v in line]
     if min(len(src), len(rise), len(out), len(outb)) < 4:
         raise SimError("the clock run shows too few clock edges")
-    steady = rise[(rise > start + settle) & (rise < start + window)]
+    steady = rise[(rise > start + settle) & (rise < windows[1])]
     if steady.size == 0 or not np.any(src < steady[0]):
         raise SimError("no steady pad edge in the clock run's first window")
     flight = float(np.median([r - src[src < r][-1] for r in steady]))
     codes = [8 * w for w in range(16)] + [DLY_CODES - 1]
     delays, duty, last = [], [], None
     for w in range(len(codes)):
-        begin, end = start + w * window, start + (w + 1) * window
+        begin, end = windows[w], windows[w + 1]
         k = int(np.flatnonzero(rise >= begin + settle)[0])
         if last is None:
             edge = rise[k]
@@ -328,8 +337,9 @@ def params_from_runs(sim, done, corner):
     # clock
     w = read_wrdata(sim.folder / "clock.txt", ["v(fcks)", "v(ckpad)", "v(ck_rx)", "v(ck_rx_b)", *CLOCK_LINE])
     supply = w["v(fcks)"].max()
+    windows = [need(done["clock"], f"clock_window_{k}") for k in range(CLOCK_CODES + 1)]
     codes, delays, duty, flight = clock_table(w["time"], w["v(fcks)"], w["v(ckpad)"], w["v(ck_rx)"],
-                                              w["v(ck_rx_b)"], [w[name] for name in CLOCK_LINE], supply)
+                                              w["v(ck_rx_b)"], [w[name] for name in CLOCK_LINE], supply, windows)
     figures["duty_error_spread_ps"] = 1e12 * float(np.ptp(duty))
     figures["delay_range_ps"] = 1e12 * float(delays[-1] - delays[0])
 

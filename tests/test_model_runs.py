@@ -1,5 +1,8 @@
 """The block runs' own readings (model.runs): steps to pulses, the delay table, thresholds."""
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -63,15 +66,17 @@ def test_pulse_refuses_garbled_steps():
         runs.pulse_from_step(np.zeros(STEPS), np.inf)
 
 
-def clock_waveforms(delays, duty=None, flight=200e-12, stop=None, wake=0.0, parts=(0.2, 0.4, 0.6, 0.8)):
+def clock_waveforms(delays, duty=None, flight=200e-12, stop=None, wake=0.0, parts=(0.2, 0.4, 0.6, 0.8),
+                    windows=None):
     """Square clocks: the source, the pad (flight later), line nodes (at the given parts of each
     code's delay), ck_rx (the code's delay after each pad rising edge)
     and ck_rx_b (a UI and the code's duty error after ck_rx). The receiver gives no ck_rx edge
-    before `wake`, as while its coupling settles."""
+    before `wake`, as while its coupling settles. The codes change at the window starts."""
     period, vdd = 2 * UI, 1.2
     duty = np.full(17, 10e-12) if duty is None else np.broadcast_to(duty, (17,))
-    start, window = runs.CLOCK_START, runs.CLOCK_WINDOW
-    stop = stop or start + 17 * window
+    if windows is None:
+        windows = runs.CLOCK_START + runs.CLOCK_WINDOW * np.arange(18)
+    stop = stop or windows[-1]
     t = np.arange(0, stop, 2e-12)
     def square(edges_up, edges_down):
         level = np.zeros_like(t)
@@ -81,7 +86,7 @@ def clock_waveforms(delays, duty=None, flight=200e-12, stop=None, wake=0.0, part
     ups = np.arange(0, stop, period) + 30e-12
     source = square(ups, ups + UI)
     pad = square(ups + flight, ups + flight + UI)
-    code_of = lambda when: min(int(max(when - start, 0) // window), 16)
+    code_of = lambda when: int(np.clip(np.searchsorted(windows, when, side="right") - 1, 0, 16))
     line = []
     for part in parts:
         hops = [up + part * delays[code_of(up)] for up in ups + flight]
@@ -147,6 +152,29 @@ def test_clock_table_refuses_a_jump_or_a_short_run():
         runs.clock_table(t, source, pad, ck, ckb, line, 1.2)
 
 
+def test_clock_table_reads_uneven_windows():
+    # the clock run's windows at tt: six periods for code 0, four up to code 96, five after
+    periods = [6] + [4] * 12 + [5] * 4
+    windows = runs.CLOCK_START + 2 * UI * np.r_[0, np.cumsum(periods)]
+    delays = 1.72e-9 + 60e-12 * np.arange(17)
+    t, source, pad, ck, ckb, line = clock_waveforms(delays, windows=windows)
+    codes, found, duty, _ = runs.clock_table(t, source, pad, ck, ckb, line, 1.2, windows)
+    assert found == pytest.approx(delays, abs=3e-12)
+    assert duty == pytest.approx(np.full(17, 10e-12), abs=3e-12)
+    # read as windows of 7.5 ns, the same run ends too soon
+    with pytest.raises(SimError):
+        runs.clock_table(t, source, pad, ck, ckb, line, 1.2)
+
+
+def test_clock_table_refuses_garbled_windows():
+    windows = runs.CLOCK_START + runs.CLOCK_WINDOW * np.arange(18)
+    t, source, pad, ck, ckb, line = clock_waveforms(1.6e-9 + 80e-12 * np.arange(17), windows=windows)
+    for bad in (windows[:-1], np.r_[windows[:5], windows[6], windows[5], windows[7:]],
+                np.r_[windows[:-1], np.nan]):
+        with pytest.raises(SimError):
+            runs.clock_table(t, source, pad, ck, ckb, line, 1.2, bad)
+
+
 def test_clock_table_refuses_a_hop_near_a_period():
     # the hop from the third node to the fourth is 0.85 periods: it can't be followed for sure
     delays = 2.5e-9 + 10e-12 * np.arange(17)
@@ -201,3 +229,93 @@ def test_shp_codes_refuse_a_missing_neighbour(gone):
     del pulses[gone]
     with pytest.raises(SimError, match=str(gone)):
         runs.by_code(pulses)
+
+
+# ---- the decks' own control blocks, run in ngspice on bare sources ----------------------------
+
+DECKS = runs.DECKS
+PERIOD = 2 * UI
+
+
+def ngspice(tmp_path, deck):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on the path")
+    (tmp_path / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    return run.stdout + run.stderr
+
+
+def clock_plan(tmp_path, d0, settle=1.47e-9):
+    """The clock deck's window plan and bit waveforms for code 0's delay d0, on seven bare sources
+    in place of the register bits; returns the window starts (None when the deck refused d0), the
+    log and the waveforms."""
+    text = (DECKS / "clock.sp").read_text()
+    start = text.rindex("\n", 0, text.index("* WINDOWS")) + 1
+    stop = text.index("let tstop = ws[17]")
+    sources = "".join(f"vd{b} a{b} 0 pwl(0 0 1 0)\nr{b} a{b} 0 1k\n" for b in range(7))
+    deck = ("clock run windows\n" + sources + ".control\n"
+            f"let tp = {PERIOD}\nlet tw = {runs.CLOCK_WINDOW}\nlet t0 = {runs.CLOCK_START}\nlet vh = 0.6\n"
+            f"let settle = {settle}\nlet d0 = {d0}\n"
+            "let ws = vector(18)*0\nlet ws[0] = t0\nlet ws[1] = t0 + tw\n" + text[start:stop]
+            + "let k = 0\nwhile k < 18\n  let w = ws[k]\n  echo \"ws $&k $&w\"\n  let k = k + 1\nend\n"
+            "tran 50p 140n\nset wr_singlescale\nset wr_vecnames\n"
+            "wrdata bits.txt " + " ".join(f"v(a{b})" for b in range(7)) + "\nquit\n.endc\n.end\n")
+    log = ngspice(tmp_path, deck)
+    starts = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "ws":
+            starts[int(float(words[1]))] = float(words[2])
+    if not starts:
+        return None, log, None
+    assert sorted(starts) == list(range(18)), log[-2000:]
+    return np.array([starts[k] for k in range(18)]), log, np.loadtxt(tmp_path / "bits.txt", skiprows=1)
+
+
+def test_clock_windows_at_a_tt_delay(tmp_path):
+    # 1.47 ns of settling, the bound and 0.75 ns: four periods while
+    # 1.722 ns * (1 + 0.75 c/127) + 50 ps stays under 2.78 ns (codes up to 96), five after
+    starts, _, _ = clock_plan(tmp_path, 1.722e-9)
+    periods = np.round(np.diff(starts) / PERIOD).astype(int)
+    assert list(periods) == [6] + [4] * 12 + [5] * 4
+    assert starts[-1] == pytest.approx(97.5e-9, abs=1e-13)
+
+
+def test_clock_windows_never_exceed_the_first(tmp_path):
+    # a slow code 0 (3.3 ns): five periods up to code 32, then six, where the bound asks for
+    # seven from code 104 on
+    starts, _, _ = clock_plan(tmp_path, 3.3e-9)
+    periods = np.round(np.diff(starts) / PERIOD).astype(int)
+    assert list(periods) == [6] + [5] * 4 + [6] * 12
+
+
+def test_clock_bits_hold_each_window_code(tmp_path):
+    starts, _, wave = clock_plan(tmp_path, 1.722e-9)
+    codes = [8 * w for w in range(16)] + [127]
+    for w in range(17):
+        middle = 0.5 * (starts[w] + starts[w + 1])
+        bits = [np.interp(middle, wave[:, 0], wave[:, 1 + b]) for b in range(7)]
+        assert bits == pytest.approx([1.2 * (codes[w] >> b & 1) for b in range(7)], abs=1e-6), w
+
+
+@pytest.mark.parametrize("d0", [-1.0, 6.1e-9])
+def test_clock_plan_refuses_an_implausible_code_0_delay(tmp_path, d0):
+    starts, log, _ = clock_plan(tmp_path, d0)
+    assert starts is None
+    assert "error:" in log
+
+
+def test_rep_gain_bits_follow_the_swept_code(tmp_path):
+    lines = [line for line in (DECKS / "rep_gain.sp").read_text().splitlines()
+             if line.startswith(("vcode ", "bt"))]
+    assert len(lines) == 6
+    loads = "".join(f"r{b} t{b} 0 1k\n" for b in range(5))
+    deck = ("rep_gain bits\n.param vdd=1.2\n" + "\n".join(lines) + "\n" + loads + ".control\n"
+            "dc vcode 0 31 1\nlet k = 0\nwhile k < 32\n"
+            "  let b4 = v(t4)[k]\n  let b3 = v(t3)[k]\n  let b2 = v(t2)[k]\n  let b1 = v(t1)[k]\n  let b0 = v(t0)[k]\n"
+            "  echo \"bits $&k $&b4 $&b3 $&b2 $&b1 $&b0\"\n  let k = k + 1\nend\nquit\n.endc\n.end\n")
+    log = ngspice(tmp_path, deck)
+    rows = [[float(x) for x in line.split()[1:]] for line in log.splitlines() if line.startswith("bits ")]
+    assert len(rows) == 32, log[-2000:]
+    for code, *bits in rows:
+        assert bits == pytest.approx([1.2 * (int(code) >> b & 1) for b in (4, 3, 2, 1, 0)], abs=1e-9)

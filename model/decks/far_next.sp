@@ -77,11 +77,11 @@ xfar fdtx 0 0 drv_z3 drv_z2 drv_z1 drv_z0 fpad vdd 0 far_end cpm={cpm}
 * the largest time step is 50 ps away from edges: pulses move by under 3 mV against a 10 ps limit
 .tran 10p {t0+(nnext+2)*tgap} 0 50p
 .csparam near={near}
-* The front-end's operating points need gmin stepping: going to it at once saves about a hundred
-* plain Newton iterations a point. Ten fixed decades of gmin (gminsteps=10) take about 300
-* iterations for the own run's first point at tt, where ngspice's dynamic stepping took 2100.
-* Source stepping alone found no point for the own run at ff_cold.
-.options noopiter klu gminsteps=10
+* Operating points skip the plain Newton start, which fails here after about a hundred iterations.
+* At tt and ff_cold gmin stepping ends on a singular matrix and source stepping finds the point.
+* Four fixed gmin decades fail within a few iterations, so the own run's first point at tt takes
+* about 180 iterations, against 300 with ten decades and 2100 with ngspice's dynamic stepping.
+.options noopiter klu gminsteps=4
 .control
 set noaskquit
 run

@@ -76,19 +76,19 @@ cq4b q4b 0 5f
 .csparam t1={t0+edge}
 .csparam t2={t0+tgap}
 .csparam t3={t0+tgap+edge}
-* The front-end's operating points need gmin stepping: going to it at once saves about a hundred
-* plain Newton iterations a point. Ten fixed decades of gmin (gminsteps=10) take about 300
-* iterations for the own run's first point at tt, where ngspice's dynamic stepping took 2100.
-* Source stepping alone found no point for the own run at ff_cold.
-.options noopiter klu gminsteps=10
+* Operating points skip the plain Newton start, which fails here after about a hundred iterations.
+* At tt and ff_cold gmin stepping ends on a singular matrix and source stepping finds the point.
+* Four fixed gmin decades fail within a few iterations, so the own run's first point at tt takes
+* about 180 iterations, against 300 with ten decades and 2100 with ngspice's dynamic stepping.
+.options noopiter klu gminsteps=4
 .csparam vsupply={vdd}
 .control
 set noaskquit
 setplot const
 let vh = vsupply
 
-* whole steps from operating points at near static 0 and 1, before any transient and at the
-* first code only: shp switches capacitance, so the static levels do not depend on it
+* whole steps from operating points at near static 0 and 1, at the first code only: shp switches
+* capacitance, so the static levels do not depend on it
 let rr = first
 let bb = floor(rr/4)
 alter vs2 dc = bb*vh
@@ -97,14 +97,6 @@ let bb = floor(rr/2)
 alter vs1 dc = bb*vh
 let rr = rr - 2*bb
 alter vs0 dc = rr*vh
-alter @vdtx[pwl] = [ 0 0 1 0 ]
-op
-let a0 = v(vspa) - v(vsna)
-let b0 = v(vspb) - v(vsnb)
-set a0v = "$&a0"
-set b0v = "$&b0"
-destroy all
-setplot const
 alter @vdtx[pwl] = [ 0 $&vh 1 $&vh ]
 op
 let a1 = v(vspa) - v(vsna)
@@ -113,8 +105,6 @@ set a1v = "$&a1"
 set b1v = "$&b1"
 destroy all
 setplot const
-let stepoff = $a1v - $a0v
-let stepon = $b1v - $b0v
 alter @vdtx[pwl] = [ 0 0 $&t0 0 $&t1 $&vh $&t2 $&vh $&t3 0 ]
 
 * one transient a code
@@ -131,6 +121,13 @@ while k < count
   let rr = rr - 2*bb
   alter vs0 dc = rr*vh
   tran 10p $&tstop 0 50p
+  if k = 0
+*   the first transient starts from the operating point at near static 0 and the first code
+    let a0 = v(vspa)[0] - v(vsna)[0]
+    let b0 = v(vspb)[0] - v(vsnb)[0]
+    set a0v = "$&a0"
+    set b0v = "$&b0"
+  end
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
@@ -143,6 +140,8 @@ end
 * figures are echoed after the last analysis: ngspice's notes go to stderr unbuffered and
 * would otherwise split a line of the buffered stdout
 setplot const
+let stepoff = $a1v - $a0v
+let stepon = $b1v - $b0v
 echo "own_dc_step_off = $&stepoff"
 echo "own_dc_step_on = $&stepon"
 .endc

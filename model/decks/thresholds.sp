@@ -15,7 +15,9 @@ vlo lo 0 0
 vs2 shp2 0 {vdd*floor(shp/4)}
 vs1 shp1 0 {vdd*floor((shp-4*floor(shp/4))/2)}
 vs0 shp0 0 {vdd*(shp-2*floor(shp/2))}
-vck cks 0 pulse(0 {vdd} 0.3n 30p 30p 595p 1.25n)
+* the clock rises 0.1 ns in: the circuit sits at its operating point until then, and each 10 ps
+* step of that wait costs as much as one of the decision
+vck cks 0 pulse(0 {vdd} 0.1n 30p 30p 595p 1.25n)
 rck cks ck 100
 vckr ckrs 0 0
 rckr ckrs ckr 100
@@ -110,7 +112,7 @@ foreach c 16 17 18 20 24 0 15
     setplot const
     let x = (lo + hi)/2
     alter vx dc = x
-    tran 10p 0.9n
+    tran 10p 0.7n
     let de = v(qe)[length(v(qe)) - 1]
     set dev = "$&de"
     destroy all
