@@ -319,3 +319,44 @@ def test_rep_gain_bits_follow_the_swept_code(tmp_path):
     assert len(rows) == 32, log[-2000:]
     for code, *bits in rows:
         assert bits == pytest.approx([1.2 * (int(code) >> b & 1) for b in (4, 3, 2, 1, 0)], abs=1e-9)
+
+
+def threshold_search(tmp_path, threshold, centre=0.0, half=0.01, halvings=8):
+    """The thresholds deck's bisection with a decision that flips at `threshold` in place of the
+    slicer's transient; returns (x found, half-width of the last window) or None when no search ran."""
+    text = (DECKS / "thresholds.sp").read_text()
+    start = text.rindex("\n", 0, text.index("* a threshold found on the window's edge")) + 1
+    stop = text.index("  alter vx dc = x\n  op\n", start)
+    block = text[start:stop]
+    trial = "      alter vx dc = x\n      tran 10p 0.7n\n      let de = v(qe)[length(v(qe)) - 1]\n"
+    assert trial in block
+    block = block.replace(trial, f"      let de = vh*(x gt {threshold})\n")
+    deck = ("threshold search\nr1 a 0 1k\n.control\nsetplot const\n"
+            f"let vh = 0.6\nlet centre = {centre}\nlet half = {half}\nlet halvings = {halvings}\n"
+            + block + "echo \"found $&x $&half\"\nquit\n.endc\n.end\n")
+    for line in ngspice(tmp_path, deck).splitlines():
+        if line.startswith("found "):
+            return tuple(float(v) for v in line.split()[1:])
+    return None
+
+
+def test_threshold_search_inside_the_first_window(tmp_path):
+    # eight halvings of +-10 mV: the last window is 78 uV wide around 3.21 mV
+    x, half = threshold_search(tmp_path, 3.21e-3)
+    assert half == pytest.approx(0.01)
+    assert x == pytest.approx(3.21e-3, abs=0.04e-3)
+
+
+@pytest.mark.parametrize("threshold", [10.1e-3, -10.1e-3])
+def test_threshold_search_widens_a_window_missed_on_either_side(tmp_path, threshold):
+    # just beyond the first window: searched again over +-30 mV with ten halvings
+    x, half = threshold_search(tmp_path, threshold)
+    assert half == pytest.approx(0.03)
+    assert x == pytest.approx(threshold, abs=0.06e-3)
+
+
+def test_threshold_search_far_outside_stays_on_the_edge(tmp_path):
+    # beyond three times the window the search ends on its edge, which the deck counts as outside
+    x, half = threshold_search(tmp_path, 45e-3)
+    assert half == pytest.approx(0.03)
+    assert abs(x) > 0.99 * half

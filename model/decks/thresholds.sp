@@ -105,27 +105,41 @@ foreach c 16 17 18 20 24 0 15
   if $c = 17
     let half = 0.006/abs(gain)
   end
-  let lo = centre - half
-  let hi = centre + half
-  let k = 0
-  while k < halvings
-    setplot const
-    let x = (lo + hi)/2
-    alter vx dc = x
-    tran 10p 0.7n
-    let de = v(qe)[length(v(qe)) - 1]
-    set dev = "$&de"
-    destroy all
-    setplot const
+* a threshold found on the window's edge is searched again in a window three times as wide,
+* with two more halvings: at ff 1.14 V 125 C code 0's lay 0.1 mV beyond the first window
+  let tries = 0
+  while tries < 2
+    let lo = centre - half
+    let hi = centre + half
+    let k = 0
+    while k < halvings
+      setplot const
+      let x = (lo + hi)/2
+      alter vx dc = x
+      tran 10p 0.7n
+      let de = v(qe)[length(v(qe)) - 1]
+      set dev = "$&de"
+      destroy all
+      setplot const
 * a decision of 1 puts the threshold below x
-    if $dev > vh/2
-      let hi = x
-    else
-      let lo = x
+      if $dev > vh/2
+        let hi = x
+      else
+        let lo = x
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    let x = (lo + hi)/2
+    let tries = tries + 1
+    if abs(x - centre) > 0.99*half
+      if tries = 1
+        let half = 3*half
+        let halvings = halvings + 2
+      end
+    else
+      let tries = 2
+    end
   end
-  let x = (lo + hi)/2
   alter vx dc = x
   op
   let te = v(vsp) - v(vsn)
