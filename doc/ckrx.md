@@ -65,7 +65,14 @@ up to code 99 and 5 after, so the sweep ends at 681 ns instead of 805 ns (225 ag
 at ss_hot 4 periods reach code 39 (756 ns, 267 against 298 CPU-s). These runs are `signoff sim` of
 the schematic on private copies of signoff/lane.toml. The bound only sizes the windows: a delay
 beyond it puts an edge outside its window, and the run prints no figures. window_slack_ps shows
-how close the slowest code came.
+how close the slowest code came. The model's clock run sizes its windows for codes 0, 8, ..., 120
+and 127 the same way (doc/model.md).
+
+The bench's CPU follows the simulated time: at tt the run takes 43624 time points at 3.8 Newton
+iterations each, and the devices' load takes 90 % of it. KLU, a looser tolerance and a clock
+source without breakpoints were measured on the first 25 codes and not taken (doc/failures.md,
+clock receiver, entry 13). `signoff sim` on a private copy of signoff/lane.toml gave 199.5 CPU-s
+at tt and 160.0 CPU-s at ff_cold on a machine shared with other runs.
 
 The supply current is averaged over each window, so power_mw, the mean over codes, gives a
 little more weight to the code changes than with equal windows (0.7344 mW against 0.73406 mW at

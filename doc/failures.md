@@ -582,6 +582,20 @@ Failures met while designing `circuits/ckrx.sp` and its benches, with cause and 
    the run. Still missed (attempt 1): with one code in flight at a time, a code costs its
    settling, its delay and its high time, 3 to 5 periods at 20 ps steps.
 
+13. **The delay bench still takes 160 to 200 CPU-s a run (attempt 2).** The CPU target is 120.
+   ngspice's statistics on the tt run (a copy of the bench's deck, sign-off headers) give 43624
+   time points over 681 ns (1091 rejected), 3.8 Newton iterations a point and 152 of 170 s in
+   the devices' load, so the cost follows the simulated time. Each code needs its settling, its
+   delay and its high time, 4 to 5 periods at tt, and the 20 ps step (entry 12). Runs of the same
+   deck cut to its first 25 codes (tt) measured three cheaper settings, and none was taken. KLU
+   read the same delays to the last digit and took no less CPU (41.2 against 38.5 s at another
+   load). A relative tolerance of 2e-3 took 8 % fewer iterations and moved the delays by up to
+   0.5 ps. The clock as a behavioural source of time (no breakpoints at its corners) took 22 %
+   fewer time points and 7 % less CPU, and moved the delays by -0.9 to +1.2 ps and the steps by
+   up to 0.7 ps. A tighter bound on the windows would save at most 3 % at tt. `signoff sim` of
+   the unchanged bench gave 199.5 CPU-s at tt (step_ps 9.1, range_ps 995.087) and 160.0 CPU-s at
+   ff_cold (6.8, 722.83). Still missed (attempt 2): best figure 160 CPU-s at ff_cold.
+
 ## Serialiser and deserialiser: ser8, des28
 
 Entries 1 to 5, and the 9.9 ps of entry 6, are from the first lane's own serialiser and
@@ -1134,6 +1148,38 @@ rather than the final design.
    bits are thermometer units. Fix: 3 mV plus 0.4 of the move, eight halvings. `signoff sim` of
    bench model (a copy of signoff/lane.toml) at ff_cold then gives 129.5 mV and 0.326 UI in
    595 CPU-s (machine load about 10).
+
+14. **The block runs took about 500 CPU-s at tt, and every corner pays them twice.** The model
+   and lane benches each make the nine runs, against a target of 300 CPU-s a corner. ngspice's
+   statistics on the tt runs showed where the time went. Each own run spent five operating points
+   of about 290 Newton iterations, each started by ten gmin decades that end on a singular matrix
+   before source stepping finds the point. The clock run simulated 17 windows of 7.5 ns at 10 ps
+   steps, although at tt every code after the first fits in 4 or 5 periods. The threshold trials
+   spent a third of their steps waiting for the clock at 0.3 ns, and rep_gain took about 140
+   iterations for each of its 32 operating points. Attempt 3: rep_gain sweeps one code source in a
+   DC analysis; the clock run sizes its windows from code 0's delay and prints them for the clock
+   table; the threshold trials raise the clock 0.1 ns in; own, far_next and levels step gmin in
+   four decades; own reads its static 0 level from its first transient's operating point; the
+   pulse runs start their steps 0.25 ns in. Run side by side with the decks before, the changed
+   runs at tt took about 400 CPU-s in all against about 500 (doc/model.md has each run). The
+   margins moved by +0.022 mV and -0.00014 UI at tt and ff_cold, and no code or phase changed.
+   Still missed (attempt 3): best figure 389 CPU-s at tt in a bench run. A 100 ps step limit in
+   the pulse runs and a 20 ps limit in the threshold trials were measured and not taken, because
+   they moved the margin by 0.22 mV and a threshold by 0.3 mV.
+15. **A threshold fell on its window's edge at ff 1.14 V 125 C.** The model bench at the crossed
+   corner ff_hot_low stopped in thresholds.sp with one threshold outside its window. The step from
+   code 16 to 17 is 1.35 mV there, so code 0's window was centred at -18.9 mV with 11.6 mV either
+   side, and code 0 lay at -30.6 mV, 0.1 mV beyond it. Fix: a threshold found on its window's edge
+   is searched again in a window three times as wide with two more halvings. ff_hot_low then gives
+   code 0 at -32.3 mV and the model 70.3 mV and 0.285 UI. The second search does not run at tt or
+   ff_cold, so their thresholds are unchanged.
+16. **The levels run found no operating point at ss 1.14 V -40 C.** The model bench at the crossed
+   corner ss_cold stopped in levels.sp: gmin stepping, source stepping and ngspice's transient
+   operating point all failed. Ten fixed gmin decades fail there as four do. An operating point of
+   own's first state at ss_cold (a copy of the deck, drv_z 11) was found by ngspice's dynamic gmin
+   stepping in 1747 iterations, about ten times what the fixed decades take at tt, and a transient
+   operating point with a supply ramp to 100 ns ended 0.25 V from it at the slicer input. Still
+   missed (attempt 1): the crossing gives no model figure.
 
 ## Hybrid block benches
 

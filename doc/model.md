@@ -1,0 +1,124 @@
+# Peak-distortion model
+
+The model gives both slicers' voltage and timing margins at 1e-12, worst over the relative phase
+of own edges to the sampling instants (model/margins.py). Its pulses, gains, thresholds and
+delays come from ngspice block runs of the project's cells at the corner (model/runs.py, decks
+in model/decks/). The model bench runs them, and the lane bench runs them again before it
+calibrates, because benches share no results. Each corner therefore pays for the block runs
+twice, and every CPU second saved in them counts six times in CI.
+
+## Block runs
+
+The runs start as soon as the runs they need have finished, two ngspice processes at a time.
+
+| run | deck | gives | analyses |
+|---|---|---|---|
+| drvz | drvz.sp | drv_z code, pad metal | one AC point, six operating points of two drivers |
+| rep_gain | rep_gain.sp | replica swing at every trim code | one DC sweep over the 32 codes |
+| levels | levels.sp | pad, rep, tx_ref and slicer-input levels at near static 0 and 1 | two operating points |
+| thresholds | thresholds.sp | slicer E's threshold at codes 16, 17, 18, 20, 24, 0 and 15 | 57 transients of 0.7 ns in bisections, nine operating points |
+| clock | clock.sp | delay and duty error at codes 0, 8, ..., 120, 127, the clock's flight | one transient, 97.5 ns at tt |
+| far_next_0 | far_next.sp | the four neighbour ends' and the far end's pulses, near static 0 | 40.75 ns, two operating points |
+| far_next_1 | far_next.sp | the far end's pulse, near static 1 | 13.75 ns, two operating points |
+| own_0, own_5 | own.sp | own echo with the replica off and on, shp 0, 2, 4 and 5, 6, 7 | three transients of 13.75 ns, one operating point |
+
+Pulses are read from steps 6.75 ns apart, each recorded for 10 UI, with the final value taken
+from an operating point (model/params.py).
+
+## Run settings
+
+- The pulse runs (own, far_next) take steps of at most 50 ps, the clock run 10 ps, as the lane
+  bench does, and the threshold trials 10 ps.
+- Operating points skip the plain Newton start. In own, far_next and levels four fixed gmin
+  decades fail within a few iterations at tt and ff_cold and source stepping then finds the
+  point. rep_gain's first point steps gmin in ten decades, thresholds, drvz and clock use
+  ngspice's dynamic gmin stepping.
+- far_next and levels solve their static points to a relative tolerance of 1e-5, because at the
+  default two gmin schemes gave the far end's whole step at ff_cold 0.28 mV apart.
+- The pulse runs start their first step 0.25 ns in. The circuit rests at its operating point
+  until then, and the own run reads its near-static-0 level from its first transient's
+  operating point.
+- rep_gain sweeps one code source that sets the trim bits through behavioural sources, so each
+  code's point starts from its neighbour's solution.
+- The clock run stops after code 0's window, sizes every later window from code 0's delay as the
+  delay bench does (doc/ckrx.md) and prints the window starts for the clock table. Windows are
+  whole periods, so every code's edge is read at the same phase. At tt the windows are 6 periods
+  for code 0, 4 up to code 96 and 5 after, so the run ends at 97.5 ns instead of 132.5 ns.
+- The threshold trials raise the clock 0.1 ns in and read the decision 0.6 ns after the edge. A
+  threshold found on the edge of its search window is searched again in a window three times as
+  wide with two more halvings.
+
+## CPU
+
+We reran each changed deck of the tt model run before and after these settings side by side,
+two ngspice processes at once, so that both saw the same load (copies of the decks that
+`signoff sim` wrote for commit 7e41e5f and for the present decks, sign-off headers, load 3 to 6
+on 8 cores). own_5 was not rerun, and drvz did not change.
+
+| run | CPU-s before | CPU-s after | Newton iterations before / after | time points before / after |
+|---|---|---|---|---|
+| clock | 66.9 | 46.7 | 52457 / 38749 | 14476 / 10627 |
+| thresholds | 99.1 | 84.8 | 27876 / 25710 | 5928 / 4845 |
+| own_0 | 105.6 | 87.4 | 4241 / 3386 | 1068 / 1023 |
+| far_next_0 | 49.0 | 47.5 | | |
+| far_next_1 | 30.4 | 25.8 | | |
+| rep_gain | 25.7 | 7.9 | 4548 / 1179 | |
+| levels | 7.8 | 5.5 | 539 / 301 | |
+
+With own_5 taken as own_0 and drvz at 8 CPU-s, the nine runs come to about 400 CPU-s at tt
+against about 500 before. The model bench (`signoff sim` of a copy of signoff/lane.toml, bench
+model) printed 505 CPU-s of block runs at tt on 7e41e5f (load 1 to 3) and 389 and 485 CPU-s on the
+present decks (load about 7, and 6 to 11 with two lane benches beside it). At ff_cold it printed
+526 CPU-s before and 539 after, the second under a load of 8 or more, so these bench figures say
+more about the machine than about the decks. The block runs still miss their 300 CPU-s a corner
+(doc/failures.md, model, entry 14).
+
+The printed figures moved little. At tt the voltage margin went from 133.567 to 133.589 mV, the
+timing margin from 0.356405 to 0.356270 UI and the eyes by at most 0.04 mV. At ff_cold the margins
+went from 129.502 to 129.524 mV and from 0.325588 to 0.325449 UI. No code, phase or threshold
+changed. The timing margin moved with the clock table, whose per-code delays came out up to
+0.17 ps apart (duty errors 0.03 ps, delay_range_ps 995.978 against 996.004 ps at tt), because the
+bit sources now step at other absolute times.
+
+Tried and not taken (tt):
+
+- A 100 ps step limit in own and far_next saved about 10 % of their CPU but moved the voltage
+  margin by -0.22 mV and far_pad_pulse_near_diff_mv by +7 mV. A 20 ps limit in own alone moved
+  the margin by +0.28 mV, so the 50 ps pulses are not converged to better than that.
+- A 20 or 40 ps step limit in the threshold trials moved code 0's threshold by 0.3 mV.
+- Source stepping alone in the thresholds deck took 88 iterations for its first point at tt
+  against 182 with dynamic gmin stepping, but more at ss_cold, ff_hot_low and ff_cold.
+- Without noopiter, or with four gmin decades, drvz took about as long or longer.
+
+## Crossed corners
+
+We ran the model bench once at each crossed corner of doc/corners.md on these decks, with
+`signoff sim xc.toml model --corner C -j 1 --out FOLDER`, xc.toml being a copy of
+signoff/lane.toml under another name with the four crossed corners appended. These are schematic
+runs.
+
+| corner | voltage_margin_mv | timing_margin_ui | eye E / O (mV) | echo_residual_mv | trim / shp / dly | echo_timeout phases | CPU-s of block runs |
+|---|---|---|---|---|---|---|---|
+| ss_cold | none | none | none | none | none | none | stopped after 33 s |
+| ff_hot_low | 70.29 | 0.2853 | 163.0 / 163.4 | 73.2 | 31 / 7 / 32 | 64 of 64 | 392 |
+| tt_rc_wcs | 127.22 | 0.3317 | 277.5 / 277.2 | 57.5 | 12 / 0 / 60 | 0 | 478 |
+| tt_rc_bcs | 105.28 | 0.3377 | 232.8 / 233.7 | 53.8 | 29 / 4 / 105 | 0 | 475 |
+
+Both margin rows are met at the three corners that gave figures. At ff_hot_low the replica's trims
+end on both codes (trim 31, shp 7), and the echo loop times out at every phase, as in the hybrid
+bench at that crossing (doc/corners.md). The passive crossings agree with the earlier runs on
+3123861 within 0.2 mV.
+
+At ss_cold the levels run found no operating point. Gmin stepping and source stepping both fail
+there, and so does ngspice's transient operating point that follows. The decks failed the same
+way with gmin stepping off (doc/corners.md). Dynamic gmin stepping (doc/failures.md, model,
+entry 12) reached the crossing in a diagnostic run, but the fixed decades that replaced it fail
+there, ten as four: an operating point of own's first state at ss_cold (drv_z 11) failed with
+both, and dynamic stepping found it in 1747 iterations, about ten times what the fixed decades
+take at tt. A transient operating point with a 20 ns supply ramp and 100 ps steps to 100 ns did
+find a point, but its slicer input lay 0.25 V from the dynamic stepping's, so the run had not
+settled.
+
+The ss_cold and tt_rc_wcs runs came before the thresholds deck's second search was added. The
+ss_cold run stopped before its thresholds run, and at tt_rc_wcs no threshold lay on its window's
+edge, so the second search would not have run there.
