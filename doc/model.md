@@ -70,13 +70,17 @@ against about 500 before. The model bench (`signoff sim` of a copy of signoff/la
 model) printed 505 CPU-s of block runs at tt on 7e41e5f (load 1 to 3) and 389 and 485 CPU-s on the
 present decks (load about 7, and 6 to 11 with two lane benches beside it). At ff_cold it printed
 526 CPU-s before and 539 after, the second under a load of 8 or more, so these bench figures say
-more about the machine than about the decks. The block runs still miss their 300 CPU-s a corner
-(doc/failures.md, model, entry 14).
+more about the machine than about the decks. At ss_hot the present decks took 327 CPU-s (load 3 to
+4). There rep_gain's sweep took 33.9 CPU-s, as long as separate operating points, because each
+code's point falls back to gmin stepping after the 50 iterations that ngspice allows a sweep
+point; with 200 allowed the points converged from their neighbours but took as long. The block
+runs still miss their 300 CPU-s a corner (doc/failures.md, model, entry 14).
 
 The printed figures moved little. At tt the voltage margin went from 133.567 to 133.589 mV, the
 timing margin from 0.356405 to 0.356270 UI and the eyes by at most 0.04 mV. At ff_cold the margins
 went from 129.502 to 129.524 mV and from 0.325588 to 0.325449 UI. No code, phase or threshold
-changed. The timing margin moved with the clock table, whose per-code delays came out up to
+changed. At ss_hot, not run before these changes, the model gave 99.30 mV and 0.3242 UI with
+trim 28, shp 0 and dly 22, against 99.3 mV and 0.324 UI on commit f85d9c4 (doc/lane.md). The timing margin moved with the clock table, whose per-code delays came out up to
 0.17 ps apart (duty errors 0.03 ps, delay_range_ps 995.978 against 996.004 ps at tt), because the
 bit sources now step at other absolute times.
 
