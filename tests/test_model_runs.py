@@ -306,19 +306,29 @@ def test_clock_plan_refuses_an_implausible_code_0_delay(tmp_path, d0):
 
 
 def test_rep_gain_bits_follow_the_swept_code(tmp_path):
-    lines = [line for line in (DECKS / "rep_gain.sp").read_text().splitlines()
-             if line.startswith(("vcode ", "bt"))]
-    assert len(lines) == 6
+    # the deck's own sweep: whole codes at every fourth point, each bit halfway between its
+    # neighbours' levels two points later
+    text = (DECKS / "rep_gain.sp").read_text()
+    lines = [line for line in text.splitlines() if line.startswith(("vcode ", "bt"))]
+    sweep = [line for line in text.splitlines() if line.startswith("dc vcode")]
+    assert len(lines) == 6 and sweep == ["dc vcode 0 31 0.25"]
     loads = "".join(f"r{b} t{b} 0 1k\n" for b in range(5))
     deck = ("rep_gain bits\n.param vdd=1.2\n" + "\n".join(lines) + "\n" + loads + ".control\n"
-            "dc vcode 0 31 1\nlet k = 0\nwhile k < 32\n"
+            + sweep[0] + "\nlet k = 0\nwhile k < length(v(t0))\n"
             "  let b4 = v(t4)[k]\n  let b3 = v(t3)[k]\n  let b2 = v(t2)[k]\n  let b1 = v(t1)[k]\n  let b0 = v(t0)[k]\n"
             "  echo \"bits $&k $&b4 $&b3 $&b2 $&b1 $&b0\"\n  let k = k + 1\nend\nquit\n.endc\n.end\n")
     log = ngspice(tmp_path, deck)
     rows = [[float(x) for x in line.split()[1:]] for line in log.splitlines() if line.startswith("bits ")]
-    assert len(rows) == 32, log[-2000:]
-    for code, *bits in rows:
-        assert bits == pytest.approx([1.2 * (int(code) >> b & 1) for b in (4, 3, 2, 1, 0)], abs=1e-9)
+    assert len(rows) == 125, log[-2000:]
+    def level(code):
+        return [1.2 * (code >> b & 1) for b in (4, 3, 2, 1, 0)]
+    for point, *bits in rows:
+        code, part = divmod(int(point), 4)
+        if part == 0:
+            assert bits == pytest.approx(level(code), abs=1e-9), code
+        elif part == 2:
+            middle = 0.5 * (np.array(level(code)) + np.array(level(code + 1)))
+            assert bits == pytest.approx(middle, abs=1e-9), code
 
 
 def threshold_search(tmp_path, threshold, centre=0.0, half=0.01, halvings=8):

@@ -6,13 +6,14 @@ vdd vdd 0 {vdd}
 vm1 mode1 0 0
 vm0 mode0 0 0
 vren rep_en 0 {vdd}
-* trim bits from one swept code, so that each code's point starts from the last one's
+* trim bits from one swept code: between two codes each bit moves straight from its level at
+* one to its level at the next, so every point of the sweep starts from a near neighbour
 vcode code 0 0
-bt4 t4 0 v={vdd}*floor(v(code)/16 + 0.01)
-bt3 t3 0 v={vdd}*floor((v(code) - 16*floor(v(code)/16 + 0.01))/8 + 0.01)
-bt2 t2 0 v={vdd}*floor((v(code) - 8*floor(v(code)/8 + 0.01))/4 + 0.01)
-bt1 t1 0 v={vdd}*floor((v(code) - 4*floor(v(code)/4 + 0.01))/2 + 0.01)
-bt0 t0 0 v={vdd}*(v(code) - 2*floor(v(code)/2 + 0.01))
+bt4 t4 0 v={vdd}*((1 - (v(code) - floor(v(code) + 1e-9)))*(floor((floor(v(code) + 1e-9))/16) - 2*floor((floor(v(code) + 1e-9))/32)) + (v(code) - floor(v(code) + 1e-9))*(floor((floor(v(code) + 1e-9) + 1)/16) - 2*floor((floor(v(code) + 1e-9) + 1)/32)))
+bt3 t3 0 v={vdd}*((1 - (v(code) - floor(v(code) + 1e-9)))*(floor((floor(v(code) + 1e-9))/8) - 2*floor((floor(v(code) + 1e-9))/16)) + (v(code) - floor(v(code) + 1e-9))*(floor((floor(v(code) + 1e-9) + 1)/8) - 2*floor((floor(v(code) + 1e-9) + 1)/16)))
+bt2 t2 0 v={vdd}*((1 - (v(code) - floor(v(code) + 1e-9)))*(floor((floor(v(code) + 1e-9))/4) - 2*floor((floor(v(code) + 1e-9))/8)) + (v(code) - floor(v(code) + 1e-9))*(floor((floor(v(code) + 1e-9) + 1)/4) - 2*floor((floor(v(code) + 1e-9) + 1)/8)))
+bt1 t1 0 v={vdd}*((1 - (v(code) - floor(v(code) + 1e-9)))*(floor((floor(v(code) + 1e-9))/2) - 2*floor((floor(v(code) + 1e-9))/4)) + (v(code) - floor(v(code) + 1e-9))*(floor((floor(v(code) + 1e-9) + 1)/2) - 2*floor((floor(v(code) + 1e-9) + 1)/4)))
+bt0 t0 0 v={vdd}*((1 - (v(code) - floor(v(code) + 1e-9)))*(floor((floor(v(code) + 1e-9))/1) - 2*floor((floor(v(code) + 1e-9))/2)) + (v(code) - floor(v(code) + 1e-9))*(floor((floor(v(code) + 1e-9) + 1)/1) - 2*floor((floor(v(code) + 1e-9) + 1)/2)))
 vs2 shp2 0 {vdd*floor(shp/4)}
 vs1 shp1 0 {vdd*floor((shp-4*floor(shp/4))/2)}
 vs0 shp0 0 {vdd*(shp-2*floor(shp/2))}
@@ -32,10 +33,16 @@ xfe0 pm rep0 g0 shp2 shp1 shp0 fe_en ib0 sp0 sn0 vdd 0 fe
 .options noopiter klu gminsteps=10
 .control
 set noaskquit
-* one DC sweep over the 32 codes: a point that starts from its neighbour's solution takes about
-* 30 Newton iterations, where an operating point from scratch took 140
-dc vcode 0 31 1
-let sw = v(rep1) - v(rep0)
+* one DC sweep over the 32 codes in quarter steps, read at whole codes: at ss_hot a whole code's
+* step took about 200 Newton iterations from its neighbour, a quarter step a few
+dc vcode 0 31 0.25
+let swept = v(rep1) - v(rep0)
+let sw = vector(32)
+let k = 0
+while k < 32
+  let sw[k] = swept[4*k]
+  let k = k + 1
+end
 * figures are echoed after the last analysis: ngspice's notes go to stderr unbuffered and
 * would otherwise split a line of the buffered stdout
 let k = 0

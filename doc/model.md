@@ -38,8 +38,9 @@ from an operating point (model/params.py).
 - The pulse runs start their first step 0.25 ns in. The circuit rests at its operating point
   until then, and the own run reads its near-static-0 level from its first transient's
   operating point.
-- rep_gain sweeps one code source that sets the trim bits through behavioural sources, so each
-  code's point starts from its neighbour's solution.
+- rep_gain sweeps one code source in quarter codes and reads the whole ones. Behavioural sources
+  set the trim bits, each straight between its levels at two neighbouring codes, so every point
+  starts from a near solution.
 - The clock run stops after code 0's window, sizes every later window from code 0's delay as the
   delay bench does (doc/ckrx.md) and prints the window starts for the clock table. Windows are
   whole periods, so every code's edge is read at the same phase. At tt the windows are 6 periods
@@ -70,11 +71,13 @@ against about 500 before. The model bench (`signoff sim` of a copy of signoff/la
 model) printed 505 CPU-s of block runs at tt on 7e41e5f (load 1 to 3) and 389 and 485 CPU-s on the
 present decks (load about 7, and 6 to 11 with two lane benches beside it). At ff_cold it printed
 526 CPU-s before and 539 after, the second under a load of 8 or more, so these bench figures say
-more about the machine than about the decks. At ss_hot the present decks took 327 CPU-s (load 3 to
-4). There rep_gain's sweep took 33.9 CPU-s, as long as separate operating points, because each
-code's point falls back to gmin stepping after the 50 iterations that ngspice allows a sweep
-point; with 200 allowed the points converged from their neighbours but took as long. The block
-runs still miss their 300 CPU-s a corner (doc/failures.md, model, entry 14).
+more about the machine than about the decks. At ss_hot the decks took 327 CPU-s (load 3 to 4),
+with rep_gain then sweeping whole codes. There it took 33.9 CPU-s, as long as separate operating
+points, because each code's point fell back to gmin stepping after the 50 iterations that ngspice
+allows a sweep point (with 200 allowed the points converged but took as long). Quarter codes mend
+it: the sweep took 7.7 CPU-s at ss_hot and 9.8 at tt and ff_cold (copies of the deck run alone),
+and every swing came out within 1 uV of the whole-code sweep's and the separate operating points'.
+The block runs still miss their 300 CPU-s a corner (doc/failures.md, model, entry 14).
 
 The printed figures moved little. At tt the voltage margin went from 133.567 to 133.589 mV, the
 timing margin from 0.356405 to 0.356270 UI and the eyes by at most 0.04 mV. At ff_cold the margins
