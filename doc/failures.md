@@ -1156,14 +1156,14 @@ rather than the final design.
    before source stepping finds the point. The clock run simulated 17 windows of 7.5 ns at 10 ps
    steps, although at tt every code after the first fits in 4 or 5 periods. The threshold trials
    spent a third of their steps waiting for the clock at 0.3 ns, and rep_gain took about 140
-   iterations for each of its 32 operating points. Attempt 3: rep_gain sweeps one code source in a
-   DC analysis; the clock run sizes its windows from code 0's delay and prints them for the clock
-   table; the threshold trials raise the clock 0.1 ns in; own, far_next and levels step gmin in
-   four decades; own reads its static 0 level from its first transient's operating point; the
-   pulse runs start their steps 0.25 ns in. Run side by side with the decks before, the changed
+   iterations for each of its 32 operating points. Attempt 3: rep_gain sweeps one code source in
+   quarter codes in a DC analysis; the clock run sizes its windows from code 0's delay and prints
+   them for the clock table; the threshold trials raise the clock 0.1 ns in; own, far_next and
+   levels step gmin in four decades; own reads its static 0 level from its first transient's
+   operating point; the pulse runs start their steps 0.25 ns in. Run side by side with the decks before, the changed
    runs at tt took about 400 CPU-s in all against about 500 (doc/model.md has each run). The
-   margins moved by +0.022 mV and -0.00014 UI at tt and ff_cold, and no code or phase changed.
-   Still missed (attempt 3): best figure 389 CPU-s at tt in a bench run. A 100 ps step limit in
+   margins moved by at most +0.022 mV and -0.00014 UI at tt and ff_cold, and no code or phase
+   changed. Still missed (attempt 3): best figure 384 CPU-s at tt in a bench run. A 100 ps step limit in
    the pulse runs and a 20 ps limit in the threshold trials were measured and not taken, because
    they moved the margin by 0.22 mV and a threshold by 0.3 mV.
 15. **A threshold fell on its window's edge at ff 1.14 V 125 C.** The model bench at the crossed

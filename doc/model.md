@@ -14,7 +14,7 @@ The runs start as soon as the runs they need have finished, two ngspice processe
 | run | deck | gives | analyses |
 |---|---|---|---|
 | drvz | drvz.sp | drv_z code, pad metal | one AC point, six operating points of two drivers |
-| rep_gain | rep_gain.sp | replica swing at every trim code | one DC sweep over the 32 codes |
+| rep_gain | rep_gain.sp | replica swing at every trim code | one DC sweep over the 32 codes in quarter steps |
 | levels | levels.sp | pad, rep, tx_ref and slicer-input levels at near static 0 and 1 | two operating points |
 | thresholds | thresholds.sp | slicer E's threshold at codes 16, 17, 18, 20, 24, 0 and 15 | 57 transients of 0.7 ns in bisections, nine operating points |
 | clock | clock.sp | delay and duty error at codes 0, 8, ..., 120, 127, the clock's flight | one transient, 97.5 ns at tt |
@@ -68,8 +68,9 @@ on 8 cores). own_5 was not rerun, and drvz did not change.
 
 With own_5 taken as own_0 and drvz at 8 CPU-s, the nine runs come to about 400 CPU-s at tt
 against about 500 before. The model bench (`signoff sim` of a copy of signoff/lane.toml, bench
-model) printed 505 CPU-s of block runs at tt on 7e41e5f (load 1 to 3) and 389 and 485 CPU-s on the
-present decks (load about 7, and 6 to 11 with two lane benches beside it). At ff_cold it printed
+model) printed 505 CPU-s of block runs at tt on 7e41e5f (load 1 to 3) and 384 CPU-s on the present
+decks (load 2 to 4). Earlier revisions of this round printed 389 and 485 CPU-s (load about 7, and 6
+to 11 with two lane benches beside it). At ff_cold it printed
 526 CPU-s before and 539 after, the second under a load of 8 or more, so these bench figures say
 more about the machine than about the decks. At ss_hot the decks took 327 CPU-s (load 3 to 4),
 with rep_gain then sweeping whole codes. There it took 33.9 CPU-s, as long as separate operating
@@ -79,8 +80,8 @@ it: the sweep took 7.7 CPU-s at ss_hot and 9.8 at tt and ff_cold (copies of the 
 and every swing came out within 1 uV of the whole-code sweep's and the separate operating points'.
 The block runs still miss their 300 CPU-s a corner (doc/failures.md, model, entry 14).
 
-The printed figures moved little. At tt the voltage margin went from 133.567 to 133.589 mV, the
-timing margin from 0.356405 to 0.356270 UI and the eyes by at most 0.04 mV. At ff_cold the margins
+The printed figures moved little. At tt the voltage margin went from 133.567 to 133.585 mV, the
+timing margin from 0.356405 to 0.356266 UI and the eyes by at most 0.04 mV. At ff_cold the margins
 went from 129.502 to 129.524 mV and from 0.325588 to 0.325449 UI. No code, phase or threshold
 changed. At ss_hot, not run before these changes, the model gave 99.30 mV and 0.3242 UI with
 trim 28, shp 0 and dly 22, against 99.3 mV and 0.324 UI on commit f85d9c4 (doc/lane.md). The timing margin moved with the clock table, whose per-code delays came out up to
