@@ -1163,7 +1163,7 @@ rather than the final design.
    operating point; the pulse runs start their steps 0.25 ns in. Run side by side with the decks before, the changed
    runs at tt took about 400 CPU-s in all against about 500 (doc/model.md has each run). The
    margins moved by at most +0.022 mV and -0.00014 UI at tt and ff_cold, and no code or phase
-   changed. Still missed (attempt 3): best figure 384 CPU-s at tt in a bench run. A 100 ps step limit in
+   changed. Still missed (attempt 3): best figures 384 CPU-s at tt and 374 at ff_cold in bench runs. A 100 ps step limit in
    the pulse runs and a 20 ps limit in the threshold trials were measured and not taken, because
    they moved the margin by 0.22 mV and a threshold by 0.3 mV.
 15. **A threshold fell on its window's edge at ff 1.14 V 125 C.** The model bench at the crossed

@@ -71,8 +71,9 @@ against about 500 before. The model bench (`signoff sim` of a copy of signoff/la
 model) printed 505 CPU-s of block runs at tt on 7e41e5f (load 1 to 3) and 384 CPU-s on the present
 decks (load 2 to 4). Earlier revisions of this round printed 389 and 485 CPU-s (load about 7, and 6
 to 11 with two lane benches beside it). At ff_cold it printed
-526 CPU-s before and 539 after, the second under a load of 8 or more, so these bench figures say
-more about the machine than about the decks. At ss_hot the decks took 327 CPU-s (load 3 to 4),
+526 CPU-s before (load 4 to 5) and 374 CPU-s on the present decks (load 2 to 4), and 539 CPU-s on
+an earlier revision under a load of 8 or more, so these bench figures say as much about the
+machine as about the decks. At ss_hot the decks took 327 CPU-s (load 3 to 4),
 with rep_gain then sweeping whole codes. There it took 33.9 CPU-s, as long as separate operating
 points, because each code's point fell back to gmin stepping after the 50 iterations that ngspice
 allows a sweep point (with 200 allowed the points converged but took as long). Quarter codes mend
