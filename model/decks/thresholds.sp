@@ -15,7 +15,9 @@ vlo lo 0 0
 vs2 shp2 0 {vdd*floor(shp/4)}
 vs1 shp1 0 {vdd*floor((shp-4*floor(shp/4))/2)}
 vs0 shp0 0 {vdd*(shp-2*floor(shp/2))}
-vck cks 0 pulse(0 {vdd} 0.3n 30p 30p 595p 1.25n)
+* the clock rises 0.1 ns in: the circuit sits at its operating point until then, and each 10 ps
+* step of that wait costs as much as one of the decision
+vck cks 0 pulse(0 {vdd} 0.1n 30p 30p 595p 1.25n)
 rck cks ck 100
 vckr ckrs 0 0
 rckr ckrs ckr 100
@@ -103,27 +105,41 @@ foreach c 16 17 18 20 24 0 15
   if $c = 17
     let half = 0.006/abs(gain)
   end
-  let lo = centre - half
-  let hi = centre + half
-  let k = 0
-  while k < halvings
-    setplot const
-    let x = (lo + hi)/2
-    alter vx dc = x
-    tran 10p 0.9n
-    let de = v(qe)[length(v(qe)) - 1]
-    set dev = "$&de"
-    destroy all
-    setplot const
+* a threshold found on the window's edge is searched again in a window three times as wide,
+* with two more halvings: at ff 1.14 V 125 C code 0's lay 0.1 mV beyond the first window
+  let tries = 0
+  while tries < 2
+    let lo = centre - half
+    let hi = centre + half
+    let k = 0
+    while k < halvings
+      setplot const
+      let x = (lo + hi)/2
+      alter vx dc = x
+      tran 10p 0.7n
+      let de = v(qe)[length(v(qe)) - 1]
+      set dev = "$&de"
+      destroy all
+      setplot const
 * a decision of 1 puts the threshold below x
-    if $dev > vh/2
-      let hi = x
-    else
-      let lo = x
+      if $dev > vh/2
+        let hi = x
+      else
+        let lo = x
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    let x = (lo + hi)/2
+    let tries = tries + 1
+    if abs(x - centre) > 0.99*half
+      if tries = 1
+        let half = 3*half
+        let halvings = halvings + 2
+      end
+    else
+      let tries = 2
+    end
   end
-  let x = (lo + hi)/2
   alter vx dc = x
   op
   let te = v(vsp) - v(vsn)
