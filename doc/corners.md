@@ -155,39 +155,29 @@ hybrid_shaping), and the notes say where a crossing makes a row miss that the lo
 
 ## Model
 
-Model bench of commit 3123861 (the model code of c389404, with its partner's txdrv as far end and a
-clock table that follows the first window's edge):
+Model bench of commit e5ecc8f, the block-run decks of doc/model.md (clock windows from code 0's
+delay, four fixed gmin decades before source stepping, a threshold found on its window's edge
+searched again in a window three times as wide). tt_rc_wcs ran on 5056594, before the second
+threshold search existed; none of its thresholds lay on a window edge.
 
-| corner | voltage_margin_mv | timing_margin_ui | eye E / O (mV) | echo_residual_mv | trim / shp / dly | rows | CPU-s | command |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold | none | none | none | none | none | not measured: the levels deck's operating point failed | 64 | `signoff sim xc.toml model --corner ss_cold` |
-| ff_hot_low | none | none | none | none | none | not measured: 2 of 7 slicer thresholds outside the search window | 185 | `signoff sim xc.toml model --corner ff_hot_low` |
-| tt_rc_wcs | 127.1 | 0.331 | 277.4 / 277.1 | 57.5 | 12 / 0 / 60 | met | 499 | `signoff sim xc.toml model --corner tt_rc_wcs` |
-| tt_rc_bcs | 105.3 | 0.338 | 232.8 / 233.6 | 53.8 | 29 / 4 / 105 | met | 494 | `signoff sim xc.toml model --corner tt_rc_bcs` |
+| corner | voltage_margin_mv | timing_margin_ui | trim / shp / dly | echo_timeout phases | rows | block-run CPU-s | command |
+|---|---|---|---|---|---|---|---|
+| ss_cold | none | none | none | none | not measured: the levels deck's operating point failed | 33 | `signoff sim xc.toml model --corner ss_cold -j 1` |
+| ff_hot_low | 70.29 | 0.2853 | 31 / 7 / 32 | 64 of 64 | met | 392 | `signoff sim xc.toml model --corner ff_hot_low -j 1` |
+| tt_rc_wcs | 127.22 | 0.3317 | 12 / 0 / 60 | 0 | met | 478 | `signoff sim xc.toml model --corner tt_rc_wcs -j 1` |
+| tt_rc_bcs | 105.28 | 0.3377 | 29 / 4 / 105 | 0 | met | 475 | `signoff sim xc.toml model --corner tt_rc_bcs -j 1` |
 
 The rows wake_full_rate and wake_half_rate have no figure at any corner yet, so they are left out
-here. On 852cf4b the model gave the same two failures and within 0.1 mV of these margins. The model
-code of c389404 on the circuits of 38df519 gave the same two failures and 127.6 mV, 0.334 UI
-(tt_rc_wcs, 511 CPU-s) and 100.5 mV, 0.332 UI (tt_rc_bcs, 491 CPU-s).
+here. At ff_hot_low both replica trims end at their ends and echo calibration times out at every
+phase; the margins still meet their rows there, because the residual is about 70 mV against an
+eye of about 230 mV.
 
-Two failures stop the model at the crossings, and neither is a limit of the margins:
-
-- At ss_cold the decks of the block runs (all but the clock deck) set `gminsteps=0`, and the levels
-  deck's first operating point does not converge at -40 C. The same decks with gmin stepping left
-  on (a diagnostic copy of c389404 on the circuits of 38df519, not committed) give 99.0 mV and
-  0.299 UI at ss_cold, trim 7, shp 0, dly 63, with echo_timeout at 38 of 64 phases. That run took
-  803 CPU-s.
-- At ff_hot_low the thresholds deck centres each code's search on the step from code 16 to 17,
-  which is 1.4 to 1.6 mV there against about 2.1 mV a code on average, and codes 24 and 0 end on
-  the window's edge. With the window's allowance for the expected move raised from 0.1 to 0.3 of it
-  (the same diagnostic copy) they lie at 20.9 and -32.0 mV, and the model gives 70.4 mV and 0.289
-  UI, trim 31 and shp 7 at their ends, echo_timeout at all 64 phases and a residual of 72.6 mV.
-  That run took 525 CPU-s.
-
-The model code of 38df519 also stopped at these two crossings. At ss_cold its clock table counted
-ck_rx edges from the first window, and the clock receiver there starts 4.5 ns after the first pad
-edge, so the delay read two periods long and left the window at code 16. Commit c389404 follows the
-edge through the line instead. At ff_hot_low the thresholds window failed as above.
+At ss_cold the levels deck finds no operating point. Four or ten fixed gmin decades, source
+stepping and ngspice's transient operating point all fail there. Dynamic gmin stepping found own's
+first point in 1747 Newton iterations, about ten times what the fixed decades take at tt, so the
+fixed decades of 00416d6, taken for CPU, broke ss_cold again (doc/failures.md, Model 16). An earlier
+diagnostic copy with gmin stepping left on (c389404 on the circuits of 38df519, not committed)
+gave 99.0 mV and 0.299 UI at ss_cold, trim 7, shp 0, dly 63, with echo_timeout at 38 of 64 phases.
 
 ## Slicer
 
@@ -375,7 +365,10 @@ and branch leave the strength or shape trim at its end. With it the replica's sw
 wherever the bench runs, the driver's PU-PD at ff_hot_low, and tx_ref's crossing at ff_hot_low and
 tt_rc_bcs. At ss_cold the slicer's trim range falls to 39.5 mV and its smallest step to 2.29 mV,
 and the front-end's tail to 138.5 mV with 66.6 mV of output common mode (51.9 mV at tt_rc_bcs).
-The hybrid, replica and model benches do not reach a figure at ss_cold, and the model's threshold
-window is too narrow at ff_hot_low. Mended so far are the clock receiver at ss_cold, ser8's jitter
-at ff_hot_low, the model's clock table at ss_cold, the slicer's q timing (met at every crossing
-now) and the driver's fall edge at ff_hot_low.
+The hybrid and model benches do not reach a figure at ss_cold; the replica bench does since
+746f6a9 and misses its swing and skew rows there too. Mended so far are the clock receiver at
+ss_cold, ser8's jitter at ff_hot_low, the model's clock table at ss_cold and its threshold window at
+ff_hot_low, the slicer's q timing (met at every crossing now), the driver's fall edge at
+ff_hot_low, and the replica bench's operating point at ss_cold. The serialiser and deserialiser of
+5c9082b meet every timing figure at the four crossings. The slicer's sized steering switches
+(225d5ae) were not run at the crossings.

@@ -182,15 +182,14 @@ tolerances stay at ngspice's defaults. These settings were chosen on tt runs:
 - A cache of the model's block runs, shared with the model bench, was built and then taken out,
   because benches share no results (doc/failures.md, Lane 15). The model bench runs its nine
   block runs itself, about 8 CPU-min a corner.
-- The block decks that hold the front-end (own, far_next, levels, rep_gain) run their operating
-  points with ten fixed decades of gmin (`gminsteps=10`) rather than ngspice's dynamic gmin
-  stepping, which took about 2100 Newton iterations for the own run's first point at tt against
-  about 300. thresholds keeps the dynamic stepping, which cost no more there. far_next and
-  levels solve their static points to a relative tolerance of 1e-5, because at the default the
-  two schemes gave the far end's whole step at ff_cold 0.28 mV apart. Against the decks before,
-  the model's margins moved by at most 0.004 mV and 1e-5 UI at tt and ff_cold, and the block runs
-  at tt took about 430 CPU-s against 842, summed over runs of bench model (model, entry 11 in
-  doc/failures.md).
+- The block runs are the model's decks (doc/model.md has their settings and CPU). Since e5ecc8f
+  they take about 384 CPU-s at tt and 374 at ff_cold, against 505 and 526 on the decks of
+  00416d6: clock windows sized from code 0's delay, rep_gain in one DC sweep, shorter threshold
+  trials and pulse runs, and four fixed gmin decades before source stepping.
+- The serialiser and the deserialiser hold 493 MOS since 5c9082b, against 886 (doc/serdes.md).
+  Over the first 40 ns of the tt lane deck, side by side at one load, the transient took 19 %
+  less CPU and the whole run 13 % less, because the reset devices at held nodes make the
+  operating point slower.
 - The calibration runs in Verilator. One build a corner, a single C++ file at -O1 of about 45
   CPU-s, serves both simulations of 8 turns and the lane's own turn. A turn takes about 5 CPU-s
   against 13 in Icarus, and most of it goes into the testbench's Python model. The split -Os
