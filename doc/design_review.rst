@@ -232,11 +232,12 @@ Review of the first transistor lane
    * - RV-7
      - The slicer's trim step exceeded 4 mV in 8 of 24 mismatch samples.
      - misses slicer_trim_step in mismatch
-     - The two MSBs drive three thermometer elements of 8 units, each unit four bias fingers.
-       Thresholds are measured across the carries in every sample.
-     - Bench ``slicer``, rows ``slicer_trim_step_mismatch`` (3.16 to 4.15 mV, missed in one
-       sample) and ``slicer_trim_step_min_mismatch`` (2.48 to 3.31 mV, missed in three),
-       raw offset sigma 17.1 and 20.7 mV (doc/slicer.md).
+     - The two MSBs drive three thermometer elements of 8 units, each unit four bias fingers,
+       and their steering switches are sized 0.9, 1 and 1.15 um so that each carry sits within
+       5 % of the binary step. Thresholds are measured across the carries in every sample.
+     - Bench ``slicer``, rows ``slicer_trim_step_mismatch`` (3.02 to 3.90 mV over 24 samples,
+       met) and ``slicer_trim_step_min_mismatch`` (2.72 to 3.22 mV, met), raw offset sigma
+       17.2 mV (doc/slicer.md).
    * - RV-8
      - fe's weights were set for E = 0.52, so the gate common mode moved 84 mV between near
        states and the tail current moved 27 % with own data at ss_hot.
@@ -344,7 +345,9 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
      - blocks echo at the crossed corners
      - R2 in rppd: rppd times MIM moves x0.81 to x1.23 at all seven corners of doc/corners.md,
        the spread the plan sized the range for.
-     - Open until bench ``hybrid`` runs at the four crossings of doc/corners.md.
+     - Bench ``hybrid`` at the four crossings of doc/corners.md: 18.1 to 22.1 dB at ff_hot_low
+       and the passive crossings with a trim at its end, and no figure at ss_cold. Open
+       (pending ``corner-hybrid``).
    * - HR-4
      - One shp code sets both banks, and d sees the branch only (doc/failures.md, transmit
        side, entry 19). The node capacitance that rep needs follows the main's disabled legs
@@ -418,7 +421,8 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
      - threatens txref_crossing, degrades fe's common mode
      - None needed while the row holds. e feeds both gates, so an error acts mostly on the tail
        and output common mode.
-     - Open until bench ``txdrv`` runs at the four crossings (about 30 CPU-s each).
+     - Bench ``txdrv`` at the four crossings of doc/corners.md: txref_crossing 15.5 ps at
+       ff_hot_low and 19.3 ps at tt_rc_bcs against 15. Open (pending ``corner-txdrv``).
    * - HR-11
      - R_x's halves sit across the supply with no switch: 0.83 mW at tt and about 1.0 mW at
        ff_cold, also with rep_en = 0 and in idle. fe's arms keep about 0.2 mW with fe_en = 0
