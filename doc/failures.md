@@ -93,7 +93,12 @@ command's). Sections: the lane bench, then each block.
    10, and ff_cold 2841 CPU-s at a load of 3 to 9, with the tt and ff_cold figures within 0.05 dB
    and 0.2 mV of those before. The parts the lane bench owns took 2006 CPU-s at tt against 2145,
    and the lane transient 67 time points a UI against 72. The budget is still missed after
-   attempt 4 (best figure 2421 CPU-s at ss_hot).
+   attempt 4 (best figure 2421 CPU-s at ss_hot). With the serialiser and deserialiser of 5c9082b
+   (493 MOS against 886) and the model decks of e5ecc8f as well, the sign-off run of `.ci/run` on
+   a fresh clone of 0912f06, alone on the machine, gave the lane 1874 / 1818 / 2021 CPU-s at tt /
+   ss_hot / ff_cold (transient 1127 / 1050 / 1180, replica-off 229 / 220 / 279) and the whole run
+   200.4 CPU-min and 31.0 min of wall time against 200 and 30. The ff_cold lane, 1771 s of wall
+   time, is the run's critical path.
 11. **The far end was an ideal source.** It was 0 / vdd through 50 ohm with 150 fF, and the far
    receiver subtracted its own transmit with a copy of the same source into a quiet copy of the
    line. A real partner's R_out and edges change the echo and the eye (DR-9). Fix: the far end
