@@ -35,6 +35,9 @@ C_PAD = 150e-15              # pad + ESD at the far clock and the neighbours' en
 FAR_DTX_R = 200              # the partner's serialiser output stage behind its d_tx (as in the model)
 TSTEP = "10p"
 TMAX = "10p"
+# The replica-off run reads an echo of about 880 mV pp, where a 20 ps step limit moved the tt
+# figure by 0.04 dB (toward less rejection) and its sampling instants by up to 8.5 ps.
+TMAX_OFF = "20p"
 CALIBRATION_PHASES = 16
 CALIBRATION_SEED = 1
 SCAN_STEPS = 25
@@ -216,7 +219,7 @@ def deck(plan, codes, txd_points, c_pad_metal, save, wave, replica=True):
     s += ["cl200r ck200_rx 0 10f", "cl200t ck200_tx 0 10f", "clckw ckw 0 10f"]
 
     s.append(".options klu")
-    s.append(f".tran {TSTEP} {stop:.6e} 0 {TMAX}")
+    s.append(f".tran {TSTEP} {stop:.6e} 0 {TMAX if replica else TMAX_OFF}")
     s += [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
           f"wrdata {wave} " + " ".join(save), ".endc"]
     return "\n".join(s) + "\n"
@@ -334,6 +337,7 @@ class LogicCalibration:
         self.cpu = 0.0
         self.params_path = self.folder / "lane_params.json"
         self.build_dir = None
+        self.building = None
 
     def __call__(self, params, phase):
         if self.found is None:
@@ -347,13 +351,22 @@ class LogicCalibration:
                 return dict(self.found[j])
         return self.run(params, [phase])[0]
 
-    def build(self):
+    def start_build(self):
+        """Starts the RTL's build, so that it can run beside the block runs; build() waits for it."""
+        self.folder.mkdir(parents=True, exist_ok=True)
         folder = self.folder / f"{self.simulator}_build"
         command = [sys.executable, str(ROOT / "rtl/tb/calibrate.py"), "--simulator", self.simulator,
                    "--build-only", str(folder)]
-        with open(self.folder / "build.out", "w") as log:
-            proc = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-            wait_cpu(proc)
+        log = open(self.folder / "build.out", "w")
+        self.building = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log, folder)
+
+    def build(self):
+        if self.building is None:
+            self.start_build()
+        proc, log, folder = self.building
+        self.building = None
+        wait_cpu(proc)
+        log.close()
         self.cpu += proc.kusk_cpu
         if proc.returncode != 0:
             raise SimError(f"the logic's {self.simulator} build failed (exit {proc.returncode});"
@@ -589,6 +602,7 @@ def main(argv=None):
     # BLOCK RUNS, MODEL AND THE LOGIC'S CALIBRATION
     from model.bench import run_model
     calibration = LogicCalibration(sim.folder / "logic")
+    calibration.start_build()
     model_sim = Sim(sim.header, sim.netlist, sim.folder / "model")
     params, model_figures = run_model(model_sim, corner, calibrate=calibration)
     worst_phase = float(model_figures["echo_worst_phase_ui"])

@@ -277,7 +277,7 @@ failed is listed in `signoff/pending`. The eye plot `doc/img/eye_tt.png` is that
 Two commands set up and run everything on a fresh machine:
 
     make lane     # the transistor lane at tt into build/: prints its figures, writes build/plots/tt/eye.png
-    make test     # the project's tests, then 'signoff run' on every configuration in signoff/
+    make test     # the project's tests, and beside them 'signoff run' on every configuration in signoff/
 
 `make plots` regenerates the committed plots (`doc/img/channel.png` from the channel generator,
 `doc/img/eye_tt.png` from the tt lane run). One bench at one corner is run by hand with

@@ -179,6 +179,14 @@ tolerances stay at ngspice's defaults. These settings were chosen on tt runs:
   start-up (9926e5a) tt left 145 and 139 bits, ss_hot 145 and 140 and ff_cold 145 and 138.
 - The replica-off run stops at the end of the echo window and takes the far driver without its
   replica, which is off in park. The scan needs no run of its own.
+- The replica-off run takes steps of at most 20 ps. We reran the tt replica-off deck of the
+  sign-off run of 0912f06 by hand at 20 and 40 ps. Against the 10 ps run, the replica-off echo
+  came to 874.9 and 872.1 mV pp against 878.6, the echo figure to 32.942 and 32.914 dB against
+  32.979, and the sampling instants moved by up to 8.5 and 34.5 ps. The 20 ps run took 138 CPU-s
+  (the 40 ps run 129, beside it at a load of about 3), where the sign-off run's took 229 at a load
+  of 8 to 11. The calibrated lane keeps its 10 ps limit.
+- The logic's Verilator build starts with the block runs, so that it is ready when the
+  calibration needs it.
 - A cache of the model's block runs, shared with the model bench, was built and then taken out,
   because benches share no results (doc/failures.md, Lane 15). The model bench runs its nine
   block runs itself, about 8 CPU-min a corner.
