@@ -252,25 +252,13 @@ def test_read_plan_and_probes(tmp_path):
     reads = tmp_path / "reads.txt"
     reads.write_text("\nread 3 0 0 -1.5E-10 1 0.98\nread 3 2 3 1.5E-10 0 0.41\n")
     assert m.read_probes(reads) == [(3, 0, 0, 1, 0.98), (3, 2, 3, 0, 0.41)]
-    reads.write_text("read 3 0 0 -1.5E-10 2 0.98\n")
-    with pytest.raises(ValueError):
-        m.read_probes(reads)
-    reads.write_text("read 3 0 0\n")
-    with pytest.raises(ValueError):
-        m.read_probes(reads)
-    reads.write_text("read 3 0 0 -1.5E-10 1\n")
-    with pytest.raises(ValueError):
-        m.read_probes(reads)
-    reads.write_text("read 3 0 0 -1.5E-10 1 x\n")
-    with pytest.raises(ValueError):
-        m.read_probes(reads)
-    # a level on the other side of mid-supply from the bit read
-    reads.write_text("read 3 0 0 -1.5E-10 1 0.3\n")
-    with pytest.raises(ValueError):
-        m.read_probes(reads)
-    reads.write_text("\n")
-    with pytest.raises(ValueError):
-        m.read_probes(reads)
+    # a bit of 2, missing fields, a garbled level, a level on the other side of mid-supply from
+    # the bit read, and no read at all
+    for bad in ("read 3 0 0 -1.5E-10 2 0.98", "read 3 0 0", "read 3 0 0 -1.5E-10 1",
+                "read 3 0 0 -1.5E-10 1 x", "read 3 0 0 -1.5E-10 1 0.3", ""):
+        reads.write_text(bad + "\n")
+        with pytest.raises(ValueError):
+            m.read_probes(reads)
 
 
 # ---------------------------------------------------------------- ser8
