@@ -19,10 +19,7 @@ lane: setup
 logic: setup
 	$(PYTHON) rtl/tb/run.py
 
-# the tests beside the sign-off run, which takes about twenty times as long; -Oline keeps each
-# output line whole
-test: setup
-	$(MAKE) --no-print-directory -j2 -Oline pytest signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -99,6 +99,13 @@ command's). Sections: the lane bench, then each block.
    ss_hot / ff_cold (transient 1127 / 1050 / 1180, replica-off 229 / 220 / 279) and the whole run
    200.4 CPU-min and 31.0 min of wall time against 200 and 30. The ff_cold lane, 1771 s of wall
    time, is the run's critical path.
+   Attempt 5: the replica-off run takes steps of at most 20 ps (doc/lane.md, CPU), the logic's
+   Verilator build starts beside the block runs, and `make test` ran the tests beside the
+   sign-off run. On 949e708 the replica-off runs took 187 / 168 / 236 CPU-s against 229 / 220 /
+   279, but the machine's load rose, every other part took 5 to 10 % more CPU (lane transient
+   1176 / 1101 / 1252, block runs 425 / 417 / 464), and the whole run took 217.1 CPU-min and
+   31.1 min. The tests run before the sign-off again. The budget is still missed after attempt 5
+   (best figure 200.4 CPU-min and 31.0 min on 0912f06).
 11. **The far end was an ideal source.** It was 0 / vdd through 50 ohm with 150 fF, and the far
    receiver subtracted its own transmit with a copy of the same source into a quiet copy of the
    line. A real partner's R_out and edges change the echo and the eye (DR-9). Fix: the far end

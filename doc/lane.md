@@ -214,11 +214,26 @@ run 53, block runs 510, calibration 267) and 32 min of wall time, against 3078 C
 in the sign-off run of eb32803, while three other lane transients ran on the machine (load 4 to
 14 on 8 cores). ff_cold took 2529 CPU-s and 31 min at load 1 to 2, against 3199 CPU-s and 40 min
 on cbed232. The model bench after each took 10 to 11 CPU-s. On commit 9926e5a the tt bench took
-2482 CPU-s, ss_hot 2421 and ff_cold 2841 (Results), and the model bench runs its own block runs
-of about 8 CPU-min a corner, so the two benches together still miss the budget of 25 CPU-min a
-corner by about 24 CPU-min (doc/failures.md, lane bench, entry 10).
+2482 CPU-s, ss_hot 2421 and ff_cold 2841 (Results).
+
+In the sign-off run of `.ci/run` on a fresh clone of 0912f06 (with the serialiser and
+deserialiser of 493 MOS and the model's present decks), alone on the machine at a load of about
+8 to 11, the bench took 1874, 1818 and 2021 CPU-s at tt, ss_hot and ff_cold (lane transient 1127,
+1050 and 1180, replica-off run 229, 220 and 279, block runs 381, 381 and 418, calibration 106,
+136 and 105), and 1684, 1621 and 1771 s of wall time. The whole CI took 200.4 CPU-min and 31.0 min.
+On 949e708 (the replica-off run at 20 ps, the build beside the block runs, and the tests beside
+the sign-off run, since taken back) the replica-off runs took 187, 168 and 236 CPU-s, but every
+other part took 5 to 10 % more at the higher load, and the whole CI 217.1 CPU-min and 31.1 min.
+The ff_cold lane is the CI's critical path, and the budget of 200 CPU-min is still missed
+(doc/failures.md, lane bench, entry 10).
 
 ## Results
+
+The sign-off run of `.ci/run` on 949e708 (schematic, doc/results.md) gave 0 + 0 errors at every
+corner over 139, 140 and 138 bits (the direction that compared fewer; tt, ss_hot, ff_cold), echo
+rejection 32.94, 32.08 and 28.94 dB, an eye of 356.7, 277.6 and 394.2 mV and a model error of
+0.11, 7.53 and 5.44 %. The run of 0912f06 before it, with the replica-off run at 10 ps, gave the
+same errors, bits and eyes and 32.98, 32.09 and 28.99 dB.
 
 On commit 9926e5a (the calibration in Verilator, the shorter start-up and timing run), `signoff
 sim` of development copies of `signoff/lane.toml` gave these schematic figures at tt and ss_hot,

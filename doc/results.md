@@ -10,8 +10,8 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | prbs_tt_bits | at least 127 bits | 139 | - | - | met | schematic simulation | lane |
 | prbs_errors | at most 0 bits | 0 | 0 | 0 | met | schematic simulation | lane |
 | prbs_bits | at least 127 bits | 139 | 140 | 138 | met | schematic simulation | lane |
-| echo_rejection | at least 24 dB | 32.98 | 32.09 | 28.99 | met | schematic simulation | lane |
-| echo_rejection_30db | at least 30 dB | 32.98 | 32.09 | 28.99 | missed (stretch) | schematic simulation | lane |
+| echo_rejection | at least 24 dB | 32.94 | 32.08 | 28.94 | met | schematic simulation | lane |
+| echo_rejection_30db | at least 30 dB | 32.94 | 32.08 | 28.94 | missed (stretch) | schematic simulation | lane |
 | echo_rejection_mismatch | at least 24 dB | 28.27 to 30.84 (16 samples) | - | - | met | schematic simulation | hybrid |
 | eye_height | at least 70 mV | 356.7 | 277.6 | 394.2 | met | schematic simulation | lane |
 | energy_per_bit | at most 12 pJ/bit | 5.719 | 4.976 | 6.588 | met (stretch) | schematic simulation | lane |
