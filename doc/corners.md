@@ -181,7 +181,22 @@ gave 99.0 mV and 0.299 UI at ss_cold, trim 7, shp 0, dly 63, with echo_timeout a
 
 ## Slicer
 
-Slicer bench of commit 3123861 (slicer of that commit), mismatch left out (`--samples 0`):
+Slicer bench and slicer_timing bench of commit 732974e (the DAC's steering switches of 225d5ae and
+the des28 of 5c9082b on q), mismatch left out, each run with its own `--out` folder:
+
+| corner | offset_raw_mv | offset_trimmed_mv | trim_range_mv | trim_step_mv | trim_step_min_mv | partner_shift_mv | kickback_mv | power_mw | q_valid_margin_ps | rows missed | command |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 5.26 | 5.45 | 39.51 | 2.87 | 2.542 | 0.38 | 0.94 | 0.299 | 48.3 | slicer_trim_range, slicer_trim_step_min | `signoff sim xc.toml slicer --corner ss_cold --samples 0 -j 1` |
+| ff_hot_low | 6.57 | 5.38 | 41.46 | 2.96 | 2.838 | 0.24 | 0.57 | 0.339 | 59.1 | none | `signoff sim xc.toml slicer --corner ff_hot_low --samples 0 -j 1` |
+| tt_rc_wcs | 7.04 | 6.59 | 53.01 | 3.84 | 3.556 | 0.15 | 0.28 | 0.345 | 57.2 | none | `signoff sim xc.toml slicer --corner tt_rc_wcs --samples 0 -j 1` |
+| tt_rc_bcs | 7.48 | 7.38 | 39.96 | 2.83 | 2.726 | 0.19 | 0.14 | 0.353 | 62.2 | slicer_trim_range | `signoff sim xc.toml slicer --corner tt_rc_bcs --samples 0 -j 1` |
+
+The kickback, power and q_valid columns come from `signoff sim xc.toml slicer_timing --corner C -j 1`.
+Each run took 51 to 57 CPU-s (slicer at ss_cold and ff_hot_low not timed). Against the slicer of
+3123861 (1 um switches), the smallest step rose at ss_cold from 2.29 to 2.54 mV and stays under
+2.67, and tt_rc_bcs's range fell from 40.15 to 39.96 mV, under the 40 mV row.
+
+Before the switches were sized (slicer of 3123861, kickback and timing then in the slicer bench):
 
 | corner | offset_raw_mv | offset_trimmed_mv | trim_range_mv | trim_step_mv | trim_step_min_mv | partner_shift_mv | kickback_mv | power_mw | q_valid_margin_ps | rows missed | CPU-s | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -201,9 +216,9 @@ The slicer of 38df519 (c230c9c) gave nearly the same trim figures (ss_cold 39.42
 ff_hot_low 41.03 mV and 2.669 mV, so ff_hot_low missed trim_step_min by 0.001 mV), and missed
 slicer_q_valid at every crossing (-110 to -178 ps). Commit 3123861 meets q_valid at all four.
 
-At tt_rc_bcs signoff did not judge kickback_mv = 0.140 mV, since it is so far under the 5 mV bound
-that it reads as a missing unit prefix. The bench needs `as_printed = ["kickback_mv"]`, or the same
-can happen at a locked corner.
+At tt_rc_bcs signoff did not judge kickback_mv = 0.140 mV of the slicer of 3123861, since it is so
+far under the 5 mV bound that it reads as a missing unit prefix. The slicer_timing bench now has
+`as_printed = ["kickback_mv"]`, and its 0.139 mV there is judged.
 
 ## Front-end
 
@@ -363,12 +378,12 @@ At the crossings the hybrid fails. Echo rejection is 18.1 to 22.1 dB against 24 
 and the passive crossings, and 16.9 dB at ss_cold once the bench converges, because the rhigh load
 and branch leave the strength or shape trim at its end. With it the replica's swing and skew miss
 wherever the bench runs, the driver's PU-PD at ff_hot_low, and tx_ref's crossing at ff_hot_low and
-tt_rc_bcs. At ss_cold the slicer's trim range falls to 39.5 mV and its smallest step to 2.29 mV,
+tt_rc_bcs. At ss_cold the slicer's trim range falls to 39.5 mV and its smallest step to 2.54 mV,
 and the front-end's tail to 138.5 mV with 66.6 mV of output common mode (51.9 mV at tt_rc_bcs).
 The hybrid and model benches do not reach a figure at ss_cold; the replica bench does since
 746f6a9 and misses its swing and skew rows there too. Mended so far are the clock receiver at
 ss_cold, ser8's jitter at ff_hot_low, the model's clock table at ss_cold and its threshold window at
 ff_hot_low, the slicer's q timing (met at every crossing now), the driver's fall edge at
 ff_hot_low, and the replica bench's operating point at ss_cold. The serialiser and deserialiser of
-5c9082b meet every timing figure at the four crossings. The slicer's sized steering switches
-(225d5ae) were not run at the crossings.
+5c9082b meet every timing figure at the four crossings. With the slicer's sized steering switches
+(225d5ae), tt_rc_bcs's trim range falls to 39.96 mV, under the 40 mV row.
