@@ -103,9 +103,9 @@ Every block has vdd and vss. Digital inputs are CMOS levels.
 |---|---|---|
 | pad | inout | the pad node |
 
-The two diodes load the pad with 52 fF at tt, 55 fF at ss_hot and 49 fF at ff_cold (at mid-supply
-and 100 MHz, from the model bench's drvz run at each corner). The benches add pad metal to make
-150 fF in all.
+The two diodes load the pad with 52 fF at tt, 55 fF at ss_hot and 49 fF at ff_cold (schematic, at
+mid-supply and 100 MHz, from the model bench's drvz run at each corner in the sign-off run of
+949e708). The benches add pad metal to make 150 fF in all.
 
 ### fe
 
