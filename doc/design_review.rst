@@ -207,8 +207,9 @@ Review of the first transistor lane
      - threatens slicer_offset_trimmed
      - A plain StrongARM whose reset starts on ckd, after the partner's instant. The bench
        searches one slicer at a time with the partner's decision forced.
-     - Bench ``slicer``, rows ``slicer_partner_shift`` (0.19, 0.62 and 0.48 mV) and
-       ``slicer_partner_shift_mismatch`` (0.16 to 0.51 mV in 24 samples), met (doc/slicer.md).
+     - Bench ``slicer``, rows ``slicer_partner_shift`` (0.14, 0.50 and 0.75 mV at tt, ss_hot
+       and ff_cold) and ``slicer_partner_shift_mismatch`` (0.12 to 0.47 mV in 24 samples), met
+       in the sign-off run of 949e708 (doc/results.md).
    * - RV-5
      - The ground return had no low-frequency limit, so the line's group delay at 100 MHz was
        237 ps against 125 ps and the replica was fitted to a wrong echo.
@@ -327,8 +328,9 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
        1, 2, 4 and 8 legs), so its enabled and disabled legs follow the main's, and R_x is rppd
        like the legs' poly. The trim then covers only the echo share and mismatch. The same
        property of rhigh broke ckrx at ss -40 C (doc/failures.md, clock receiver, entry 11).
-     - Open until benches ``replica`` and ``hybrid`` run at ff 1.14 V 125 C (a row with
-       ``at`` on ff_cold, as ``ser8_jitter_hot_low``) and at tt 125 C.
+     - Benches ``replica`` and ``hybrid`` at ff 1.14 V 125 C (doc/corners.md): trim 31 and
+       shp 7 at their ends, swing error 9.9 % and 18.1 dB. Open (pending ``corner-replica``
+       and ``corner-hybrid``). tt at 125 C has not been run.
    * - HR-2
      - Codes held from 25 C and woken at 125 C: R_x falls 20 % while the legs and the main's
        R_out rise about 8 %. The replica's share then moves about 8 % against the pad's, some
@@ -361,7 +363,8 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
      - blocks echo at tt with wcs or bcs passives
      - HR-1's fix holds the replica's scale, so the node capacitance can be fixed and shp can
        switch the branch alone.
-     - Open until bench ``hybrid`` runs at tt with wcs and bcs passives.
+     - Bench ``hybrid`` at tt with wcs and bcs passives (doc/corners.md): 22.1 dB at both,
+       shp at 0 and 7. Open (pending ``corner-hybrid``).
    * - HR-5
      - The far driver's drv_z follows its own die, and with it its disabled legs: 0 at ss_hot
        and 60 at ff_cold, about 0.35 pF of output capacitance apart (per-leg figures of
