@@ -40,17 +40,8 @@ def build(build_dir, simulator="verilator", log_file=None):
     build_dir = Path(build_dir).resolve()
     if simulator == "icarus":
         run.build(build_dir)
-        return build_dir
-    import cocotb_tools.runner as runners
-    runners.MAX_PARALLEL_BUILD_JOBS = run.BUILD_JOBS
-
-    # One C++ file at -O1 builds in about 40 CPU-s against 57 for the split -Os default and runs
-    # a turn no slower, since most of a turn is the testbench's Python model. -O0 builds in
-    # 32 CPU-s but runs a turn three times slower.
-    runners.get_runner("verilator").build(
-        sources=run.sources(), hdl_toplevel="tb_top", build_dir=build_dir,
-        build_args=["--timing", "--sched-zero-delay", "--output-split", "0", "-CFLAGS", "-O1"],
-        timescale=("1ps", "1ps"), always=True, log_file=log_file)
+    else:
+        run.build_verilator(build_dir, log_file)
     return build_dir
 
 

@@ -42,10 +42,12 @@ def build_verilator(build_dir, log_file=None):
     runners.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     runner = runners.get_runner("verilator")
 
-    # tb_top's clock copies are delayed by variables that are often 0, so a real #0 must be kept
+    # tb_top's clock copies are delayed by variables that are often 0, so a real #0 must be kept.
+    # One C++ file at -O1 builds in about 40 CPU-s against 57 for the split -Os default and runs
+    # no slower, since most of a case is the testbench's Python model.
     runner.build(sources=sources(), hdl_toplevel="tb_top", build_dir=build_dir,
-                 build_args=["--timing", "--sched-zero-delay"], timescale=("1ps", "1ps"),
-                 always=True, log_file=log_file)
+                 build_args=["--timing", "--sched-zero-delay", "--output-split", "0", "-CFLAGS", "-O1"],
+                 timescale=("1ps", "1ps"), always=True, log_file=log_file)
     return runner
 
 
