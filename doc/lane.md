@@ -200,9 +200,9 @@ tolerances stay at ngspice's defaults. These settings were chosen on tt runs:
   operating point slower.
 - The calibration runs in Verilator. One build a corner, a single C++ file at -O1 of about 45
   CPU-s, serves both simulations of 8 turns and the lane's own turn. A turn takes about 5 CPU-s
-  against 13 in Icarus, and most of it goes into the testbench's Python model. The split -Os
-  build that the logic bench uses took 57 CPU-s and 5.8 CPU-s a turn, and a -O0 build 32 CPU-s
-  and 18 CPU-s a turn. On the LaneParams files of the sign-off run of e5717b5 at tt, ss_hot and
+  against 13 in Icarus, and most of it goes into the testbench's Python model. Verilator's
+  default split -Os build took 57 CPU-s and 5.8 CPU-s a turn, and a -O0 build 32 CPU-s and
+  18 CPU-s a turn. The logic bench makes the same -O1 build (rtl/tb/run.py). On the LaneParams files of the sign-off run of e5717b5 at tt, ss_hot and
   ff_cold (the RTL and the decision model have not changed since), every turn in Verilator ended
   with the same codes, flags, delay, strength, shape, residual and step counts as that run's
   Icarus turns: 16 phases at each corner and the lane's own turn at tt and ff_cold. A test
