@@ -107,7 +107,8 @@ command's). Sections: the lane bench, then each block.
    31.1 min. The tests run before the sign-off again. On 04f0bc7, which also builds the logic at
    -O1 in one C++ file, the whole run took 210.9 CPU-min and 31.7 min, the lane 1863 / 1808 /
    2017 CPU-s. The budget is still missed after attempt 5 (best figure 200.4 CPU-min and 31.0 min
-   on 0912f06); the three runs spread by 5 % with nothing changed in the lane's decks.
+   on 0912f06); the main lane deck was the same in all three runs and took 1127, 1176 and 1163 CPU-s
+   at tt.
 11. **The far end was an ideal source.** It was 0 / vdd through 50 ohm with 150 fF, and the far
    receiver subtracted its own transmit with a copy of the same source into a quiet copy of the
    line. A real partner's R_out and edges change the echo and the eye (DR-9). Fix: the far end
