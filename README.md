@@ -208,6 +208,10 @@ writes to TRIM, SHP, OS_E and OS_O are ignored, and the turn writes its results 
 | 0xD | SHAPE | read | 15:0 | 0x0000 |
 | 0xE | RESIDUAL | read | 15:0 | 0x0000 |
 
+The logic does not train DLY. The host sets it to the middle of the codes that give zero ERRORS, and
+changes it only with ck_en low (idle) or with a word left for the disturbance, as the clock receiver
+note says. The reset code is not centred at every corner.
+
 | register | bits | field | meaning |
 |---|---|---|---|
 | CONTROL | 0 | start | begin a calibration turn (pulse) |
@@ -215,7 +219,7 @@ writes to TRIM, SHP, OS_E and OS_O are ignored, and the turn writes its results 
 | CONTROL | 2 | end_turn | leave the turn (pulse) |
 | CONTROL | 3 | clear | clear ERRORS, prbs_lost, rx_drop and buffer_flag (pulse) |
 | MODE | 0 | half | 0.8 Gb/s, each bit sent twice |
-| MODE | 1 | idle | driver parked low and receiver off, codes held |
+| MODE | 1 | idle | driver parked low and receiver off, codes held. After a large change of die temperature the held echo codes miss the echo rejection row, so a new calibration turn is needed |
 | MODE | 3:2 | park | driver mode outside a turn (00 data, 01 park low, 10 park mid, 11 off) |
 | MODE | 4 | host | host words in place of PRBS7 |
 | DRV_Z, TRIM, SHP, OS_E, OS_O, DLY | all | code | the code of that name, driven to the lane (os_e and os_o follow the sweep while a threshold is measured) |
