@@ -1,6 +1,6 @@
 * hybrid: echo rejection at the slicer input, trim and shape searched in the run, worst over the phase
 .include channel/channel.sp
-.param ui=625p t1=1n farz=-1
+.param ui=625p t1=1n farz=-1 nearz=-1 farm=0
 .param cz=7 cf=7 ct=16 cs=3 cren=1 ckick=0
 * abstol and vntol at 1 nA and 10 uV take a fifth fewer Newton iterations than the defaults, with
 * the residual at every phase within 0.1 mV
@@ -81,14 +81,25 @@ cf1 fb1 0 150f
 rf3 fb3 0 50
 cf3 fb3 0 150f
 
-* FAR END: a driver parked mid at the near driver's code (farz >= 0 sets its own), with its pad
+* FAR END: a driver parked mid at the near driver's code (farz >= 0 sets its own), with its pad,
+* or with farm = 1 the specification's far end, vdd/2 through 50 ohm with 150 fF
 vfi fpad fpadd 0
 vfm1 fm1 0 {vdd}
 vfz fzs 0 {farz}
 rfz fzs 0 1meg
+vnz nzs 0 {nearz}
+rnz nzs 0 1meg
+vfmd fmds 0 {farm}
+rfmd fmds 0 1meg
+.if (farm == 1)
+vfmid fmid 0 {vdd/2}
+rfar fpadd fmid 50
+cfar fpad 0 150f
+.else
 xfar 0 fm1 vss fz3 fz2 fz1 fz0 fpadd fpg fng ftr vdd vss txdrv
 xfesd fpad vdd vss pad_esd
 cfpm fpad 0 98f
+.endif
 
 .control
 set num_threads=1
@@ -145,6 +156,10 @@ if zc < 0
 end
 if zc > 15
   let zc = 15
+end
+let nearz = @vnz[dc]
+if nearz >= 0
+  let zc = nearz
 end
 let fc = zc
 if farz >= 0
@@ -429,6 +444,8 @@ echo "shape_probes = $&probes"
 echo "drv_z_code = $&zc"
 echo "far_drv_z_code = $&fc"
 echo "rout_far_ohm = $&rfar"
+let farm = @vfmd[dc]
+echo "far_model = $&farm"
 quit
 .endc
 .end
