@@ -58,6 +58,13 @@ xso vsp vsn ckb co4 co3 co2 co1 co0 ibias qo qob vdds 0 slicer
 .param timing_run=0
 .csparam timed={timing_run}
 
+* CARRY RUN
+* carries=1 (the row slicer_trim_step_carries) searches every os2 carry beside 7/8, 15/16 and
+* 23/24, both slicers, at near static 1 and then at near static 0, and ends there without the
+* trimmed codes. It costs about twice a plain run, so the mismatch samples leave it out.
+.param carries=0
+.csparam carried={carries}
+
 * DESERIALISER
 * The searches load q with des28's input and wire as capacitors. The timing run (part 2) puts
 * des28 itself on q_e, q_o and ck as in the lane, so q is timed against its own capture edges.
@@ -132,12 +139,27 @@ echo "fe_gain near0 $&v1 near1 $&v2"
 
 * SEARCHES
 * One threshold (pad - rep, volts) each: slicer sl (0 = E, 1 = O), near state st, code cd, with
-* the partner deciding pp (+1 = one) at its own instant just before each test. Searches 0-15 are
-* the codes below at near static 1 (E then O), 16-17 code 16 at near static 0, 18-25 the
-* trimmed codes at near static 1 and 0 with the partner deciding 1 and 0.
-compose dcode values 0 7 8 15 16 23 24 31
+* the partner deciding pp (+1 = one) at its own instant just before each test. In a plain run,
+* searches 0-15 are the codes dcode at near static 1 (E then O), 16-17 code 16 at near static 0
+* (dcode0), 18-25 the trimmed codes at near static 1 and 0 with the partner deciding 1 and 0.
+* A carry run has the longer dcode and dcode0 and no trimmed codes.
+* Codes 0 and 31 at near static 0 of a carry run are not read. They take the ends of each
+* slicer's run of tests, where a threshold moved by up to 0.4 mV x. ngspice can't index a vector
+* of one element, so the plain run's dcode0 holds code 16 twice.
+let cmode = carried
+if cmode > 0.5
+  compose dcode values 0 3 4 7 8 11 12 15 16 19 20 23 24 27 28 31
+  compose dcode0 values 0 3 4 7 8 11 12 15 16 19 20 23 24 27 28 31
+  let nd0 = length(dcode0)
+  let nchain = 0
+else
+  compose dcode values 0 7 8 15 16 23 24 31
+  compose dcode0 values 16 16
+  let nd0 = 1
+  let nchain = 8
+end
 let nd = length(dcode)
-let ns = 2*nd + 10
+let ns = 2*nd + 2*nd0 + nchain
 let sl = vector(ns)*0
 let st = vector(ns)*0 + 1
 let cd = vector(ns)*0 + 16
@@ -158,27 +180,80 @@ while j < nd
   let j = j + 1
 end
 let j0 = 2*nd
-let sl[j0 + 1] = 1
-let st[j0] = 0
-let st[j0 + 1] = 0
-let j = j0 + 2
+let jc = j0 + 2*nd0
+let j = 0
+while j < nd0
+  let sl[j0 + nd0 + j] = 1
+  let st[j0 + j] = 0
+  let st[j0 + nd0 + j] = 0
+  let cd[j0 + j] = dcode0[j]
+  let cd[j0 + nd0 + j] = dcode0[j]
+  let j = j + 1
+end
+let j = jc
 while j < ns
-  let k = j - j0 - 2
+  let k = j - jc
   let st[j] = 1 - floor(k/4)
   let sl[j] = floor((k - 4*floor(k/4))/2)
   let pp[j] = 1 - 2*(k - 2*floor(k/2))
   let j = j + 1
 end
-let i16 = 4
+
+* code 16 in both lists; k16 holds each slicer's code-16 search at near static 0, and up the
+* near-static-1 search of the same slicer and code as a near-static-0 one
+let i16 = 0
+let j = 0
+while j < nd
+  if dcode[j] = 16
+    let i16 = j
+  end
+  let j = j + 1
+end
+let k16 = vector(2)*0
+let up = vector(ns)*0 - 1
+let j = 0
+while j < nd0
+  if dcode0[j] = 16
+    let k16[0] = j0 + j
+    let k16[1] = j0 + nd0 + j
+  end
+  let i = 0
+  while i < nd
+    if dcode[i] = dcode0[j]
+      let up[j0 + j] = i
+      let up[j0 + nd0 + j] = nd + i
+    end
+    let i = i + 1
+  end
+  let j = j + 1
+end
+
+* pair marks the first search of a carry: the next search is the same slicer and near state one
+* code up, so that both are taken in one chunk
+let pair = vector(ns)*0
+let j = 0
+while j < jc - 1
+  if sl[j] = sl[j + 1]
+    if st[j] = st[j + 1]
+      if cd[j + 1] - cd[j] = 1
+        let pair[j] = 1
+      end
+    end
+  end
+  let j = j + 1
+end
 
 * final bracket width: 1 mV where steps and offsets are taken, 3 mV at codes 0 and 31
 * (range); located marks a search that has had a bracket
 let wf = vector(ns)*0 + 1e-3
 let located = vector(ns)*0
-let wf[0] = 3e-3
-let wf[nd - 1] = 3e-3
-let wf[nd] = 3e-3
-let wf[2*nd - 1] = 3e-3
+let j = 0
+while j < jc
+  if abs(cd[j] - 15.5) > 15
+    let wf[j] = 3e-3
+  end
+  let j = j + 1
+end
 
 * Search settings. kest only places the probes at codes 0 and 31; a bracket moves and widens
 * until it holds its threshold.
@@ -326,17 +401,18 @@ while itr < ntran
         let j2 = j0
         if phase = 3
           let j1 = j0
-          let j2 = j0 + 2
+          let j2 = jc
         end
-        let tf = vector(4)*0
+* tf: each slicer's code-0 threshold, at near static 0 from its code 16 there and the distance
+* at near static 1 scaled by rnear
+        let tf = vector(2)*0
         let sv = 0
         while sv < 2
-          let shift = 0
+          let tf[sv] = est[sv*nd]
           if near = 0
-            let shift = est[j0 + sv] - est[sv*nd + i16]
+            let k = k16[sv]
+            let tf[sv] = est[k] + (est[sv*nd] - est[sv*nd + i16])*rnear
           end
-          let tf[2*sv] = est[sv*nd] + shift
-          let tf[2*sv + 1] = est[sv*nd + nd - 1] + shift
           let sv = sv + 1
         end
         let npre = 2
@@ -403,8 +479,8 @@ while itr < ntran
           if gj[i] < 0
             let sv = i - 2*floor(i/2)
             let gx[i] = gx[i + 1] + dpush
-            if gx[i] < tf[2*sv] + 8e-3
-              let gx[i] = tf[2*sv] + 8e-3
+            if gx[i] < tf[sv] + 8e-3
+              let gx[i] = tf[sv] + 8e-3
             end
             if i >= gs + pre
               let gc[i] = 0
@@ -426,11 +502,11 @@ while itr < ntran
 * 1 mV failed the partner check in every round. Three pairs of the codes come before the chain
 * where the codes have just changed, none where a chain ran last.
     if kind = 1
-      let j1 = j0 + 2
-      let j2 = j0 + 6
+      let j1 = jc
+      let j2 = jc + 4
       if near = 0
-        let j1 = j0 + 6
-        let j2 = j0 + 10
+        let j1 = jc + 4
+        let j2 = jc + 8
       end
       let lead = 6
       if lastkind = 1
@@ -914,12 +990,10 @@ while itr < ntran
 * a carry's step is taken within one chunk: at ss_hot a threshold moves by up to 1 mV with the
 * slicer's history, so where one code of a carry still needs a round, its done partner is
 * searched again beside it
-        if phase = 1
-          let sv = 0
-          while sv < 2
-            let i = 1
-            while i < nd - 1
-              let ja = sv*nd + i
+        if kind = 0
+          let ja = j1
+          while ja < j2 - 1
+            if pair[ja] = 1
               let jb = ja + 1
               if active[ja] + active[jb] > 1.5
                 if abs(done[ja] - done[jb]) > 0.5
@@ -927,14 +1001,13 @@ while itr < ntran
                   let done[jb] = 0
                 end
               end
-              let i = i + 2
             end
-            let sv = sv + 1
+            let ja = ja + 1
           end
         end
 
-* codes 7, 8, 23 and 24 start once codes 0, 15, 16 and 31 of both slicers have their final
-* brackets, on the lines from code 16 to codes 0 and 31
+* the other codes (7, 8, 23 and 24, and in a carry run the os2 carries) start once codes 0, 15,
+* 16 and 31 of both slicers have their final brackets, on the lines from code 16 to codes 0 and 31
         if phase = 1
           if lines = 0
             let ready = 1
@@ -981,6 +1054,52 @@ while itr < ntran
           end
         end
 
+* carry run at near static 0: the other codes start once code 16 of both slicers has its final
+* bracket, from there with their distance from code 16 at near static 1 scaled by rnear. Code 16
+* is searched again beside code 15, so that their step comes from one chunk.
+        if phase = 3
+          if cmode > 0.5
+            if lines = 0
+              let ready = 1
+              let sv = 0
+              while sv < 2
+                let k = k16[sv]
+                if done[k] = 0
+                  if wd[k] > wf[k]*1.01
+                    let ready = 0
+                  end
+                  if located[k] = 0
+                    let ready = 0
+                  end
+                end
+                let sv = sv + 1
+              end
+              if ready = 1
+                let lines = 1
+                let j = j1
+                while j < j2
+                  let sv = sl[j]
+                  let k = k16[sv]
+                  let a16 = est[k]
+                  let i = up[j]
+                  if abs(j - k) > 0.5
+                    let active[j] = 1
+                    let wd[j] = wf[j]
+                    let est[j] = a16 + (th[i] - th[sv*nd + i16])*rnear
+                  end
+                  let j = j + 1
+                end
+                let sv = 0
+                while sv < 2
+                  let k = k16[sv]
+                  let done[k] = 0
+                  let sv = sv + 1
+                end
+              end
+            end
+          end
+        end
+
 * stage complete, or out of rounds
         let open = 0
         let j = j1
@@ -1014,8 +1133,10 @@ while itr < ntran
             let sh[1] = dnear
           end
           if phase = 3
-            let sh[0] = th[j0] - th[i16]
-            let sh[1] = th[j0 + 1] - th[nd + i16]
+            let k = k16[0]
+            let sh[0] = th[k] - th[i16]
+            let k = k16[1]
+            let sh[1] = th[k] - th[nd + i16]
           end
           if going > 0
             let sv = 0
@@ -1067,7 +1188,7 @@ while itr < ntran
 * their levels: the transfer at the trimmed code, and at near static 0 its code-16 threshold with
 * the distance from code 16 at near static 1 scaled by rnear (from the measured chain at near
 * static 1, partner deciding 1, where its code still holds)
-            let j = j0 + 2
+            let j = jc
             while j < ns
               let svj = sl[j]
               let cd[j] = tc[svj]
@@ -1087,13 +1208,14 @@ while itr < ntran
               if st[j] = 0
                 let ref = est[j]
                 if redo = 0
-                  let ref = th[j0 + 2 + 2*svj]
+                  let ref = th[jc + 2*svj]
                 end
-                let est[j] = th[j0 + svj] + (ref - th[svj*nd + i16])*rnear
+                let k = k16[svj]
+                let est[j] = th[k] + (ref - th[svj*nd + i16])*rnear
               end
               let j = j + 1
             end
-            if tmode > 0.5
+            if tmode + cmode > 0.5
               let going = 0
             end
             if phase = 1
@@ -1113,20 +1235,21 @@ while itr < ntran
     let itr = ntran
   end
   if itr = 0
-    let j = j0
-    while j < j0 + 2
-      let est[j] = th[(j - j0)*nd + i16] + dnear
+    let sv = 0
+    while sv < 2
+      let j = k16[sv]
+      let est[j] = th[sv*nd + i16] + dnear
       let wd[j] = wnear
       let active[j] = 1
-      let j = j + 1
+      let sv = sv + 1
     end
   end
   if itr = 1
     if redo = 1
-      if tmode < 0.5
+      if tmode + cmode < 0.5
         let ntran = 3
-        let j = j0 + 2
-        while j < j0 + 6
+        let j = jc
+        while j < jc + 4
           let done[j] = 0
           let located[j] = 0
           let j = j + 1
@@ -1139,6 +1262,7 @@ end
 
 * RESULTS
 if tmode < 0.5
+  echo "run searches $&ns carries $&cmode"
   let j = 0
   while j < ns
     let v1 = sl[j]
@@ -1230,8 +1354,8 @@ alter vrep dc = $&vv
 let vv = trl[1]
 alter vtr dc = $&vv
 let od = 23e-3/gain[1]
-let the = est[j0 + 2]
-let tho = est[j0 + 4]
+let the = est[jc]
+let tho = est[jc + 2]
 let v1 = the*1000
 let v2 = tho*1000
 echo "timing_thresholds e_mv $&v1 o_mv $&v2"

@@ -6,12 +6,21 @@ import sys
 from pathlib import Path
 
 CARRIES = [(7, 8), (15, 16), (23, 24)]
+OS2_CARRIES = [(3, 4), (11, 12), (19, 20), (27, 28)]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 THRESHOLD = re.compile(rf"^threshold (\d+) slicer ([01]) near ([01]) code (\d+) partner (-?1) x_mv ({NUMBER})$")
 UNRESOLVED = re.compile(r"^unresolved (\d+) ")
 GAIN = re.compile(rf"^fe_gain near0 ({NUMBER}) near1 ({NUMBER})$")
-SEARCHES = 26
-TRIMMED = 18
+RUN = re.compile(rf"^run searches ({NUMBER}) carries ({NUMBER})$")
+
+# searched thresholds of each run kind, keyed (slicer, near, code), and the searches before the
+# trimmed ones
+PLAIN_CODES = [0, 7, 8, 15, 16, 23, 24, 31]
+CARRY_CODES = sorted({code for carry in CARRIES + OS2_CARRIES for code in carry})
+LAYOUTS = {
+    0: ({(s, 1, c) for s in (0, 1) for c in PLAIN_CODES} | {(s, 0, 16) for s in (0, 1)}, 8),
+    1: ({(s, n, c) for s in (0, 1) for n in (0, 1) for c in [0, *CARRY_CODES, 31]}, 0),
+}
 
 
 class PostError(Exception):
@@ -19,16 +28,30 @@ class PostError(Exception):
 
 
 def parse(text):
-    """The run's numbers: transfer thresholds keyed (slicer, near, code) and trimmed ones keyed
-    (slicer, near, partner) as (code, value), in mV of pad - rep, and the fe gains. Anything
-    missing, unresolved or out of place raises PostError."""
-    transfer, trimmed, seen, gain = {}, {}, set(), None
-    for raw in text.splitlines():
-        line = raw.strip().strip('"').strip()
+    """The run's numbers: its kind (1 for a carry run), transfer thresholds keyed (slicer, near,
+    code) and trimmed ones keyed (slicer, near, partner) as (code, value), in mV of pad - rep, and
+    the fe gains. Anything missing, unresolved or out of place raises PostError."""
+    lines = [raw.strip().strip('"').strip() for raw in text.splitlines()]
+    for line in lines:
         if line.startswith("Error"):
             raise PostError(f"the run reported: {line}")
         if UNRESOLVED.match(line):
             raise PostError(f"the search left a threshold unresolved: {line}")
+
+    runs = [RUN.match(line) for line in lines if RUN.match(line)]
+    if len(runs) != 1:
+        raise PostError(f"{len(runs)} run lines, 1 expected")
+    kind = float(runs[0].group(2))
+    if kind not in LAYOUTS:
+        raise PostError(f"unknown run kind {runs[0].group(2)}")
+    kind = int(kind)
+    keys, trimmed_count = LAYOUTS[kind]
+    searches = len(keys) + trimmed_count
+    if float(runs[0].group(1)) != searches:
+        raise PostError(f"the run holds {runs[0].group(1)} searches, {searches} expected")
+
+    transfer, trimmed, seen, gain = {}, {}, set(), None
+    for line in lines:
         m = THRESHOLD.match(line)
         if m:
             index, slicer, near, code, partner = (int(g) for g in m.groups()[:5])
@@ -36,11 +59,13 @@ def parse(text):
                 raise PostError(f"threshold {index} printed twice")
             seen.add(index)
             value = float(m.group(6))
-            if index >= TRIMMED:
+            if index >= len(keys):
                 trimmed[(slicer, near, partner)] = (code, value)
             else:
                 if partner != 1:
                     raise PostError(f"transfer threshold {index} with the partner deciding 0")
+                if (slicer, near, code) in transfer:
+                    raise PostError(f"slicer {slicer} near {near} code {code} searched twice")
                 transfer[(slicer, near, code)] = value
             continue
         m = GAIN.match(line)
@@ -48,13 +73,15 @@ def parse(text):
             if gain is not None:
                 raise PostError("gain printed twice")
             gain = {0: float(m.group(1)), 1: float(m.group(2))}
-    if len(seen) != SEARCHES or len(trimmed) != 8:
-        raise PostError(f"{len(seen)} thresholds read, {SEARCHES} expected")
+    if len(seen) != searches or len(trimmed) != trimmed_count:
+        raise PostError(f"{len(seen)} thresholds read, {searches} expected")
+    if set(transfer) != keys:
+        raise PostError(f"transfer thresholds not those of the run: {sorted(set(transfer) ^ keys)}")
     if gain is None:
         raise PostError("no gain line")
     if min(gain.values()) <= 0:
         raise PostError(f"fe gain not positive: {gain}")
-    return {"transfer": transfer, "trimmed": trimmed, "gain": gain}
+    return {"kind": kind, "transfer": transfer, "trimmed": trimmed, "gain": gain}
 
 
 def figures(run):
@@ -66,6 +93,11 @@ def figures(run):
         if key not in run["transfer"]:
             raise PostError(f"no threshold for slicer {slicer} near {near} code {code}")
         return gain[near] * run["transfer"][key]
+
+    if run["kind"] == 1:
+        steps = [at(s, near, b) - at(s, near, a)
+                 for s in (0, 1) for near in (0, 1) for a, b in CARRIES + OS2_CARRIES]
+        return {"trim_step_carries_mv": max(steps), "trim_step_carries_min_mv": min(steps)}
 
     out = {}
     for slicer, name in ((0, "offset_raw_mv"), (1, "offset_raw_o_mv")):
@@ -93,12 +125,27 @@ def figures(run):
     return out
 
 
+def step_table(run):
+    """Every carry's step in mV at the slicer input, one line a slicer and near state."""
+    rows = []
+    for slicer in (0, 1):
+        for near in (1, 0):
+            cells = [f"{a}/{b} {run['gain'][near] * (run['transfer'][(slicer, near, b)] - run['transfer'][(slicer, near, a)]):.3f}"
+                     for a, b in sorted(CARRIES + OS2_CARRIES)]
+            rows.append(f"steps slicer {'EO'[slicer]} near {near}: " + ", ".join(cells))
+    return rows
+
+
 def main(folder):
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise PostError(f"no run.log in {folder}")
-    for name, value in figures(parse(log.read_text(errors="replace"))).items():
+    run = parse(log.read_text(errors="replace"))
+    for name, value in figures(run).items():
         print(f"{name} = {value:.4g}")
+    if run["kind"] == 1:
+        for line in step_table(run):
+            print(line, file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ def log(raw=(1.0, -2.0), raw0=(3.0, -1.0), trimmed=None, big=None, gain=GAIN, dr
                 code, value = trimmed[(slicer, near, partner)]
                 lines.append(f"threshold {index} slicer {slicer} near {near} code {code} partner {partner} x_mv {value}")
                 index += 1
-    lines += [f"fe_gain near0 {gain[0]} near1 {gain[1]}", *extra]
+    lines += [f"fe_gain near0 {gain[0]} near1 {gain[1]}", "run searches 26 carries 0", *extra]
     if drop is not None:
         lines = [line for line in lines if not line.startswith(drop)]
     return "\n".join(lines) + "\n"
@@ -111,7 +111,7 @@ def test_gain_of_each_near_state():
     assert f["trim_step_mv"] == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("drop", ["fe_gain", "threshold 3 ", "threshold 16 ", "threshold 25 "])
+@pytest.mark.parametrize("drop", ["fe_gain", "threshold 3 ", "threshold 16 ", "threshold 25 ", "run searches"])
 def test_missing_lines_fail(drop):
     with pytest.raises(post.PostError):
         run(log(drop=drop))
@@ -160,3 +160,120 @@ def test_run_log_is_read(tmp_path, capsys):
 def test_missing_run_log_fails(tmp_path):
     with pytest.raises(post.PostError):
         post.main(tmp_path)
+
+
+# ---- carry run (carries=1): every os2 carry and 7/8, 15/16, 23/24 at both near states ----
+NEAR1_CODES = [0, 3, 4, 7, 8, 11, 12, 15, 16, 19, 20, 23, 24, 27, 28, 31]
+NEAR0_CODES = NEAR1_CODES
+
+
+def carry_log(bumps=(), gain=GAIN, drop=None, extra=(), searches=64, kind=1):
+    """A carry run's run.log with 2 mV steps of pad - rep; bumps = [(slicer, near, code, mV)] moves
+    that code and every code above it in that slicer and near state, so the step into `code` grows
+    by mV."""
+    def value(slicer, near, code):
+        shift = sum(mv for s, n, c, mv in bumps if (s, n) == (slicer, near) and code >= c)
+        return (code - 16) * 2.0 + 3.0 * (1 - near) + shift
+
+    lines, index = ["Circuit: slicer bench"], 0
+    for near, codes in ((1, NEAR1_CODES), (0, NEAR0_CODES)):
+        for slicer in (0, 1):
+            for code in codes:
+                lines.append(f"threshold {index} slicer {slicer} near {near} code {code} partner 1 "
+                             f"x_mv {value(slicer, near, code)}")
+                index += 1
+    lines += [f"fe_gain near0 {gain[0]} near1 {gain[1]}", f"run searches {searches} carries {kind}", *extra]
+    if drop is not None:
+        lines = [line for line in lines if not line.startswith(drop)]
+    return "\n".join(lines) + "\n"
+
+
+def test_carry_run_known_answers():
+    # 2 mV of pad - rep a code: near static 0 (gain 1.5) gives the largest step, near static 1
+    # (gain 1.2) the smallest
+    f = run(carry_log())
+    assert set(f) == {"trim_step_carries_mv", "trim_step_carries_min_mv"}
+    assert f["trim_step_carries_mv"] == pytest.approx(3.0)
+    assert f["trim_step_carries_min_mv"] == pytest.approx(2.4)
+
+
+def test_carry_run_reads_every_os2_carry():
+    for code in (4, 12, 20, 28):
+        for slicer in (0, 1):
+            for near in (0, 1):
+                f = run(carry_log(bumps=[(slicer, near, code, 1.0)]))
+                assert f["trim_step_carries_mv"] == pytest.approx(GAIN[near] * 3.0)
+                f = run(carry_log(bumps=[(slicer, near, code, -1.5)]))
+                assert f["trim_step_carries_min_mv"] == pytest.approx(GAIN[near] * 0.5)
+
+
+def test_carry_run_reads_the_large_carries_at_both_near_states():
+    for code in (8, 16, 24):
+        f = run(carry_log(bumps=[(1, 0, code, 0.8)]))
+        assert f["trim_step_carries_mv"] == pytest.approx(1.5 * 2.8)
+
+
+def test_carry_run_leaves_steps_within_a_binary_run_out():
+    # a larger step into code 3 or 31 is not a carry the run reads
+    f = run(carry_log(bumps=[(0, 1, 31, 5.0)]))
+    assert f["trim_step_carries_mv"] == pytest.approx(3.0)
+
+
+def test_carry_run_takes_the_worst_in_either_order():
+    one = [(0, 0, 20, 1.0), (1, 1, 4, 2.0)]
+    for bumps in (one, one[::-1]):
+        f = run(carry_log(bumps=bumps))
+        assert f["trim_step_carries_mv"] == pytest.approx(max(1.5 * 3.0, 1.2 * 4.0))
+    two = [(0, 1, 28, -1.0), (1, 0, 12, -1.5)]
+    for bumps in (two, two[::-1]):
+        f = run(carry_log(bumps=bumps))
+        assert f["trim_step_carries_min_mv"] == pytest.approx(min(1.2 * 1.0, 1.5 * 0.5))
+    f = run(carry_log(bumps=[(0, 1, 12, 2.0)], gain={0: 1.2, 1: 1.5}))
+    assert f["trim_step_carries_mv"] == pytest.approx(1.5 * 4.0)
+
+
+def test_carry_run_step_goes_backwards():
+    f = run(carry_log(bumps=[(1, 0, 20, -3.0)]))
+    assert f["trim_step_carries_min_mv"] == pytest.approx(1.5 * -1.0)
+
+
+@pytest.mark.parametrize("drop", ["fe_gain", "run searches", "threshold 0 ", "threshold 35 ", "threshold 63 "])
+def test_carry_run_missing_lines_fail(drop):
+    with pytest.raises(post.PostError):
+        run(carry_log(drop=drop))
+
+
+@pytest.mark.parametrize("extra", [["unresolved 40 slicer 0 near 0 code 12 partner 1"],
+                                   ["Error: no such vector"],
+                                   ["run searches 64 carries 1"],
+                                   ["threshold 64 slicer 0 near 0 code 16 partner 1 x_mv 0.1"]])
+def test_carry_run_bad_lines_fail(extra):
+    with pytest.raises(post.PostError):
+        run(carry_log(extra=extra))
+
+
+def test_run_kind_must_match_its_thresholds():
+    with pytest.raises(post.PostError):
+        run(carry_log(kind=0, searches=26))
+    with pytest.raises(post.PostError):
+        run(carry_log(searches=26))
+    with pytest.raises(post.PostError):
+        run(log().replace("run searches 26 carries 0", "run searches 64 carries 1"))
+    with pytest.raises(post.PostError):
+        run(log().replace("run searches 26 carries 0", "run searches 26 carries 2"))
+
+
+def test_carry_run_code_swapped_fails():
+    # a near-static-0 search at a code the run does not hold
+    text = carry_log().replace("slicer 1 near 0 code 28 partner", "slicer 1 near 0 code 29 partner")
+    with pytest.raises(post.PostError):
+        run(text)
+
+
+def test_carry_run_log_is_read(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(carry_log(bumps=[(0, 0, 4, 1.0)]))
+    post.main(tmp_path)
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(printed["trim_step_carries_mv"]) == pytest.approx(4.5)
+    assert "steps slicer E near 0: 3/4 4.500" in captured.err
