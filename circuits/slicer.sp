@@ -107,21 +107,22 @@ xuhd tn ibias shm3 vss sg13_lv_nmos w=1e-6 l=2e-6 m=2
 cw_ibias ibias vss 3f                                       $ wire load (estimate)
 
 * DAC STEERING
+* In the clocked bench each element's switch width sets its own carry, a wider switch giving a
+* smaller step (in operating points it is the other way round, and slight). Every carry also
+* loses the elements that leave tp, so a wider os2 switch raises 7/8, 15/16 and 23/24, about
+* twice as much at ff_cold as at tt and hardly at all at ss_hot.
 xs0p tp os0 s0 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6     $ 0.8 uA: minimum
 xs0n tn os0b s0 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
-xs1p tp os1 s1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
+xs1p tp os1 s1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6     $ 1.6 uA: minimum
 xs1n tn os1b s1 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
-xs2p tp os2 s2 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
-xs2n tn os2b s2 vss sg13_lv_nmos w=0.5e-6 l=0.13e-6
-* In the clocked bench each element's switch width sets its own carry, a wider switch giving a
-* smaller step (in operating points it is the other way round, and slight). The widths keep the
-* three carries within 5 % of the binary steps at tt, where 1 um for all gave 1.01 to 1.06.
-xs3p tp t1 s3 vss sg13_lv_nmos w=0.9e-6 l=0.13e-6      $ 6 uA; 0.9 um sets the 7/8 carry
-xs3n tn t1b s3 vss sg13_lv_nmos w=0.9e-6 l=0.13e-6
-xs4p tp t2 s4 vss sg13_lv_nmos w=1e-6 l=0.13e-6        $ 1 um sets the 15/16 carry
-xs4n tn t2b s4 vss sg13_lv_nmos w=1e-6 l=0.13e-6
-xs5p tp t3 s5 vss sg13_lv_nmos w=1.15e-6 l=0.13e-6     $ 1.15 um sets the 23/24 carry
-xs5n tn t3b s5 vss sg13_lv_nmos w=1.15e-6 l=0.13e-6
+xs2p tp os2 s2 vss sg13_lv_nmos w=0.8e-6 l=0.13e-6     $ 3 uA; 0.8 um sets the os2 carries 3/4, 11/12, 19/20 and 27/28
+xs2n tn os2b s2 vss sg13_lv_nmos w=0.8e-6 l=0.13e-6
+xs3p tp t1 s3 vss sg13_lv_nmos w=1.2e-6 l=0.13e-6      $ 6 uA; 1.2 um sets the 7/8 carry
+xs3n tn t1b s3 vss sg13_lv_nmos w=1.2e-6 l=0.13e-6
+xs4p tp t2 s4 vss sg13_lv_nmos w=1.3e-6 l=0.13e-6      $ 1.3 um sets the 15/16 carry
+xs4n tn t2b s4 vss sg13_lv_nmos w=1.3e-6 l=0.13e-6
+xs5p tp t3 s5 vss sg13_lv_nmos w=1.45e-6 l=0.13e-6     $ 1.45 um sets the 23/24 carry
+xs5n tn t3b s5 vss sg13_lv_nmos w=1.45e-6 l=0.13e-6
 
 * TRIM LOADS
 * Strips of two of fe's load units in series (w=1u l=15u), so that 16 units of ibias/64
