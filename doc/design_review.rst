@@ -234,11 +234,12 @@ Review of the first transistor lane
      - The slicer's trim step exceeded 4 mV in 8 of 24 mismatch samples.
      - misses slicer_trim_step in mismatch
      - The two MSBs drive three thermometer elements of 8 units, each unit four bias fingers,
-       and their steering switches are sized 0.9, 1 and 1.15 um so that each carry sits within
-       5 % of the binary step. Thresholds are measured across the carries in every sample.
-     - Bench ``slicer``, rows ``slicer_trim_step_mismatch`` (3.02 to 3.90 mV over 24 samples,
-       met) and ``slicer_trim_step_min_mismatch`` (2.72 to 3.22 mV, met), raw offset sigma
-       17.2 mV (doc/slicer.md).
+       and the steering switches of os2 and the elements are sized 0.8, 1.2, 1.3 and 1.45 um.
+       Thresholds are measured across the carries in every sample.
+     - Bench ``slicer``, rows ``slicer_trim_step_mismatch`` (3.01 to 3.91 mV over 24 samples,
+       met) and ``slicer_trim_step_min_mismatch`` (2.70 to 3.18 mV, met), raw offset sigma
+       17.2 mV. Row ``slicer_trim_step_carries`` (every os2 carry, both near states): 4.00 to
+       4.09 mV, missed (doc/slicer.md).
    * - RV-8
      - fe's weights were set for E = 0.52, so the gate common mode moved 84 mV between near
        states and the tail current moved 27 % with own data at ss_hot.

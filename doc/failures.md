@@ -1194,6 +1194,55 @@ vsp - vsn at the instant from a staircase of x).
    previous decision forced as well as the partner's (three slots a test), and its threshold would
    come from the latch state's slope taken elsewhere. That bench was not written.
 
+37. **The bench never read the os2 carries or near static 0.** trim_step_mv took 7/8, 15/16 and
+   23/24 at near static 1 only. A case wired as in the lane at ff_cold (txdrv static, repdrv at
+   trim 18 and shp 6, pad_esd, 101 fF of pad metal, the far end ramped through 105 ohm, each code
+   held for 50 decisions) put the os2 carries (os0 and os1 off, os2 on: 3/4, 11/12, 19/20, 27/28)
+   at 3.97 to 4.17 mV at near static 0, against a mean step of 3.45 mV. Fix: the carry run of the
+   slicer bench and row slicer_trim_step_carries (doc/slicer.md, Bench). On the slicer of entry 35
+   (`signoff sim` of bench slicer with `--at carries=1`, commit f8a4eaf): 4.12, 4.11 and 4.46 mV
+   at tt, ss_hot and ff_cold, each at an os2 carry of near static 0 (19/20, 27/28, 3/4), with a
+   mean step over codes 3 to 28 of 3.60, 3.89 and 3.51 mV at near static 0 and 3.09, 3.08 and
+   3.27 mV at near static 1. The first version searched no codes 0 and 31 at near static 0, and
+   the last search of each slicer (code 28) came out 0.2 to 0.4 mV x apart in E and O in every
+   run. Moving the code changes from 200 to 320 ps after the instant, past the last latch read,
+   left that unchanged (ff_cold), so the likely cause is the large x steps to and from the other
+   slicer's run of tests; codes 0 and 31 now take the ends.
+
+38. **A wider os2 switch alone raised the other carries (first attempt at the carry row).** With
+   every binary switch at 0.5 um the os2 carries stood 1.02 to 1.15 times the mean step at tt and
+   1.16 to 1.27 times at ff_cold. The os2 switch at 0.8, 1.0 and 1.2 um (tt) and 0.65, 0.75, 0.85
+   and 1.0 um (ff_cold), carry runs on development copies of signoff/lane.toml: each 0.1 um
+   lowered the os2 carries by about 0.016 times the mean step at tt and 0.035 at ff_cold, and
+   raised 7/8, 15/16 and 23/24 by 0.018 at tt and 0.04 to 0.07 at ff_cold, because every large
+   carry takes os2 off tp. At ss_hot 1 um moved no carry by more than E and O differ there (up
+   to 0.07 times the mean step). At 0.65 um the 7/8 carry at ff_cold and near static 0 came to
+   1.26 times the mean step, 4.43 mV. Not kept.
+
+39. **Wider thermometer switches alone lowered the large carries at tt too (second attempt).** t1,
+   t2 and t3 at 1.2, 1.3 and 1.45 um with os2 at 0.5 um took 7/8, 15/16 and 23/24 at ff_cold and
+   near static 0 from 1.03 to 1.19 down to 0.92 to 1.02 times the mean step, but at tt to 0.92 to
+   0.98, with 7/8 at near static 1 3.04 mV against 3.20. Entry 35 showed that a 7/8 carry that
+   small takes the smallest step of the mismatch run under 2.67 mV. The os2 carries stayed:
+   4.18 and 4.31 mV at tt and ff_cold. Not kept.
+
+40. **Both together leave the carry row 0.09 mV short (third attempt, kept).** os2 at 0.8 um with
+   t1, t2 and t3 at 1.2, 1.3 and 1.45 um (commit 37f3f73). The carry run gives 4.00, 4.09 and 4.01
+   mV at tt, ss_hot and ff_cold (4.12, 4.11 and 4.46 before): at tt 19/20 at near static 0 (1.10
+   times a mean step of 3.64 mV), at ss_hot 11/12 and 27/28 at near static 0 (1.04 and 1.05 times
+   3.90 mV), at ff_cold 7/8 at near static 0 (1.13 times 3.53 mV). At tt and near static 1, 7/8,
+   15/16 and 23/24 stay within 0.04 mV of entry 35's. Mismatch run (`signoff sim` of a copy of
+   signoff/lane.toml with `--corner tt --samples 24 -j 3`): largest step 3.01 to 3.91 mV, smallest
+   2.70 to 3.18 mV (2.72 to 3.22 before), offset after trim 4.5 to 13.4 mV, above 12 mV in samples
+   4, 8, 17 and 18 as before (12.8, 13.4, 13.2, 12.4 against 12.7, 13.5, 13.6, 12.5), range 44.6 to
+   51.6 mV, partner shift 0.06 to 0.46 mV. slicer_timing: kickback 0.21, 0.69 and 0.77 mV, power
+   0.349, 0.310 and 0.398 mW, q_o margin 60, 35 and 79 ps. Switch widths can't close the row. At
+   ss_hot they move no carry, and the mean step at near static 0 is already 3.90 mV, so every carry
+   there must stay within 2.6 % of it; 11/12 sits at 1.03 to 1.04 with every sizing tried. At
+   ff_cold any switch moves 7/8 about twice as far as at tt, while tt's 7/8 holds the smallest step
+   of the mismatch run at 2.70 mV against 2.67. A smaller DAC step takes that row under too. Open;
+   the near-state dependence of the trim's weight is the next thing to reduce (doc/slicer.md, Trim).
+
 ## Model
 
 Figures in this section are from the model's block runs (schematic, ngspice) at the corner

@@ -74,19 +74,24 @@ drains the steering switches put on tp and tn, halved the carries' scatter in op
 (no clock) but raised the step by 9 % and made the carries measured in the bench scatter more,
 so they were not kept (doc/failures.md, Slicer).
 
-The steering switches of the three elements set their own carries in the same way. Moving an
-element from tn to tp also moves its switch and sink capacitance, and in the bench a wider switch
-gives a smaller step at that element's carry, although in operating points (no clock) it gives a
-slightly larger one. With all three switches at 1 um the carries came out 1.01, 1.02 and 1.06
-times the mean binary step at tt (7/8, 15/16, 23/24), with 0.5 um 1.18 to 1.22 and with 1.5 um
-0.91 to 0.97. Each element's switch moves only its own carry, so t1 has 0.9 um, t2 1 um and t3
-1.15 um, which puts the three carries at 1.02 to 1.05 times the binary step.
+The steering switches set the carries in the same way. Moving an element from tn to tp also
+moves its switch and sink capacitance, and in the bench a wider switch gives a smaller step at that
+element's carry, although in operating points (no clock) it gives a slightly larger one. A carry
+also takes the elements below it off tp, so a wider os2 switch lowers the os2 carries (3/4, 11/12,
+19/20, 27/28) and raises 7/8, 15/16 and 23/24. Any switch acts about twice as strongly at ff_cold
+as at tt, and at ss_hot the switches move no carry beyond the bench's spread. os0 and os1 have
+0.5 um, os2 0.8 um, and t1, t2 and t3 1.2, 1.3 and 1.45 um. At tt this puts the os2 carries at
+1.02 to 1.10 times the mean step of their slicer and near state (codes 3 to 28) and 7/8, 15/16
+and 23/24 at 0.97 to 1.02. At near static 1 those three keep within 0.04 mV the size they had
+with 0.5 um on os2 and 0.9, 1 and 1.15 um on the elements, which the smallest step of the
+mismatch run needs (doc/failures.md, Slicer 38 to 40).
 
 The trim's weight against the input pair also follows the input common mode, which the fe moves
-by about 41 mV between the near states (840 and 881 mV at tt). At tt the step between codes 16
-and 14 is 3.4 mV at near static 0 and 3.1 mV at near static 1, so the difference between the
-near states' thresholds changes by 0.3 to 0.6 mV for every code away from 16, and grows above
-code 16 (mismatch run).
+by about 41 mV between the near states (840 and 881 mV at tt). The mean step is 3.64 mV at near
+static 0 and 3.13 mV at near static 1 at tt, 3.90 and 3.09 mV at ss_hot, and 3.54 and 3.33 mV at
+ff_cold (carry run), so the difference between the near states' thresholds changes by 0.3 to 0.6
+mV for every code away from 16, and grows above code 16 (mismatch run). At ss_hot and near static
+0 a carry only 2.6 % above the mean step already exceeds 4 mV.
 
 ## Bench
 
@@ -149,6 +154,26 @@ threshold 53 times in 54, the plain shift 30 times. Thresholds at the slicer inp
 (from two operating points at each). Every round prints its brackets ("bracket phase round
 search ...").
 
+A carry run (deck parameter carries=1, row slicer_trim_step_carries) reads every os2 carry (3/4,
+11/12, 19/20, 27/28) beside 7/8, 15/16 and 23/24, at both near states. Its transfer at near static
+1 holds codes 0, 3, 4, 7, 8, 11, 12, 15, 16, 19, 20, 23, 24, 27, 28 and 31, searched as above, and
+a second transient repeats them at near static 0. There the code-16 brackets come first. Once
+both have their final brackets, the other codes start from code 16 plus their distance from code
+16 at near static 1 times rnear, and code 16 is searched again beside code 15. Codes 0 and 31 at
+near static 0 are not read. They only take the ends of each slicer's run of tests, because
+without them the last search (code 28) came out 0.2 to 0.4 mV x apart in E and O. The forced
+partner's floor at near static 0 is 8 mV above that state's code-0 estimate. The run stops
+before the trimmed codes and prints trim_step_carries_mv and trim_step_carries_min_mv, and
+slicer_post.py writes every step to its log.
+
+A carry run takes about twice a plain one, so only the three corners run it. The 24 mismatch
+samples read 7/8, 15/16 and 23/24 at near static 1 only, because reading all seven carries at
+both near states in every sample would add about 50 CPU-min to a CI run that is already over its
+budget (signoff/pending, slicer-carries-mismatch). E and O are equal at a corner, so their steps
+show the bench's resolution. In the carry runs of this sizing and the one before, they agreed
+within 0.08 mV at tt and differed by up to 0.23 mV at ff_cold and 0.5 mV at ss_hot, and once by
+0.7 mV (3/4 at near static 0, ff_cold).
+
 Kickback, power and q timing are the bench slicer_timing (testbenches/slicer_timing.py). It runs
 the same deck with timing_run=1: the same ladder, transfer and code-16 searches, so the same
 trimmed codes, then kickback in a transient of its own, and a last run that puts des28 on q_e,
@@ -165,7 +190,8 @@ slicer_timing has samples, so the mismatch run does not repeat it.
 | offset_raw_mv, offset_raw_o_mv | E's and O's threshold at code 16, the mean of near static 0 and 1, signed |
 | offset_trimmed_mv | largest threshold magnitude at the trimmed codes, both slicers, near states and partner decisions |
 | trim_range_mv | the smaller of code 16 - code 0 and code 31 - code 16, both slicers, near static 1 |
-| trim_step_mv, trim_step_min_mv | largest and smallest step at the carries 7/8, 15/16 and 23/24 |
+| trim_step_mv, trim_step_min_mv | largest and smallest step at the carries 7/8, 15/16 and 23/24, near static 1 |
+| trim_step_carries_mv, trim_step_carries_min_mv | carry run: largest and smallest step at the seven carries, both slicers and near states (no row reads the smallest) |
 | partner_shift_mv | the threshold with the partner deciding 1 less that with 0, at the trimmed codes |
 | kickback_mv | vsp - vsn at the sampling instants against its value with the clocks stopped, E and O at codes 31 and 0 then swapped |
 | power_mw | both slicers' supply at 800 MHz in the timing run |
@@ -183,36 +209,40 @@ time of des28's capturing latches lies inside the 500 ps.
 
 ## Figures
 
-`signoff sim` of benches slicer and slicer_timing on the schematic (a copy of
-signoff/lane.toml), with the fe as committed and the steering switches of 0.9, 1 and 1.15 um:
-`signoff sim CONFIG slicer -j 1` (the three corners and 24 mismatch samples at tt) and `signoff
-sim CONFIG slicer_timing -j 1` (no row of slicer_timing has samples). Steps, ranges and offsets
-are at the slicer input.
+`signoff sim` of benches slicer and slicer_timing on the schematic, slicer of commit 37f3f73:
+`signoff sim signoff/lane.toml slicer --corner C --samples 0 -j 1` with `--at carries=0` (plain
+run) and `--at carries=1` (carry run) at each corner, `signoff sim CONFIG slicer --corner tt
+--samples 24 -j 3` for the mismatch samples (CONFIG a copy of signoff/lane.toml), and `signoff sim
+signoff/lane.toml slicer_timing --corner C -j 1` (no row of slicer_timing has samples). Steps,
+ranges and offsets are at the slicer input.
 
 | figure | tt | ss_hot | ff_cold | tt, 24 mismatch samples |
 |---|---|---|---|---|
-| offset_raw_mv (E) | 7.3 | 4.5 | 10.4 | -24 to +56, sigma 17.2 |
-| offset_trimmed_mv | 6.7 | 5.9 | 8.4 | 4.3 to 13.6 (4 above 12) |
-| trim_range_mv | 46.2 | 47.1 | 49.2 | 43.9 to 50.7 |
-| trim_step_mv | 3.21 | 3.09 | 3.73 | 3.02 to 3.90 |
-| trim_step_min_mv | 3.14 | 2.90 | 3.47 | 2.72 to 3.22 |
-| partner_shift_mv | 0.14 | 0.50 | 0.75 | 0.12 to 0.47 |
-| kickback_mv | 0.22 | 0.74 | 0.78 | |
+| offset_raw_mv (E) | 6.9 | 4.3 | 9.8 | -25 to +55, sigma 17.2 |
+| offset_trimmed_mv | 6.2 | 5.7 | 9.2 | 4.5 to 13.4 (4 above 12) |
+| trim_range_mv | 47.0 | 47.2 | 50.2 | 44.6 to 51.6 |
+| trim_step_mv | 3.22 | 3.05 | 3.66 | 3.01 to 3.91 |
+| trim_step_min_mv | 3.16 | 2.88 | 3.53 | 2.70 to 3.18 |
+| trim_step_carries_mv | 4.00 | 4.09 | 4.01 | not run |
+| trim_step_carries_min_mv | 3.08 | 2.88 | 3.15 | not run |
+| partner_shift_mv | 0.12 | 0.49 | 0.80 | 0.06 to 0.46 |
+| kickback_mv | 0.21 | 0.69 | 0.77 | |
 | power_mw | 0.349 | 0.310 | 0.398 | |
 | q_settle_ps | 211 | 292 | 156 | |
-| q_valid_margin_e_ps | 206 | 239 | 183 | |
-| q_valid_margin_o_ps | 61 | 35 | 81 | |
+| q_valid_margin_e_ps | 207 | 242 | 183 | |
+| q_valid_margin_o_ps | 60 | 35 | 79 | |
 | trimmed codes (E, O) | 14, 14 | 15, 15 | 13, 13 | 0 to 24 |
 
-The 27 runs of bench slicer took 30 min of wall time one after another, about 67 CPU-s a run on a
-machine with a load of 4 to 6. The tt run took 66 CPU-s on a quiet machine with 1 um switches, and
-54 to 77 CPU-s as the same deck run by hand at loads of 5 to 7, with the same number of Newton
-iterations within 0.3 %, so a run's CPU time follows the machine's load by about 20 %.
+A plain run takes the same CPU time as with the earlier switch sizes: 64 and 65 CPU-s at tt,
+both run side by side. At a load of about 9 the plain runs took 67, 79 and 89 CPU-s (tt, ss_hot,
+ff_cold) and the carry runs 119, 160 and 134 CPU-s, so the carry row adds three runs to CI's 27
+(about 7 CPU-min). A run's CPU time follows the machine's load by about 20 %. The lane and the
+model bench were not run on these switch sizes.
 
-Over the 24 samples the carries come out 1.03, 1.04 and 1.03 times the binary step on average
-(7/8, 15/16, 23/24), each with a standard deviation of 6 to 7.5 %, against 1.00, 1.04 and 1.07
-with 1 um switches on all three elements. The corners move all three together: 0.94 to 1.00 at
-ss_hot and 1.07 to 1.15 at ff_cold, with either switch sizing.
+Over the 24 samples 7/8, 15/16 and 23/24 come out 1.01, 1.02 and 1.03 times the binary step on
+average (the mean step within codes 0 to 7, 8 to 15, 16 to 23 and 24 to 31), each with a standard
+deviation of 6 to 7.5 %. The corners move all three together: 0.93 to 0.98 at ss_hot and 1.07 to
+1.11 at ff_cold.
 
 The bench before the chunked searches gave (same circuit as the chunked bench, 1 um switches;
 kickback, power and q timing then in bench slicer) 7.2 / 4.5 / 10.1 mV raw offset, 6.8 / 5.9 /
@@ -225,19 +255,27 @@ interpolation its placement; the ends at codes 0 and 31, from 6 mV brackets, mov
 1.3 mV x. The same spread appears when only the time step or the tolerances change (doc/failures.md,
 Slicer 36), so a figure within 0.3 mV of a limit can cross it between runs of one circuit.
 
-E - O over the mismatch samples gives 6.4 mV sigma for one slicer's own offset; the rest of the
+E - O over the mismatch samples gives 6.5 mV sigma for one slicer's own offset; the rest of the
 raw offset is common to both slicers, so it is the fe's.
 
 ## Open items
 
-- The offset after trim exceeds 12 mV in samples 4, 8, 17 and 18 (12.7, 13.5, 13.6 and 12.5 mV,
+- The carry run's largest step is 4.00, 4.09 and 4.01 mV at tt, ss_hot and ff_cold (row
+  slicer_trim_step_carries, at most 4), at near static 0 each time: 19/20 at tt, 27/28 at ss_hot,
+  7/8 at ff_cold. The switch widths can't take it further. At ss_hot they hardly move a carry and
+  the mean step is 3.90 mV, and at ff_cold 7/8 can only come down with tt's 7/8, which sets the
+  smallest step of the mismatch run (2.70 mV against 2.67). The near-state dependence of the
+  trim's weight is what needs to shrink (doc/failures.md, Slicer 40).
+- The mismatch samples read 7/8, 15/16 and 23/24 at near static 1 only (Bench).
+- The offset after trim exceeds 12 mV in samples 4, 8, 17 and 18 (12.8, 13.4, 13.2 and 12.4 mV,
   all O at near static 0). Their near-state differences at the trimmed code are the fe's own
   difference (13 mV at nominal) with its mismatch, widened by the trim's common-mode dependence,
   since all four trim above code 16 (codes 20 to 24).
-- The largest step is 3.90 mV in sample 17 (row at most 4) and 3.73 mV at ff_cold, where the
-  carries stand 7 to 15 % above the binary step. The margin is about the bench's own spread:
-  sample 17's deck run by hand with a 100 ps step limit instead of 50 ps gave 3.68 mV.
-- The bench takes about 55 to 77 CPU-s a run, slicer_timing about 60 to 86, against a budget of
-  45 for bench slicer (doc/failures.md, Slicer 30 and 36).
+- The largest step of the mismatch run is 3.91 mV in sample 17 (row at most 4), and the smallest
+  2.70 mV in sample 4 (row at least 2.67). Both margins are about the bench's own spread: with
+  the earlier switch sizes, sample 17's deck run by hand with a 100 ps step limit instead of 50 ps
+  gave 3.68 mV against 3.90.
+- The bench takes about 50 to 90 CPU-s a plain run and 120 to 160 a carry run, slicer_timing about
+  70 to 80, against a budget of 45 for bench slicer (doc/failures.md, Slicer 30 and 36).
 - At ss_hot a slicer's threshold still moves by about 1 mV x with its own previous decision
-  (probe), and the partner shift is 0.50 mV.
+  (probe), and the partner shift is 0.49 mV.
