@@ -181,8 +181,30 @@ gave 99.0 mV and 0.299 UI at ss_cold, trim 7, shp 0, dly 63, with echo_timeout a
 
 ## Slicer
 
-Slicer bench and slicer_timing bench of commit 732974e (the DAC's steering switches of 225d5ae and
-the des28 of 5c9082b on q), mismatch left out, each run with its own `--out` folder:
+Slicer bench and slicer_timing bench of commit 4392c41 (the DAC's steering switches of 37f3f73, os2
+0.8 um and the elements 1.2, 1.3 and 1.45 um), mismatch left out, each run with its own `--out`
+folder. Bench slicer makes its plain run and its carry run (row slicer_trim_step_carries) at each
+crossing:
+
+| corner | offset_raw_mv | offset_trimmed_mv | trim_range_mv | trim_step_mv | trim_step_min_mv | trim_step_carries_mv | partner_shift_mv | kickback_mv | power_mw | q_valid_margin_ps | rows missed | command |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 5.02 | 5.64 | 39.79 | 2.91 | 2.507 | 3.60 | 0.36 | 0.87 | 0.299 | 48.3 | slicer_trim_range, slicer_trim_step_min | `signoff sim xc.toml slicer --corner ss_cold --samples 0 -j 1` |
+| ff_hot_low | 6.14 | 5.28 | 42.47 | 3.01 | 2.799 | 3.77 | 0.21 | 0.57 | 0.339 | 59.2 | none | `signoff sim xc.toml slicer --corner ff_hot_low --samples 0 -j 1` |
+| tt_rc_wcs | 6.63 | 7.02 | 53.84 | 3.68 | 3.539 | 4.52 | 0.08 | 0.27 | 0.345 | 57.3 | slicer_trim_step_carries | `signoff sim xc.toml slicer --corner tt_rc_wcs --samples 0 -j 1` |
+| tt_rc_bcs | 7.08 | 7.42 | 40.65 | 2.84 | 2.732 | 3.48 | 0.31 | 0.14 | 0.353 | 62.2 | none | `signoff sim xc.toml slicer --corner tt_rc_bcs --samples 0 -j 1` |
+
+The kickback, power and q_valid columns come from `signoff sim xc.toml slicer_timing --corner C -j
+1`. Bench slicer took 198 to 261 CPU-s a crossing for both runs, slicer_timing 74 to 79 CPU-s. The
+carry run misses at tt_rc_wcs, where RD is highest: every carry at near static 0 but 23/24 lies
+above 4 mV (4.10 to 4.52 mV, the largest at 11/12), and the carry run of the switches of 225d5ae
+there gave 4.81 mV. The smallest step of the carry run, which no row reads, is 2.49 mV at ss_cold
+(7/8), 2.55 at ff_hot_low (27/28) and 2.65 at tt_rc_bcs (23/24), all at near static 1 (O's
+27/28 at ff_hot_low reads 0.34 mV under E's, the bench's spread). Against the switches of 225d5ae
+below, the trim range rose by 0.3 to 1 mV at every crossing, so tt_rc_bcs meets its 40 mV row
+again, and the smallest step at ss_cold fell from 2.54 to 2.51 mV.
+
+With the switches of 225d5ae (os2 0.5 um, the elements 0.9, 1 and 1.15 um), slicer of commit
+732974e, before the carry run existed:
 
 | corner | offset_raw_mv | offset_trimmed_mv | trim_range_mv | trim_step_mv | trim_step_min_mv | partner_shift_mv | kickback_mv | power_mw | q_valid_margin_ps | rows missed | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -378,7 +400,7 @@ At the crossings the hybrid fails. Echo rejection is 18.1 to 22.1 dB against 24 
 and the passive crossings, and 16.9 dB at ss_cold once the bench converges, because the rhigh load
 and branch leave the strength or shape trim at its end. With it the replica's swing and skew miss
 wherever the bench runs, the driver's PU-PD at ff_hot_low, and tx_ref's crossing at ff_hot_low and
-tt_rc_bcs. At ss_cold the slicer's trim range falls to 39.5 mV and its smallest step to 2.54 mV,
+tt_rc_bcs. At ss_cold the slicer's trim range falls to 39.8 mV and its smallest step to 2.51 mV,
 and the front-end's tail to 138.5 mV with 66.6 mV of output common mode (51.9 mV at tt_rc_bcs).
 The hybrid and model benches do not reach a figure at ss_cold; the replica bench does since
 746f6a9 and misses its swing and skew rows there too. Mended so far are the clock receiver at
@@ -386,4 +408,5 @@ ss_cold, ser8's jitter at ff_hot_low, the model's clock table at ss_cold and its
 ff_hot_low, the slicer's q timing (met at every crossing now), the driver's fall edge at
 ff_hot_low, and the replica bench's operating point at ss_cold. The serialiser and deserialiser of
 5c9082b meet every timing figure at the four crossings. With the slicer's sized steering switches
-(225d5ae), tt_rc_bcs's trim range falls to 39.96 mV, under the 40 mV row.
+of 37f3f73, the slicer's trim range is 39.8 mV at ss_cold and its carry run reads 4.52 mV at
+tt_rc_wcs.
