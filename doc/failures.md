@@ -1195,19 +1195,19 @@ vsp - vsn at the instant from a staircase of x).
    come from the latch state's slope taken elsewhere. That bench was not written.
 
 37. **The bench never read the os2 carries or near static 0.** trim_step_mv took 7/8, 15/16 and
-   23/24 at near static 1 only. A case wired as in the lane at ff_cold (txdrv static, repdrv at
-   trim 18 and shp 6, pad_esd, 101 fF of pad metal, the far end ramped through 105 ohm, each code
-   held for 50 decisions) put the os2 carries (os0 and os1 off, os2 on: 3/4, 11/12, 19/20, 27/28)
-   at 3.97 to 4.17 mV at near static 0, against a mean step of 3.45 mV. Fix: the carry run of the
-   slicer bench and row slicer_trim_step_carries (doc/slicer.md, Bench). On the slicer of entry 35
-   (`signoff sim` of bench slicer with `--at carries=1`, commit f8a4eaf): 4.12, 4.11 and 4.46 mV
-   at tt, ss_hot and ff_cold, each at an os2 carry of near static 0 (19/20, 27/28, 3/4), with a
-   mean step over codes 3 to 28 of 3.60, 3.89 and 3.51 mV at near static 0 and 3.09, 3.08 and
-   3.27 mV at near static 1. The first version searched no codes 0 and 31 at near static 0, and
-   the last search of each slicer (code 28) came out 0.2 to 0.4 mV x apart in E and O in every
-   run. Moving the code changes from 200 to 320 ps after the instant, past the last latch read,
-   left that unchanged (ff_cold), so the likely cause is the large x steps to and from the other
-   slicer's run of tests; codes 0 and 31 now take the ends.
+   23/24 at near static 1 only. A schematic deck outside the benches, wired as in the lane at
+   ff_cold (txdrv static, repdrv at trim 18 and shp 6, pad_esd, 101 fF of pad metal, the far end
+   ramped through 105 ohm, each code held for 50 decisions), put the os2 carries (os0 and os1 off,
+   os2 on: 3/4, 11/12, 19/20, 27/28) at 3.97 to 4.17 mV at near static 0, against a mean step of
+   3.45 mV. Fix: the carry run of the slicer bench and row slicer_trim_step_carries (doc/slicer.md,
+   Bench). On the slicer of entry 35 (`signoff sim` of bench slicer with `--at carries=1`, commit
+   f8a4eaf): 4.12, 4.11 and 4.46 mV at tt, ss_hot and ff_cold, each at an os2 carry of near static 0
+   (19/20, 27/28, 3/4), with a mean step over codes 3 to 28 of 3.60, 3.89 and 3.51 mV at near static
+   0 and 3.09, 3.08 and 3.27 mV at near static 1. The first version searched no codes 0 and 31 at
+   near static 0, and the last search of each slicer (code 28) came out 0.2 to 0.4 mV x apart in E
+   and O in every run. Moving the code changes from 200 to 320 ps after the instant, past the last
+   latch read, left that unchanged (ff_cold), so the likely cause is the large x steps to and from
+   the other slicer's run of tests; codes 0 and 31 now take the ends.
 
 38. **A wider os2 switch alone raised the other carries (first attempt at the carry row).** With
    every binary switch at 0.5 um the os2 carries stood 1.02 to 1.15 times the mean step at tt and
