@@ -10,6 +10,7 @@ module cal_sequencer
   input  logic        relearn,        // the elastic buffer restarted
   input  logic [4:0]  trim_held,
   input  logic [2:0]  shp_held,
+  input  logic [3:0]  drv_z,          // sets the replica's scale with trim, for shp[2]
   // measurements
   output logic        measure,
   output logic        measure_shape,
@@ -40,13 +41,13 @@ module cal_sequencer
   output logic        echo_timeout,
   output logic        offset_timeout,
   output logic [15:0] last_strength,  // c1 - c0 at the last trim code, 1/16 code
-  output logic [15:0] last_shape,     // d at the last shp code, 1/16 code
-  output logic [15:0] last_residual   // residual swing at a shp end, 1/16 code
+  output logic [15:0] last_shape,     // d at the last branch index, 1/16 code
+  output logic [15:0] last_residual   // residual swing at a branch end, 1/16 code
 );
 
   localparam logic [9:0] FULL = 10'd512;
   localparam logic [5:0] TRIM_STEPS = 6'd32;     // iteration limit of a strength run
-  // Echo budget at a shp end, 24 dB: the residual's swing may reach (trim + 23) / 4.5 times
+  // Echo budget at a branch end, 24 dB: the residual's swing may reach (trim + 23) / 4.5 times
   // the change of c1 - c0 over one trim code. That change is the echo times the replica's
   // share step, which falls from 1.2 % to 0.47 % a code across the trim in the block runs at
   // every corner, so the logic needs no figure for the echo's size.
@@ -66,12 +67,13 @@ module cal_sequencer
   logic signed [10:0] difference, prior_difference;
   logic signed [12:0] d, prior_d;
   logic [4:0] prior_trim;
-  logic [2:0] prior_shp;
+  logic [1:0] prior_branch;
   logic [13:0] strength_steps;        // |change of c1 - c0| over each trim code crossed, summed
   logic [2:0] crossings;
 
   // STRENGTH
-  logic both_low, both_high, crossed, at_end;
+  logic both_low, both_high, crossed, at_end, keep_prior;
+  logic [4:0] kept_trim;
   logic [10:0] magnitude, prior_magnitude;
 
   assign difference = $signed({1'b0, ones_e}) - $signed({1'b0, zeros_e});
@@ -81,6 +83,8 @@ module cal_sequencer
   assign at_end = difference[10] ? (trim == 5'd0) : (trim == 5'd31);
   assign magnitude = difference[10] ? -difference : difference;
   assign prior_magnitude = prior_difference[10] ? -prior_difference : prior_difference;
+  assign keep_prior = crossed && prior_magnitude < magnitude;
+  assign kept_trim = keep_prior ? prior_trim : trim;
 
   logic signed [11:0] step_change;
   logic [11:0] step_size;
@@ -100,11 +104,11 @@ module cal_sequencer
   assign d_o = (class_sum(sums, 2) - class_sum(sums, 3)) - (class_sum(sums, 0) - class_sum(sums, 1));
   assign d_e = (class_sum(sums, 6) - class_sum(sums, 7)) - (class_sum(sums, 4) - class_sum(sums, 5));
   assign shape_crossed = (steps != 0) && (d[12] != prior_d[12]);
-  assign shape_end = d[12] ? (shp == 3'd7) : (shp == 3'd0);
+  assign shape_end = d[12] ? (shp[1:0] == 2'd3) : (shp[1:0] == 2'd0);
   assign d_magnitude = d[12] ? -d : d;
   assign prior_d_magnitude = prior_d[12] ? -prior_d : prior_d;
 
-  // RESIDUAL AT A SHP END
+  // RESIDUAL AT A BRANCH END
   // rising less falling threshold at each slicer's positions around the crossing and after it
   logic signed [10:0] swing [4];
   logic [9:0] residual;
@@ -156,6 +160,12 @@ module cal_sequencer
     measure_peak <= peak;
   endtask
 
+  // node level from the trim a strength run ends on
+  task automatic set_node_level(input logic [4:0] held);
+    shp[2] <= large_node(held, drv_z);
+    shp_write <= 1'b1;
+  endtask
+
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
       state <= OFF;
@@ -172,12 +182,12 @@ module cal_sequencer
       prior_trim <= '0;
       d <= '0;
       prior_d <= '0;
-      prior_shp <= '0;
+      prior_branch <= '0;
       strength_steps <= '0;
       crossings <= '0;
       shape_at_end <= 1'b0;
       trim <= 5'd16;
-      shp <= 3'd3;
+      shp <= 3'd2;
       os_e <= 5'd16;
       os_o <= 5'd16;
       trim_write <= 1'b0;
@@ -240,15 +250,19 @@ module cal_sequencer
             end
           end
 
+          // Every end of a strength run sets the node level, a flagged end too, so that shp[2]
+          // always suits the trim held.
           STRENGTH: begin
             last_strength <= 16'(difference);
             if (both_low || both_high) begin
+              set_node_level(trim);
               state <= ECHO_FLAG;
             end else if (difference == 0 || crossed) begin
-              if (crossed && prior_magnitude < magnitude) begin
+              if (keep_prior) begin
                 trim <= prior_trim;
                 trim_write <= 1'b1;
               end
+              set_node_level(kept_trim);
               // both runs' steps are kept, since one step reads within about 20 %
               if (crossed) begin
                 strength_steps <= strength_steps + 14'(step_size);
@@ -265,6 +279,7 @@ module cal_sequencer
                 state <= ONES;
               end
             end else if (at_end || steps == TRIM_STEPS) begin
+              set_node_level(trim);
               state <= ECHO_FLAG;
             end else begin
               prior_difference <= difference;
@@ -304,14 +319,15 @@ module cal_sequencer
             end
           end
 
-          // one code a step, down while d is positive
-          // A higher shp code switches in more replica capacitance, so the replica lags the pad
-          // after own edges and d rises with shp. A positive d therefore asks for a lower code.
+          // one branch index a step, down while d is positive
+          // A higher index switches in more branch capacitance, so the replica lags the pad
+          // after own edges and d rises with the index. A positive d therefore asks for a lower
+          // index. The node level stays as the strength run set it.
           SHAPE_STEP: begin
             last_shape <= 16'(d);
             if (d == 0 || shape_crossed) begin
               if (shape_crossed && prior_d_magnitude < d_magnitude) begin
-                shp <= prior_shp;
+                shp[1:0] <= prior_branch;
                 shp_write <= 1'b1;
               end
               steps <= '0;
@@ -324,15 +340,15 @@ module cal_sequencer
               state <= ONES;
             end else begin
               prior_d <= d;
-              prior_shp <= shp;
-              shp <= d[12] ? shp + 3'd1 : shp - 3'd1;
+              prior_branch <= shp[1:0];
+              shp[1:0] <= d[12] ? shp[1:0] + 2'd1 : shp[1:0] - 2'd1;
               shp_write <= 1'b1;
               steps <= steps + 6'd1;
               state <= SHAPE;
             end
           end
 
-          // A shp end leaves the echo's shape to the replica's range, so the residual itself is
+          // A branch end leaves the echo's shape to the replica's range, so the residual itself is
           // judged once strength has run again. A turn that never crossed a trim code has no
           // step to judge it by and flags.
           PEAK: begin

@@ -185,7 +185,7 @@ module lane_logic
 
   cal_sequencer sequencer (
     .clk(ckw), .reset(word_reset), .start(start), .partner(partner), .end_turn(end_turn),
-    .relearn(restarted), .trim_held(trim_reg), .shp_held(shp_reg), .measure(measure),
+    .relearn(restarted), .trim_held(trim_reg), .shp_held(shp_reg), .drv_z(drv_z), .measure(measure),
     .measure_shape(measure_shape), .measure_peak(measure_peak), .measure_busy(measure_busy),
     .measure_timeout(measure_timeout), .sum_e(sum_e), .sum_o(sum_o), .sums(sums),
     .learn(learn), .learn_busy(learn_busy), .learn_ok(learn_ok), .in_turn(in_turn),

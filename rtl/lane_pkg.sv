@@ -19,6 +19,22 @@ package lane_pkg;
   localparam logic [1:0] SEND_CAL = 2'd2;
   localparam logic [1:0] SEND_DATA = 2'd3;
 
+  // REPLICA NODE LEVEL
+  // shp[2] selects the large node capacitance on rep when the replica's scale, its enabled legs
+  // over the driver's, is above 34 / 125 (0.272).
+  localparam int REPLICA_LEGS = 29;           // replica legs at trim 0
+  localparam int DRIVER_LEGS = 148;           // driver legs at drv_z 0
+  localparam int DRIVER_LEGS_PER_CODE = 5;
+  localparam int SCALE_NUMERATOR = 34;
+  localparam int SCALE_DENOMINATOR = 125;
+
+  function automatic logic large_node(input logic [4:0] trim, input logic [3:0] drv_z);
+    logic [13:0] replica, driver;
+    replica = (14'(trim) + 14'(REPLICA_LEGS)) * 14'(SCALE_DENOMINATOR);
+    driver = (14'(drv_z) * 14'(DRIVER_LEGS_PER_CODE) + 14'(DRIVER_LEGS)) * 14'(SCALE_NUMERATOR);
+    return replica > driver;
+  endfunction
+
   // PRBS7 (x^7 + x^6 + 1), 16 steps; state bit 0 holds the newest bit
   function automatic logic [22:0] prbs7_word(input logic [6:0] state);
     logic [6:0] s;

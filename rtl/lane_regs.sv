@@ -69,7 +69,7 @@ module lane_regs (
       host_seed <= '0;
       drv_z <= 4'd8;
       trim <= 5'd16;
-      shp <= 3'd3;
+      shp <= 3'd2;
       os_e <= 5'd16;
       os_o <= 5'd16;
       dly <= 7'd64;
