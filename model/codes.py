@@ -5,19 +5,45 @@ codes_by_search is a stand-in for the logic's own loops run on the model. It fol
 steps (strength by static thresholds, then shape, then strength again from the held trim, then
 each slicer's offset at near static 1 and 0) without noise: a threshold is the fractional DAC
 code where the slicer's threshold meets the level, as the ones-density refinement finds it.
+Each strength run sets the node level shp[2] from its trim and drv_z, and the shape walk steps
+the branch index shp[1:0] alone.
 """
 
 import numpy as np
 
-from .params import OS_CODES, SHP_CODES, STEPS, TRIM_CODES, UI
+from .params import OS_CODES, STEPS, TRIM_CODES, UI
 from .pda import at_age, distortion
 
 ITERATIONS = 64          # echo loop limit (each loop), as the logic's
 PATTERN_HALF = 8         # shape pattern 1^8 0^8
 LATE_UI = 4              # t_late sits this far after t_early
-START_SHP = 4
+START_SHP = 2            # SHP's reset value: node level 0, branch index 2
 START_TRIM = 16
+BRANCHES = 4             # branch indices in shp[1:0]
 MIN_REJECTION_DB = 24    # a shape end flags only past this
+DRV_Z_RESET = 8
+
+# node level rule, as in rtl/lane_pkg.sv
+REPLICA_LEGS = 29
+DRIVER_LEGS = 148
+DRIVER_LEGS_PER_CODE = 5
+SCALE_NUMERATOR = 34
+SCALE_DENOMINATOR = 125
+
+
+def drv_z_of(params):
+    """The DRV_Z code that the calibration runs at: the block runs' code, else the reset value."""
+    code = params.figures.get("drv_z_code", DRV_Z_RESET)
+    if not float(code).is_integer() or not 0 <= code <= 15:
+        raise ValueError(f"drv_z_code {code!r} is not a code in 0..15")
+    return int(code)
+
+
+def node_level(trim, drv_z):
+    """shp[2]: 1 when the replica's scale (29 + trim) / (148 + 5 drv_z) is above 34 / 125."""
+    replica = (REPLICA_LEGS + int(trim)) * SCALE_DENOMINATOR
+    driver = (DRIVER_LEGS + DRIVER_LEGS_PER_CODE * int(drv_z)) * SCALE_NUMERATOR
+    return int(replica > driver)
 
 
 def static_level(residual, state):
@@ -97,6 +123,7 @@ def codes_by_search(params, phase):
     """Codes (trim, shp, os_e, os_o) and flags at the relative phase `phase` (UI, E's instant after
     the near end's own edges)."""
     thr_e = params.thresholds["e"]
+    drv_z = drv_z_of(params)
 
     def split(trim, shp):
         r = params.residual_pulse(trim, shp)
@@ -110,15 +137,19 @@ def codes_by_search(params, phase):
     share = np.sign(params.rep_pulse[START_SHP].sum() * (params.rep_gain[-1] - params.rep_gain[0]))
     trim, flag_trim, steps = _walk(lambda t: split(t, START_SHP), START_TRIM, TRIM_CODES - 1, share)
 
+    # shape walk over the branch index at the node level the trim asks for; a positive d asks
+    # for a lower index, as in the logic
     held = trim
-    d_ends = [shape_error(params, params.residual_pulse(held, s), phase) for s in (0, SHP_CODES - 1)]
-    slope = -np.sign(d_ends[1] - d_ends[0]) or 1.0
-    shp, flag_shp, steps_shp = _walk(lambda s: shape_error(params, params.residual_pulse(held, s), phase),
-                                     START_SHP, SHP_CODES - 1, slope)
-    if flag_shp and shp in (0, SHP_CODES - 1):
-        flag_shp = rejection_db(params, held, shp, phase) < MIN_REJECTION_DB
+    level = node_level(held, drv_z)
+    branch, flag_shp, steps_shp = _walk(
+        lambda b: shape_error(params, params.residual_pulse(held, 4 * level + b), phase),
+        START_SHP % BRANCHES, BRANCHES - 1, -1.0)
+    if flag_shp and branch in (0, BRANCHES - 1):
+        flag_shp = rejection_db(params, held, 4 * level + branch, phase) < MIN_REJECTION_DB
 
-    trim, flag_again, steps_again = _walk(lambda t: split(t, shp), held, TRIM_CODES - 1, share)
+    trim, flag_again, steps_again = _walk(lambda t: split(t, 4 * level + branch), held,
+                                          TRIM_CODES - 1, share)
+    shp = 4 * node_level(trim, drv_z) + branch
 
     r = params.residual_pulse(trim, shp)
     codes = {"trim": trim, "shp": shp}

@@ -17,7 +17,7 @@ LEVELS = (0.0, 0.5, 1.0)
 @dataclass(frozen=True)
 class Codes:
     trim: int = 16
-    shp: int = 3
+    shp: int = 2
     os_e: int = 16
     os_o: int = 16
     rep_en: int = 1
@@ -184,16 +184,20 @@ class DecisionLane:
 
 # SYNTHETIC PARAMETERS
 
-def shp_ratio(code):
-    """Replica time constant over nominal at a shp code: x0.75 to x1.35 in 8 geometric steps."""
-    return 0.75 * (1.35 / 0.75) ** (np.asarray(code, dtype=float) / (SHP_CODES - 1))
+BRANCHES = 4               # branch indices in shp[1:0]
+
+
+def shp_ratio(branch):
+    """Time constant of the replica's slow part over nominal at a branch index: x0.75 to x1.35 in
+    4 geometric steps. Fractional indices are taken on the same curve."""
+    return 0.75 * (1.35 / 0.75) ** (np.asarray(branch, dtype=float) / (BRANCHES - 1))
 
 
 def synthetic(corner="tt", ui_span=32, far_main=0.2, far_cursor=0.7, far_delay=0.5,
               fe_ratio=0.95, echo_pp=0.7, echo_delay=0.6, edge=0.15, slow_part=0.2,
-              tau_channel=1.5, match_trim=17.3, match_shp=3.5, rep_step=0.022,
+              tau_channel=1.5, match_trim=17.3, match_shp=1.5, rep_step=0.022,
               dac_step=3.3e-3, offset_e=12e-3, offset_o=-7e-3, next_pp=15e-3,
-              aggressors=2, fe_gain=1.4):
+              aggressors=2, fe_gain=1.4, drv_z=None):
     """A small LaneParams from typed figures, in volts at the slicer input and UI.
 
     The far pulse is a first-order step's one-UI difference whose peak is far_main, with
@@ -201,15 +205,17 @@ def synthetic(corner="tt", ui_span=32, far_main=0.2, far_cursor=0.7, far_delay=0
     The echo's step rises with time constant edge to all but slow_part of its swing and creeps
     up the rest with tau_channel, as an echo whose share E(f) falls with frequency does; its
     all-ones to all-zeros swing is echo_pp. The replica copies it with its slow part settling
-    with tau_channel * shp_ratio(shp) / shp_ratio(match_shp), at strength
-    1 + rep_step * (trim - 16) scaled so that match_trim matches exactly. Thresholds step
-    dac_step a code from each slicer's raw offset at code 16. Each aggressor's pulse is a
-    bipolar glitch of next_pp peak to peak on own edges.
+    with tau_channel * shp_ratio(shp & 3) / shp_ratio(match_shp), at strength
+    1 + rep_step * (trim - 16) scaled so that match_trim matches exactly. match_shp is a branch
+    index and may lie outside 0..3. The node level shp[2] leaves every pulse as it is. Thresholds
+    step dac_step a code from each slicer's raw offset at code 16. Each aggressor's pulse is a
+    bipolar glitch of next_pp peak to peak on own edges. drv_z, when given, is recorded as the
+    block runs' drv_z_code.
 
-    A higher shp code is a slower replica, as in the circuit, where it switches in more
-    capacitance. Above the matching code the replica lags the pad after every own edge, so the
-    logic's shape difference d (t_early - t_late after rising edges less the same after falling
-    edges) is positive there and rises with shp; below it d is negative.
+    A higher branch index is a slower replica, as in the circuit, where it switches in more
+    branch capacitance. Above the matching index the replica lags the pad after every own edge,
+    so the logic's shape difference d (t_early - t_late after rising edges less the same after
+    falling edges) is positive there and rises with the index; below it d is negative.
     """
     n = ui_span * STEPS
     t = np.arange(n) / STEPS
@@ -231,7 +237,7 @@ def synthetic(corner="tt", ui_span=32, far_main=0.2, far_cursor=0.7, far_delay=0
 
     echo = pulse_of(echo_step(tau_channel, echo_pp))
     strength = 1.0 + rep_step * (match_trim - 16)
-    replica = [pulse_of(echo_step(tau_channel * shp_ratio(k) / shp_ratio(match_shp),
+    replica = [pulse_of(echo_step(tau_channel * shp_ratio(k % BRANCHES) / shp_ratio(match_shp),
                                   echo_pp / strength)) for k in range(SHP_CODES)]
 
     glitch = np.where((t >= echo_delay) & (t < echo_delay + 0.4), 1.0, 0.0)
@@ -248,6 +254,8 @@ def synthetic(corner="tt", ui_span=32, far_main=0.2, far_cursor=0.7, far_delay=0
         delay=np.linspace(0.0, 700e-12, 128),
         fe_gain={0: fe_gain, 1: fe_gain * fe_ratio},
         figures={"match_trim": match_trim, "match_shp": match_shp, "dac_step_mv": dac_step * 1e3})
+    if drv_z is not None:
+        params.figures["drv_z_code"] = drv_z
     return params.check()
 
 

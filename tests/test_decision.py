@@ -114,21 +114,28 @@ def test_aggressors_still_until_sent():
 
 
 def test_synthetic_matches_where_typed():
-    params = synthetic(match_trim=17.3, match_shp=3.5)
-    dc = [residual_dc(params, t, 3) for t in range(32)]
+    params = synthetic(match_trim=17.3, match_shp=1.5)
+    dc = [residual_dc(params, t, 1) for t in range(32)]
     assert dc[17] > 0 > dc[18] and abs(dc[17]) < abs(dc[18])
     assert (dc[16] - dc[17]) / 3.3e-3 == pytest.approx(4.5, abs=0.2)
-    assert shp_ratio(0) == pytest.approx(0.75) and shp_ratio(7) == pytest.approx(1.35)
+    assert shp_ratio(0) == pytest.approx(0.75) and shp_ratio(3) == pytest.approx(1.35)
+    assert shp_ratio(1) == pytest.approx(0.75 * 1.8 ** (1 / 3))
 
-    # a slower replica (higher shp) lags the pad after a rising edge: early less late > 0
-    def early_less_late(shp):
+    # a slower replica (higher branch index) lags the pad after a rising edge: early less late > 0
+    def early_less_late(params, shp):
         step = np.cumsum(sampled(params.residual_pulse(17, shp), 16))
         return step[2] - step[6]
 
-    assert early_less_late(3) < 0 < early_less_late(4)
-    later = synthetic(match_shp=4.5)
-    step = [np.cumsum(sampled(later.residual_pulse(17, k), 16)) for k in (4, 5)]
-    assert step[0][2] - step[0][6] < 0 < step[1][2] - step[1][6]
+    assert early_less_late(params, 1) < 0 < early_less_late(params, 2)
+    later = synthetic(match_shp=2.5)
+    assert early_less_late(later, 2) < 0 < early_less_late(later, 3)
+
+    # the node level leaves the pulses as they are
+    assert np.array_equal(params.rep_pulse[:4], params.rep_pulse[4:])
+    assert np.array_equal(params.echo_off_pulse[2], params.echo_off_pulse[6])
+    assert not np.array_equal(params.rep_pulse[1], params.rep_pulse[2])
+    assert "drv_z_code" not in params.figures
+    assert synthetic(drv_z=2).figures["drv_z_code"] == 2
 
 
 # SHAPE CONVENTION
@@ -136,27 +143,31 @@ CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
 
 def logic_difference(params, shp, phase=0.25):
-    """The logic's d in DAC codes at a shp code, with trim at its static match."""
+    """The logic's d in DAC codes at a shape code, with trim at its static match."""
     trim = int(np.argmin([abs(residual_dc(params, t, shp)) for t in range(32)]))
     return shape_error(params, params.residual_pulse(trim, shp), phase)
 
 
-@pytest.mark.parametrize("match, below, above", [(1.4, 1, 2), (3.5, 3, 4), (5.6, 5, 6)])
+@pytest.mark.parametrize("match, below, above", [(0.6, 0, 1), (1.5, 1, 2), (2.6, 2, 3)])
 def test_synthetic_difference_rises_through_the_match(match, below, above):
     params = synthetic(match_shp=match)
-    d = [logic_difference(params, k) for k in range(8)]
-    assert d[0] < d[below] < 0 < d[above]
-    if match == 3.5:
-        assert d[0] == pytest.approx(-12.5, rel=0.15)
-        assert d[7] == pytest.approx(5.9, rel=0.15)
+    for level in (0, 4):
+        d = [logic_difference(params, level + k) for k in range(4)]
+        assert np.all(np.diff(d) > 0)
+        assert d[below] < 0 < d[above]
+        if match == 1.5:
+            assert d[0] == pytest.approx(-12.5, rel=0.15)
+            assert d[3] == pytest.approx(5.9, rel=0.15)
 
 
 @pytest.mark.parametrize("corner, phase", [("tt", 0.1875), ("ss_hot", 0.25), ("ff_cold", 0.625)])
-def test_block_run_difference_rises_with_shp(corner, phase):
-    """The circuits switch in more replica capacitance at a higher shp code; the synthetic
-    parameters must follow the same direction."""
+def test_block_run_difference_rises_with_the_branch_index(corner, phase):
+    """The circuits switch in more branch capacitance at a higher branch index; the synthetic
+    parameters must follow the same direction. The files come from block runs of the circuit
+    before the node level and the branch index were split, read here with the new meaning."""
     params = LaneParams.from_json(CASES / f"params_{corner}.json")
-    assert logic_difference(params, 0, phase) < logic_difference(params, 7, phase)
+    for level in (0, 4):
+        assert logic_difference(params, level, phase) < logic_difference(params, level + 3, phase)
     assert next(iter(json.loads((CASES / f"params_{corner}.json").read_text()))) == "generated_by"
 
 
