@@ -183,7 +183,7 @@ def test_logic_calibration_uses_the_nearest_calibrated_codes(tmp_path):
 def synthetic_params(tmp_path_factory):
     from model.decision import synthetic
     path = tmp_path_factory.mktemp("calibrate") / "params.json"
-    synthetic(match_trim=17.3, match_shp=3.5).to_json(path, "tests/test_lane.py")
+    synthetic(match_trim=17.3, match_shp=1.5).to_json(path, "tests/test_lane.py")
     return path
 
 
@@ -206,7 +206,8 @@ def test_calibrate_batch_equals_single_turns(synthetic_params, verilator_build):
     assert all(batch[0][k] == batch[2][k] for k in keys)
     for codes in batch:
         assert codes["done"] == 1 and codes["echo_timeout"] == 0
-        assert abs(codes["trim"] - 17.3) <= 1 and abs(codes["shp"] - 3.5) <= 1
+        assert abs(codes["trim"] - 17.3) <= 1 and abs((codes["shp"] & 3) - 1.5) <= 1
+        assert codes["drv_z"] == 8 and codes["shp"] >> 2 == 0
     single = calibrate.calibrate(synthetic_params, 0.6, build_dir=verilator_build)
     assert all(single[k] == batch[1][k] for k in keys)
 
@@ -217,14 +218,28 @@ def test_calibrate_batch_equals_single_turns(synthetic_params, verilator_build):
 
 def test_logic_calibration_runs_the_batch_beside_itself(tmp_path, verilator_build):
     from model.decision import synthetic
-    params = synthetic(match_trim=14.6, match_shp=2.5)
+    params = synthetic(match_trim=14.6, match_shp=1.0)
     calibration = lane.LogicCalibration(tmp_path, phases=2, parallel=2)
     calibration.build_dir = verilator_build
     first = calibration(params, 0.4)                  # nearest grid phase 0.5
     assert first["phase"] == 0.5 and first["done"] == 1
-    assert abs(first["trim"] - 14.6) <= 1 and abs(first["shp"] - 2.5) <= 1
+    assert abs(first["trim"] - 14.6) <= 1 and abs((first["shp"] & 3) - 1.0) <= 1
     assert [c["phase"] for c in calibration.found] == [0.0, 0.5]
     assert calibration.cpu > 1.0                      # both simulations' seconds are counted
+
+
+@pytest.mark.parametrize("drv_z, level", [(2, 1), (8, 0)])
+def test_calibrate_turn_runs_at_the_models_drv_z(tmp_path, verilator_build, drv_z, level):
+    # trim 14 is a scale of 43 / 158 legs at drv_z 2 (above 0.272) and 43 / 188 at drv_z 8
+    sys.path.insert(0, str(lane.ROOT / "rtl" / "tb"))
+    import calibrate
+    from model.decision import synthetic
+    path = tmp_path / "params.json"
+    synthetic(match_trim=14.0, drv_z=drv_z).to_json(path, "tests/test_lane.py")
+    codes = calibrate.calibrate(path, 0.25, build_dir=verilator_build)
+    assert codes["done"] == 1 and codes["trim"] == 14
+    assert codes["drv_z"] == drv_z
+    assert codes["shp"] >> 2 == level
 
 
 def test_logic_calibration_fails_without_a_build(tmp_path):

@@ -19,7 +19,7 @@ import run  # noqa: E402
 from model.decision import load  # noqa: E402
 
 SIMULATORS = ("verilator", "icarus")
-KEYS = ("trim", "shp", "os_e", "os_o", "done", "echo_timeout", "offset_timeout", "delay",
+KEYS = ("drv_z", "trim", "shp", "os_e", "os_o", "done", "echo_timeout", "offset_timeout", "delay",
         "strength", "shape", "residual", "strength_steps", "crossings")
 
 

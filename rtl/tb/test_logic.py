@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 from bench import (PERIOD_PS, SEEDS, DataSource, End, PatternSource, Still, best_trim,
                    corner_params, ideal_os)
-from model.codes import codes_by_search, rejection_db
+from model.codes import BRANCHES, codes_by_search, drv_z_of, node_level, rejection_db
 from model.decision import load as load_params
 from model.decision import residual_dc
 
@@ -107,11 +107,21 @@ def check_offsets(checks, prefix, params, found):
                    f"os_{slicer} {found[f'os_{slicer}']}, ideal {ideal}")
 
 
+def check_level(checks, prefix, params, found):
+    drv_z = drv_z_of(params)
+    level = node_level(found["trim"], drv_z)
+    checks.add(f"{prefix}node level", found["shp"] >> 2 == level,
+               f"shp[2] {found['shp'] >> 2} at trim {found['trim']}, drv_z {drv_z};"
+               f" the rule gives {level}")
+
+
 def check_codes(checks, prefix, params, found, figures):
     check_trim(checks, prefix, params, found)
-    target = min(max(figures["match_shp"], 0.0), 7.0)
-    checks.add(f"{prefix}shp", abs(found["shp"] - target) <= 1.0,
-               f"shp {found['shp']}, echo matches at {figures['match_shp']}")
+    target = min(max(figures["match_shp"], 0.0), BRANCHES - 1.0)
+    branch = found["shp"] & (BRANCHES - 1)
+    checks.add(f"{prefix}branch index", abs(branch - target) <= 1.0,
+               f"shp {found['shp']}, branch {branch}, echo matches at {figures['match_shp']}")
+    check_level(checks, prefix, params, found)
     check_offsets(checks, prefix, params, found)
 
 
@@ -130,12 +140,14 @@ async def calibrate_end(dut, params, phase=0.25, seed=1, rotation=0, far=0.5, fo
     # The receiver draws noise through reset too, and the first turn of a simulation sees its
     # clock a cycle later than the next ones, so the draws restart here for equal turns.
     a.model.rng = np.random.default_rng(seed)
+    await a.write("drv_z", drv_z_of(params))
     await a.write("control", 1)
     if glitch is not None:
         await glitch(dut, a)
     finished = await a.wait_for("done", CAL_LIMIT)
     status = await a.status()
     found = await codes_of(a)
+    found["drv_z"] = await a.read("drv_z")
     found["delay"] = await a.read("delay")
     for name in ("strength", "shape", "residual"):
         value = await a.read(name)
@@ -181,6 +193,9 @@ async def case_calibrate(dut, corners, case, checks):
         forward=case.get("forward", True), neighbours=case.get("neighbours", []),
         glitch=glitch)
     checks.add("done", finished, f"within {CAL_LIMIT} word clocks")
+    if "node_level" in case:
+        checks.add("shp[2] as the case says", found["shp"] >> 2 == case["node_level"],
+                   f"shp {found['shp']} at trim {found['trim']}, drv_z {found['drv_z']}")
 
     # a case past or within the echo budget must be so in the model at the codes reached
     if "budget" in case:
@@ -244,6 +259,7 @@ async def case_block_params(dut, corners, case, checks):
                    f"{rejection:.2f} dB in the model at trim {codes['trim']}, shp {codes['shp']},"
                    f" budget {ECHO_BUDGET_DB} dB")
         check_trim(checks, f"{label}: ", params, codes)
+        check_level(checks, f"{label}: ", params, codes)
         checks.add(f"{label}: no offset_timeout", status["offset_timeout"] == 0)
         check_offsets(checks, f"{label}: ", params, codes)
         codes.update({"rejection_db": round(rejection, 2), "echo_timeout": status["echo_timeout"],
@@ -447,9 +463,10 @@ async def case_data(dut, corners, case, checks):
 
 
 async def set_codes(end, params, figures):
-    shp = int(round(min(max(figures["match_shp"], 0), 7)))
-    await end.write("trim", best_trim(params, shp)[0])
-    await end.write("shp", shp)
+    branch = int(round(min(max(figures["match_shp"], 0), BRANCHES - 1)))
+    trim = best_trim(params, branch)[0]
+    await end.write("trim", trim)
+    await end.write("shp", 4 * node_level(trim, drv_z_of(params)) + branch)
     await end.write("os_e", ideal_os(params, "e"))
     await end.write("os_o", ideal_os(params, "o"))
 

@@ -1,7 +1,8 @@
 # SYNTHETIC CORNERS
 # Typed figures for model.decision.synthetic (volts at the slicer input, UI, codes), used until
 # the block runs give a LaneParams file per corner. A case starts from its corner's figures and
-# overrides the ones it names.
+# overrides the ones it names. match_shp is a branch index (shp[1:0]); the node level shp[2]
+# follows the trim and DRV_Z, which stays at its reset value 8 unless a case names drv_z.
 [corner.tt]
 far_main = 0.2
 echo_pp = 0.7
@@ -9,7 +10,7 @@ fe_gain = 1.4
 dac_step = 3.3e-3
 rep_step = 0.022
 match_trim = 17.3
-match_shp = 3.5
+match_shp = 1.5
 offset_e = 12e-3
 offset_o = -7e-3
 
@@ -21,7 +22,7 @@ fe_gain = 1.2
 dac_step = 4.0e-3
 rep_step = 0.025
 match_trim = 20.2
-match_shp = 1.0
+match_shp = 0.43
 offset_e = -20e-3
 offset_o = 15e-3
 
@@ -33,7 +34,7 @@ fe_gain = 2.0
 dac_step = 2.67e-3
 rep_step = 0.020
 match_trim = 12.6
-match_shp = 6.1
+match_shp = 2.61
 offset_e = 30e-3
 offset_o = -25e-3
 
@@ -68,26 +69,26 @@ corner = "tt"
 figures = {match_trim = -4.5}
 expect = "echo_timeout"
 
-# The flag at a shp end reads the residual in steps of c1 - c0 over one trim code, so these
+# The flag at a branch end reads the residual in steps of c1 - c0 over one trim code, so these
 # cases give the replica the share step of the block runs (0.8 % a code) rather than the
-# conductance step. A shp end flags only with the residual past the echo budget, and each case
-# checks in the model that its figures put the residual where its name says.
+# conductance step. A branch end flags only with the residual past the echo budget, and each
+# case checks in the model that its figures put the residual where its name says.
 
-# the echo's time constant three shp codes below the first code, with a large slow part
+# the echo's time constant 0.78 times the lowest branch's, with a large slow part
 [[case]]
 name = "shape_beyond_trim"
 kind = "calibrate"
 corner = "tt"
-figures = {match_shp = -3.0, slow_part = 0.5, rep_step = 0.008}
+figures = {match_shp = -1.29, slow_part = 0.5, rep_step = 0.008}
 expect = "echo_timeout"
 budget = "over"
 
-# three codes below with the usual slow part: within the budget, so no flag
+# the same time constant with the usual slow part: within the budget, so no flag
 [[case]]
 name = "shape_beyond_trim_within_budget"
 kind = "calibrate"
 corner = "tt"
-figures = {match_shp = -3.0, rep_step = 0.008}
+figures = {match_shp = -1.29, rep_step = 0.008}
 budget = "within"
 
 # a fast slow part: past the budget near the echo's crossing, small by the early positions
@@ -96,7 +97,7 @@ name = "shape_end_residual_at_crossing"
 kind = "calibrate"
 corner = "tt"
 phase = 0.5
-figures = {match_shp = -6.0, tau_channel = 0.25, slow_part = 0.5, rep_step = 0.008}
+figures = {match_shp = -2.57, tau_channel = 0.25, slow_part = 0.5, rep_step = 0.008}
 expect = "echo_timeout"
 offsets = "trimmed"
 budget = "over"
@@ -146,76 +147,76 @@ kind = "calibrate"
 corner = "tt"
 figures = {match_trim = 17.0}
 
-# own-edge phase with the echo's time constant on either side of the start code
+# own-edge phase with the echo's time constant on either side of the start index (2)
 [[case]]
 name = "phase_0p00_tau_low"
 kind = "calibrate"
 corner = "tt"
 phase = 0.0
-figures = {match_shp = 1.4}
+figures = {match_shp = 0.6}
 
 [[case]]
 name = "phase_0p00_tau_high"
 kind = "calibrate"
 corner = "tt"
 phase = 0.0
-figures = {match_shp = 5.6}
+figures = {match_shp = 2.6}
 
 [[case]]
 name = "phase_0p10_tau_low"
 kind = "calibrate"
 corner = "tt"
 phase = 0.1
-figures = {match_shp = 1.4}
+figures = {match_shp = 0.6}
 
 [[case]]
 name = "phase_0p10_tau_high"
 kind = "calibrate"
 corner = "tt"
 phase = 0.1
-figures = {match_shp = 5.6}
+figures = {match_shp = 2.6}
 
 [[case]]
 name = "phase_0p25_tau_low"
 kind = "calibrate"
 corner = "tt"
 phase = 0.25
-figures = {match_shp = 1.4}
+figures = {match_shp = 0.6}
 
 [[case]]
 name = "phase_0p25_tau_high"
 kind = "calibrate"
 corner = "tt"
 phase = 0.25
-figures = {match_shp = 5.6}
+figures = {match_shp = 2.6}
 
 [[case]]
 name = "phase_0p50_tau_low"
 kind = "calibrate"
 corner = "tt"
 phase = 0.5
-figures = {match_shp = 1.4}
+figures = {match_shp = 0.6}
 
 [[case]]
 name = "phase_0p50_tau_high"
 kind = "calibrate"
 corner = "tt"
 phase = 0.5
-figures = {match_shp = 5.6}
+figures = {match_shp = 2.6}
 
 [[case]]
 name = "phase_0p90_tau_low"
 kind = "calibrate"
 corner = "tt"
 phase = 0.9
-figures = {match_shp = 1.4}
+figures = {match_shp = 0.6}
 
 [[case]]
 name = "phase_0p90_tau_high"
 kind = "calibrate"
 corner = "tt"
 phase = 0.9
-figures = {match_shp = 5.6}
+figures = {match_shp = 2.6}
 
 # where own edges fall in the received words: own latency 8 + rotation UI
 [[case]]
@@ -274,19 +275,19 @@ corner = "tt"
 neighbours = [0x11, 0x6C]
 figures = {next_pp = 30e-3}
 
-# the shape matches on the last shp code
+# the shape matches on the last branch index
 [[case]]
 name = "shape_on_last_code"
 kind = "calibrate"
 corner = "tt"
-figures = {match_shp = 7.0}
+figures = {match_shp = 3.0}
 
-# a shape end past the budget: the flag stays up and the offsets are still trimmed
+# a branch end past the budget: the flag stays up and the offsets are still trimmed
 [[case]]
 name = "offsets_after_shape_flag"
 kind = "calibrate"
 corner = "tt"
-figures = {match_shp = -3.0, slow_part = 0.5, rep_step = 0.008}
+figures = {match_shp = -1.29, slow_part = 0.5, rep_step = 0.008}
 expect = "echo_timeout"
 offsets = "trimmed"
 budget = "over"
@@ -304,7 +305,10 @@ offsets = "held"
 # params_CORNER.json are LaneParams that model/bench.py writes from the model's transistor block
 # runs at one corner (their first key says so). These copies come from the model bench's
 # schematic runs (`signoff sim CONFIG model --corner CORNER`) on the circuits of commit 5ed8287,
-# whose decks park the partner's txdrv mid as the far end.
+# whose decks park the partner's txdrv mid as the far end. Those circuits moved the node and the
+# branch capacitance together on one shape code, so their codes 0 to 3 stand in for the small
+# node's branch indices and 4 to 7 for the large node's until the files are made again from the
+# present circuits. Each file's drv_z_code is written to DRV_Z before the turn.
 # Each case calibrates at the worst of the lane's 16 phases (the lowest echo rejection after the
 # model's own search, model.codes) and at 5/16 and 11/16 UI from it. The model's rejection at
 # the RTL's codes must meet the echo budget, and echo_timeout must be up exactly where it does
@@ -340,7 +344,7 @@ corner = "tt"
 name = "two_ends_take_turns"
 kind = "two_ends"
 corner = "tt"
-figures_b = {match_trim = 15.4, match_shp = 4.2, offset_e = -9e-3, offset_o = 18e-3}
+figures_b = {match_trim = 15.4, match_shp = 1.8, offset_e = -9e-3, offset_o = 18e-3}
 
 # ---- data path ---------------------------------------------------------------------------------
 # ck200_rx at 8 phases to the word clock, >= 1000 PRBS7 words each after lock
@@ -418,3 +422,26 @@ name = "saturated_start"
 kind = "calibrate"
 corner = "tt"
 figures = {match_trim = 26.5}
+
+# node level on either side of a scale of 0.272: trim 23 at DRV_Z 8 is 52 / 188 legs (0.277)
+# and trim 22 is 51 / 188 (0.271); trim 14 at DRV_Z 2 is 43 / 158 (0.272 and a little more)
+[[case]]
+name = "node_level_large"
+kind = "calibrate"
+corner = "tt"
+figures = {match_trim = 23.0}
+node_level = 1
+
+[[case]]
+name = "node_level_small"
+kind = "calibrate"
+corner = "tt"
+figures = {match_trim = 22.0}
+node_level = 0
+
+[[case]]
+name = "node_level_at_drv_z_2"
+kind = "calibrate"
+corner = "tt"
+figures = {match_trim = 14.0, drv_z = 2}
+node_level = 1
