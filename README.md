@@ -176,7 +176,7 @@ kit's bondpad model is empty.
 | drv_z | out | 4 | driver trim |
 | rep_en | out | 1 | replica enable |
 | trim | out | 5 | replica strength trim |
-| shp | out | 3 | shape trim |
+| shp | out | 3 | replica node level (bit 2) and branch index (bits 1:0) |
 | os_e, os_o | out | 5, 5 | slicer offset trims |
 | fe_en, ck_en | out | 1, 1 | receiver enables, low in idle |
 | dly | out | 7 | sampling-clock delay |
@@ -196,7 +196,7 @@ writes to TRIM, SHP, OS_E and OS_O are ignored, and the turn writes its results 
 | 0x1 | MODE | read/write | 4:0 | 0x0004 |
 | 0x2 | DRV_Z | read/write | 3:0 | 0x0008 |
 | 0x3 | TRIM | read/write | 4:0 | 0x0010 |
-| 0x4 | SHP | read/write | 2:0 | 0x0003 |
+| 0x4 | SHP | read/write | 2:0 | 0x0002 |
 | 0x5 | OS_E | read/write | 4:0 | 0x0010 |
 | 0x6 | OS_O | read/write | 4:0 | 0x0010 |
 | 0x7 | DLY | read/write | 6:0 | 0x0040 |
@@ -222,7 +222,9 @@ note says. The reset code is not centred at every corner.
 | MODE | 1 | idle | driver parked low and receiver off, codes held. After a large change of die temperature the held echo codes miss the echo rejection row, so a new calibration turn is needed |
 | MODE | 3:2 | park | driver mode outside a turn (00 data, 01 park low, 10 park mid, 11 off) |
 | MODE | 4 | host | host words in place of PRBS7 |
-| DRV_Z, TRIM, SHP, OS_E, OS_O, DLY | all | code | the code of that name, driven to the lane (os_e and os_o follow the sweep while a threshold is measured) |
+| DRV_Z, TRIM, OS_E, OS_O, DLY | all | code | the code of that name, driven to the lane (os_e and os_o follow the sweep while a threshold is measured) |
+| SHP | 2 | node level | replica node capacitance on rep, 0 small and 1 large. A calibration turn sets it at the end of each strength run to 1 exactly when (29 + TRIM) * 125 > (148 + 5 * DRV_Z) * 34, that is when the replica's scale (enabled replica legs over enabled driver legs) is above 0.272 |
+| SHP | 1:0 | branch index | replica branch capacitance behind its resistor, about 60, 110, 200 and 280 fF at 0 to 3. The shape loop steps it, down while d is positive |
 | STATUS | 0 | done | the last turn finished |
 | STATUS | 1 | echo_timeout | echo calibration ended without a match (time-out, a trim end or the iteration limit) |
 | STATUS | 2 | offset_timeout | an offset search timed out or saturated, and the held codes stay |
@@ -239,8 +241,8 @@ note says. The reset code is not centred at every corner.
 | SEED | 6:0 | seed | seed of the calibration pattern's inversions |
 | DELAY | 7:0 | own_delay | received bit n holds own bit n - own_delay |
 | STRENGTH | 15:0 | last_strength | c1 - c0 at the last trim code, in 1/16 of a DAC code |
-| SHAPE | 15:0 | last_shape | d at the last shp code, in 1/16 of a DAC code |
-| RESIDUAL | 15:0 | last_residual | the residual's swing around the echo's crossing when the shape search ends at a shp end, in 1/16 of a DAC code |
+| SHAPE | 15:0 | last_shape | d at the last branch index, in 1/16 of a DAC code |
+| RESIDUAL | 15:0 | last_residual | the residual's swing around the echo's crossing when the shape loop ends at branch index 0 or 3, in 1/16 of a DAC code |
 
 ## Channel
 

@@ -865,6 +865,21 @@ test alone in Icarus, because only that test needs X and Z. The bench run on com
    and a reset brings the strap back. The case seeds_per_lane reads both ends' seed registers
    after reset (their straps 0x5B and 0x26), checks that each end's calibration pattern starts
    from its own seed and not the other's, and checks a host write and the reset after it.
+7. **Echo rejection 23.57 dB without a flag at ff_cold's worst phase (block-run parameters,
+   open).** With shp split into the node level (bit 2) and the branch index (bits 1:0), the
+   logic bench run on commit 86da2ea (`python3 rtl/tb/run.py`, 54 cases and the synthesis check)
+   left two checks failed, both in block_ff_cold at its worst phase, 0.6875 UI. The turn ended on
+   trim 18 and shp 4 (large node, branch index 0) with echo_timeout down, and the model's
+   rejection there is 23.57 dB against the 24 dB budget. d changed sign between branch indices 1
+   and 0 (+0.96 and -0.90 codes in the model), so the loop did not end at a branch end and no
+   residual was judged. The model's own search gives the same codes and rejection. Trim 18 is the
+   static match (residual -2.96 mV against 3.96 mV at trim 17), while the turn before the split
+   ended on trim 17, where shp 4 gives 24.13 dB. Cause: the parameter files. They come from block
+   runs of circuits that moved the node and the branch capacitance together on one shape code,
+   and the bench reads their codes 0 to 3 as the small node's branch indices and 4 to 7 as the
+   large node's (ff_cold runs at drv_z 2, a replica scale of 0.297 at trim 18, so the large
+   node). The case stays as it is until the files are made again from block runs of the split
+   circuits.
 
 ## Front-end
 

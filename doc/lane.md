@@ -17,8 +17,10 @@ that model, and the lane takes the logic's codes. The lane then sends PRBS7 both
 2. **Calibration by the logic.** The model's `calibrate` hook is the RTL's calibration turn in
    Verilator around the decision-level model (`rtl/tb/calibrate.py`). The RTL is built once a
    corner, and the turn runs at 16 phases a UI, split over two simulations of 8 turns each, with
-   a reset before every turn. Each of the other 48 phases takes the codes of the nearest
-   calibrated phase (a tie goes to the smaller phase). The lane prints `calibration_phases = 16`.
+   a reset before every turn. The bench writes the model's drv_z into DRV_Z before each turn,
+   because the turn sets the node level shp[2] from the trim and DRV_Z. Each of the other 48
+   phases takes the codes of the nearest calibrated phase (a tie goes to the smaller phase). The
+   lane prints `calibration_phases = 16`.
    `calibrate.py --simulator icarus` runs the same turn in Icarus.
 3. **Lane codes.** The model's worst phase for the calibrated echo (`model_worst_phase_ui`) is
    calibrated once more on its own, unless it is one of the 16. That turn gives `trim`, `shp`,

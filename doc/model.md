@@ -49,6 +49,28 @@ from an operating point (model/params.py).
   threshold found on the edge of its search window is searched again in a window three times as
   wide with two more halvings.
 
+## Calibration on the model
+
+The model bench calibrates each phase with `model.codes.codes_by_search`, which runs the
+logic's loops on the model without noise. The lane bench runs the RTL's turn instead
+(doc/lane.md). The search starts from the register reset codes (TRIM 16, SHP 0x2) and takes
+the same steps as the RTL:
+
+- strength steps the trim until c1 - c0 changes sign, and keeps the code of the smaller
+  magnitude;
+- the node level shp[2] is set from that trim and drv_z by the rule of the README's SHP row,
+  with drv_z from the block runs' `drv_z_code` (the reset value 8 where there is none);
+- the shape loop steps the branch index shp[1:0] within 0 to 3, down while d is positive, and
+  the node level is held;
+- strength runs again from the held trim, and the node level is set again from its result;
+- each slicer's offset is the midpoint of its static thresholds.
+
+Two points differ from the RTL. A walk that ends at branch index 0 or 3 flags when the model's
+echo rejection there is under 24 dB, where the RTL reads the residual's swing in trim steps.
+A strength run that flags still goes on to the shape loop, where the RTL goes to the offsets.
+The logic bench picks each block-run case's worst phase with this search, and the tests keep
+the level rule's constants equal to those of `rtl/lane_pkg.sv`.
+
 ## CPU
 
 We reran each changed deck of the tt model run before and after these settings side by side,
