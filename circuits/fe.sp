@@ -13,7 +13,7 @@ cw_nr nr vss 3f                        $ wire load (estimate)
 * REFERENCE: e is tx_ref loaded by a copy of the replica's branch at 6.75x its impedance
 xrs tx_ref e vss rppd w=2u l=3.6u      $ 0.5 kohm: with tx_ref's source, the legs' share
 xr2e e me vss rhigh w=2u l=15.2u       $ 6.75 x the replica's R2, same resistor
-xbank me shp2 shp1 shp0 vdd vss fe_shpbank    $ the replica's branch bank / 6.75, same shp code
+xbank me shp1 shp0 vdd vss fe_shpbank         $ the replica's branch bank / 6.75, same branch index
 cw_e e vss 3f                          $ wire load (estimate)
 
 * BIAS: a local diode at the tail's current density keeps the tail's Vdsat low
@@ -39,53 +39,27 @@ xrla vdd vsn vss rppd w=1u l=7.5u                            $ about 1.95 kohm: 
 xrlb vdd vsp vss rppd w=1u l=7.5u                            $ load, identical
 .ends fe
 
-* branch capacitance 26 fF x 1.0876^k, k = shp: the replica's branch bank / 6.75
-.subckt fe_shpbank me s2 s1 s0 vdd vss
-xdec s2 s1 s0 t1 t2 t3 t4 t5 t6 t7 vdd vss fe_therm
+* the replica's branch bank / 6.75, on the branch index shp1 shp0
+.subckt fe_shpbank me s1 s0 vdd vss
+xo10 s1 s0 t1b vdd vss fe_nor2
+xt1 t1b t1 vdd vss fe_inv
+xb2 s1 t2b vdd vss fe_inv
+xt2 t2b t2 vdd vss fe_inv
+xa10 s1 s0 t3b vdd vss fe_nand2
+xt3 t3b t3 vdd vss fe_inv
 xbu vdd bm vss rhigh w=0.5u l=120u     $ 390 kohm: mid-rail bias for the open steps, 1.6 uA
 xbd bm vss vss rhigh w=0.5u l=120u     $ lower half
-xc0 me vss cap_cmim w=3.63u l=3.63u      $ code 0, always on
-xc1 me m1 cap_cmim w=1.36u l=1.36u
-xc2 me m2 cap_cmim w=1.41u l=1.41u
-xc3 me m3 cap_cmim w=1.46u l=1.46u
-xc4 me m4 cap_cmim w=1.52u l=1.52u
-xc5 me m5 cap_cmim w=1.57u l=1.57u
-xc6 me m6 cap_cmim w=1.63u l=1.63u
-xc7 me m7 cap_cmim w=1.69u l=1.69u
+xc0 me vss cap_cmim w=1.3u l=1.3u        $ index 0, always on
+xc1 me m1 cap_cmim w=2.53u l=2.53u       $ 7.4 fF
+xc2 me m2 cap_cmim w=3.29u l=3.29u       $ 13.3 fF
+xc3 me m3 cap_cmim w=3.13u l=3.13u       $ 11.9 fF
 xs1 m1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum switch: R x C about 10 ps
 xk1 m1 t1 bm vdd sg13_lv_pmos w=0.3u l=2u      $ keeper: an open plate left floating would clamp on the switch's junction
 xs2 m2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xk2 m2 t2 bm vdd sg13_lv_pmos w=0.3u l=2u
 xs3 m3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xk3 m3 t3 bm vdd sg13_lv_pmos w=0.3u l=2u
-xs4 m4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xk4 m4 t4 bm vdd sg13_lv_pmos w=0.3u l=2u
-xs5 m5 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xk5 m5 t5 bm vdd sg13_lv_pmos w=0.3u l=2u
-xs6 m6 t6 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xk6 m6 t6 bm vdd sg13_lv_pmos w=0.3u l=2u
-xs7 m7 t7 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xk7 m7 t7 bm vdd sg13_lv_pmos w=0.3u l=2u
 .ends fe_shpbank
-
-* code to thermometer, static
-.subckt fe_therm s2 s1 s0 t1 t2 t3 t4 t5 t6 t7 vdd vss
-xo10 s1 s0 o10b vdd vss fe_nor2
-xa10 s1 s0 a10b vdd vss fe_nand2
-xi10 o10b o10 vdd vss fe_inv
-xi2 s2 s2b vdd vss fe_inv
-xt1 s2 o10 t1b vdd vss fe_nor2
-xt1i t1b t1 vdd vss fe_inv
-xt2 s2 s1 t2b vdd vss fe_nor2
-xt2i t2b t2 vdd vss fe_inv
-xt3 s2b a10b t3 vdd vss fe_nand2
-xt4 s2b t4 vdd vss fe_inv
-xt5 s2 o10 t5b vdd vss fe_nand2
-xt5i t5b t5 vdd vss fe_inv
-xt6 s2 s1 t6b vdd vss fe_nand2
-xt6i t6b t6 vdd vss fe_inv
-xt7 s2 a10b t7 vdd vss fe_nor2b
-.ends fe_therm
 
 .subckt fe_inv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -105,9 +79,3 @@ xp2 y b s vdd sg13_lv_pmos w=1.2u l=0.13u
 xn1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u
 xn2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends fe_nor2
-
-* y = a AND NOT b
-.subckt fe_nor2b a b y vdd vss
-xi a ab vdd vss fe_inv
-xo ab b y vdd vss fe_nor2
-.ends fe_nor2b

@@ -23,94 +23,64 @@ xl4 rep pg ng t4p_b t4n vdd vss repdrv_leg m=16   $ code 16: 45 legs; typical tr
 cw_x rep vss 4f                                    $ wire load (estimate): a quarter of the main output bus
 
 * LOAD: the pad's load scaled to the replica's legs. rhigh keeps the scale at ss_hot, where rppd would
-* drift 12 % from the line; the banks carry the shape and follow shp
+* drift 12 % from the line. The node bank follows the replica's scale (shp2, set by the logic from the
+* strength result) and the branch bank follows the line and the far end (shp1, shp0)
 xrxu vdd rep vss rhigh w=12u l=7.5u         $ 873 ohm; with xrxd and the front-end 417 ohm to vdd/2, trim near 19 at tt
 xrxd rep vss vss rhigh w=12u l=7.5u         $ lower half
 xjn vss rep dantenna w=2.95u l=2.95u        $ diodevss_2kv / 4, same junction law
 xjp rep vdd dpantenna w=2.9u l=2.9u         $ diodevdd_2kv / 4
 xr2 rep me vss rhigh w=4u l=4.5u            $ 1.6 kohm: with the banks, fitted to the slicer-input residual at three corners
-xdec shp2 shp1 shp0 t1 t2 t3 t4 t5 t6 t7 vdd vss repdrv_therm
+xdec shp2 shp1 shp0 t1 t2 t3 ln la lb vdd vss repdrv_decode
 xbmu vdd bm vss rhigh w=0.5u l=40u          $ 130 kohm: mid-rail bias for the banks' open steps
 xbmd bm vss vss rhigh w=0.5u l=40u          $ lower half
-xbank me t1 t2 t3 t4 t5 t6 t7 bm vdd vss repdrv_bank
-xnode rep t1 t2 t3 t4 t5 t6 t7 bm vdd vss repdrv_nodebank
+xbank me t1 t2 t3 bm vdd vss repdrv_bank
+xnode rep ln la lb bm vdd vss repdrv_nodebank
 .ends repdrv
 
-* branch capacitance 174 fF x 1.0876^k, k = shp, open steps included
-.subckt repdrv_bank me t1 t2 t3 t4 t5 t6 t7 bm vdd vss
-xc0 me vss cap_cmim w=9.78u l=9.78u      $ code 0, always on
-xc1 me m1 cap_cmim w=3.37u l=3.37u       $ 18 fF, of which about 4 fF stays when open
-xc2 me m2 cap_cmim w=3.50u l=3.50u
-xc3 me m3 cap_cmim w=3.64u l=3.64u
-xc4 me m4 cap_cmim w=3.78u l=3.78u
-xc5 me m5 cap_cmim w=3.93u l=3.93u
-xc6 me m6 cap_cmim w=4.09u l=4.09u
-xc7 me m7 cap_cmim w=4.26u l=4.26u       $ 28 fF
+* branch capacitance over the index shp1 shp0, open steps included
+.subckt repdrv_bank me t1 t2 t3 bm vdd vss
+xc0 me vss cap_cmim w=5.42u l=5.42u        $ index 0: the specification's far end (50 ohm, 150 fF)
+xc1 me m1 cap_cmim w=6.16u l=6.16u       $ 50 fF
+xc2 me m2 cap_cmim w=8.19u l=8.19u       $ 90 fF: index 2, the partner's driver parked mid at tt and ss_hot
+xc3 me m3 cap_cmim w=7.69u l=7.69u       $ 80 fF: index 3, the partner's driver at ff_cold
 xs1 m1 t1 vss vss sg13_lv_nmos w=1u l=0.13u      $ switch: small against R2, so little junction when open
 xk1 m1 t1 bm vdd sg13_lv_pmos w=0.5u l=2u        $ keeper: an open plate left floating would clamp on the switch's junction
-xs2 m2 t2 vss vss sg13_lv_nmos w=1u l=0.13u
+xs2 m2 t2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xk2 m2 t2 bm vdd sg13_lv_pmos w=0.5u l=2u
 xs3 m3 t3 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xk3 m3 t3 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs4 m4 t4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xk4 m4 t4 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs5 m5 t5 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xk5 m5 t5 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs6 m6 t6 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xk6 m6 t6 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs7 m7 t7 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xk7 m7 t7 bm vdd sg13_lv_pmos w=0.5u l=2u
 .ends repdrv_bank
 
-* node capacitance over the codes as tabled in the hybrid note, open steps included. The steps
-* at codes 5 and 6 are large because the main driver's disabled legs load the pad most at the fast
-* corner, where the shape search lands on 6
-.subckt repdrv_nodebank rep t1 t2 t3 t4 t5 t6 t7 bm vdd vss
-xc0 rep vss cap_cmim w=1.9u l=1.9u       $ code 0, always on
-xc1 rep n1 cap_cmim w=4.31u l=4.31u      $ 28 fF: with 7 fF rep crossed 2.5 ps ahead of the pad at ss_hot, which lands on code 1
-xc2 rep n2 cap_cmim w=2.34u l=2.34u      $ 9 fF
-xc3 rep n3 cap_cmim w=2.0u l=2.0u        $ 6 fF
-xc4 rep n4 cap_cmim w=2.49u l=2.49u      $ 10 fF
-xc5 rep n5 cap_cmim w=2.69u l=2.69u      $ 11 fF, so codes 5 to 7 keep their totals
-xc6 rep n6 cap_cmim w=5.61u l=5.61u      $ 48 fF
-xc7 rep n7 cap_cmim w=2.49u l=2.49u      $ 10 fF
-xs1 n1 t1 vss vss sg13_lv_nmos w=1.5u l=0.13u    $ switch: R x C under 20 ps
-xk1 n1 t1 bm vdd sg13_lv_pmos w=0.5u l=2u        $ keeper, as in the branch bank
-xs2 n2 t2 vss vss sg13_lv_nmos w=1u l=0.13u
-xk2 n2 t2 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs3 n3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xk3 n3 t3 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs4 n4 t4 vss vss sg13_lv_nmos w=1u l=0.13u
-xk4 n4 t4 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs5 n5 t5 vss vss sg13_lv_nmos w=1u l=0.13u
-xk5 n5 t5 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs6 n6 t6 vss vss sg13_lv_nmos w=5u l=0.13u
-xk6 n6 t6 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs7 n7 t7 vss vss sg13_lv_nmos w=1u l=0.13u
-xk7 n7 t7 bm vdd sg13_lv_pmos w=0.5u l=2u
+* node capacitance, open steps included. The level step follows the disabled legs' share, which
+* grows with the replica's scale; a small branch (index 0 or 1) wants a little more node, and more
+* so at the high level
+.subckt repdrv_nodebank rep ln la lb bm vdd vss
+xc0 rep vss cap_cmim w=4.34u l=4.34u       $ level 0, index 2 or 3
+xcl rep nl cap_cmim w=7.34u l=7.34u      $ 73 fF: level 1
+xca rep na cap_cmim w=3.21u l=3.21u      $ 12 fF: index 0 or 1
+xcb rep nb cap_cmim w=4.71u l=4.71u      $ 28 fF: level 1 with index 0 or 1
+xsl nl ln vss vss sg13_lv_nmos w=5u l=0.13u      $ switch: R x C under 20 ps
+xkl nl ln bm vdd sg13_lv_pmos w=0.5u l=2u        $ keeper, as in the branch bank
+xsa na la vss vss sg13_lv_nmos w=1u l=0.13u
+xka na la bm vdd sg13_lv_pmos w=0.5u l=2u
+xsb nb lb vss vss sg13_lv_nmos w=2u l=0.13u
+xkb nb lb bm vdd sg13_lv_pmos w=0.5u l=2u
 .ends repdrv_nodebank
 
-* code to thermometer, static
-.subckt repdrv_therm s2 s1 s0 t1 t2 t3 t4 t5 t6 t7 vdd vss
-xo10 s1 s0 o10b vdd vss repdrv_nor2 wn=0.3u wp=1.2u
-xa10 s1 s0 a10b vdd vss repdrv_nand2 wn=0.6u wp=0.6u
-xi10 o10b o10 vdd vss repdrv_inv wn=0.3u wp=0.6u
-xi2 s2 s2b vdd vss repdrv_inv wn=0.3u wp=0.6u
-xt1 s2 o10 t1b vdd vss repdrv_nor2 wn=0.3u wp=1.2u
-xt1i t1b t1 vdd vss repdrv_inv wn=0.3u wp=0.6u
-xt2 s2 s1 t2b vdd vss repdrv_nor2 wn=0.3u wp=1.2u
-xt2i t2b t2 vdd vss repdrv_inv wn=0.3u wp=0.6u
-xt3 s2b a10b t3 vdd vss repdrv_nand2 wn=0.6u wp=0.6u
-xt4 s2b t4 vdd vss repdrv_inv wn=0.3u wp=0.6u
-xt5 s2 o10 t5b vdd vss repdrv_nand2 wn=0.6u wp=0.6u
-xt5i t5b t5 vdd vss repdrv_inv wn=0.3u wp=0.6u
-xt6 s2 s1 t6b vdd vss repdrv_nand2 wn=0.6u wp=0.6u
-xt6i t6b t6 vdd vss repdrv_inv wn=0.3u wp=0.6u
-xi7 s2 s2n vdd vss repdrv_inv wn=0.3u wp=0.6u
-xt7 s2n a10b t7 vdd vss repdrv_nor2 wn=0.3u wp=1.2u
-.ends repdrv_therm
+* branch thermometer and node steps, static
+.subckt repdrv_decode s2 s1 s0 t1 t2 t3 ln la lb vdd vss
+xo10 s1 s0 t1b vdd vss repdrv_nor2 wn=0.3u wp=1.2u
+xt1 t1b t1 vdd vss repdrv_inv wn=0.3u wp=0.6u
+xb2 s1 t2b vdd vss repdrv_inv wn=0.3u wp=0.6u
+xt2 t2b t2 vdd vss repdrv_inv wn=0.3u wp=0.6u
+xa10 s1 s0 t3b vdd vss repdrv_nand2 wn=0.6u wp=0.6u
+xt3 t3b t3 vdd vss repdrv_inv wn=0.3u wp=0.6u
+xl2 s2 l2b vdd vss repdrv_inv wn=0.3u wp=0.6u
+xln l2b ln vdd vss repdrv_inv wn=0.5u wp=1u
+xla s1 la vdd vss repdrv_inv wn=0.3u wp=0.6u
+xlb l2b s1 lb vdd vss repdrv_nor2 wn=0.3u wp=1.2u
+.ends repdrv_decode
 
-* unit leg: identical to txdrv's unit leg (one pull-up and one pull-down branch)
 .subckt repdrv_leg out pg ng enp_b enn vdd vss
 xpe a1 enp_b vdd vdd sg13_lv_pmos w=4.0u l=0.13u     $ static enable, as in txdrv's leg
 xpd a2 pg a1 vdd sg13_lv_pmos w=2.2u l=0.13u         $ data PMOS, as in txdrv's leg

@@ -39,14 +39,14 @@ First and second round (the plan)
        on static levels leaves about 140 mV pp of echo (about 12 dB).
      - blocks echo and eye rows
      - rep carries the pad's load scaled to the replica's strength: R_x (two rhigh halves), an
-       RC branch (R2 and a MIM bank on shp) and a node bank on shp, fitted with a driver far
-       end. On the refitted channel the line's DC resistance is 55 ohm, Zin is 105 ohm at DC and
+       RC branch (R2 and a MIM bank on the branch index shp1 shp0) and a node bank on the node
+       level shp2, fitted with both far ends. On the refitted channel the line's DC resistance is 55 ohm, Zin is 105 ohm at DC and
        E(0) is 0.678. E(f) falls with frequency because the far driver has about 1.5 pF of
        output capacitance (doc/hybrid.md).
-     - Bench ``hybrid``, row ``hybrid_echo_rejection``: 30.54, 32.50 and 30.57 dB at tt, ss_hot
-       and ff_cold in development runs, met. Bench ``hybrid_ac``, row ``hybrid_shaping``: 29.3 dB
-       at tt against 36 dB, missed; row ``hybrid_transfer``: -28.3 and -29.5 dB at tt and
-       ss_hot against -30 dB, missed (doc/hybrid.md). The lane's own row ``echo_rejection``.
+     - Bench ``hybrid``, row ``hybrid_echo_rejection``: 30.20, 29.82 and 30.14 dB at tt, ss_hot
+       and ff_cold in development runs, met. Bench ``hybrid_ac``, row ``hybrid_shaping``: 35.04 dB
+       at tt against 36 dB, missed; row ``hybrid_transfer``: -33.15, -34.34 and -36.56 dB, met
+       (doc/hybrid.md). The lane's own row ``echo_rejection``.
    * - DR-2
      - Sampling at an unknown phase to the near end's own edges. 10 ps of main-to-replica skew
        gives 45 to 90 mV near an edge.
@@ -193,15 +193,14 @@ Review of the first transistor lane
      - The shaping time constants move x1.23 at ss_hot and x0.80 at ff_cold while the channel
        does not. A 20 % shift alone leaves about 20 mV pp.
      - blocks echo at ss_hot and ff_cold
-     - shp[2:0] drives a thermometer decoder shared by the branch bank (174 fF x 1.0876^shp)
-       and the node bank. The logic's shape step (1^8 0^8 pattern, offset-free d, step to the
-       sign change) runs between two strength steps. A higher shp code slows the replica, so a
-       positive d steps down.
-     - Bench ``hybrid`` at every corner, codes 3, 1 and 6 (doc/hybrid.md). Logic cases
-       ``cal_ss_hot``, ``cal_ff_cold``, ``shape_beyond_trim``, ``shape_on_last_code``.
-       ``tests/test_decision.py::test_block_run_difference_rises_with_shp``. The cases
-       ``block_tt``, ``block_ss_hot`` and ``block_ff_cold`` run on parameters from before the
-       hybrid's revision.
+     - shp1 shp0 index the branch bank (60 to 278 fF), and shp2, set by the logic from the
+       replica's scale, the node bank (HR-12). The logic's shape step (1^8 0^8 pattern,
+       offset-free d, step to the sign change) runs between two strength steps. A higher index
+       slows the replica, so a positive d steps down.
+     - Bench ``hybrid`` at every corner, codes 2, 2 and 7 (doc/hybrid.md). Logic cases
+       ``cal_ss_hot``, ``cal_ff_cold``, ``shape_beyond_trim``, ``shape_on_last_code`` and
+       ``block_tt``, ``block_ss_hot``, ``block_ff_cold``.
+       ``tests/test_decision.py::test_block_run_difference_rises_with_the_branch_index``.
    * - RV-4
      - The two slicers share vsp and vsn, and E's reset moved O's threshold by 2.6 mV.
      - threatens slicer_offset_trimmed
@@ -293,9 +292,9 @@ Review of the first transistor lane
      - A centred shape trim puts ff_cold on its last code, so noise sets d's sign and half of
        the mismatch samples flag a working replica.
      - false echo_timeout at ff_cold
-     - The branch covers x0.80 to x1.37 of code 3 in 8 geometric codes, and codes land on 3, 1
-       and 6. A shp end flags only when the residual's swing around the echo's crossing,
-       read in steps of c1 - c0 over one trim code, exceeds the echo budget.
+     - The branch index covers 60 to 278 fF, and the driver far end lands on index 2, 2 and 3.
+       A branch end flags only when the residual's swing around the echo's crossing, read in
+       steps of c1 - c0 over one trim code, exceeds the echo budget.
      - Logic cases ``shape_on_last_code``, ``shape_beyond_trim_within_budget`` and
        ``shape_end_residual_at_crossing``. The hybrid mismatch run at ff_cold is open (HR-6).
 
@@ -362,10 +361,10 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
        which no code gives (estimates). A search that stopped one node step short at ff_cold
        left 49 to 75 mV pp (entry 19).
      - blocks echo at tt with wcs or bcs passives
-     - HR-1's fix holds the replica's scale, so the node capacitance can be fixed and shp can
-       switch the branch alone.
-     - Bench ``hybrid`` at tt with wcs and bcs passives (doc/corners.md): 22.1 dB at both,
-       shp at 0 and 7. Open (pending ``corner-hybrid``).
+     - The logic sets the node level shp2 from the replica's scale, and shp1 shp0 switch the
+       branch alone (HR-12). Two levels cover scales 0.255 to 0.29; HR-1's fix would hold it.
+     - Bench ``hybrid`` at tt with wcs and bcs passives (doc/corners.md): 18.8 and 20.8 dB, scale
+       0.21 and 0.33. Open (pending ``corner-hybrid``).
    * - HR-5
      - The far driver's drv_z follows its own die, and with it its disabled legs: 0 at ss_hot
        and 60 at ff_cold, about 0.35 pF of output capacitance apart (per-leg figures of
@@ -382,7 +381,8 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
        between 2 and 3, and a sample at ff_cold that lands on 5 leaves the node about 41 fF
        short.
      - threatens echo_rejection_mismatch at ff_cold
-     - HR-4's fix removes the steps. Otherwise smaller steps around code 6.
+     - The node level replaces the steps (HR-12); a sample changes level only where its scale
+       crosses 0.272.
      - Open. The locked mismatch row holds at tt only, and no mismatch run of bench
        ``hybrid`` at ff_cold is recorded.
    * - HR-7
@@ -407,7 +407,8 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
        (``model/decks/far_end.sp``). Lane development runs gave 30.4, 30.1 and 29.0 dB at tt,
        ss_hot and ff_cold (doc/lane.md), and the logic's ``block_*`` cases run on parameters
        from those decks. Covered by bench ``lane`` (row ``echo_rejection``) and logic cases
-       ``block_tt``, ``block_ss_hot`` and ``block_ff_cold``.
+       ``block_tt``, ``block_ss_hot`` and ``block_ff_cold``. The specification's far end is
+       judged in bench ``hybrid``, row ``hybrid_echo_spec_far_end`` (HR-12).
    * - HR-9
      - The replica bench holds shp at 4, a code the search lands on at no corner, and reads
        2.6, 2.6 and 4.8 ps of skew. At the searched codes the hybrid bench gives 0.4, 1.8 and
@@ -436,3 +437,9 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
        because rep_en = 0 relies on R_x to hold rep at vdd/2. fe's arms to vdd and to e need
        the same in idle.
      - Open, because no bench prints idle power.
+   * - HR-12
+     - Specification's far end, DRV_Z at reset: 19 to 24 dB, because one shp code tied node to
+       branch.
+     - blocks echo
+     - The logic sets shp2 (node level) from the replica's scale; shp1 shp0 index the branch.
+     - Bench ``hybrid``, row ``hybrid_echo_spec_far_end``.

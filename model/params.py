@@ -34,7 +34,7 @@ class LaneParams:
     source: str                     # "schematic", "extracted" or "case" (typed in for a test)
     far_pulse: dict                 # {0: array, 1: array}: far end's pulse with the near end static 0 / 1
     echo_off_pulse: np.ndarray      # (SHP_CODES, n): near end's own pulse, replica off, fe at each shp code
-    rep_pulse: np.ndarray           # (SHP_CODES, n): the replica's share at trim 16, to be subtracted
+    rep_pulse: np.ndarray           # (SHP_CODES, n): the replica's share in trim 16's strength, to be subtracted
     rep_gain: np.ndarray            # (TRIM_CODES,): replica strength per trim code over code 16's
     next_pulse: list                # one pulse per aggressor source (neighbours' two ends each)
     thresholds: dict                # {"e": (OS_CODES,), "o": (OS_CODES,)}: each slicer's threshold

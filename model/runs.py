@@ -26,8 +26,7 @@ CLOCK_LINE = ("v(xdut.n4)", "v(xdut.n8)", "v(xdut.n12)", "v(xdut.n16)")   # hops
 HOP_LIMIT = 0.75        # periods: a hop must be well short of one to be followed without doubt
 SHP_START = 4           # shaping code of every run that holds one
 PARALLEL = 2
-SHP_RUNS = ((0, 2, 3), (5, 1, 3))    # (first code, step, count) for each run of own.sp: 0, 2, 4 and 5, 6, 7
-SHP_BETWEEN = (1, 3)    # shp codes taken straight between their neighbours (even bank steps there)
+SHP_RUNS = ((0, 1, 4), (4, 1, 4))    # (first code, step, count) for each run of own.sp: node level 0, then 1
 DC_AGREE = 0.2e-3       # V: the static steps of two own runs at different shp codes must agree
 THRESHOLD_CODES = (16, 17, 18, 20, 24, 0, 15)
 NEXT_ENDS = ("nb1", "nb3", "fb1", "fb3")
@@ -196,18 +195,13 @@ def clock_table(t, source, pad, ck, ckb, line, vdd, windows=None, settle=1.4e-9)
     return np.array(codes), np.array(delays), np.array(duty), flight
 
 
-def by_code(pulses, between=SHP_BETWEEN):
-    """The pulses of every shp code, in code order. A code in `between` that was not measured is
-    taken straight between its two neighbours, which must be measured. The node bank takes
-    large steps at codes 5 and 6, so codes 4 to 7 are always measured."""
-    out = {code: np.asarray(pulse, dtype=float) for code, pulse in pulses.items()}
-    for code in between:
-        if code not in out and code - 1 in pulses and code + 1 in pulses:
-            out[code] = 0.5 * (out[code - 1] + out[code + 1])
-    missing = sorted(set(range(SHP_CODES)) - set(out))
+def by_code(pulses):
+    """The pulses of every shp code, in code order. The codes are no geometric series (shp2 is the
+    node level, shp1 and shp0 the branch index), so every code must be measured."""
+    missing = sorted(set(range(SHP_CODES)) - set(pulses))
     if missing:
         raise SimError(f"no own run measured shp codes {', '.join(map(str, missing))}")
-    return np.array([out[code] for code in range(SHP_CODES)])
+    return np.array([np.asarray(pulses[code], dtype=float) for code in range(SHP_CODES)])
 
 
 def delay_table(codes, values):
@@ -249,8 +243,8 @@ def jobs():
                              "tgap": GAP, "edge": EDGE, "nnext": nnext}
 
     def own(first, step, count):
-        return lambda done: {**code(done), "t0": T0, "tgap": GAP, "edge": EDGE, "first": first, "step": step,
-                             "count": count}
+        return lambda done: {**code(done), "trimref": match_trim(done), "t0": T0, "tgap": GAP, "edge": EDGE,
+                             "first": first, "step": step, "count": count}
 
     out = [Job("drvz", "drvz"),
            Job("rep_gain", "rep_gain", params=lambda done: {"shp": SHP_START}),
@@ -259,8 +253,28 @@ def jobs():
            Job("thresholds", "thresholds", ["levels"], levels),
            Job("far_next_0", "far_next", ["drvz"], far(0, len(NEXT_ENDS))),
            Job("far_next_1", "far_next", ["drvz"], far(1, 0))]
-    out += [Job(f"own_{run[0]}", "own", ["drvz"], own(*run)) for run in SHP_RUNS]
+    out += [Job(f"own_{run[0]}", "own", ["drvz", "rep_gain", "levels"], own(*run)) for run in SHP_RUNS]
     return out
+
+
+def strength_table(done):
+    """The replica's swing at every trim code over code 16's, from the rep_gain run."""
+    swing = np.array([need(done["rep_gain"], f"rep_swing_t{k}") for k in range(TRIM_CODES)])
+    if swing[16] == 0:
+        raise SimError("the replica does not swing at trim 16")
+    return swing / swing[16]
+
+
+def match_trim(done):
+    """The trim code whose replica swings as far as the pad, from the static levels at trim 16: the
+    code that the strength search will end near. The own runs take the replica's share there,
+    because the share's time constant follows the enabled legs and a share scaled from another
+    code would lag or lead."""
+    pad = need(done["levels"], "level_pad_1") - need(done["levels"], "level_pad_0")
+    rep = need(done["levels"], "level_rep_1") - need(done["levels"], "level_rep_0")
+    if rep == 0 or pad / rep <= 0:
+        raise SimError("the replica's static swing at trim 16 has no share of the pad's")
+    return int(np.argmin(np.abs(strength_table(done) - pad / rep)))
 
 
 def params_from_runs(sim, done, corner):
@@ -269,10 +283,9 @@ def params_from_runs(sim, done, corner):
                "c_pad_metal_ff": 1e15 * need(done["drvz"], "c_pad_metal")}
 
     # replica strength over code 16's
-    swing = np.array([need(done["rep_gain"], f"rep_swing_t{k}") for k in range(TRIM_CODES)])
-    if swing[16] == 0:
-        raise SimError("the replica does not swing at trim 16")
-    rep_gain = swing / swing[16]
+    rep_gain = strength_table(done)
+    trimref = match_trim(done)
+    figures["own_trim_code"] = trimref
 
     # the eye's centre line: the slicer input with the far end at mid, between the near states
     level = {s: need(done["levels"], f"level_vin_{s}") for s in (0, 1)}
@@ -321,7 +334,7 @@ def params_from_runs(sim, done, corner):
             a, b = w["v(vspa)"] - w["v(vsna)"], w["v(vspb)"] - w["v(vsnb)"]
             off[shp] = rise_fall_pulse(t, a, T0, T0 + GAP, dc[-1][0])
             on = rise_fall_pulse(t, b, T0, T0 + GAP, dc[-1][1])
-            share[shp] = off[shp] - on
+            share[shp] = (off[shp] - on) / rep_gain[trimref]
             if shp == 0:
                 mid = 0.5 * (w["v(padb)"].max() + w["v(padb)"].min())
                 rises = crossings(t, w["v(padb)"], mid)

@@ -29,8 +29,8 @@ vz3 drv_z3 0 0
 vz2 drv_z2 0 {vdd}
 vz1 drv_z1 0 {vdd}
 vz0 drv_z0 0 {vdd}
-vs2 shp2 0 {vdd}
-vs1 shp1 0 0
+vs2 shp2 0 0
+vs1 shp1 0 {vdd}
 vs0 shp0 0 0
 vm1 mode1 0 0
 vm0 mode0 0 0

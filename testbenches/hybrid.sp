@@ -127,7 +127,7 @@ let half = vv/2
 let ui = 625e-12
 let farz = @vfz[dc]
 let dtr = vector(32)
-let dsh = vector(8)
+let dsh = vector(4)
 
 * FAR DRIVER: R_out at drv_z 7 from the near end's static 1 and 0, then the code nearest 50 ohm
 setplot const
@@ -277,28 +277,33 @@ alter vt0 dc = (trim - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vv
 alterparam ct = $&trim
 echo "trim_probes = $&probes"
 
-* SHAPE: the logic's offset-free difference after rising and falling edges, to a sign change between
-* neighbouring codes, keeping the better of the two. The probes follow the strength search's rule
-* (the first line with 4 mV a code). The first probe follows operating points only, so it needs no
-* reload
+* SHAPE: the node level from the replica's scale, as the logic sets shp2: (29 + trim) enabled replica
+* legs against (148 + 5 drv_z) main legs above 34/125. Then the branch index on the logic's offset-free
+* difference after rising and falling edges, to a sign change between neighbouring indices, keeping the
+* better of the two. The probes follow the strength search's rule (the first line with 10 mV an
+* index). The first probe follows operating points only, so it needs no reload
+let lev = 0
+if (29 + trim)*125 > (148 + 5*zc)*34
+  let lev = 1
+end
 let lo = -1
-let hi = 8
-let ss = 3
+let hi = 4
+let bi = 2
 let prev = -1
 let probes = 0
 while hi - lo > 1
   setplot const
+  let ss = 4*lev + bi
   alterparam cs = $&ss
   if probes > 0
     reset
     setplot const
     option gminsteps=$&gs
   else
-    let s2 = floor(ss/4)
-    let s1 = floor((ss - 4*s2)/2)
-    alter vs2 dc = s2*vv
+    let s1 = floor(bi/2)
+    alter vs2 dc = lev*vv
     alter vs1 dc = s1*vv
-    alter vs0 dc = (ss - 4*s2 - 2*s1)*vv
+    alter vs0 dc = (bi - 2*s1)*vv
   end
   setplot const
   tran 5p 9.2n 0 20p
@@ -336,47 +341,48 @@ while hi - lo > 1
   set dshs = "$&dshape"
   destroy all
   setplot const
-  let dsh[ss] = $dshs
-  let dshow = dsh[ss]
+  let dsh[bi] = $dshs
+  let dshow = dsh[bi]
   echo "shp $&ss: shape difference $&dshow mV at trim $&trim"
-  if dsh[ss] > 0
-    let hi = ss
+  if dsh[bi] > 0
+    let hi = bi
   else
-    let lo = ss
+    let lo = bi
   end
   let probes = probes + 1
-  let slope = 4
+  let slope = 10
   if prev >= 0
-    if (dsh[ss] - dsh[prev])/(ss - prev) > 0
-      let slope = (dsh[ss] - dsh[prev])/(ss - prev)
+    if (dsh[bi] - dsh[prev])/(bi - prev) > 0
+      let slope = (dsh[bi] - dsh[prev])/(bi - prev)
     end
   end
-  let zero = ss - dsh[ss]/slope
+  let zero = bi - dsh[bi]/slope
   if lo >= 0
-    if hi <= 7
+    if hi <= 3
       let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
     end
   end
-  let prev = ss
-  let ss = floor(zero)
-  if ss <= lo
-    let ss = lo + 1
+  let prev = bi
+  let bi = floor(zero)
+  if bi <= lo
+    let bi = lo + 1
   end
-  if ss >= hi
-    let ss = hi - 1
+  if bi >= hi
+    let bi = hi - 1
   end
 end
-let shp = hi
-if hi > 7
-  let shp = lo
+let bi = hi
+if hi > 3
+  let bi = lo
 end
 if lo >= 0
-  if hi <= 7
+  if hi <= 3
     if abs(dsh[lo]) < abs(dsh[hi])
-      let shp = lo
+      let bi = lo
     end
   end
 end
+let shp = 4*lev + bi
 alterparam cs = $&shp
 
 * CALIBRATED RUN: the shape probe at the final codes. The logic's second strength step is not

@@ -241,21 +241,27 @@ alter vt0 dc = b0*vh
 set tbs = ( "$&b4" "$&b3" "$&b2" "$&b1" "$&b0" )
 alter vsc dc = -1
 
-* SHAPE: the hybrid bench's search, the logic's offset-free difference after rising and falling edges
-* from pattern runs, to a sign change between neighbouring codes, keeping the better of the two. The
-* probes follow the trim search's rule (the first line with 4 mV a code). An operating point after a
-* transient is wrong on this channel (pad at 2.09 V; its coupled lines seem to keep the last
-* transient's state), so every probe after the first follows a reload and the codes are set again
+* SHAPE: the hybrid bench's search, the node level from the replica's scale and the branch index on
+* the logic's offset-free difference after rising and falling edges from pattern runs, to a sign change
+* between neighbouring indices, keeping the better of the two. The probes follow the trim search's rule
+* (the first line with 10 mV an index). An operating point after a transient is wrong on this
+* channel (pad at 2.09 V; its coupled lines seem to keep the last transient's state), so every probe
+* after the first follows a reload and the codes are set again
 let half = vh/2
 let ui = 625e-12
-let dsh = vector(8)
+let dsh = vector(4)
+let lev = 0
+if (29 + trim)*125 > (148 + 5*zc)*34
+  let lev = 1
+end
 let lo = -1
-let hi = 8
-let ss = 3
+let hi = 4
+let bi = 2
 let prev = -1
 let probes = 0
 while hi - lo > 1
   setplot const
+  let ss = 4*lev + bi
   if probes > 0
     reset
     setplot const
@@ -309,47 +315,48 @@ while hi - lo > 1
   set dshs = "$&dshape"
   destroy all
   setplot const
-  let dsh[ss] = $dshs
-  let dshow = dsh[ss]
+  let dsh[bi] = $dshs
+  let dshow = dsh[bi]
   echo "shp $&ss: shape difference $&dshow mV at trim $&trim"
-  if dsh[ss] > 0
-    let hi = ss
+  if dsh[bi] > 0
+    let hi = bi
   else
-    let lo = ss
+    let lo = bi
   end
   let probes = probes + 1
-  let slope = 4
+  let slope = 10
   if prev >= 0
-    if (dsh[ss] - dsh[prev])/(ss - prev) > 0
-      let slope = (dsh[ss] - dsh[prev])/(ss - prev)
+    if (dsh[bi] - dsh[prev])/(bi - prev) > 0
+      let slope = (dsh[bi] - dsh[prev])/(bi - prev)
     end
   end
-  let zero = ss - dsh[ss]/slope
+  let zero = bi - dsh[bi]/slope
   if lo >= 0
-    if hi <= 7
+    if hi <= 3
       let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
     end
   end
-  let prev = ss
-  let ss = floor(zero)
-  if ss <= lo
-    let ss = lo + 1
+  let prev = bi
+  let bi = floor(zero)
+  if bi <= lo
+    let bi = lo + 1
   end
-  if ss >= hi
-    let ss = hi - 1
+  if bi >= hi
+    let bi = hi - 1
   end
 end
-let shp = hi
-if hi > 7
-  let shp = lo
+let bi = hi
+if hi > 3
+  let bi = lo
 end
 if lo >= 0
-  if hi <= 7
+  if hi <= 3
     if abs(dsh[lo]) < abs(dsh[hi])
-      let shp = lo
+      let bi = lo
     end
   end
 end
+let shp = 4*lev + bi
 echo "shp_code = $&shp"
 echo "shape_probes = $&probes"
 

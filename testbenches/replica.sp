@@ -144,18 +144,16 @@ set vhs = "$&vh"
 destroy all
 
 * BENCH CIRCUIT. An analysis that leaves no data is run again with gmin stepping; an aborted
-* analysis still leaves a plot, so the check counts its points. Below 0 C at the low supply (ss at
-* -40 C, a crossing outside CI) source stepping finds no operating point of this circuit, and a
-* failed try voids the run, so there gmin stepping is on from the start (gs = 1)
+* analysis still leaves a plot, so the check counts its points. Below 0 C (ff_cold, and ss at -40 C,
+* a crossing outside CI) source stepping finds no operating point of this circuit, and a failed try
+* voids the run, so there gmin stepping is on from the start (gs = 1)
 alterparam copies = 0
 reset
 setplot const
 let vh = $vhs
 let gs = 0
 if $temp < 0
-  if vh < 1.2
-    let gs = 1
-  end
+  let gs = 1
 end
 option gminsteps=$&gs reltol=1e-3
 let half = vh/2
@@ -314,19 +312,25 @@ alter vt1 dc = b1*vh
 alter vt0 dc = (trim - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vh
 alter vsc dc = -1
 
-* SHAPE: the logic's offset-free difference after rising and falling edges, from pattern runs, to a
-* sign change between neighbouring codes, keeping the better of the two as the hybrid bench does.
-* The probes follow the trim search's rule (the first line with 4 mV a code). The probe at the final
-* code is the one the post script reads. A transient after a transient starts from the right state on
-* this single line, so the codes are set by alter without a reset
-let dsh = vector(8)
+* SHAPE: the node level from the replica's scale and the branch index on the logic's offset-free
+* difference after rising and falling edges, from pattern runs, to a sign change between neighbouring
+* indices, keeping the better of the two as the hybrid bench does. The probes follow the trim search's
+* rule (the first line with 10 mV an index). The probe at the final code is the one the post script
+* reads. A transient after a transient starts from the right state on this single line, so the codes
+* are set by alter without a reset
+let dsh = vector(4)
+let lev = 0
+if (29 + trim)*125 > (148 + 5*zc)*34
+  let lev = 1
+end
 let lo = -1
-let hi = 8
-let ss = 3
+let hi = 4
+let bi = 2
 let prev = -1
 let probes = 0
 while hi - lo > 1
   setplot const
+  let ss = 4*lev + bi
   let s2 = floor(ss/4 + 1e-6)
   let s1 = floor(ss/2 + 1e-6) - 2*s2
   alter vs2 dc = s2*vh
@@ -369,47 +373,48 @@ while hi - lo > 1
   set dshs = "$&dshape"
   destroy all
   setplot const
-  let dsh[ss] = $dshs
-  let dshow = dsh[ss]
+  let dsh[bi] = $dshs
+  let dshow = dsh[bi]
   echo "shp $&ss: shape difference $&dshow mV at trim $&trim"
-  if dsh[ss] > 0
-    let hi = ss
+  if dsh[bi] > 0
+    let hi = bi
   else
-    let lo = ss
+    let lo = bi
   end
   let probes = probes + 1
-  let slope = 4
+  let slope = 10
   if prev >= 0
-    if (dsh[ss] - dsh[prev])/(ss - prev) > 0
-      let slope = (dsh[ss] - dsh[prev])/(ss - prev)
+    if (dsh[bi] - dsh[prev])/(bi - prev) > 0
+      let slope = (dsh[bi] - dsh[prev])/(bi - prev)
     end
   end
-  let zero = ss - dsh[ss]/slope
+  let zero = bi - dsh[bi]/slope
   if lo >= 0
-    if hi <= 7
+    if hi <= 3
       let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
     end
   end
-  let prev = ss
-  let ss = floor(zero)
-  if ss <= lo
-    let ss = lo + 1
+  let prev = bi
+  let bi = floor(zero)
+  if bi <= lo
+    let bi = lo + 1
   end
-  if ss >= hi
-    let ss = hi - 1
+  if bi >= hi
+    let bi = hi - 1
   end
 end
-let shp = hi
-if hi > 7
-  let shp = lo
+let bi = hi
+if hi > 3
+  let bi = lo
 end
 if lo >= 0
-  if hi <= 7
+  if hi <= 3
     if abs(dsh[lo]) < abs(dsh[hi])
-      let shp = lo
+      let bi = lo
     end
   end
 end
+let shp = 4*lev + bi
 set sfx = "$&shp"
 set calname = "replica_shp{$sfx}.txt"
 echo "cal_file = $calname" > replica_codes.txt

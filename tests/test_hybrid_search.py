@@ -12,9 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ["hybrid.sp", "replica.sp", "hybrid_ac.sp"]
 
 # each rule runs from the bracket update to the choice between the two codes around the sign change
-SHAPE = ("  if dsh[ss] > 0\n", "      let shp = lo\n    end\n  end\nend\n")
+SHAPE = ("  if dsh[bi] > 0\n", "      let bi = lo\n    end\n  end\nend\n")
 TRIM = ("  if dtr[cc] < 0\n", "      let trim = lo\n    end\n  end\nend\n")
-SHAPE_START = "let dsh = vector(8)\nlet lo = -1\nlet hi = 8\nlet ss = 3\nlet prev = -1\nlet probes = 0\n"
+LEVEL = ("let lev = 0\n", "  let lev = 1\nend\n")
+SHAPE_START = "let dsh = vector(4)\nlet lo = -1\nlet hi = 4\nlet bi = 2\nlet prev = -1\nlet probes = 0\n"
 TRIM_START = "let dtr = vector(32)\nlet lo = -1\nlet hi = 32\nlet cc = {}\nlet prev = -1\nlet probes = 0\n"
 # first trim probe: the hybrid bench starts where tt and its mismatch samples land
 FIRST_TRIM = {"hybrid.sp": 18, "replica.sp": 16, "hybrid_ac.sp": 16}
@@ -30,7 +31,7 @@ def starts(deck):
     """The deck's search starts (first codes and open brackets), as the tests assume them."""
     text = (ROOT / "testbenches" / deck).read_text()
     return all(re.search(rf"(?m)^let {name} = {value}$", text)
-               for name, value in (("ss", 3), ("hi", 8), ("cc", FIRST_TRIM[deck]), ("hi", 32), ("lo", -1),
+               for name, value in (("bi", 2), ("hi", 4), ("cc", FIRST_TRIM[deck]), ("hi", 32), ("lo", -1),
                                    ("prev", -1)))
 
 
@@ -38,7 +39,7 @@ def search(deck, kind, values):
     """Runs one deck's rule on `values` (the difference at every code, mV); returns the probed
     codes and the final code."""
     if kind == "shape":
-        start, loop, probe, name = SHAPE_START, "ss", "dsh[ss]", "shp"
+        start, loop, probe, name = SHAPE_START, "bi", "dsh[bi]", "bi"
         body = rule(deck, SHAPE)
     else:
         start, loop, probe, name = TRIM_START.format(FIRST_TRIM[deck]), "cc", "dtr[cc]", "trim"
@@ -64,23 +65,36 @@ def test_every_deck_shares_the_search_rules(deck):
     assert starts(deck)
     assert rule(deck, SHAPE) == rule("hybrid.sp", SHAPE)
     assert rule(deck, TRIM) == rule("hybrid.sp", TRIM)
+    assert rule(deck, LEVEL) == rule("hybrid.sp", LEVEL)
 
 
 @pytest.mark.parametrize("deck", DECKS)
-def test_shape_search_keeps_the_better_code_in_both_orders(deck):
-    # zero at 2.6: +1.6 mV at code 3 beats -2.4 mV at code 2; at 2.4 the order turns
-    assert search(deck, "shape", line(4, 2.6, 8)) == ([3, 2], 3)
-    assert search(deck, "shape", line(4, 2.4, 8)) == ([3, 2], 2)
-    # a slope twice the first guess lands on the same codes
-    assert search(deck, "shape", line(8, 2.6, 8)) == ([3, 2], 3)
+def test_shape_search_keeps_the_better_index_in_both_orders(deck):
+    # zero at 1.6: +4 mV at index 2 beats -6 mV at index 1; at 1.4 the order turns
+    assert search(deck, "shape", line(10, 1.6, 4)) == ([2, 1], 2)
+    assert search(deck, "shape", line(10, 1.4, 4)) == ([2, 1], 1)
+    # a slope twice the first guess lands on the same indices
+    assert search(deck, "shape", line(20, 1.6, 4)) == ([2, 1], 2)
 
 
 def test_shape_search_ends_and_a_bent_curve():
-    assert search("hybrid.sp", "shape", line(4, -3, 8)) == ([3, 0], 0)
-    assert search("hybrid.sp", "shape", line(4, 10, 8)) == ([3, 7], 7)
-    # the fast corner's differences (mV): the bracket closes on 6 and 7 after three probes
-    bent = list(np.interp(range(8), [0, 3, 5, 6, 7], [-27.5, -15.4, -7.27, -1.76, 3.12]))
-    assert search("hybrid.sp", "shape", bent) == ([3, 6, 7], 6)
+    assert search("hybrid.sp", "shape", line(10, -3, 4)) == ([2, 0], 0)
+    assert search("hybrid.sp", "shape", line(10, 10, 4)) == ([2, 3], 3)
+    # the fast corner's differences with the partner's driver as far end (mV)
+    assert search("hybrid.sp", "shape", [-52.0, -33.5, -14.5, 2.2]) == ([2, 3], 3)
+
+
+def test_node_level_follows_the_replica_scale():
+    # 29 + trim enabled replica legs against 148 + 5 drv_z main legs, above 34/125 = 0.272
+    text = (ROOT / "testbenches" / "hybrid.sp").read_text()
+    block = text[text.index("let lev = 0\n"):text.index("let lo = -1\nlet hi = 4\n")]
+    for trim, zc, level in ((22, 8, 0), (23, 8, 1), (14, 2, 1), (13, 2, 0), (28, 15, 0), (31, 15, 0)):
+        deck = "\n".join(["* level", "r1 a 0 1", "v1 a 0 1", ".control", f"let trim = {trim}",
+                          f"let zc = {zc}", block.rstrip("\n"), 'echo "level $&lev"', "quit", ".endc",
+                          ".end", ""])
+        out = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, timeout=60)
+        found = re.findall(r"(?m)^level (\d)", out.stdout)
+        assert found == [str(level)], (trim, zc, out.stdout + out.stderr)
 
 
 @pytest.mark.parametrize("deck", DECKS)

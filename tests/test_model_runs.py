@@ -212,20 +212,17 @@ def test_threshold_table_from_bit_weights():
     assert table[16] - table[15] == pytest.approx(exact[16] - exact[15] - 0.8e-3)
 
 
-def test_shp_codes_in_order_with_1_and_3_between_neighbours():
-    measured = {code: np.full(4, float(code * code)) for code in (7, 0, 5, 6, 2, 4)}
+def test_shp_codes_in_order():
+    measured = {code: np.full(4, float(code * code)) for code in (7, 0, 5, 6, 2, 4, 1, 3)}
     table = runs.by_code(measured)
     assert table.shape == (SHP_CODES, 4)
-    # 1 and 3 straight between their neighbours; 5 and 6 keep their own pulses
-    assert table[:, 0] == pytest.approx([0, 2, 4, 10, 16, 25, 36, 49])
-    # a measured code is kept as measured
-    assert runs.by_code({**measured, 1: np.full(4, 1.0)})[1, 0] == pytest.approx(1.0)
-    assert [run[0] + run[1] * k for run in runs.SHP_RUNS for k in range(run[2])] == [0, 2, 4, 5, 6, 7]
+    assert table[:, 0] == pytest.approx([0, 1, 4, 9, 16, 25, 36, 49])
+    assert [run[0] + run[1] * k for run in runs.SHP_RUNS for k in range(run[2])] == list(range(SHP_CODES))
 
 
-@pytest.mark.parametrize("gone", [5, 2, 0])
-def test_shp_codes_refuse_a_missing_neighbour(gone):
-    pulses = {code: np.ones(4) for code in (0, 2, 4, 5, 6, 7)}
+@pytest.mark.parametrize("gone", [5, 1, 0, 7])
+def test_shp_codes_refuse_a_missing_code(gone):
+    pulses = {code: np.ones(4) for code in range(SHP_CODES)}
     del pulses[gone]
     with pytest.raises(SimError, match=str(gone)):
         runs.by_code(pulses)
@@ -370,3 +367,33 @@ def test_threshold_search_far_outside_stays_on_the_edge(tmp_path):
     x, half = threshold_search(tmp_path, 45e-3)
     assert half == pytest.approx(0.03)
     assert abs(x) > 0.99 * half
+
+
+# ---- the own runs' replica trim ------------------------------------------------------------
+
+def strength_runs(pad, rep, step=0.02):
+    return {"rep_gain": {f"rep_swing_t{k}": 0.5 * (1 + step * (k - 16)) for k in range(32)},
+            "levels": {"level_pad_0": 0.2, "level_pad_1": 0.2 + pad, "level_rep_0": 0.3,
+                       "level_rep_1": 0.3 + rep}}
+
+
+def test_match_trim_where_the_replica_swings_as_the_pad():
+    # the pad swings 8/7 of the replica at code 16: 16 + (8/7 - 1) / 0.02 = 23.1
+    assert runs.match_trim(strength_runs(0.8, 0.7)) == 23
+    # the other way round, below code 16: 16 + (7/8 - 1) / 0.02 = 9.75
+    assert runs.match_trim(strength_runs(0.7, 0.8)) == 10
+    # a weaker trim step moves the code twice as far from 16
+    assert runs.match_trim(strength_runs(0.7, 0.75, step=0.01)) == 9
+
+
+@pytest.mark.parametrize("pad, rep", [(0.8, 0.0), (0.8, -0.7)])
+def test_match_trim_refuses_a_replica_without_share(pad, rep):
+    with pytest.raises(SimError):
+        runs.match_trim(strength_runs(pad, rep))
+
+
+def test_match_trim_refuses_a_missing_level():
+    done = strength_runs(0.8, 0.7)
+    del done["levels"]["level_rep_1"]
+    with pytest.raises(SimError, match="level_rep_1"):
+        runs.match_trim(done)

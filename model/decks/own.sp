@@ -1,10 +1,10 @@
-* own: the near end's own step at the slicer input, replica off (copy a) and on at trim 16 (copy b)
+* own: the near end's own step at the slicer input, replica off (copy a) and on (copy b)
 * The far end is the partner's driver parked mid at the same code. The line is chan1 (the lane's
 * line with quiet neighbours): the neighbours' reaction on it is second order, and ngspice runs
 * without the coupled inductors' stale state between the runs of the loop. The model's block runs
-* put .param lines in front: drvz, cpm, t0 (the rising step), tgap (time to the falling step),
-* edge, and first, step and count: this run takes the shaping codes first, first + step, ... in
-* turn.
+* put .param lines in front: drvz, cpm, trimref (copy b's trim), t0 (the rising step), tgap (time
+* to the falling step), edge, and first, step and count: this run takes the shaping codes first,
+* first + step, ... in turn.
 .include channel/channel.sp
 .include model/decks/far_end.sp
 vdd vdd 0 {vdd}
@@ -19,6 +19,11 @@ vlo lo 0 0
 vs2 shp2 0 0
 vs1 shp1 0 0
 vs0 shp0 0 0
+vtb4 tb4 0 {vdd*floor(trimref/16)}
+vtb3 tb3 0 {vdd*floor((trimref-16*floor(trimref/16))/8)}
+vtb2 tb2 0 {vdd*floor((trimref-8*floor(trimref/8))/4)}
+vtb1 tb1 0 {vdd*floor((trimref-4*floor(trimref/4))/2)}
+vtb0 tb0 0 {vdd*(trimref-2*floor(trimref/2))}
 
 * the serialiser's output stage stands behind d_tx: 200 ohm and a 60 ps edge
 vdtx dtxs 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+tgap} {vdd} {t0+tgap+edge} 0)
@@ -36,10 +41,10 @@ xsea vspa vsna lo hi lo lo lo lo iba q1a q2a vdd 0 slicer
 xsoa vspa vsna lo hi lo lo lo lo iba q3a q4a vdd 0 slicer
 xcha pada fpada chan1
 
-* copy b: replica on at trim 16
+* copy b: replica on at trim trimref, the strength the calibration will find
 iibb vdd ibb 50u
 xtxb dtxb mode1 mode0 drv_z3 drv_z2 drv_z1 drv_z0 padb pgb ngb trefb vdd 0 txdrv
-xrepb pgb ngb hi hi lo lo lo lo shp2 shp1 shp0 mode1 mode0 repb vdd 0 repdrv
+xrepb pgb ngb hi tb4 tb3 tb2 tb1 tb0 shp2 shp1 shp0 mode1 mode0 repb vdd 0 repdrv
 xesdb padb vdd 0 pad_esd
 cpmb padb 0 {cpm}
 xfeb padb repb trefb shp2 shp1 shp0 hi ibb vspb vsnb vdd 0 fe
@@ -87,8 +92,9 @@ set noaskquit
 setplot const
 let vh = vsupply
 
-* whole steps from operating points at near static 0 and 1, at the first code only: shp switches
-* capacitance, so the static levels do not depend on it
+* whole steps from operating points at near static 1 and 0, at the first code only: shp switches
+* capacitance, so the static levels do not depend on it. The two runs' steps must agree within
+* 0.2 mV, finer than an operating point at the default reltol settles, so these two take 1e-5
 let rr = first
 let bb = floor(rr/4)
 alter vs2 dc = bb*vh
@@ -97,6 +103,7 @@ let bb = floor(rr/2)
 alter vs1 dc = bb*vh
 let rr = rr - 2*bb
 alter vs0 dc = rr*vh
+option reltol=1e-5
 alter @vdtx[pwl] = [ 0 $&vh 1 $&vh ]
 op
 let a1 = v(vspa) - v(vsna)
@@ -105,6 +112,15 @@ set a1v = "$&a1"
 set b1v = "$&b1"
 destroy all
 setplot const
+alter @vdtx[pwl] = [ 0 0 1 0 ]
+op
+let a0 = v(vspa) - v(vsna)
+let b0 = v(vspb) - v(vsnb)
+set a0v = "$&a0"
+set b0v = "$&b0"
+destroy all
+setplot const
+option reltol=1e-3
 alter @vdtx[pwl] = [ 0 0 $&t0 0 $&t1 $&vh $&t2 $&vh $&t3 0 ]
 
 * one transient a code
@@ -121,13 +137,6 @@ while k < count
   let rr = rr - 2*bb
   alter vs0 dc = rr*vh
   tran 10p $&tstop 0 50p
-  if k = 0
-*   the first transient starts from the operating point at near static 0 and the first code
-    let a0 = v(vspa)[0] - v(vsna)[0]
-    let b0 = v(vspb)[0] - v(vsnb)[0]
-    set a0v = "$&a0"
-    set b0v = "$&b0"
-  end
   set wr_singlescale
   set wr_vecnames
   option numdgt=7

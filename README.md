@@ -93,7 +93,7 @@ Every block has vdd and vss. Digital inputs are CMOS levels.
 | pg, ng | in | txdrv's pre-driver nets |
 | rep_en | in | replica enable; 0 holds rep at vdd/2 |
 | trim4..trim0 | in | strength trim, code 16 = 45 legs |
-| shp2..shp0 | in | shape trim, switched capacitance on the load |
+| shp2..shp0 | in | shape code: shp2 the node level, shp1 and shp0 the index of the branch capacitance |
 | mode1, mode0 | in | driver mode; the legs switch in data mode only |
 | rep | out | replica output |
 
@@ -114,7 +114,7 @@ mid-supply and 100 MHz, from the model bench's drvz run at each corner in the si
 | pad | in | data pad |
 | rep | in | replica output |
 | tx_ref | in | txdrv's reference, loaded by a copy of the replica's branch |
-| shp2..shp0 | in | shape code, the same as repdrv's |
+| shp2..shp0 | in | shape code, the same as repdrv's; the reference's branch copy follows shp1 and shp0 |
 | fe_en | in | enable; 0 turns the tail off |
 | ibias | in | 50 uA reference current into the bias diode; the slicers mirror its gate |
 | vsp, vsn | out | differential output to both slicers |
@@ -211,6 +211,12 @@ writes to TRIM, SHP, OS_E and OS_O are ignored, and the turn writes its results 
 The logic does not train DLY. The host sets it to the middle of the codes that give zero ERRORS, and
 changes it only with ck_en low (idle) or with a word left for the disturbance, as the clock receiver
 note says. The reset code is not centred at every corner.
+
+The logic does not train DRV_Z either, because the slice holds no absolute resistance to trim the
+driver against. The host sets it to the code nearest 50 ohm from the chip's impedance reference,
+since the partner's echo needs that (7, 13 and 2 at tt, ss_hot and ff_cold in the txdrv bench). The
+echo calibration also meets its row at the reset code 8 (hybrid bench, row
+hybrid_echo_spec_far_end).
 
 | register | bits | field | meaning |
 |---|---|---|---|

@@ -269,20 +269,24 @@ that it reads as a missing unit prefix. That corner is a locked one, so the fe b
 
 ## Hybrid in AC
 
+Node-level and branch-index banks (doc/hybrid.md), development runs of this revision; the locked
+corners from `signoff sim signoff/lane.toml hybrid_ac --corner C --samples 0`:
+
 | corner | trim / shp | shaping_rejection_db | transfer_error_db | rows missed | CPU-s | command |
 |---|---|---|---|---|---|---|
-| tt | 19 / 2 | 29.31 | -28.34 | hybrid_shaping, hybrid_transfer | 123 | `signoff sim xc.toml hybrid_ac --corner tt` |
-| ss_hot | 28 / 1 | 29.85 | -29.46 | hybrid_shaping, hybrid_transfer | 123 | `signoff sim xc.toml hybrid_ac --corner ss_hot` |
-| ff_cold | 18 / 6 | 37.59 | -37.59 | none | 148 | `signoff sim xc.toml hybrid_ac --corner ff_cold` |
-| ss_cold | 8 / 0 | 13.34 | -13.16 | hybrid_shaping, hybrid_transfer | 141 | `signoff sim xc.toml hybrid_ac --corner ss_cold` |
-| ff_hot_low | 31 / 7 | 22.25 | -22.33 | hybrid_shaping, hybrid_transfer | 147 | `signoff sim xc.toml hybrid_ac --corner ff_hot_low` |
-| tt_rc_wcs | 13 / 0 | 17.72 | -17.50 | hybrid_shaping, hybrid_transfer | 147 | `signoff sim xc.toml hybrid_ac --corner tt_rc_wcs` |
-| tt_rc_bcs | 28 / 7 | 24.01 | -24.13 | hybrid_shaping, hybrid_transfer | 164 | `signoff sim xc.toml hybrid_ac --corner tt_rc_bcs` |
+| tt | 19 / 2 | 35.04 | -33.15 | hybrid_shaping | | `signoff sim signoff/lane.toml hybrid_ac --corner tt` |
+| ss_hot | 28 / 2 | 35.03 | -34.34 | none (shaping is held at tt only) | | `signoff sim signoff/lane.toml hybrid_ac --corner ss_hot` |
+| ff_cold | 18 / 7 | 36.56 | -36.56 | none | | `signoff sim signoff/lane.toml hybrid_ac --corner ff_cold` |
+| ss_cold | none | none | none | not measured: operating points failed | 332 | `signoff sim xc.toml hybrid_ac --corner ss_cold -j 1` |
+| ff_hot_low | 31 / 7 | 21.98 | -22.06 | hybrid_shaping, hybrid_transfer | 54 | `signoff sim xc.toml hybrid_ac --corner ff_hot_low -j 1` |
+| tt_rc_wcs | 13 / 1 | 16.21 | -16.04 | hybrid_shaping, hybrid_transfer | 87 | `signoff sim xc.toml hybrid_ac --corner tt_rc_wcs -j 1` |
+| tt_rc_bcs | 28 / 7 | 22.88 | -22.98 | hybrid_shaping, hybrid_transfer | 65 | `signoff sim xc.toml hybrid_ac --corner tt_rc_bcs -j 1` |
 
 Row hybrid_shaping holds at tt alone in the configuration, but a run by hand with `--corner` judges
-it at the corner named. Both rows are missed at tt and ss_hot too, and the crossings take the
-transfer error from -28.3 dB (tt) to -13.2 dB (ss_cold). At ss_cold and tt_rc_wcs the shape search
-ends on shp 0, at tt_rc_bcs on shp 7, and at ff_hot_low both trims end (trim 31, shp 7).
+it at the corner named. The single-code banks gave 13.3, 22.3, 17.7 and 24.0 dB of shaping at
+ss_cold, ff_hot_low, tt_rc_wcs and tt_rc_bcs. The passive crossings put the replica's scale at 0.21
+(wcs) and 0.33 (bcs), outside the 0.255 to 0.29 that the two node levels cover. At ff_hot_low the
+trim ends at 31.
 
 ## Driver
 
@@ -307,53 +311,46 @@ tt_rc_bcs 15.7 to 19.3 ps, ff_hot_low 11.4 to 15.5 ps). On 38df519 the fall edge
 
 ## Replica
 
+Node-level and branch-index banks, development runs of this revision:
+
 | corner | trim / shp | trim range / step (%) | x_swing_error_pct | main_replica_skew_ps | rep_off_error_mv | power_mw | rows missed | CPU-s | command |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19 / 2 | 33.3 / 2.23 | 1.52 | 0.94 | 25.1 | 1.48 | none | 191 | `signoff sim xc.toml replica --corner tt` |
-| ss_hot | 28 / 1 | 33.3 / 2.22 | 1.39 | 0.96 | 21.0 | 1.35 | none | 182 | `signoff sim xc.toml replica --corner ss_hot` |
-| ff_cold | 18 / 6 | 33.3 / 2.22 | 1.92 | 1.47 | 25.8 | 1.87 | none | 180 | `signoff sim xc.toml replica --corner ff_cold` |
-| ss_cold | 8 / 0 | 33.3 / 2.22 | 6.65 | 19.87 | 31.1 | 0.94 | replica_swing, main_replica_skew | 214 | `signoff sim xc.toml replica --corner ss_cold -j 1` |
-| ff_hot_low | 31 / 7 | 33.3 / 2.22 | 9.89 | 8.55 | 15.7 | 2.13 | replica_swing, main_replica_skew | 42 | `signoff sim xc.toml replica --corner ff_hot_low -j 1` |
-| tt_rc_wcs | 13 / 0 | 33.3 / 2.22 | 5.35 | 10.19 | 28.3 | 1.20 | replica_swing, main_replica_skew | 56 | `signoff sim xc.toml replica --corner tt_rc_wcs -j 1` |
-| tt_rc_bcs | 28 / 7 | 33.3 / 2.22 | 4.31 | 4.80 | 21.1 | 1.94 | replica_swing, main_replica_skew | 76 | `signoff sim xc.toml replica --corner tt_rc_bcs -j 1` |
+| tt | 19 / 2 | 33.3 / 2.22 | 1.54 | 0.30 | 25.1 | 1.48 | none | | `signoff sim signoff/lane.toml replica --corner tt` |
+| ss_hot | 28 / 2 | 33.3 / 2.22 | 1.19 | 0.29 | 21.0 | 1.35 | none | | `signoff sim signoff/lane.toml replica --corner ss_hot` |
+| ff_cold | 18 / 7 | 33.3 / 2.22 | 2.22 | 1.44 | 25.8 | 1.86 | none | | `signoff sim signoff/lane.toml replica --corner ff_cold` |
+| ss_cold | 8 / 0 | 33.3 / 2.22 | 5.60 | 25.48 | 31.1 | 0.93 | replica_swing, main_replica_skew | 174 | `signoff sim xc.toml replica --corner ss_cold -j 1` |
+| ff_hot_low | 31 / 7 | 33.3 / 2.22 | 9.77 | 9.64 | 15.7 | 2.13 | replica_swing, main_replica_skew | 43 | `signoff sim xc.toml replica --corner ff_hot_low -j 1` |
+| tt_rc_wcs | 13 / 1 | 33.3 / 2.22 | 4.42 | 14.61 | 28.3 | 1.20 | replica_swing, main_replica_skew | 64 | `signoff sim xc.toml replica --corner tt_rc_wcs -j 1` |
+| tt_rc_bcs | 28 / 7 | 33.3 / 2.22 | 4.19 | 5.79 | 21.1 | 1.94 | replica_swing, main_replica_skew | 55 | `signoff sim xc.toml replica --corner tt_rc_bcs -j 1` |
 
 R_x is rhigh, which is 40 % low at ff_hot_low and 43 % high at ss_cold against tt (stage-resistor
-table above), while the legs are mostly rppd. The four crossed rows come from the replica bench
-after its one-code-high probe was mended (ff_hot_low, tt_rc_wcs and tt_rc_bcs on 9fcd944, ss_cold
-on 746f6a9), so they replace the earlier 29.3 % and 19.0 ps at ff_hot_low. Every crossing misses
-replica_swing and main_replica_skew. At ff_hot_low the trim ends at code 31 and shp at 7 with
-c1 - c0 still at +54 mV; on the passive crossings the shape search ends on shp 0 or 7. These are
-the cases HR-1, HR-3 and HR-4 of the design review predicted. At ss_cold the bench's first
-operating point failed before 746f6a9, and its retry never ran because an aborted analysis still
-leaves a plot; the deck now counts the points of each analysis and steps gmin from the start below
-0 C at the low supply. The skew column gives the falling edge's, the larger; the rising edges'
-were 5.88, 6.08, 2.38 and 12.59 ps (ff_hot_low, tt_rc_wcs, tt_rc_bcs, ss_cold). The locked-corner
-rows above are from the bench before these changes.
+table above), while the legs are mostly rppd. Every crossing misses replica_swing and
+main_replica_skew, as with the single-code banks (9.89 % and 8.55 ps at ff_hot_low, 5.35 % and
+10.19 ps at tt_rc_wcs, 4.31 % and 4.80 ps at tt_rc_bcs, 6.65 % and 19.87 ps at ss_cold). At
+ff_hot_low the trim ends at code 31 and the shape at 7. These are the cases HR-1, HR-3 and HR-4 of
+the design review predicted. The bench steps gmin from the start below 0 C.
 
 ## Hybrid bench
 
-Mismatch left out (`--samples 0`):
+Node-level and branch-index banks, mismatch left out (`--samples 0`), development runs of this
+revision. Each run gives both rows: the driver far end at the code nearest 50 ohm
+(hybrid_echo_rejection) and the specification's far end at drv_z 8 (hybrid_echo_spec_far_end).
 
-| corner | echo_rejection_db | residual_pp_mv | kick_mv | echo_off_pp_mv | trim / shp / drv_z | rows missed | CPU-s | command |
-|---|---|---|---|---|---|---|---|---|
-| tt | 30.32 | 27.6 | 0.09 | 907.1 | 19 / 3 / 8 | none | 135 | `signoff sim xc.toml hybrid --corner tt --samples 0` |
-| ss_hot | 32.48 | 18.4 | 0.10 | 778.8 | 28 / 1 / 15 | none | 138 | `signoff sim xc.toml hybrid --corner ss_hot --samples 0` |
-| ff_cold | 30.56 | 29.1 | 0.12 | 986.8 | 18 / 6 / 3 | none | 157 | `signoff sim xc.toml hybrid --corner ff_cold --samples 0` |
-| ss_cold | none | none | none | none | none | not measured: the first operating point failed | 157 | `signoff sim xc.toml hybrid --corner ss_cold --samples 0` |
-| ff_hot_low | 18.07 | 84.6 | 0.49 | 681.6 | 31 / 7 / 6 | hybrid_echo_rejection | 137 | `signoff sim xc.toml hybrid --corner ff_hot_low --samples 0` |
-| tt_rc_wcs | 22.10 | 74.7 | 0.30 | 954.9 | 13 / 0 / 11 | hybrid_echo_rejection | 140 | `signoff sim xc.toml hybrid --corner tt_rc_wcs --samples 0` |
-| tt_rc_bcs | 22.08 | 67.9 | 0.08 | 863.4 | 28 / 7 / 5 | hybrid_echo_rejection | 145 | `signoff sim xc.toml hybrid --corner tt_rc_bcs --samples 0` |
+| corner | driver far end: dB, trim / shp / drv_z | specification's far end: dB, trim / shp | rows missed | CPU-s | command |
+|---|---|---|---|---|---|
+| tt | 30.20, 19 / 2 / 8 | 27.92, 19 / 0 | none | | `signoff sim signoff/lane.toml hybrid --corner tt --samples 0` |
+| ss_hot | 29.82, 28 / 2 / 15 | 28.87, 19 / 0 | none | | `signoff sim signoff/lane.toml hybrid --corner ss_hot --samples 0` |
+| ff_cold | 30.14, 18 / 7 / 3 | 30.14, 25 / 4 | none | | `signoff sim signoff/lane.toml hybrid --corner ff_cold --samples 0` |
+| ss_cold | none: the first operating point failed | 15.27, 5 / 0 | both | 286 | `signoff sim xc.toml hybrid --corner ss_cold --samples 0 -j 1` |
+| ff_hot_low | 17.37, 31 / 7 / 6 | 18.67, 31 / 5 | both | 116 | `signoff sim xc.toml hybrid --corner ff_hot_low --samples 0 -j 1` |
+| tt_rc_wcs | 18.78, 13 / 1 / 11 | 19.56, 10 / 0 | both | 119 | `signoff sim xc.toml hybrid --corner tt_rc_wcs --samples 0 -j 1` |
+| tt_rc_bcs | 20.76, 28 / 7 / 5 | 23.03, 31 / 4 | both | 115 | `signoff sim xc.toml hybrid --corner tt_rc_bcs --samples 0 -j 1` |
 
-Every crossing misses the 24 dB row, and each ends at the end of a trim. At ff_hot_low strength and
-shape both end (trim 31, shp 7), at tt_rc_wcs shape ends on 0 and at tt_rc_bcs on 7. The figures of
-38df519 were within 0.3 dB of these.
-
-At ss_cold the bench sets `gminsteps=0`, and its first operating point does not converge at -40 C. Since 746f6a9 the
-bench steps gmin from the start there and passes its first operating point, but it stops on the near-0
-point of its first trim probe (the replica's junction diode xrep.xjn.d1).
-Before that change, a diagnostic copy of the deck with gmin stepping left on throughout (not
-committed) gave 16.92 dB, a residual of 133.6 mV pp against 941 mV pp, trim 8 and shp 0 with the
-logic's difference still at +25.7 mV, in 262 CPU-s (16.99 dB on 38df519).
+Every crossing misses the 24 dB rows. The single-code banks gave 18.07, 22.10 and 22.08 dB with the
+driver far end at ff_hot_low, tt_rc_wcs and tt_rc_bcs, so the passive crossings lost 1.3 to 3.3 dB:
+their scale lies outside the two node levels (above). At ff_hot_low the trim ends at 31. At ss_cold
+the driver far end's first operating point does not converge, although the bench steps gmin from
+the start there.
 
 ## Rows for crossed cases
 
@@ -396,9 +393,10 @@ on. Its failed runs stopped after 62 to 64 CPU-s (ss_cold) and 178 to 185 CPU-s 
 
 ## Summary
 
-At the crossings the hybrid fails. Echo rejection is 18.1 to 22.1 dB against 24 dB at ff_hot_low
-and the passive crossings, and 16.9 dB at ss_cold once the bench converges, because the rhigh load
-and branch leave the strength or shape trim at its end. With it the replica's swing and skew miss
+At the crossings the hybrid fails. Echo rejection with the driver far end is 17.4 to 20.8 dB
+against 24 dB at ff_hot_low and the passive crossings, and with the specification's far end 15.3 to
+23.0 dB at all four, because the rhigh load leaves the strength trim at its end (ff_hot_low) or the
+replica's scale outside the two node levels (the passive crossings). With it the replica's swing and skew miss
 wherever the bench runs, the driver's PU-PD at ff_hot_low, and tx_ref's crossing at ff_hot_low and
 tt_rc_bcs. At ss_cold the slicer's trim range falls to 39.8 mV and its smallest step to 2.51 mV,
 and the front-end's tail to 138.5 mV with 66.6 mV of output common mode (51.9 mV at tt_rc_bcs).

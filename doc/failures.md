@@ -508,6 +508,31 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    whose near-0 point (the second of its DC sweep) finds none on the replica's junction
    (d.xrep.xjn.d1).
 
+34. **Echo row with the specification's far end and DRV_Z at its reset code: 19.1 to 23.7 dB.**
+   The hybrid bench with the specification's far end (vdd/2 through 50 ohm with 150 fF) in place of
+   the partner's parked driver gave 23.71, 22.98 and 19.07 dB at tt, ss_hot and ff_cold with the near
+   driver at drv_z 8, and 24.12, 22.72 and 18.44 dB at the codes nearest 50 ohm (7, 13, 2). The shape
+   search ended on shp 0 at every corner. Cause: one shp code moved the node and the branch
+   capacitance together, fitted to the driver far end, whose legs put about 1.5 pF on its pad. With
+   the specification's far end the branch must fall to about 60 fF while the node stays, and at
+   ff_cold the node must stay about 80 fF above tt's, so no code served. A plain-capacitor grid
+   (`tools/fit_replica.py search` and its development copies, both far ends, three corners) showed
+   that the node needed follows the replica's scale s = (29 + trim) / (148 + 5 drv_z) alone (about
+   60 fF at s = 0.255, 150 fF at 0.29), and the branch the far end alone. Fix: shp2 is a node level
+   that the logic sets from s after each strength loop, and the shape loop searches the branch index
+   shp1 shp0 over 60, 109, 198 and 278 fF. Hybrid bench after the fix: 27.92, 28.87 and 30.14 dB with
+   the specification's far end at drv_z 8, and 30.20, 29.82 and 30.14 dB with the driver far end at
+   the codes nearest 50 ohm (development runs, schematic; doc/hybrid.md).
+
+35. **Bench: the replica bench found no first operating point at ff_cold after the bank change.**
+   With the node level and branch banks of entry 34, the first operating point of the trim search
+   at ff_cold failed without gmin stepping (source stepping, then the transient operating point),
+   and signoff voided the run, although the retry with gmin stepping converged and the search went
+   on. The operating point started from shp 3, 2 and 6 alike failed. Fix: the replica bench uses
+   gmin stepping from the start below 0 C at any supply, as it did at ss -40 C. The ff_cold run then
+   took 61 CPU-s and gave trim 18, shp 7, swing error 2.22 % and skew 1.44 ps (development run,
+   schematic).
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).
@@ -1400,6 +1425,23 @@ rather than the final design.
    stepping in 1747 iterations, about ten times what the fixed decades take at tt, and a transient
    operating point with a supply ramp to 100 ns ended 0.25 V from it at the slicer input. Still
    missed (attempt 1): the crossing gives no model figure.
+
+17. **The logic on the model chose branch indices the transistors do not.** On the node-level and
+   branch-index banks the logic bench's block cases failed at their worst phases (23.95, 21.83 and
+   23.23 dB in the model at tt, ss_hot and ff_cold), and the lane's calibration at ff_cold ended on
+   shp 5 where the hybrid bench ends on 7. Cause: the own runs took the replica's share at trim 16
+   and scaled it to the searched trim (18 at tt, 26 to 28 at ss_hot) by the static strength table.
+   The share's time constant follows the enabled legs, so the scaled share lagged the real one and
+   moved the logic's difference d by several DAC codes; the larger branch steps turned that into
+   one or two indices. Fix: the own runs take the replica at the trim where its static swing meets
+   the pad's, from the rep_gain and levels runs (18, 26 and 17), and the share is scaled to trim
+   16's units from there. The block cases then pass (logic bench, 0 failures). The stand-in search
+   of model/codes.py still reads its early thresholds half a UI before the logic's (it counts from
+   the d_tx edge, the logic from the echo's crossing), so at some phases the logic ends one index
+   below it; the model gives 24.5 dB or more at every phase the block cases run.
+   A second cause showed at the same time: the two own runs' static steps, from operating points
+   at the default reltol, differed by 0.28 mV at tt against the 0.2 mV check. Those two operating
+   points now take a reltol of 1e-5.
 
 ## Hybrid block benches
 

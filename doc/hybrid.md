@@ -16,7 +16,10 @@ Two things make E(f) fall with frequency:
 - the far driver is not a resistor. Its legs give it about 1.5 pF of output capacitance, so it
   measures 51 ohm at DC and 41.6 ohm at -21 deg at 800 MHz.
 
-The replica copies the echo with a driver far end, as in the product.
+The specification's far end is a bench model, a source through 50 ohm with 150 fF of pad. It has
+no driver's output capacitance, so the echo after the round trip differs from the driver's, and a
+lumped replica cannot copy both with one load. The replica must match either far end after its
+calibration, at any drv_z the host leaves, and the shape trim carries that difference (below).
 
 ## Replica load
 
@@ -33,7 +36,7 @@ replica has 60 legs, of which 11 to 13 are disabled at every corner. The capacit
 on top of its own legs therefore moves by about 100 fF from ss_hot to ff_cold, which no fixed
 network and no branch-only trim can follow. Moving the enable device next to the poly lowered the
 disabled leg to 7.3 fF but slowed the leg by 25 ps (failures, transmit side), so the legs stay as
-they are and the shape trim switches node capacitance as well.
+they are and the node capacitance has its own level in the shape code.
 
 The load has these parts:
 
@@ -41,8 +44,8 @@ The load has these parts:
 |---|---|---|---|
 | R_x | two rhigh halves to vdd and vss | 873 ohm each, 417 ohm to vdd/2 with the front-end | rhigh moves -1 % at ss_hot and -13 % at ff_cold; rppd's +12 % at ss_hot would change the replica's scale there and leave 11 excess disabled legs |
 | junctions | dantenna, dpantenna | diodevss_2kv / 4, diodevdd_2kv / 4 | the ESD diodes' law |
-| branch | R2 (rhigh, 1.6 kohm) and the branch bank | 174 fF x 1.0876^shp | the line's slow fall of Zin |
-| node bank | MIM steps to vss | table below | the disabled legs and pad metal |
+| branch | R2 (rhigh, 1.6 kohm) and the branch bank on shp1 shp0 | 60 to 278 fF, table below | the line's slow fall of Zin and the far end |
+| node bank | MIM steps to vss on shp2 and shp1 | 45 to 160 fF, table below | the disabled legs and pad metal, scaled by the replica's scale |
 | keepers | 0.5/2 um PMOS per open step to a 130 kohm mid-rail divider | | an open step's floating plate otherwise clamps on its switch's junction on every falling edge, so the step acts as connected on falling edges only |
 
 R_x sets the scale: trim lands on 19 at tt (48 legs), 28 at ss_hot and 18 at ff_cold. The scale
@@ -52,28 +55,43 @@ rhigh does not, so the trim climbs to 28 of 31 there.
 
 ## Shape trim
 
-shp[2:0] drives a thermometer decoder shared by both banks. The values below are the effective
-capacitance at 1 GHz with the open steps' series parasitics included (`tools/fit_replica.py banks`
-at tt).
+The shape code has two fields. shp2 is the node level, which the logic sets from the strength
+result, and shp1 shp0 are the branch index, which the shape loop searches. The values below are
+the effective capacitance at 1 GHz with the open steps' series parasitics included
+(`tools/fit_replica.py banks` at tt). The front-end's reference copy follows the branch index at a
+6.75th of the branch.
 
 | shp | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| node, fF | 32.5 | 56.4 | 61.9 | 65.5 | 72.0 | 79.9 | 121.1 | 127.6 |
-| branch, fF | 174.0 | 187.7 | 202.7 | 218.8 | 236.5 | 255.9 | 277.3 | 300.6 |
+| node level, branch index | 0, 0 | 0, 1 | 0, 2 | 0, 3 | 1, 0 | 1, 1 | 1, 2 | 1, 3 |
+| node, fF | 57.5 | 57.5 | 45.4 | 45.4 | 160.3 | 160.3 | 119.3 | 119.3 |
+| branch, fF | 59.6 | 109.4 | 198.3 | 277.6 | 59.6 | 109.4 | 198.3 | 277.6 |
+| front-end copy x 6.75, fF | 62.0 | 114.5 | 205.6 | 287.7 | 62.0 | 114.5 | 205.6 | 287.7 |
 
-The branch follows the plan's eight geometric codes (x0.80 to x1.37 of the code-3 value). The node
-steps at codes 5 and 6 are large because the fast corner needs 75 fF more node capacitance than tt.
-We fitted the two capacitances with plain capacitors by a transient search on the worst-phase
-residual at the slicer input (`tools/fit_replica.py search`), at each corner, and then placed the
-codes where the bench's search lands: 3 at tt, 1 at ss_hot, 6 at ff_cold. Each corner keeps one
-code of range at either side. shp switches capacitance only, so the static levels and the trim do
-not depend on it (c1 - c0 at trim 19 equal within 2 uV at shp 2 and 3).
+A match needs every capacitance on rep to be the replica's scale s times its counterpart on the
+pad, where s = (29 + trim) / (148 + 5 drv_z) is the ratio of enabled replica legs to enabled main
+legs. Most of the pad's capacitance sits in the main driver's 223 legs, and the replica's own 60
+legs do not follow s, so the node capacitance that rep needs grows by about 80 fF when s rises by
+0.03. s is about 0.255 at tt and ss_hot and 0.287 to 0.291 at ff_cold, at any drv_z, because R_x
+is rhigh, which falls 13 % at ff_cold while the line does not. The logic therefore sets shp2 after
+each strength loop, to 1 when (29 + trim) x 125 > (148 + 5 drv_z) x 34, that is s above 0.272.
 
-The node step of code 1 was then raised from 7 to 28 fF, and that of code 5 lowered from 32 to
-11 fF, so codes 1 to 4 carry about 19 fF more and codes 5 to 7 keep their totals. With the fitted
-steps rep crossed 1.8 ps (falling) and 2.5 ps (rising) ahead of the pad at ss_hot, on code 1, in the
-replica bench; the transient fit had weighed the residual, not the crossing. The same change moved
-tt from 0.4 / 0.6 ps ahead to 0.9 / 0.3 ps behind.
+The branch copies the line's slow fall of Zin and the far end. The specification's far end needs
+about 60 fF, and the partner's driver parked mid, whose legs put about 1.5 pF on its pad, 200 to
+290 fF. The logic's offset-free difference d reads thresholds 1.25 UI and more after own edges, so
+it sees the branch and hardly the node, and the shape loop steps the branch index alone. A smaller
+branch leaves more of the pad's fast part to the node, so indices 0 and 1 carry 12 fF more node at
+level 0 and 41 fF more at level 1.
+
+We found the values with plain capacitors in place of both banks and of the front-end's copy, on
+a grid of node and branch at each corner and with both far ends (`tools/fit_replica.py search`
+and development copies of it, worst-phase residual at the slicer input). The node that gives the
+smallest residual is about 40 to 70 fF at tt and ss_hot and 110 to 170 fF at ff_cold, with either
+far end and at drv_z 2, 7, 8, 13 or 15, so it follows s alone. The branch at which d changes sign
+is about 35 to 65 fF with the specification's far end and 180, 210 and 290 fF at ss_hot, tt and
+ff_cold with the driver far end. With the specification's far end d stays positive at index 0 at
+tt and ss_hot, so the loop ends there on the residual check of a shp end, which passes. shp
+switches capacitance only, so the static levels and the trim do not depend on it.
 
 ## Driver edges and power
 
@@ -148,25 +166,28 @@ xfe and xrep stand for the instance names in the deck.
 ## The hybrid bench
 
 `testbenches/hybrid.sp` runs the near txdrv, repdrv, pad_esd and fe with two slicers on the
-project channel, with a txdrv parked mid as far end. The control block:
+project channel, with a txdrv parked mid as far end, or with `farm = 1` the specification's far
+end (vdd/2 through 50 ohm with 150 fF). The neighbouring lines are terminated and quiet. The control
+block:
 
-1. reads the far driver's R_out at drv_z 7 from the near end's static 1 and 0 (one DC analysis of
-   two points) and sets both drivers to the code nearest 50 ohm (`--at farz=N` gives the far end its
-   own code);
+1. reads the far end's resistance at drv_z 7 from the near end's static 1 and 0 (one DC analysis of
+   two points) and sets both drivers to the code nearest 50 ohm (`farz = N` gives the far driver its
+   own code, `nearz = N` the near driver);
 2. searches trim on c1 - c0 from the static levels to a sign change between neighbouring codes,
    keeping the better;
-3. searches shp in the same way on the logic's offset-free difference (thresholds 1.25 UI and
-   5.25 UI after rising and falling edges), one pattern run a probe; the probe at the final code is
-   the calibrated run;
+3. sets the node level from trim and the near drv_z as the logic does, then searches the branch
+   index in the same way on the logic's offset-free difference (thresholds 1.25 UI and 5.25 UI after
+   rising and falling edges), one pattern run a probe; the probe at the final code is the
+   calibrated run;
 4. runs the calibrated codes once more with both slicers clocked at 800 MHz, and the replica off.
 
 The trim search starts at code 18, where tt and its mismatch samples land within a code, and the
-shape search in the middle (shp 3). Each next probe is the code below the zero of the line through
-the last two probes, kept inside the codes still open; the first line takes 6 mV a trim code and
-4 mV a shp code. Where the difference is monotonic in the code, this ends on the same pair of codes
-as the logic's stepping from its reset codes (trim 16, shp 3) and as a bisection, with fewer probes:
-two trim probes and two shp probes at tt. `tests/test_hybrid_search.py` runs each deck's rule in
-ngspice on synthetic differences.
+branch search at index 2, the reset code's. Each next probe is the code below the zero of the line
+through the last two probes, kept inside the codes still open; the first line takes 6 mV a trim
+code and 10 mV a branch index. Where the difference is monotonic in the code, this ends on the same
+pair of codes as the logic's stepping and as a bisection, with fewer probes: two trim probes and two
+branch probes at tt. `tests/test_hybrid_search.py` runs each deck's rules in ngspice on synthetic
+differences.
 
 The post script reads the residual's worst-case peak-to-peak from the step responses at 16 phases
 and adds the slicers' kick. The kick is the change of the slicer input at each slicer's own sampling
@@ -177,135 +198,85 @@ residual.
 An operating point after a transient is wrong on the three-line channel (pad at 2.18 V). ngspice
 stamps each inductor coupling with the integration coefficient of the last transient step, in DC
 as well, and only the three-line channel has couplings (failures, transmit side, entries 21 and 32).
-So every transient after the first follows alterparam and reset, and the first shp probe, which
-follows only operating points, runs without one.
+So every transient after the first follows alterparam and reset, and the first branch probe, which
+follows only operating points, runs without one. The held slicer clocks are plain sources, abstol
+and vntol are 1 nA and 10 uV, and the replica-off run has an 80 ps step limit (failures, transmit
+side, entry 32).
 
-| Corner | echo_rejection_db | residual, mV pp | kick, mV | echo off, mV pp | trim | shp | drv_z | far R_out, ohm |
-|---|---|---|---|---|---|---|---|---|
-| tt | 30.56 | 26.73 | 0.15 | 907 | 19 | 3 | 8 | 49.7 |
-| ss_hot | 32.39 | 18.55 | 0.15 | 779 | 28 | 1 | 15 | 49.5 |
-| ff_cold | 30.55 | 29.15 | 0.14 | 987 | 18 | 6 | 3 | 49.8 |
+Row `hybrid_echo_rejection` runs the driver far end at the codes nearest 50 ohm, and row
+`hybrid_echo_spec_far_end` the specification's far end with the near driver at drv_z 8, the
+register's reset code, which nothing in the slice changes. Schematic, `signoff sim CONFIG hybrid
+--corner X --samples 0` with the `--at` settings given, development runs of this revision:
 
-These are `signoff sim CONFIG hybrid --corner X --samples 0` on the present revision (schematic).
-With 16 mismatch samples at tt (`--corner tt --samples 16 -j 1`) the figure runs from 28.27 to
-30.83 dB (residual 25.2 to 34.8 mV pp, trim 17 to 19, shp 2 or 3, kick spread at most 1.0 mV).
+| Far end, near drv_z | Corner | echo_rejection_db | residual, mV pp | kick, mV | echo off, mV pp | trim | shp |
+|---|---|---|---|---|---|---|---|
+| driver, nearest 50 ohm (8, 15, 3) | tt | 30.20 | 27.94 | 0.09 | 907.4 | 19 | 2 |
+| | ss_hot | 29.82 | 24.91 | 0.24 | 778.8 | 28 | 2 |
+| | ff_cold | 30.14 | 30.52 | 0.17 | 986.1 | 18 | 7 |
+| specification's, 8 | tt | 27.92 | 36.40 | 0.08 | 908.1 | 19 | 0 |
+| | ss_hot | 28.87 | 25.14 | 1.58 | 741.6 | 19 | 0 |
+| | ff_cold | 30.14 | 31.74 | 0.02 | 1020 | 25 | 4 |
+| specification's, nearest 50 ohm (7, 13, 2) | tt | 29.80 | 29.18 | 0.02 | 901.8 | 17 | 0 |
+| | ss_hot | 27.72 | 30.74 | 0.93 | 770.0 | 26 | 0 |
+| | ff_cold | 29.05 | 34.39 | 0.16 | 979.2 | 17 | 4 |
+| driver at 8, near at 8 | ss_hot | 25.97 | 37.94 | 0.32 | 760.6 | 23 | 7 |
+| | ff_cold | 28.38 | 38.11 | 0.18 | 1005 | 22 | 2 |
 
-### Run time
+With both drivers at drv_z 8 the far driver is 58.7 ohm at ss_hot and 43.1 ohm at ff_cold. Its
+reflection after the round trip is a delayed path that the replica has no copy of, so those two
+cases stay below the others. At ss_hot the larger Zin also raises the trim to 23, s to 0.277 and
+the node to level 1, which is what the scale asks for.
 
-A run took 60.7, 79.3 and 81.7 CPU-s at tt, ss_hot and ff_cold (two, three and three shp probes),
-and the 17 runs with samples 1175 CPU-s, 69 CPU-s a run, while other work loaded the machine (load
-average 4 to 8 on 8 cores). The bench before this revision took 93.0 CPU-s at tt and 128.3 CPU-s at
-ss_hot, run just before under the same load, and 84.5 CPU-s at tt run alone. A second pair at tt,
-later and under more load, took 105.6 CPU-s before and 85.0 after. By Newton iterations, which do
-not depend on the load, a tt run went from about 7000 to 4700, so a run alone should take about 61
-CPU-s against the 60 that CI leaves it; we did not get the machine quiet enough to measure that.
-Most of the saving is in the transients: the held slicer clocks are plain sources, so no pulse
-corner cuts the time step, abstol and vntol are 1 nA and 10 uV, and the replica-off run has an 80 ps
-step limit. The trim search's start at 18 saves one DC analysis. Four netlist loads (about 3.2 CPU-s
-each, mostly the kit's MOS subcircuits) and the operating points, which fall back to source
-stepping, are left as they were. The failures list (transmit side, entry 32) gives what was tried
-and dropped.
-
-We held the change to the same codes, the same worst phase, 0.3 dB and 1 mV of residual. In all 19
-runs (tt, ss_hot, ff_cold and 16 samples) the codes and the worst phase are unchanged, the echo
-rejection moved by at most 0.11 dB and the residual by at most 0.36 mV, and the kick spread rose by
-up to 0.14 mV, which only widens the residual:
-
-| Run | echo_rejection_db before / after | residual, mV pp, before / after |
-|---|---|---|
-| tt | 30.55 / 30.56 | 26.85 / 26.73 |
-| ss_hot | 32.46 / 32.39 | 18.41 / 18.55 |
-| ff_cold | 30.56 / 30.55 | 29.12 / 29.15 |
-| 16 samples at tt | 28.31 to 30.85 / 28.27 to 30.83 | 25.2 to 34.6 / 25.2 to 34.8 |
-
-The figures before are those of the sign-off run of commit e5717b5 on the same circuits, and tt and
-ss_hot were run again before the change with the same result. For scale, the bench before the change
-with a 5 ps step limit in place of 20 ps gives 30.45 dB and 27.21 mV at tt (development run), so the
-20 ps bench reads the tt residual 0.36 mV low before the change and 0.48 mV low after it.
-
-With the far driver at its drv_z ends (DR-9, `--at farz=0,15 --samples 0`, tt, on the revision
-before the driver's edge change and the node step) the echo rejection falls to
-22.37 dB at code 0 (63.2 ohm; trim 25, shp 7) and 22.54 dB at code 15 (41.9 ohm; trim 15, shp 0). A far
-R_out 26 % or 16 % off 50 ohm reflects part of the echo back after the round trip; the replica has
-no delayed path to copy it, and the shape search runs to its ends. At the code nearest 50 ohm the
-far driver is within 1.1 % of it at all three corners.
+With 16 mismatch samples at tt (`--corner tt --samples 16 -j 3`, driver far end) the figure runs
+from 28.27 to 31.51 dB (residual 24.0 to 35.5 mV pp, trim 18 to 20, shp 2 in every sample, kick
+spread at most 0.16 mV).
 
 ## What is left
 
-The residual at the slicer input splits as follows (bench waveforms of the revision before the
-driver's edge change and the node step of code 1, with a linear fit of the front-end's response to
-pad - rep; not repeated on the present revision):
-
-| Part | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| pad - rep through the front-end's linear response, mV pp | 21.9 | 26.1 | 27.9 |
-| the front-end's own part (common mode, gain with state), mV pp | 2.8 | 3.0 | 3.0 |
-| static step c1 - c0 after trim, mV | 2.3 | 0.9 | 1.2 |
-| rep's crossing against the pad's, ps (falling / rising) | 0.4 / -0.4 | -1.1 / -1.8 | 0.2 / 2.8 |
-
-Most of pad - rep is a ringing of 300 to 400 ps period in the first 700 ps after each own edge,
-the line's round trip against the far driver's capacitance, which a lumped replica cannot copy, and
-a bump of about 5 mV near 1 ns.
+With the specification's far end at tt and ss_hot the loop ends on branch index 0 with d still
+positive, because d changes sign near 35 to 45 fF, below the lowest index, and the residual check
+at a shp end passes. At tt index 1 would give 1.4 dB more. With the driver far end most of
+the residual is a ringing of 300 to 400 ps period in the first 700 ps after each own edge, the
+line's round trip against the far driver's capacitance, which a lumped replica cannot copy.
 
 ## Other benches on these cells
 
 The replica and hybrid_ac benches search trim and shape as the hybrid bench does, with the same
-rule: c1 - c0 at the slicer input from the static levels to a sign change between neighbouring trim
-codes, then shp on the logic's offset-free difference from pattern runs of static 1, 0^6, 1^6. Both
-hold the slicers in reset. The replica bench reads rep's swing, skew and power from the probe at the
-final codes, on the single-line channel. hybrid_ac drives the own step's Norton currents into pad
-and rep at those codes and both near states, on the three-line channel, so it reloads the circuit
-before every pattern run after the first and before its operating points and AC runs. The replica
-bench measures the strength copies (rep held at vdd/2) alone, before the bench circuit is loaded,
-because in the circuit they made every transient a third slower. Schematic, `signoff sim CONFIG
-BENCH --corner X -j 1`, present revision:
+rules: c1 - c0 at the slicer input from the static levels to a sign change between neighbouring trim
+codes, the node level from trim and drv_z, then the branch index on the logic's offset-free
+difference from pattern runs of static 1, 0^6, 1^6. Both hold the slicers in reset, and both take
+the driver far end. The replica bench reads rep's swing, skew and power from the probe at the final
+codes, on the single-line channel. hybrid_ac drives the own step's Norton currents into pad and rep
+at those codes and both near states, on the three-line channel, so it reloads the circuit before
+every pattern run after the first and before its operating points and AC runs. The replica bench
+measures the strength copies (rep held at vdd/2) alone, before the bench circuit is loaded, because
+in the circuit they made every transient a third slower. Schematic, `signoff sim CONFIG BENCH
+--corner X --samples 0`, development runs of this revision:
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| searched trim, shp (replica bench) | 19, 2 | 28, 1 | 18, 6 | |
+| searched trim, shp (replica bench and hybrid_ac) | 19, 2 | 28, 2 | 18, 7 | |
 | replica trim range / step, % of code 16 | 33.3 / 2.22 | 33.3 / 2.22 | 33.3 / 2.22 | at least 30 / 2.0 to 2.5 |
 | replica power, mW | 1.48 | 1.35 | 1.86 | at most 3.2 |
-| rep swing against the pad's, % | 1.2 | 1.0 | 2.3 | at most 3 |
+| rep swing against the pad's, % | 1.54 | 1.19 | 2.22 | at most 3 |
 | rep off, mV from vdd/2 | 25.1 | 21.0 | 25.8 | at most 50 |
-| rep's crossing against the pad's, falling / rising, ps | 1.92 / 0.72 | 0.61 / -0.54 | 0.92 / 1.93 | within 2 |
-| searched trim, shp (hybrid_ac) | 19, 2 | 28, 1 | 18, 6 | |
-| slicer-input residual under the pad's share, dB, worse near state | 29.3 | 29.9 | 37.6 | at least 36 (tt only) |
-| rep/pad against E(f), dB, worse near state | -28.3 | -29.5 | -37.6 | at most -30 |
+| rep's crossing against the pad's, worse edge, ps | 0.30 | 0.29 | 1.44 | within 2 |
+| slicer-input residual under the pad's share, dB, worse near state | 35.04 | 35.03 | 36.56 | at least 36 (tt only) |
+| rep/pad against E(f), dB, worse near state | -33.15 | -34.34 | -36.56 | at most -30 |
 
-Until this revision both benches ran their pattern probes one trim code above the searched one,
-and hybrid_ac's probes after the first from a wrong operating point (failures, block benches,
-entries 13 and 14). The fix moved the replica's skew at tt from 0.94 to 1.92 ps and at ff_cold from
-1.47 to 1.93 ps, close to the 2 ps row, and left hybrid_ac's codes and AC figures as they were.
-
-hybrid_ac holds both slicers in reset, and at tt its search keeps code 2 where the hybrid bench,
-with slicer E evaluating, keeps 3; the logic's difference is within 2.6 mV of zero on both codes
-(failures, block benches, entry 11). In both AC figures the near-1 state is the worse by 4 to
-6 dB: above 700 MHz rep/pad droops more with the near end sending 1 (failures, transmit side,
-entry 30). The node step of code 1 (Shape
-trim) cost the AC figures at ss_hot: before it, hybrid_ac gave 33.5 dB and -33.0 dB there, and
--31.2 dB against E(f) at tt, while rep crossed 2.5 ps ahead of the pad at ss_hot. We think the
-crossing and the echo residual weigh the large-signal edge, where the replica's junctions and
-disabled legs sweep their whole voltage range, while the AC figures weigh the static states only.
-The two disagree at ss_hot, and the crossing and echo rows were given the preference.
-
-A replica run took 47, 63 and 75 CPU-s and a hybrid_ac run 54, 73 and 88 CPU-s (tt, ss_hot,
-ff_cold) on this machine under a load average of 5 to 7; before this revision they took 257 and
-127 CPU-s at tt in the same conditions (failures, block benches, entry 15).
+The fe bench holds shp at 2 and the txdrv bench, whose front-end loads tx_ref, at 4. The smallest
+branch copy loads tx_ref least, so tx_ref leads the pad most there: 14.82 ps at ff_cold against
+the 15 ps row.
 
 The three benches find their operating points without gmin stepping, and an analysis that leaves no
-data runs again with it, for runs by hand (signoff voids a run on any ngspice error). At ss and
--40 C, a crossing outside CI, source stepping finds no operating point of the replica bench's
-circuit, so below 0 C at the low supply the hybrid and replica benches use gmin stepping from the
-start (failures, transmit side, entry 33). The replica bench then measures at ss_cold: trim 8, shp
-0, swing error 6.65 %, skew 19.87 ps. The hybrid bench there still stops on the near-0 point of its
-first trim probe.
+data runs again with it, for runs by hand (signoff voids a run on any ngspice error). Below 0 C
+source stepping finds no operating point of the replica bench's circuit at ff_cold and of the
+hybrid and replica benches' circuits at ss -40 C (a crossing outside CI), so there those benches
+use gmin stepping from the start (failures, transmit side, entries 33 and 35).
 
 ## The lane
 
-The lane (kusk/lane.py) parks its far end as 50 ohm and 150 fF, without a driver's output
-capacitance, and the model's block runs (model/decks/own.sp) use the same far end. With that far
-end the bench's circuit reaches only about 24 dB at tt and its shape search ends on code 0 with
-the logic's difference still at +24 mV (rep_trim.sp, development run, schematic). In the tt lane
-run (`signoff sim CONFIG lane --corner tt`, schematic, 142 bits each way, no errors) the logic on
-the model ended on shp 7 with echo_timeout at every phase, trim 18, and the lane's echo rejection
-was 21.2 dB (77 mV pp against 884 mV pp); its eye height was 325 mV.
+The lane (kusk/lane.py) and the model's block runs use the partner's driver parked mid as far end
+(doc/lane.md), and take drv_z from the model, as a host that sets DRV_Z to the code nearest 50 ohm
+would. The specification's far end and the reset DRV_Z are judged in the hybrid bench, row
+`hybrid_echo_spec_far_end`.

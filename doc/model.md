@@ -20,10 +20,14 @@ The runs start as soon as the runs they need have finished, two ngspice processe
 | clock | clock.sp | delay and duty error at codes 0, 8, ..., 120, 127, the clock's flight | one transient, 97.5 ns at tt |
 | far_next_0 | far_next.sp | the four neighbour ends' and the far end's pulses, near static 0 | 40.75 ns, two operating points |
 | far_next_1 | far_next.sp | the far end's pulse, near static 1 | 13.75 ns, two operating points |
-| own_0, own_5 | own.sp | own echo with the replica off and on, shp 0, 2, 4 and 5, 6, 7 | three transients of 13.75 ns, one operating point |
+| own_0, own_4 | own.sp | own echo with the replica off and on, shp 0 to 3 and 4 to 7 (node level 0, then 1), the replica at the trim where its static swing meets the pad's (from rep_gain and levels) | four transients of 13.75 ns, two operating points |
 
 Pulses are read from steps 6.75 ns apart, each recorded for 10 UI, with the final value taken
-from an operating point (model/params.py).
+from an operating point (model/params.py). The replica's share is scaled to trim 16's strength by
+rep_gain and back to any other trim by the same table. The own runs take it at the trim the search
+will end near, because the share's time constant follows the enabled legs, and a share scaled from
+a code two or more away leads or lags the pad's. Its static steps come from operating points at
+a reltol of 1e-5, so that the two runs agree within 0.2 mV.
 
 ## Run settings
 
