@@ -227,7 +227,7 @@ Review of the first transistor lane
        takes pg, ng and tx_ref from real drivers. hybrid_ac scores the slicer-input residual.
        The lane runs at the model's worst phase after the logic calibrated there.
      - Bench ``hybrid``, rows ``hybrid_echo_rejection`` and ``echo_rejection_mismatch`` (16
-       samples at tt: 29.28 to 32.05 dB, met). The hybrid bench calibrates once, at one offset
+       samples at tt: 28.27 to 31.51 dB, met). The hybrid bench calibrates once, at one offset
        of d, not at each phase (HR-7): open.
    * - RV-7
      - The slicer's trim step exceeded 4 mV in 8 of 24 mismatch samples.
@@ -443,3 +443,69 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
      - blocks echo
      - The logic sets shp2 (node level) from the replica's scale; shp1 shp0 index the branch.
      - Bench ``hybrid``, row ``hybrid_echo_spec_far_end``.
+
+The node level and branch index
+-------------------------------
+
+The shape code's split into a node level set from the replica's scale and a branch index searched
+by the shape loop (HR-12) changes the plan's RV-3. A reviewer who had no part in it read the
+revision (circuits, logic, benches, notes) and worked cases by hand, with the kit's rhigh
+coefficients and the figures of doc/hybrid.md; nothing was simulated for these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - NL-1
+     - The scale s = (29 + trim) / (148 + 5 drv_z) equals Zin over R_x, and R_x is rhigh
+       (-2300 ppm/K). A typical die gives s = 0.222 at -40 C and 0.319 at 125 C, and ss and ff
+       dies with their passives 0.207 and 0.336 at 25 C. The two levels fit s near 0.255 and
+       0.29, so at tt -40 C the node is 70 to 80 fF too large, with no flag (estimates).
+     - blocks echo at temperatures inside the range
+     - HR-1's R_x in rppd (s then 0.229 to 0.284), or a node code of two or three bits set from
+       s. Not built.
+     - Open (pending ``node-level-temperature``). The crossings with passives at one end give
+       18.8 and 20.8 dB (doc/corners.md).
+   * - NL-2
+     - A write to DRV_Z on either end after the turns leaves the echo codes for the old code:
+       own drv_z 8 to 13 at ss_hot leaves the replica about 6 trim codes short, about 22 dB
+       (estimate).
+     - blocks echo under a host sequence
+     - The README has the host set DRV_Z on both ends before either turn and repeat both
+       turns after a later write. The logic keeps DRV_Z a host register.
+     - README, register notes.
+   * - NL-3
+     - Between two slices at the reset DRV_Z the partner's driver is 43 to 59 ohm: s moves by
+       about 0.02 and the far reflection is not copied.
+     - threatens echo between dies left at reset
+     - The README gives the host the 50 ohm code and quotes the reset-code figures.
+     - Bench ``hybrid`` with ``--at farz=8 --at nearz=8``: 25.97 dB at ss_hot and 28.38 dB at
+       ff_cold (doc/hybrid.md). Dies at different corners: open (pending ``far-die-corner``).
+   * - NL-4
+     - With the driver far end d changes sign near 290 fF at ff_cold, above index 3
+       (278 fF), and with the specification's far end below index 0 at tt and ss_hot, so half
+       the locked cases end at a branch end and rest on the residual check there.
+     - degrades margin
+     - Raise the top index above 300 fF; not done. The residual check passes in every case
+       read (4.5 to 5.9 trim steps against 9.1 to 9.3).
+     - Open (pending ``branch-index-range``).
+   * - NL-5
+     - model/codes.py counts the logic's early position from the d_tx edge, the logic from the
+       echo's crossing, half a UI apart; with the coarser branch steps the stand-in and the
+       logic can end an index apart (doc/failures.md, Model 17).
+     - degrades the logic bench's coverage
+     - Count from the crossing in the stand-in. Not done; the lane uses the logic's codes.
+     - Logic cases ``block_tt``, ``block_ss_hot``, ``block_ff_cold`` at three phases each.
+       Open (pending ``stand-in-early-position``).
+   * - NL-6
+     - The logic bench accepts a branch index within one of the match, so a turn that kept
+       the worse neighbour passes, and its synthetic branch law steps x1.22 where the bank
+       steps x1.83, x1.81 and x1.40.
+     - threatens fault coverage
+     - Accept the nearest index only and follow the bank's steps. Not done.
+     - Open (pending ``logic-branch-cases``).

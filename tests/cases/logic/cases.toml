@@ -304,11 +304,9 @@ offsets = "held"
 # ---- calibration on the model's block-run parameters ----------------------------------------
 # params_CORNER.json are LaneParams that model/bench.py writes from the model's transistor block
 # runs at one corner (their first key says so). These copies come from the model bench's
-# schematic runs (`signoff sim CONFIG model --corner CORNER`) on the circuits of commit 5ed8287,
-# whose decks park the partner's txdrv mid as the far end. Those circuits moved the node and the
-# branch capacitance together on one shape code, so their codes 0 to 3 stand in for the small
-# node's branch indices and 4 to 7 for the large node's until the files are made again from the
-# present circuits. Each file's drv_z_code is written to DRV_Z before the turn.
+# schematic runs (`signoff sim CONFIG model --corner CORNER`) on the circuits of commit 0074360,
+# whose decks park the partner's txdrv mid as the far end. Each file's drv_z_code is written to
+# DRV_Z before the turn.
 # Each case calibrates at the worst of the lane's 16 phases (the lowest echo rejection after the
 # model's own search, model.codes) and at 5/16 and 11/16 UI from it. The model's rejection at
 # the RTL's codes must meet the echo budget, and echo_timeout must be up exactly where it does

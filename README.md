@@ -214,9 +214,13 @@ note says. The reset code is not centred at every corner.
 
 The logic does not train DRV_Z either, because the slice holds no absolute resistance to trim the
 driver against. The host sets it to the code nearest 50 ohm from the chip's impedance reference,
-since the partner's echo needs that (7, 13 and 2 at tt, ss_hot and ff_cold in the txdrv bench). The
-echo calibration also meets its row at the reset code 8 (hybrid bench, row
-hybrid_echo_spec_far_end).
+since the partner's echo needs that (7, 13 and 2 at tt, ss_hot and ff_cold in the txdrv bench), and
+it sets DRV_Z on both ends before either calibration turn. The echo codes depend on both ends'
+DRV_Z, so a later write to DRV_Z on either end needs both turns again. With the specification's far
+end the echo calibration also meets its row at the reset code 8 (hybrid bench, row
+hybrid_echo_spec_far_end). Between two slices left at code 8 the partner's driver is 43 to 59 ohm,
+and the hybrid bench then gives 25.97 dB at ss_hot and 28.38 dB at ff_cold (schematic,
+doc/hybrid.md).
 
 | register | bits | field | meaning |
 |---|---|---|---|

@@ -32,7 +32,7 @@ The disabled legs set most of the design. A disabled leg loads its node with its
 junctions behind it, 10.5 fF (near end sending 1) or 8.1 fF (sending 0) at 1 GHz, against 3.1 to
 3.8 fF for an enabled leg (tt). The main driver has 223 legs and enables 188 at tt, 223 at ss_hot
 and 163 at ff_cold, so its disabled-leg capacitance swings from 0 to 600 fF with the corner. The
-replica has 60 legs, of which 11 to 13 are disabled at every corner. The capacitance that rep needs
+replica has 60 legs, of which 12 to 14 are disabled at tt and ff_cold and 3 at ss_hot. The capacitance that rep needs
 on top of its own legs therefore moves by about 100 fF from ss_hot to ff_cold, which no fixed
 network and no branch-only trim can follow. Moving the enable device next to the poly lowered the
 disabled leg to 7.3 fF but slowed the leg by 25 ps (failures, transmit side), so the legs stay as
@@ -71,15 +71,17 @@ the effective capacitance at 1 GHz with the open steps' series parasitics includ
 A match needs every capacitance on rep to be the replica's scale s times its counterpart on the
 pad, where s = (29 + trim) / (148 + 5 drv_z) is the ratio of enabled replica legs to enabled main
 legs. Most of the pad's capacitance sits in the main driver's 223 legs, and the replica's own 60
-legs do not follow s, so the node capacitance that rep needs grows by about 80 fF when s rises by
-0.03. s is about 0.255 at tt and ss_hot and 0.287 to 0.291 at ff_cold, at any drv_z, because R_x
-is rhigh, which falls 13 % at ff_cold while the line does not. The logic therefore sets shp2 after
+legs do not follow s, so the node capacitance that rep needs grows by about 90 fF from s = 0.255
+to 0.29. When both drivers sit near 50 ohm, s is about 0.255 at tt and ss_hot and 0.287 to 0.291 at
+ff_cold, because R_x is rhigh, which falls 13 % at ff_cold while the line does not. The near driver's
+drv_z does not move s, since the trim follows it, but the far driver's resistance does, through Zin:
+with the partner at drv_z 8 (58.7 ohm at ss_hot, 43.1 ohm at ff_cold) s is 0.277 and 0.271. The logic therefore sets shp2 after
 each strength loop, to 1 when (29 + trim) x 125 > (148 + 5 drv_z) x 34, that is s above 0.272.
 
 The branch copies the line's slow fall of Zin and the far end. The specification's far end needs
 about 60 fF, and the partner's driver parked mid, whose legs put about 1.5 pF on its pad, 200 to
-290 fF. The logic's offset-free difference d reads thresholds 1.25 UI and more after own edges, so
-it sees the branch and hardly the node, and the shape loop steps the branch index alone. A smaller
+290 fF. The logic's offset-free difference d reads thresholds 1 to 3 UI after the echo's crossing,
+so it sees the branch and hardly the node, and the shape loop steps the branch index alone. A smaller
 branch leaves more of the pad's fast part to the node, so indices 0 and 1 carry 12 fF more node at
 level 0 and 41 fF more at level 1.
 
@@ -87,11 +89,21 @@ We found the values with plain capacitors in place of both banks and of the fron
 a grid of node and branch at each corner and with both far ends (`tools/fit_replica.py search`
 and development copies of it, worst-phase residual at the slicer input). The node that gives the
 smallest residual is about 40 to 70 fF at tt and ss_hot and 110 to 170 fF at ff_cold, with either
-far end and at drv_z 2, 7, 8, 13 or 15, so it follows s alone. The branch at which d changes sign
+far end. Those runs hold s near 0.255 or near 0.29 only, so they show the node's step between the
+two scales, not its course between or beyond them. The branch at which d changes sign
 is about 35 to 65 fF with the specification's far end and 180, 210 and 290 fF at ss_hot, tt and
 ff_cold with the driver far end. With the specification's far end d stays positive at index 0 at
 tt and ss_hot, so the loop ends there on the residual check of a shp end, which passes. shp
 switches capacitance only, so the static levels and the trim do not depend on it.
+
+The logic's early thresholds move from 1 to 3 UI after the crossing with the relative phase, while
+the bench reads d at 1.25 UI only. We read d from the hybrid bench's waveforms at every branch
+index as the logic would at each of 16 phases, stepped from index 2 with its rule, and took each
+phase's residual at the index it ends on (development analysis of the runs in the bench table
+below, not a bench). The worst phase then gives 30.2, 29.9 and 30.1 dB with the driver far end at
+tt, ss_hot and ff_cold, and 29.3, 28.2 and 33.8 dB with the specification's far end at the codes
+nearest 50 ohm (29.8 dB at ss_hot with drv_z 8). The chosen index moves by at most one over the
+phase.
 
 ## Driver edges and power
 

@@ -69,9 +69,12 @@ the same steps as the RTL:
 - strength runs again from the held trim, and the node level is set again from its result;
 - each slicer's offset is the midpoint of its static thresholds.
 
-Two points differ from the RTL. A walk that ends at branch index 0 or 3 flags when the model's
+Three points differ from the RTL. A walk that ends at branch index 0 or 3 flags when the model's
 echo rejection there is under 24 dB, where the RTL reads the residual's swing in trim steps.
 A strength run that flags still goes on to the shape loop, where the RTL goes to the offsets.
+The search counts each slicer's early threshold from the near end's d_tx edge, where the RTL
+counts it from the echo's crossing as it learned it, about half a UI later, so at some phases
+the RTL ends one branch index below this search (doc/failures.md, Model 17).
 The logic bench picks each block-run case's worst phase with this search, and the tests keep
 the level rule's constants equal to those of `rtl/lane_pkg.sv`.
 
