@@ -13,7 +13,7 @@ cw_nr nr vss 3f                        $ wire load (estimate)
 * REFERENCE: e is tx_ref loaded by a copy of the replica's branch at 6.75x its impedance
 xrs tx_ref e vss rppd w=2u l=3.6u      $ 0.5 kohm: with tx_ref's source, the legs' share
 xr2e e me vss rhigh w=2u l=15.2u       $ 6.75 x the replica's R2, same resistor
-xbank me shp1 shp0 vdd vss fe_shpbank         $ the replica's branch bank / 6.75, same branch index
+xbank me shp2 shp1 shp0 vdd vss fe_shpbank    $ the replica's branch bank / 6.75, same shape code
 cw_e e vss 3f                          $ wire load (estimate)
 
 * BIAS: a local diode at the tail's current density keeps the tail's Vdsat low
@@ -39,26 +39,31 @@ xrla vdd vsn vss rppd w=1u l=7.5u                            $ about 1.95 kohm: 
 xrlb vdd vsp vss rppd w=1u l=7.5u                            $ load, identical
 .ends fe
 
-* the replica's branch bank / 6.75, on the branch index shp1 shp0
-.subckt fe_shpbank me s1 s0 vdd vss
+* the replica's branch bank / 6.75, on the branch index shp1 shp0 and the node level shp2
+.subckt fe_shpbank me s2 s1 s0 vdd vss
 xo10 s1 s0 t1b vdd vss fe_nor2
 xt1 t1b t1 vdd vss fe_inv
 xb2 s1 t2b vdd vss fe_inv
 xt2 t2b t2 vdd vss fe_inv
 xa10 s1 s0 t3b vdd vss fe_nand2
 xt3 t3b t3 vdd vss fe_inv
+xl2 s2 l2b vdd vss fe_inv
+xl3 l2b ln vdd vss fe_inv
 xbu vdd bm vss rhigh w=0.5u l=120u     $ 390 kohm: mid-rail bias for the open steps, 1.6 uA
 xbd bm vss vss rhigh w=0.5u l=120u     $ lower half
-xc0 me vss cap_cmim w=1.3u l=1.3u        $ index 0, always on
-xc1 me m1 cap_cmim w=2.53u l=2.53u       $ 7.4 fF
-xc2 me m2 cap_cmim w=3.29u l=3.29u       $ 13.3 fF
-xc3 me m3 cap_cmim w=3.13u l=3.13u       $ 11.9 fF
+xc0 me vss cap_cmim w=2.46u l=2.46u      $ index 0, always on
+xc1 me m1 cap_cmim w=3.11u l=3.11u       $ 12 fF
+xc2 me m2 cap_cmim w=2.45u l=2.45u       $ 7.4 fF
+xc3 me m3 cap_cmim w=2.57u l=2.57u       $ 8.1 fF
+xcl me ml cap_cmim w=2.45u l=2.45u       $ 7.4 fF at level 1
 xs1 m1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum switch: R x C about 10 ps
 xk1 m1 t1 bm vdd sg13_lv_pmos w=0.3u l=2u      $ keeper: an open plate left floating would clamp on the switch's junction
 xs2 m2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xk2 m2 t2 bm vdd sg13_lv_pmos w=0.3u l=2u
 xs3 m3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xk3 m3 t3 bm vdd sg13_lv_pmos w=0.3u l=2u
+xsl ml ln vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkl ml ln bm vdd sg13_lv_pmos w=0.3u l=2u
 .ends fe_shpbank
 
 .subckt fe_inv a y vdd vss

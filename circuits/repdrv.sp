@@ -33,32 +33,35 @@ xr2 rep me vss rhigh w=4u l=4.5u            $ 1.6 kohm: with the banks, fitted t
 xdec shp2 shp1 shp0 t1 t2 t3 ln la lb vdd vss repdrv_decode
 xbmu vdd bm vss rhigh w=0.5u l=40u          $ 130 kohm: mid-rail bias for the banks' open steps
 xbmd bm vss vss rhigh w=0.5u l=40u          $ lower half
-xbank me t1 t2 t3 bm vdd vss repdrv_bank
+xbank me t1 t2 t3 ln bm vdd vss repdrv_bank
 xnode rep ln la lb bm vdd vss repdrv_nodebank
 .ends repdrv
 
-* branch capacitance over the index shp1 shp0, open steps included
-.subckt repdrv_bank me t1 t2 t3 bm vdd vss
-xc0 me vss cap_cmim w=5.42u l=5.42u        $ index 0: the specification's far end (50 ohm, 150 fF)
-xc1 me m1 cap_cmim w=6.16u l=6.16u       $ 50 fF
-xc2 me m2 cap_cmim w=8.19u l=8.19u       $ 90 fF: index 2, the partner's driver parked mid at tt and ss_hot
-xc3 me m3 cap_cmim w=7.69u l=7.69u       $ 80 fF: index 3, the partner's driver at ff_cold
+* branch capacitance over the index shp1 shp0 and the node level, open steps included
+.subckt repdrv_bank me t1 t2 t3 ln bm vdd vss
+xc0 me vss cap_cmim w=7.95u l=7.95u        $ index 0: the specification's far end (50 ohm, 150 fF)
+xc1 me m1 cap_cmim w=7.82u l=7.82u       $ 80 fF: index 1, the partner's driver parked mid at ss_hot
+xc2 me m2 cap_cmim w=6.17u l=6.17u       $ 50 fF: index 2, the same at tt
+xc3 me m3 cap_cmim w=6.48u l=6.48u       $ 55 fF: index 3
+xcl me ml cap_cmim w=6.17u l=6.17u       $ 50 fF at level 1: a landing on index 0 or 1 keeps the driver far end above 24 dB at ff_cold
 xs1 m1 t1 vss vss sg13_lv_nmos w=1u l=0.13u      $ switch: small against R2, so little junction when open
 xk1 m1 t1 bm vdd sg13_lv_pmos w=0.5u l=2u        $ keeper: an open plate left floating would clamp on the switch's junction
-xs2 m2 t2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xs2 m2 t2 vss vss sg13_lv_nmos w=1u l=0.13u
 xk2 m2 t2 bm vdd sg13_lv_pmos w=0.5u l=2u
-xs3 m3 t3 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xs3 m3 t3 vss vss sg13_lv_nmos w=1u l=0.13u
 xk3 m3 t3 bm vdd sg13_lv_pmos w=0.5u l=2u
+xsl ml ln vss vss sg13_lv_nmos w=1u l=0.13u
+xkl ml ln bm vdd sg13_lv_pmos w=0.5u l=2u
 .ends repdrv_bank
 
 * node capacitance, open steps included. The level step follows the disabled legs' share, which
-* grows with the replica's scale; a small branch (index 0 or 1) wants a little more node, and more
+* grows with the replica's scale; the small branch of index 0 wants a little more node, and more
 * so at the high level
 .subckt repdrv_nodebank rep ln la lb bm vdd vss
 xc0 rep vss cap_cmim w=4.34u l=4.34u       $ level 0, index 2 or 3
 xcl rep nl cap_cmim w=7.34u l=7.34u      $ 73 fF: level 1
-xca rep na cap_cmim w=3.21u l=3.21u      $ 12 fF: index 0 or 1
-xcb rep nb cap_cmim w=4.71u l=4.71u      $ 28 fF: level 1 with index 0 or 1
+xca rep na cap_cmim w=3.21u l=3.21u      $ 12 fF: index 0
+xcb rep nb cap_cmim w=4.71u l=4.71u      $ 28 fF: level 1 with index 0
 xsl nl ln vss vss sg13_lv_nmos w=5u l=0.13u      $ switch: R x C under 20 ps
 xkl nl ln bm vdd sg13_lv_pmos w=0.5u l=2u        $ keeper, as in the branch bank
 xsa na la vss vss sg13_lv_nmos w=1u l=0.13u
@@ -77,8 +80,8 @@ xa10 s1 s0 t3b vdd vss repdrv_nand2 wn=0.6u wp=0.6u
 xt3 t3b t3 vdd vss repdrv_inv wn=0.3u wp=0.6u
 xl2 s2 l2b vdd vss repdrv_inv wn=0.3u wp=0.6u
 xln l2b ln vdd vss repdrv_inv wn=0.5u wp=1u
-xla s1 la vdd vss repdrv_inv wn=0.3u wp=0.6u
-xlb l2b s1 lb vdd vss repdrv_nor2 wn=0.3u wp=1.2u
+xla t1 la vdd vss repdrv_inv wn=0.3u wp=0.6u
+xlb l2b t1 lb vdd vss repdrv_nor2 wn=0.3u wp=1.2u
 .ends repdrv_decode
 
 .subckt repdrv_leg out pg ng enp_b enn vdd vss

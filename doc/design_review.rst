@@ -43,9 +43,9 @@ First and second round (the plan)
        level shp2, fitted with both far ends. On the refitted channel the line's DC resistance is 55 ohm, Zin is 105 ohm at DC and
        E(0) is 0.678. E(f) falls with frequency because the far driver has about 1.5 pF of
        output capacitance (doc/hybrid.md).
-     - Bench ``hybrid``, row ``hybrid_echo_rejection``: 30.20, 29.82 and 30.14 dB at tt, ss_hot
-       and ff_cold in development runs, met. Bench ``hybrid_ac``, row ``hybrid_shaping``: 35.04 dB
-       at tt against 36 dB, missed; row ``hybrid_transfer``: -33.15, -34.34 and -36.56 dB, met
+     - Bench ``hybrid``, row ``hybrid_echo_rejection``: 29.98, 30.55 and 30.03 dB at tt, ss_hot
+       and ff_cold in development runs, met. Bench ``hybrid_ac``, row ``hybrid_shaping``: 34.86 dB
+       at tt against 36, missed; row ``hybrid_transfer``: -33.04, -34.13 and -35.46 dB, met
        (doc/hybrid.md). The lane's own row ``echo_rejection``.
    * - DR-2
      - Sampling at an unknown phase to the near end's own edges. 10 ps of main-to-replica skew
@@ -193,11 +193,11 @@ Review of the first transistor lane
      - The shaping time constants move x1.23 at ss_hot and x0.80 at ff_cold while the channel
        does not. A 20 % shift alone leaves about 20 mV pp.
      - blocks echo at ss_hot and ff_cold
-     - shp1 shp0 index the branch bank (60 to 278 fF), and shp2, set by the logic from the
+     - shp1 shp0 index the branch bank (114 to 344 fF), and shp2, set by the logic from the
        replica's scale, the node bank (HR-12). The logic's shape step (1^8 0^8 pattern,
        offset-free d, step to the sign change) runs between two strength steps. A higher index
        slows the replica, so a positive d steps down.
-     - Bench ``hybrid`` at every corner, codes 2, 2 and 7 (doc/hybrid.md). Logic cases
+     - Bench ``hybrid`` at every corner, codes 1, 1 and 6 (doc/hybrid.md). Logic cases
        ``cal_ss_hot``, ``cal_ff_cold``, ``shape_beyond_trim``, ``shape_on_last_code`` and
        ``block_tt``, ``block_ss_hot``, ``block_ff_cold``.
        ``tests/test_decision.py::test_block_run_difference_rises_with_the_branch_index``.
@@ -292,7 +292,8 @@ Review of the first transistor lane
      - A centred shape trim puts ff_cold on its last code, so noise sets d's sign and half of
        the mismatch samples flag a working replica.
      - false echo_timeout at ff_cold
-     - The branch index covers 60 to 278 fF, and the driver far end lands on index 2, 2 and 3.
+     - The branch index covers 114 to 294 fF at level 0 and 164 to 344 fF at level 1, and the
+       driver far end lands on index 1, 1 and 2.
        A branch end flags only when the residual's swing around the echo's crossing, read in
        steps of c1 - c0 over one trim code, exceeds the echo budget.
      - Logic cases ``shape_on_last_code``, ``shape_beyond_trim_within_budget`` and
@@ -487,13 +488,14 @@ coefficients and the figures of doc/hybrid.md; nothing was simulated for these r
      - Bench ``hybrid`` with ``--at farz=8 --at nearz=8``: 25.97 dB at ss_hot and 28.38 dB at
        ff_cold (doc/hybrid.md). Dies at different corners: open (pending ``far-die-corner``).
    * - NL-4
-     - With the driver far end d changes sign near 290 fF at ff_cold, above index 3
-       (278 fF), and with the specification's far end below index 0 at tt and ss_hot, so half
-       the locked cases end at a branch end and rest on the residual check there.
+     - With the driver far end d changed sign near 290 fF at ff_cold, above the top index of
+       the first branch steps (278 fF), and with the specification's far end below index 0 at
+       tt and ss_hot, so half the locked cases ended at a branch end.
      - degrades margin
-     - Raise the top index above 300 fF; not done. The residual check passes in every case
-       read (4.5 to 5.9 trim steps against 9.1 to 9.3).
-     - Open (pending ``branch-index-range``).
+     - The top index is now 344 fF at level 1 (doc/failures.md, transmit side, entries 36
+       and 37). The specification's far end still ends on index 0, where the residual check
+       passes.
+     - Bench ``hybrid``: ff_cold ends on index 2 with the driver far end.
    * - NL-5
      - model/codes.py counts the logic's early position from the d_tx edge, the logic from the
        echo's crossing, half a UI apart; with the coarser branch steps the stand-in and the

@@ -4,8 +4,8 @@ vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 ib vdd ibias 50u
 ven fe_en 0 {vdd}
-vsh2 shp2 0 {vdd}
-vsh1 shp1 0 0
+vsh2 shp2 0 0
+vsh1 shp1 0 {vdd}
 vsh0 shp0 0 0
 
 * NEAR END STATIC, FAR END PARKED MID

@@ -56,7 +56,7 @@ def plain_fe(branch_ff):
     """circuits/fe.sp with one capacitor of a 6.75th of the branch in place of its copy of the bank."""
     text = (ROOT / "circuits/fe.sp").read_text()
     side = mim_side(branch_ff / 6.75)
-    bank = "xbank me shp1 shp0 vdd vss fe_shpbank"
+    bank = "xbank me shp2 shp1 shp0 vdd vss fe_shpbank"
     if bank not in text:
         sys.exit("circuits/fe.sp has no branch bank to replace")
     return text.replace(bank, f"xcbe me vss cap_cmim w={side:.3f}u l={side:.3f}u")
@@ -149,8 +149,8 @@ def banks(args):
                     + "vbm bm 0 {vdd/2}\nx1 s2 s1 s0 t1 t2 t3 ln la lb vdd 0 repdrv_decode\n"
                     "vr r 0 dc 0.6 ac 1\nvm m 0 dc 0.6 ac 1\nvf f 0 dc 0.6 ac 1\n"
                     "xn r ln la lb bm vdd 0 repdrv_nodebank\n"
-                    "xb m t1 t2 t3 bm vdd 0 repdrv_bank\n"
-                    "xf f s1 s0 vdd 0 fe_shpbank\n"
+                    "xb m t1 t2 t3 ln bm vdd 0 repdrv_bank\n"
+                    "xf f s2 s1 s0 vdd 0 fe_shpbank\n"
                     ".control\nac lin 1 1e9 1e9\nlet cn = -imag(i(vr))/(2*pi*1e9)*1e15\n"
                     "let cb = -imag(i(vm))/(2*pi*1e9)*1e15\nlet cf = -imag(i(vf))/(2*pi*1e9)*1e15\n"
                     "print cn cb cf\nquit\n.endc\n.end\n")

@@ -93,7 +93,7 @@ Every block has vdd and vss. Digital inputs are CMOS levels.
 | pg, ng | in | txdrv's pre-driver nets |
 | rep_en | in | replica enable; 0 holds rep at vdd/2 |
 | trim4..trim0 | in | strength trim, code 16 = 45 legs |
-| shp2..shp0 | in | shape code: shp2 the node level, shp1 and shp0 the index of the branch capacitance |
+| shp2..shp0 | in | shape code: shp2 the node level (level 1 also adds branch), shp1 and shp0 the branch index |
 | mode1, mode0 | in | driver mode; the legs switch in data mode only |
 | rep | out | replica output |
 
@@ -114,7 +114,7 @@ mid-supply and 100 MHz, from the model bench's drvz run at each corner in the si
 | pad | in | data pad |
 | rep | in | replica output |
 | tx_ref | in | txdrv's reference, loaded by a copy of the replica's branch |
-| shp2..shp0 | in | shape code, the same as repdrv's; the reference's branch copy follows shp1 and shp0 |
+| shp2..shp0 | in | shape code, the same as repdrv's, for the reference's copy of the branch |
 | fe_en | in | enable; 0 turns the tail off |
 | ibias | in | 50 uA reference current into the bias diode; the slicers mirror its gate |
 | vsp, vsn | out | differential output to both slicers |

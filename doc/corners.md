@@ -269,14 +269,14 @@ that it reads as a missing unit prefix. That corner is a locked one, so the fe b
 
 ## Hybrid in AC
 
-Node-level and branch-index banks (doc/hybrid.md), development runs of this revision; the locked
-corners from `signoff sim signoff/lane.toml hybrid_ac --corner C --samples 0`:
+Node-level and branch-index banks (doc/hybrid.md). The locked corners are runs of the final branch bank (commit REV); the crossings ran on the first
+branch steps of 0074360 (60, 109, 198 and 278 fF) and were not run again.
 
 | corner | trim / shp | shaping_rejection_db | transfer_error_db | rows missed | CPU-s | command |
 |---|---|---|---|---|---|---|
-| tt | 19 / 2 | 35.04 | -33.15 | hybrid_shaping | | `signoff sim signoff/lane.toml hybrid_ac --corner tt` |
-| ss_hot | 28 / 2 | 35.03 | -34.34 | none (shaping is held at tt only) | | `signoff sim signoff/lane.toml hybrid_ac --corner ss_hot` |
-| ff_cold | 18 / 7 | 36.56 | -36.56 | none | | `signoff sim signoff/lane.toml hybrid_ac --corner ff_cold` |
+| tt | 19 / 1 | 34.86 | -33.04 | hybrid_shaping | 76 | `signoff sim signoff/lane.toml hybrid_ac --corner tt` |
+| ss_hot | 28 / 1 | 34.82 | -34.13 | none (shaping is held at tt only) | 73 | `signoff sim signoff/lane.toml hybrid_ac --corner ss_hot` |
+| ff_cold | 18 / 5 | 35.46 | -35.46 | none | 69 | `signoff sim signoff/lane.toml hybrid_ac --corner ff_cold` |
 | ss_cold | none | none | none | not measured: operating points failed | 332 | `signoff sim xc.toml hybrid_ac --corner ss_cold -j 1` |
 | ff_hot_low | 31 / 7 | 21.98 | -22.06 | hybrid_shaping, hybrid_transfer | 54 | `signoff sim xc.toml hybrid_ac --corner ff_hot_low -j 1` |
 | tt_rc_wcs | 13 / 1 | 16.21 | -16.04 | hybrid_shaping, hybrid_transfer | 87 | `signoff sim xc.toml hybrid_ac --corner tt_rc_wcs -j 1` |
@@ -311,13 +311,14 @@ tt_rc_bcs 15.7 to 19.3 ps, ff_hot_low 11.4 to 15.5 ps). On 38df519 the fall edge
 
 ## Replica
 
-Node-level and branch-index banks, development runs of this revision:
+Node-level and branch-index banks. The locked corners are runs of the final branch bank (commit REV); the crossings ran on the first
+branch steps of 0074360 (60, 109, 198 and 278 fF) and were not run again.
 
 | corner | trim / shp | trim range / step (%) | x_swing_error_pct | main_replica_skew_ps | rep_off_error_mv | power_mw | rows missed | CPU-s | command |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19 / 2 | 33.3 / 2.22 | 1.54 | 0.30 | 25.1 | 1.48 | none | | `signoff sim signoff/lane.toml replica --corner tt` |
-| ss_hot | 28 / 2 | 33.3 / 2.22 | 1.19 | 0.29 | 21.0 | 1.35 | none | | `signoff sim signoff/lane.toml replica --corner ss_hot` |
-| ff_cold | 18 / 7 | 33.3 / 2.22 | 2.22 | 1.44 | 25.8 | 1.86 | none | | `signoff sim signoff/lane.toml replica --corner ff_cold` |
+| tt | 19 / 1 | 33.3 / 2.22 | 1.53 | 0.33 | 25.1 | 1.48 | none | 69 | `signoff sim signoff/lane.toml replica --corner tt` |
+| ss_hot | 28 / 1 | 33.3 / 2.22 | 1.17 | 0.35 | 21.0 | 1.35 | none | 70 | `signoff sim signoff/lane.toml replica --corner ss_hot` |
+| ff_cold | 18 / 5 | 33.3 / 2.22 | 2.22 | 1.45 | 25.8 | 1.86 | none | 224 | `signoff sim signoff/lane.toml replica --corner ff_cold` |
 | ss_cold | 8 / 0 | 33.3 / 2.22 | 5.60 | 25.48 | 31.1 | 0.93 | replica_swing, main_replica_skew | 174 | `signoff sim xc.toml replica --corner ss_cold -j 1` |
 | ff_hot_low | 31 / 7 | 33.3 / 2.22 | 9.77 | 9.64 | 15.7 | 2.13 | replica_swing, main_replica_skew | 43 | `signoff sim xc.toml replica --corner ff_hot_low -j 1` |
 | tt_rc_wcs | 13 / 1 | 33.3 / 2.22 | 4.42 | 14.61 | 28.3 | 1.20 | replica_swing, main_replica_skew | 64 | `signoff sim xc.toml replica --corner tt_rc_wcs -j 1` |
@@ -332,15 +333,15 @@ the design review predicted. The bench steps gmin from the start below 0 C.
 
 ## Hybrid bench
 
-Node-level and branch-index banks, mismatch left out (`--samples 0`), development runs of this
-revision. Each run gives both rows: the driver far end at the code nearest 50 ohm
+Node-level and branch-index banks, mismatch left out (`--samples 0`). The locked corners are runs of the final branch bank (commit REV); the crossings ran on the first
+branch steps of 0074360 (60, 109, 198 and 278 fF) and were not run again. Each run gives both rows: the driver far end at the code nearest 50 ohm
 (hybrid_echo_rejection) and the specification's far end at drv_z 8 (hybrid_echo_spec_far_end).
 
 | corner | driver far end: dB, trim / shp / drv_z | specification's far end: dB, trim / shp | rows missed | CPU-s | command |
 |---|---|---|---|---|---|
-| tt | 30.20, 19 / 2 / 8 | 27.92, 19 / 0 | none | | `signoff sim signoff/lane.toml hybrid --corner tt --samples 0` |
-| ss_hot | 29.82, 28 / 2 / 15 | 28.87, 19 / 0 | none | | `signoff sim signoff/lane.toml hybrid --corner ss_hot --samples 0` |
-| ff_cold | 30.14, 18 / 7 / 3 | 30.14, 25 / 4 | none | | `signoff sim signoff/lane.toml hybrid --corner ff_cold --samples 0` |
+| tt | 29.98, 19 / 1 / 8 | 30.72, 19 / 0 | none | 112 | `signoff sim signoff/lane.toml hybrid --corner tt --samples 0` |
+| ss_hot | 30.55, 28 / 1 / 15 | 30.18, 19 / 0 | none | 140 | `signoff sim signoff/lane.toml hybrid --corner ss_hot --samples 0` |
+| ff_cold | 30.03, 18 / 6 / 3 | 28.62, 25 / 4 | none | 132 | `signoff sim signoff/lane.toml hybrid --corner ff_cold --samples 0` |
 | ss_cold | none: the first operating point failed | 15.27, 5 / 0 | both | 286 | `signoff sim xc.toml hybrid --corner ss_cold --samples 0 -j 1` |
 | ff_hot_low | 17.37, 31 / 7 / 6 | 18.67, 31 / 5 | both | 116 | `signoff sim xc.toml hybrid --corner ff_hot_low --samples 0 -j 1` |
 | tt_rc_wcs | 18.78, 13 / 1 / 11 | 19.56, 10 / 0 | both | 119 | `signoff sim xc.toml hybrid --corner tt_rc_wcs --samples 0 -j 1` |

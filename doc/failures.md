@@ -533,6 +533,35 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    took 61 CPU-s and gave trim 18, shp 7, swing error 2.22 % and skew 1.44 ps (development run,
    schematic).
 
+36. **Lane echo row at ff_cold, 23.60 dB, on the first branch steps (60, 109, 198, 278 fF).**
+   The sign-off run of .ci/run on 0074360 missed echo_rejection at ff_cold (23.60 dB; tt 26.63,
+   ss_hot 24.23). The logic, calibrating on the model at its worst phase, ended on branch index 1
+   at ff_cold and tt and on 0 at ss_hot, where the hybrid bench's search ends on 3, 2 and 2. Cause:
+   the logic's early thresholds sit 1 to 3 UI after the echo's crossing, where most of the branch's
+   part of the residual has decayed (R2 times the branch is 0.1 to 0.45 ns), so at some phases d
+   changes sign one or two indices low. With indices 1.8 times apart that cost up to 6.5 dB (index 1
+   at ff_cold gives 23.60 dB in the hybrid bench as in the lane). A reading of the bench's own
+   waveforms at the logic's positions had not shown it, because the pattern's rising edge comes 6 UI
+   after the falling one and the late thresholds of the second early position fell after it. Fix
+   tried: the branch indices placed where a low landing costs least, 59, 187, 237 and 297 fF (index
+   0 for the specification's far end, indices 1 to 3 for the driver far end), and the extra node of
+   the small branch on index 0 alone; entry 37 gives what it left. The slicer bench's shape code
+   moves from 4 to 2, the code the fe bench holds. The same sign-off run gave 2.614 mV as the
+   smallest trim step of the slicer's mismatch run (sample 17, row at least 2.67), with 2.614 mV
+   again at shp 2: the front-end's new bank comes before the slicers in the netlist, so ngspice
+   drew other dies for the 24 samples (the slicer's previous switch sizes give 2.49 mV on them).
+
+37. **Logic bench, block_ff_cold at 22.98 dB, on the second branch steps (59, 187, 237, 297 fF).**
+   With those steps (entry 36) the hybrid bench gave 29.31, 28.58 and 29.14 dB with the driver far
+   end and 27.87, 29.03 and 30.06 dB with the specification's far end, hybrid_shaping 36.43 dB at tt,
+   but the logic on the model walked down to index 0 at some phases with the driver far end: 22.98 dB
+   in the model at ff_cold (phase 0.375), 24.55 dB at tt and 24.86 dB at ss_hot. Cause: the same
+   low landing as entry 36, now onto 59 fF. Fix: index 0 at 114 fF and 50 fF more branch at every
+   index of level 1 (114, 189, 239, 294 fF at level 0; 164, 239, 289, 344 fF at level 1). Hybrid
+   bench: 29.98, 30.55 and 30.03 dB with the driver far end, 30.72, 30.18 and 28.62 dB with the
+   specification's far end at drv_z 8; logic bench 0 failures, its block cases 27.1 dB or more in
+   the model. hybrid_shaping fell back to 34.86 dB at tt.
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).

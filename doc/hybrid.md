@@ -44,7 +44,7 @@ The load has these parts:
 |---|---|---|---|
 | R_x | two rhigh halves to vdd and vss | 873 ohm each, 417 ohm to vdd/2 with the front-end | rhigh moves -1 % at ss_hot and -13 % at ff_cold; rppd's +12 % at ss_hot would change the replica's scale there and leave 11 excess disabled legs |
 | junctions | dantenna, dpantenna | diodevss_2kv / 4, diodevdd_2kv / 4 | the ESD diodes' law |
-| branch | R2 (rhigh, 1.6 kohm) and the branch bank on shp1 shp0 | 60 to 278 fF, table below | the line's slow fall of Zin and the far end |
+| branch | R2 (rhigh, 1.6 kohm) and the branch bank on the shape code | 114 to 344 fF, table below | the line's slow fall of Zin and the far end |
 | node bank | MIM steps to vss on shp2 and shp1 | 45 to 160 fF, table below | the disabled legs and pad metal, scaled by the replica's scale |
 | keepers | 0.5/2 um PMOS per open step to a 130 kohm mid-rail divider | | an open step's floating plate otherwise clamps on its switch's junction on every falling edge, so the step acts as connected on falling edges only |
 
@@ -58,15 +58,15 @@ rhigh does not, so the trim climbs to 28 of 31 there.
 The shape code has two fields. shp2 is the node level, which the logic sets from the strength
 result, and shp1 shp0 are the branch index, which the shape loop searches. The values below are
 the effective capacitance at 1 GHz with the open steps' series parasitics included
-(`tools/fit_replica.py banks` at tt). The front-end's reference copy follows the branch index at a
-6.75th of the branch.
+(`tools/fit_replica.py banks` at tt). The front-end's reference copy follows the branch at a 6.75th
+of it.
 
 | shp | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | node level, branch index | 0, 0 | 0, 1 | 0, 2 | 0, 3 | 1, 0 | 1, 1 | 1, 2 | 1, 3 |
-| node, fF | 57.5 | 57.5 | 45.4 | 45.4 | 160.3 | 160.3 | 119.3 | 119.3 |
-| branch, fF | 59.6 | 109.4 | 198.3 | 277.6 | 59.6 | 109.4 | 198.3 | 277.6 |
-| front-end copy x 6.75, fF | 62.0 | 114.5 | 205.6 | 287.7 | 62.0 | 114.5 | 205.6 | 287.7 |
+| node, fF | 57.3 | 45.3 | 45.3 | 45.3 | 160.3 | 119.3 | 119.3 | 119.3 |
+| branch, fF | 114.3 | 189.2 | 239.2 | 293.9 | 164.3 | 239.3 | 289.2 | 343.9 |
+| front-end copy x 6.75, fF | 119.4 | 201.1 | 249.9 | 303.9 | 168.2 | 249.9 | 298.4 | 352.1 |
 
 A match needs every capacitance on rep to be the replica's scale s times its counterpart on the
 pad, where s = (29 + trim) / (148 + 5 drv_z) is the ratio of enabled replica legs to enabled main
@@ -81,9 +81,16 @@ each strength loop, to 1 when (29 + trim) x 125 > (148 + 5 drv_z) x 34, that is 
 The branch copies the line's slow fall of Zin and the far end. The specification's far end needs
 about 60 fF, and the partner's driver parked mid, whose legs put about 1.5 pF on its pad, 200 to
 290 fF. The logic's offset-free difference d reads thresholds 1 to 3 UI after the echo's crossing,
-so it sees the branch and hardly the node, and the shape loop steps the branch index alone. A smaller
-branch leaves more of the pad's fast part to the node, so indices 0 and 1 carry 12 fF more node at
-level 0 and 41 fF more at level 1.
+so it sees the branch and hardly the node, and the shape loop steps the branch index alone. Index 0
+serves the specification's far end, and indices 1 to 3 the driver far end. By 1 to 3 UI most of the
+branch's part of the residual has decayed, so at some phases d changes sign one or two indices low.
+The bank is therefore placed so that such a landing costs little. Index 0 is 114 fF, which still
+serves the specification's far end (28.6 dB or more in the bench table below), and level 1 adds 50 fF
+to every index, because the fast corner's driver far end needs the most branch. Where the logic lands
+on index 0 with the driver far end, in the logic bench's block cases, the model gives 27.1 dB or
+more. The
+small branch of index 0 leaves more of the pad's fast part to the node, so it carries 12 fF more node
+at level 0 and 41 fF more at level 1.
 
 We found the values with plain capacitors in place of both banks and of the front-end's copy, on
 a grid of node and branch at each corner and with both far ends (`tools/fit_replica.py search`
@@ -95,15 +102,6 @@ is about 35 to 65 fF with the specification's far end and 180, 210 and 290 fF at
 ff_cold with the driver far end. With the specification's far end d stays positive at index 0 at
 tt and ss_hot, so the loop ends there on the residual check of a shp end, which passes. shp
 switches capacitance only, so the static levels and the trim do not depend on it.
-
-The logic's early thresholds move from 1 to 3 UI after the crossing with the relative phase, while
-the bench reads d at 1.25 UI only. We read d from the hybrid bench's waveforms at every branch
-index as the logic would at each of 16 phases, stepped from index 2 with its rule, and took each
-phase's residual at the index it ends on (development analysis of the runs in the bench table
-below, not a bench). The worst phase then gives 30.2, 29.9 and 30.1 dB with the driver far end at
-tt, ss_hot and ff_cold, and 29.3, 28.2 and 33.8 dB with the specification's far end at the codes
-nearest 50 ohm (29.8 dB at ss_hot with drv_z 8). The chosen index moves by at most one over the
-phase.
 
 ## Driver edges and power
 
@@ -222,17 +220,17 @@ register's reset code, which nothing in the slice changes. Schematic, `signoff s
 
 | Far end, near drv_z | Corner | echo_rejection_db | residual, mV pp | kick, mV | echo off, mV pp | trim | shp |
 |---|---|---|---|---|---|---|---|
-| driver, nearest 50 ohm (8, 15, 3) | tt | 30.20 | 27.94 | 0.09 | 907.4 | 19 | 2 |
-| | ss_hot | 29.82 | 24.91 | 0.24 | 778.8 | 28 | 2 |
-| | ff_cold | 30.14 | 30.52 | 0.17 | 986.1 | 18 | 7 |
-| specification's, 8 | tt | 27.92 | 36.40 | 0.08 | 908.1 | 19 | 0 |
-| | ss_hot | 28.87 | 25.14 | 1.58 | 741.6 | 19 | 0 |
-| | ff_cold | 30.14 | 31.74 | 0.02 | 1020 | 25 | 4 |
-| specification's, nearest 50 ohm (7, 13, 2) | tt | 29.80 | 29.18 | 0.02 | 901.8 | 17 | 0 |
-| | ss_hot | 27.72 | 30.74 | 0.93 | 770.0 | 26 | 0 |
-| | ff_cold | 29.05 | 34.39 | 0.16 | 979.2 | 17 | 4 |
-| driver at 8, near at 8 | ss_hot | 25.97 | 37.94 | 0.32 | 760.6 | 23 | 7 |
-| | ff_cold | 28.38 | 38.11 | 0.18 | 1005 | 22 | 2 |
+| driver, nearest 50 ohm (8, 15, 3) | tt | 29.98 | 28.66 | 0.09 | 907.2 | 19 | 1 |
+| | ss_hot | 30.55 | 22.87 | 0.24 | 779.0 | 28 | 1 |
+| | ff_cold | 30.03 | 30.89 | 0.19 | 986.3 | 18 | 6 |
+| specification's, 8 | tt | 30.72 | 26.36 | 0.07 | 907.9 | 19 | 0 |
+| | ss_hot | 30.18 | 22.80 | 0.19 | 742.6 | 19 | 0 |
+| | ff_cold | 28.62 | 37.49 | 0.36 | 1021 | 25 | 4 |
+
+These are runs of commit REV (schematic). On the first branch steps (60, 109, 198 and 278 fF at
+both levels) the same bench gave 29.80, 27.72 and 29.05 dB with the specification's far end at the
+codes nearest 50 ohm (7, 13, 2), and 25.97 dB at ss_hot and 28.38 dB at ff_cold with both drivers
+at drv_z 8.
 
 With both drivers at drv_z 8 the far driver is 58.7 ohm at ss_hot and 43.1 ohm at ff_cold. Its
 reflection after the round trip is a delayed path that the replica has no copy of, so those two
@@ -247,7 +245,7 @@ spread at most 0.16 mV).
 
 With the specification's far end at tt and ss_hot the loop ends on branch index 0 with d still
 positive, because d changes sign near 35 to 45 fF, below the lowest index, and the residual check
-at a shp end passes. At tt index 1 would give 1.4 dB more. With the driver far end most of
+at a shp end passes. With the driver far end most of
 the residual is a ringing of 300 to 400 ps period in the first 700 ps after each own edge, the
 line's round trip against the far driver's capacitance, which a lumped replica cannot copy.
 
@@ -267,14 +265,14 @@ in the circuit they made every transient a third slower. Schematic, `signoff sim
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| searched trim, shp (replica bench and hybrid_ac) | 19, 2 | 28, 2 | 18, 7 | |
+| searched trim, shp (replica bench and hybrid_ac) | 19, 1 | 28, 1 | 18, 5 | |
 | replica trim range / step, % of code 16 | 33.3 / 2.22 | 33.3 / 2.22 | 33.3 / 2.22 | at least 30 / 2.0 to 2.5 |
 | replica power, mW | 1.48 | 1.35 | 1.86 | at most 3.2 |
-| rep swing against the pad's, % | 1.54 | 1.19 | 2.22 | at most 3 |
+| rep swing against the pad's, % | 1.53 | 1.17 | 2.22 | at most 3 |
 | rep off, mV from vdd/2 | 25.1 | 21.0 | 25.8 | at most 50 |
-| rep's crossing against the pad's, worse edge, ps | 0.30 | 0.29 | 1.44 | within 2 |
-| slicer-input residual under the pad's share, dB, worse near state | 35.04 | 35.03 | 36.56 | at least 36 (tt only) |
-| rep/pad against E(f), dB, worse near state | -33.15 | -34.34 | -36.56 | at most -30 |
+| rep's crossing against the pad's, worse edge, ps | 0.33 | 0.35 | 1.45 | within 2 |
+| slicer-input residual under the pad's share, dB, worse near state | 34.86 | 34.82 | 35.46 | at least 36 (tt only) |
+| rep/pad against E(f), dB, worse near state | -33.04 | -34.13 | -35.46 | at most -30 |
 
 The fe bench holds shp at 2 and the txdrv bench, whose front-end loads tx_ref, at 4. The smallest
 branch copy loads tx_ref least, so tx_ref leads the pad most there: 14.82 ps at ff_cold against
