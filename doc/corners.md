@@ -269,8 +269,9 @@ that it reads as a missing unit prefix. That corner is a locked one, so the fe b
 
 ## Hybrid in AC
 
-Node-level and branch-index banks (doc/hybrid.md). The locked corners are runs of the final branch bank (commit REV); the crossings ran on the first
-branch steps of 0074360 (60, 109, 198 and 278 fF) and were not run again.
+Node-level and branch-index banks (doc/hybrid.md). The locked corners are runs of the final branch
+bank (commit dafe713); the crossings ran on the first branch steps of 0074360 (60, 109, 198 and 278
+fF) and were not run again.
 
 | corner | trim / shp | shaping_rejection_db | transfer_error_db | rows missed | CPU-s | command |
 |---|---|---|---|---|---|---|
@@ -311,8 +312,9 @@ tt_rc_bcs 15.7 to 19.3 ps, ff_hot_low 11.4 to 15.5 ps). On 38df519 the fall edge
 
 ## Replica
 
-Node-level and branch-index banks. The locked corners are runs of the final branch bank (commit REV); the crossings ran on the first
-branch steps of 0074360 (60, 109, 198 and 278 fF) and were not run again.
+Node-level and branch-index banks. The locked corners are runs of the final branch bank (commit
+dafe713); the crossings ran on the first branch steps of 0074360 (60, 109, 198 and 278 fF) and were
+not run again.
 
 | corner | trim / shp | trim range / step (%) | x_swing_error_pct | main_replica_skew_ps | rep_off_error_mv | power_mw | rows missed | CPU-s | command |
 |---|---|---|---|---|---|---|---|---|---|
@@ -333,9 +335,11 @@ the design review predicted. The bench steps gmin from the start below 0 C.
 
 ## Hybrid bench
 
-Node-level and branch-index banks, mismatch left out (`--samples 0`). The locked corners are runs of the final branch bank (commit REV); the crossings ran on the first
-branch steps of 0074360 (60, 109, 198 and 278 fF) and were not run again. Each run gives both rows: the driver far end at the code nearest 50 ohm
-(hybrid_echo_rejection) and the specification's far end at drv_z 8 (hybrid_echo_spec_far_end).
+Node-level and branch-index banks, mismatch left out (`--samples 0`). The locked corners are runs of
+the final branch bank (commit dafe713); the crossings ran on the first branch steps of 0074360 (60,
+109, 198 and 278 fF) and were not run again. Each run gives both rows: the driver far end at the
+code nearest 50 ohm (hybrid_echo_rejection) and the specification's far end at drv_z 8
+(hybrid_echo_spec_far_end).
 
 | corner | driver far end: dB, trim / shp / drv_z | specification's far end: dB, trim / shp | rows missed | CPU-s | command |
 |---|---|---|---|---|---|

@@ -227,7 +227,7 @@ register's reset code, which nothing in the slice changes. Schematic, `signoff s
 | | ss_hot | 30.18 | 22.80 | 0.19 | 742.6 | 19 | 0 |
 | | ff_cold | 28.62 | 37.49 | 0.36 | 1021 | 25 | 4 |
 
-These are runs of commit REV (schematic). On the first branch steps (60, 109, 198 and 278 fF at
+These are runs of commit dafe713 (schematic). On the first branch steps (60, 109, 198 and 278 fF at
 both levels) the same bench gave 29.80, 27.72 and 29.05 dB with the specification's far end at the
 codes nearest 50 ohm (7, 13, 2), and 25.97 dB at ss_hot and 28.38 dB at ff_cold with both drivers
 at drv_z 8.
