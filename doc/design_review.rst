@@ -227,7 +227,7 @@ Review of the first transistor lane
        takes pg, ng and tx_ref from real drivers. hybrid_ac scores the slicer-input residual.
        The lane runs at the model's worst phase after the logic calibrated there.
      - Bench ``hybrid``, rows ``hybrid_echo_rejection`` and ``echo_rejection_mismatch`` (16
-       samples at tt: 28.27 to 31.51 dB, met). The hybrid bench calibrates once, at one offset
+       samples at tt, worst 28.26 dB, met). The hybrid bench calibrates once, at one offset
        of d, not at each phase (HR-7): open.
    * - RV-7
      - The slicer's trim step exceeded 4 mV in 8 of 24 mismatch samples.

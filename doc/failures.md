@@ -560,7 +560,11 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    index of level 1 (114, 189, 239, 294 fF at level 0; 164, 239, 289, 344 fF at level 1). Hybrid
    bench: 29.98, 30.55 and 30.03 dB with the driver far end, 30.72, 30.18 and 28.62 dB with the
    specification's far end at drv_z 8; logic bench 0 failures, its block cases 27.1 dB or more in
-   the model. hybrid_shaping fell back to 34.86 dB at tt.
+   the model. hybrid_shaping fell back to 34.86 dB at tt. The sign-off run of .ci/run on c90b71b
+   then met the lane's echo row at every corner (26.92, 27.43 and 26.41 dB), with the logic landing
+   on index 0 at the model's worst phase at all three. The front-end's bank drew new dies for the
+   slicer's mismatch run once more: the smallest trim step came to 2.681 mV (met) and the offset after
+   trim to 12.41 mV in sample 8 (row at most 12, 10.91 mV on the draw before).
 
 ## Receive front: fe, slicer
 

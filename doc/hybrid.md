@@ -237,9 +237,8 @@ reflection after the round trip is a delayed path that the replica has no copy o
 cases stay below the others. At ss_hot the larger Zin also raises the trim to 23, s to 0.277 and
 the node to level 1, which is what the scale asks for.
 
-With 16 mismatch samples at tt (`--corner tt --samples 16 -j 3`, driver far end) the figure runs
-from 28.27 to 31.51 dB (residual 24.0 to 35.5 mV pp, trim 18 to 20, shp 2 in every sample, kick
-spread at most 0.16 mV).
+With 16 mismatch samples at tt (row echo_rejection_mismatch, driver far end) the worst sample gives
+28.26 dB in the sign-off run of `.ci/run` on c90b71b.
 
 ## What is left
 

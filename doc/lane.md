@@ -231,139 +231,26 @@ The ff_cold lane is the CI's critical path, and the budget of 200 CPU-min is sti
 
 ## Results
 
-The sign-off run of `.ci/run` on 949e708 (schematic, doc/results.md) gave 0 + 0 errors at every
-corner over 139, 140 and 138 bits (the direction that compared fewer; tt, ss_hot, ff_cold), echo
-rejection 32.94, 32.08 and 28.94 dB, an eye of 356.7, 277.6 and 394.2 mV and a model error of
-0.11, 7.53 and 5.44 %. The run of 0912f06 before it, with the replica-off run at 10 ps, gave the
-same errors, bits and eyes and 32.98, 32.09 and 28.99 dB.
-
-On commit 9926e5a (the calibration in Verilator, the shorter start-up and timing run), `signoff
-sim` of development copies of `signoff/lane.toml` gave these schematic figures at tt and ss_hot,
-both benches running at once (machine load 6 to 10 on 8 cores), and then at ff_cold (load 3 to
-9). They stand beside the tt and ff_cold runs on 00416d6 below and the ss_hot run in the sign-off
-run of `.ci/run` on e5717b5 (voltage sources, 156 UI of far PRBS).
-
-| figure | tt, 00416d6 | tt, 9926e5a | ss_hot, e5717b5 | ss_hot, 9926e5a | ff_cold, 00416d6 | ff_cold, 9926e5a |
-|---|---|---|---|---|---|---|
-| errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
-| bits compared (near to far, far to near) | 145, 141 | 145, 139 | 149, 142 | 145, 140 | 145, 140 | 145, 138 |
-| echo rejection (dB) | 30.46 | 30.44 | 31.39 | 31.18 | 28.96 | 28.95 |
-| echo, replica off / calibrated (mV pp) | not kept | 879.4 / 26.44 | 771.8 / 20.80 | 774.5 / 21.38 | not kept | 949.4 / 33.88 |
-| eye height (mV), model error (%) | 354.8, 0.48 | 354.6, 0.53 | 277.3, 7.58 | 277.4, 7.60 | 394.0, 5.63 | 394.0, 5.62 |
-| far receiver's eye (mV) | 350.1 | 350.0 | 330.5 | 330.4 | 348.4 | 348.2 |
-| power (mW) | 9.28 | 9.28 | 8.06 | 8.08 | 10.69 | 10.69 |
-| phase run (UI), model's clock path less the timing run's (ps) | 0.535, 4.2 | 0.535, 4.2 | 0.189, 4.0 | 0.189, 3.8 | 0.596, 2.1 | 0.596, 2.1 |
-| lane transient (UI, time points) | 209, not kept | 203, 13660 | 214, 20483 | 204, 13662 | 209, not kept | 203, 13942 |
-| CPU-s: lane, replica-off, timing, block runs, calibration | 1461, 364, 53, 510, 267 | 1532, 316, 38, 467, 121 | 1919, 443, 53, 681, 307 | 1455, 311, 37, 455, 153 | 1448, 340, 41, 496, 195 | 1574, 410, 51, 673, 125 |
-| whole bench (CPU-s, wall s) | 2665, 1938 | 2482, 2111 | 3413, 3437 | 2421, 2036 | 2529, 1861 | 2841, 2111 |
-
-The codes and the model's worst phase are those of the runs before at every corner. No
-calibrated phase flagged at tt and ss_hot, and at ff_cold one of the 16 still ends with
-echo_timeout, not the lane's. At tt the echo figure moved by -0.02 dB, the eyes by -0.2 and -0.1
-mV, the model error by +0.05 points (it was 0.56 % in the rerun of eb32803 on the same sources),
-while the phase run and the clock path error stayed at 0.535 UI and 4.2 ps. The calibrated echo
-came out 26.44 mV pp against 26.43 in that rerun. The far-to-near count lost 2 bits at tt,
-because the earlier reset moved the deserialiser's word boundaries by 2 UI and the far data by
-6. At ss_hot the echo figure moved by -0.21 dB, about as far as the change of sources moved it
-at tt (+0.26 dB), and the other figures by at most 0.1 mV, 0.02 points of model error, 0.02 mW
-and 0.4 ps of phase. At ff_cold every figure stayed within 0.01 dB, 0.2 mV, 0.01 points and 0.1
-ps of the run on 00416d6, and far to near kept 138 bits, 11 above the rows' 127. The lane
-transient took 7.5 CPU-s a UI at tt against 7.0 before, at a higher load, while it took 67 time
-points a UI against 72 in the rerun of eb32803, so the CPU seconds of the two runs do not
-compare one for one. The parts the lane bench owns (lane, replica-off, timing run and
-calibration) took 2006 CPU-s at tt against 2145. At ff_cold they took 2160 against 2024, at a
-load of 3 to 9 against 1 to 2, with 69 time points a UI in the lane.
-
-On commit 00416d6, `signoff sim` of a development copy of `signoff/lane.toml` gave these schematic
-figures, beside the sign-off run of `.ci/run` on eb32803 at tt (voltage sources, 156 UI of far
-PRBS) and a development run at ff_cold on cbed232.
-
-| figure | tt, eb32803 | tt, 00416d6 | ff_cold, cbed232 | ff_cold, 00416d6 |
-|---|---|---|---|---|
-| errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
-| bits compared (near to far, far to near) | 149, 141 | 145, 141 | 149, 140 | 145, 140 |
-| echo rejection (dB) | 30.18 | 30.46 | 29.01 | 28.96 |
-| eye height (mV), model error (%) | 354.4, 0.56 | 354.8, 0.48 | 393.9, 5.56 | 394.0, 5.63 |
-| far receiver's eye (mV) | 348.7 | 350.1 | 348.7 | 348.4 |
-| power (mW) | 9.30 | 9.28 | 10.74 | 10.69 |
-| phase run (UI), model's clock path less the timing run's (ps) | 0.535, 4.5 | 0.535, 4.2 | 0.595, 2.2 | 0.596, 2.1 |
-| CPU-s: lane, replica-off, timing, block runs, calibration | 1870, 393, 51, 417, 337 | 1461, 364, 53, 510, 267 | 1880, 380, 48, 584, 298 | 1448, 340, 41, 496, 195 |
-| whole bench (CPU-s, wall s) | 3078, 2770 | 2665, 1938 | 3199, 2398 | 2529, 1861 |
-
-The codes and the model's worst phase are those of the runs before at both corners (tt: drv_z 7,
-trim 18, shp 0, os 13 and 13, dly 79, 0.531 UI; ff_cold: 2, 18, 6, 13, 13, 52, 0.594 UI), and at
-ff_cold one of the 16 calibrated phases still ends with echo_timeout. Echo rejection moved by
-+0.28 dB at tt, toward a run with a 5 ps step (see CPU), and by -0.05 dB at ff_cold. The model
-bench after each lane run gave 133.57 mV and 0.3564 UI at tt and 129.50 mV and 0.3256 UI at
-ff_cold; it took its block runs from the cache that was then in place, so its CPU seconds of
-those runs (10 and 11) do not stand for the bench without it.
-
-The runs below came before these changes.
-
-Schematic runs of `signoff sim`, bench `lane`, with a development copy of `signoff/lane.toml`
-(its configuration renamed) at each corner. ss_hot and ff_cold ran alone in a clean checkout of
-commit 5ed8287. tt ran before that commit on the same lane bench, except that its replica-off run
-kept the far end's replica, with `repdrv.sp` as committed in d63f041 (before the hybrid revision
-of 852cf4b) and an uncommitted revision of the logic's calibration sequencer.
+The sign-off run of `.ci/run` on a fresh clone of c90b71b (schematic, doc/results.md), with the
+partner's driver as far end and the codes of the logic's turn at the model's worst phase:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 |
-| bits compared (near to far, far to near) | 149, 141 | 149, 142 | 149, 140 |
-| rxd0 from slicer O | yes | yes | yes |
-| echo rejection (dB) | 30.4 | 30.1 | 29.0 |
-| echo, replica off / calibrated (mV pp) | 879 / 26.5 | 772 / 24.1 | 949 / 33.6 |
-| eye height, E / O (mV) | 376 / 354 | 285 / 277 | 395 / 394 |
-| model eye, E / O (mV) | 364 / 356 | 298 / 302 | 416 / 424 |
-| eye_model_error_pct | 0.5 | 7.6 | 5.6 |
-| scan: best offset (ps), open share of the UI | 0, 0.48 | 0, 0.48 | -25, 0.48 |
-| far receiver's eye (mV) | 349 | 331 | 349 |
-| energy (pJ/bit), power (mW) | 5.81, 9.30 | 5.04, 8.06 | 6.71, 10.73 |
-| model's worst phase, phase run, O's phase (UI) | 0.531, 0.535, 0.555 | 0.188, 0.189, 0.221 | 0.594, 0.595, 0.612 |
-| model's clock path less the timing run's (ps) | 4.5 | 4.0 | 2.2 |
-| codes: drv_z, trim, shp, os_e, os_o, dly | 7, 18, 0, 13, 13, 79 | 13, 28, 0, 14, 14, 22 | 2, 18, 6, 13, 13, 52 |
-| echo_timeout (lane's phase, of 16 phases) | 0, 0 | 0, 0 | 0, 1 |
-| lane transient (UI, CPU-s, CPU-s a UI) | 213, 2006, 9.4 | 214, 1858, 8.7 | 213, 2000, 9.4 |
-| replica-off, timing, block runs, calibration (CPU-s) | 515, 48, 380, 351 | 373, 49, 420, 399 | 500, 60, 524, 380 |
-| whole bench (CPU-s, wall s) | 3306, 2497 | 3108, 2350 | 3473, 2554 |
+| bits compared (near to far, far to near) | 145, 139 | 145, 139 | 145, 138 |
+| echo rejection (dB) | 26.92 | 27.43 | 26.41 |
+| echo, replica off / calibrated (mV pp) | 875.8 / 39.5 | 767.2 / 32.6 | 955.7 / 45.7 |
+| eye height, E / O (mV) | 368.6 / 346.6 | 306.8 / 301.5 | 393.0 / 413.1 |
+| model eye (mV), eye_model_error_pct | 339.7, 2.00 | 307.1, 1.85 | 382.3, 2.74 |
+| far receiver's eye (mV) | 350.1 | 337.3 | 355.9 |
+| energy (pJ/bit), power (mW) | 5.72, 9.15 | 4.99, 7.98 | 6.59, 10.55 |
+| model's worst phase, phase run (UI) | 0.547, 0.550 | 0.703, 0.705 | 0.250, 0.252 |
+| codes: drv_z, trim, shp, os_e, os_o, dly | 7, 18, 0, 13, 13, 79 | 13, 27, 0, 14, 14, 22 | 2, 17, 4, 13, 13, 51 |
+| echo_timeout at the lane's phase | 0 | 0 | 0 |
+| bench (CPU-s), lane transient (CPU-s a UI) | 1858, 5.8 | 1796, 5.5 | 2052, 6.1 |
 
-Every binding row of the lane is met at all three corners, on the schematic with the partner's
-txdrv as the far end. Echo rejection also meets its 30 dB stretch at tt and ss_hot, and misses
-it at ff_cold by 1 dB. At ff_cold one of the 16 calibrated phases ended with echo_timeout, not
-the lane's. A run of a few hundred bits proves no error rate. The bench took 52 to 58 CPU-min a
-corner against a budget of 25.
-
-The model bench (`signoff sim` with the same development copies, bench `model`, in the same
-checkout of 5ed8287) gives the model rows at 1e-12 with 1.5 mV rms noise and 4 ps rms jitter.
-These are estimates of the peak-distortion model on the block runs, with the model's own stand-in
-search for the codes rather than the logic's.
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| voltage margin (mV) | 133.4 | 98.8 | 129.3 |
-| timing margin (UI) | 0.357 | 0.323 | 0.326 |
-| eye, E / O (mV) | 289 / 289 | 220 / 221 | 280 / 280 |
-| calibrated echo, NEXT (mV pp) | 24.2, 96.7 | 43.8, 83.0 | 64.4, 109.9 |
-| echo rejection over 64 phases, worst (dB) | 31.3 | 24.9 | 23.6 |
-| worst phase (UI), dly, trim, shp | 0.547, 79, 18, 1 | 0.188, 22, 28, 0 | 0.688, 53, 18, 4 |
-| delay step, duty error at dly (ps) | 8.3, 0.67 | 11.3, 3.88 | 5.9, 0.49 |
-| block runs (CPU-s) | 479 | 420 | 511 |
-
-The slicer changed after 5ed8287 (3123861). On commit f85d9c4 the model bench gave 133.8 mV and
-0.357 UI at tt (382 CPU-s of block runs) and 99.3 mV and 0.324 UI at ss_hot (397 CPU-s). The
-model at ff_cold and the lane at every corner were not rerun on that slicer.
-
-The sign-off run of `.ci/run` on a fresh clone of commit eb32803 (the slicer of 3123861, the
-hybrid bench's operating points without gmin stepping first) gave at tt 0 + 0 errors over
-149 and 141 bits, 30.18 dB, an eye of 354 mV and 0.56 % model error, and at ss_hot 0 + 0 errors
-over 149 and 142 bits, 31.39 dB, 277 mV and 7.6 % (3078 and 3096 CPU-s). At ff_cold the lane and
-the model stopped in the model's own run, which found no operating point without gmin stepping
-(doc/failures.md, model, entries 12 and 13); that run's table (doc/results.md) therefore shows
-no lane figure at any corner. The mended block decks gave the model's rows at ff_cold afterwards
-(129.5 mV, 0.326 UI). A lane run at ff_cold on commit cbed232 (`signoff sim` of a development copy)
-then gave 0 + 0 errors over 149 and 140 bits, 29.01 dB, an eye of 394 mV and 5.6 % model error.
-
-Earlier runs with an ideal far end (0 / vdd through 50 ohm and 150 fF) and earlier revisions of
-the hybrid, the slicer and the logic met the PRBS rows at all three corners and missed echo
-rejection with 15.0 to 24.1 dB. Their causes are in doc/failures.md (lane bench, entries 9 and
-10).
+Every binding row of the lane is met at all three corners, on the schematic. The logic ends on
+branch index 0 at each corner's worst phase (114 fF at level 0, 164 fF at level 1), lower than the
+hybrid bench's search (index 1, 1 and 2, doc/hybrid.md, Shape trim). The 30 dB stretch row is
+missed at every corner. A run of a
+few hundred bits proves no error rate. Runs of earlier revisions are in doc/failures.md.
