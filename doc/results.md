@@ -9,23 +9,23 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | prbs_tt_errors | at most 0 bits | 0 | - | - | met | schematic simulation | lane |
 | prbs_tt_bits | at least 127 bits | 139 | - | - | met | schematic simulation | lane |
 | prbs_errors | at most 0 bits | 0 | 0 | 0 | met | schematic simulation | lane |
-| prbs_bits | at least 127 bits | 139 | 140 | 138 | met | schematic simulation | lane |
-| echo_rejection | at least 24 dB | 32.94 | 32.08 | 28.94 | met | schematic simulation | lane |
-| echo_rejection_30db | at least 30 dB | 32.94 | 32.08 | 28.94 | missed (stretch) | schematic simulation | lane |
-| echo_rejection_mismatch | at least 24 dB | 28.27 to 30.84 (16 samples) | - | - | met | schematic simulation | hybrid |
-| eye_height | at least 70 mV | 356.7 | 277.6 | 394.2 | met | schematic simulation | lane |
-| energy_per_bit | at most 12 pJ/bit | 5.719 | 4.976 | 6.588 | met (stretch) | schematic simulation | lane |
-| model_agreement | at most 20 % | 0.1143 | 7.527 | 5.44 | met | schematic simulation | lane |
-| slicer_offset_trimmed | at most 12 mV | 4.316 to 13.6 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
-| slicer_offset_raw | no limit | 17.23 (sigma, 24 samples) | - | - | measured (stretch) | schematic simulation | slicer |
-| slicer_trim_range | at least 40 mV | 46.19 | 47.05 | 49.21 | met | schematic simulation | slicer |
-| slicer_trim_step | at most 4 mV | 3.208 | 3.086 | 3.727 | met | schematic simulation | slicer |
+| prbs_bits | at least 127 bits | 139 | 139 | 138 | met | schematic simulation | lane |
+| echo_rejection | at least 24 dB | 26.92 | 27.43 | 26.41 | met | schematic simulation | lane |
+| echo_rejection_30db | at least 30 dB | 26.92 | 27.43 | 26.41 | missed (stretch) | schematic simulation | lane |
+| echo_rejection_mismatch | at least 24 dB | 28.26 to 31.47 (16 samples) | - | - | met | schematic simulation | hybrid |
+| eye_height | at least 70 mV | 346.6 | 301.5 | 393 | met | schematic simulation | lane |
+| energy_per_bit | at most 12 pJ/bit | 5.716 | 4.99 | 6.591 | met (stretch) | schematic simulation | lane |
+| model_agreement | at most 20 % | 2.001 | 1.853 | 2.737 | met | schematic simulation | lane |
+| slicer_offset_trimmed | at most 12 mV | 3.745 to 12.41 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
+| slicer_offset_raw | no limit | 19.88 (sigma, 24 samples) | - | - | measured (stretch) | schematic simulation | slicer |
+| slicer_trim_range | at least 40 mV | 46.96 | 47.22 | 50.2 | met | schematic simulation | slicer |
+| slicer_trim_step | at most 4 mV | 3.215 | 3.049 | 3.658 | met | schematic simulation | slicer |
 | replica_trim_range | at least 30 % | 33.33 | 33.33 | 33.33 | met | schematic simulation | replica |
 | replica_trim_step | at most 2.5 % | 2.222 | 2.222 | 2.222 | met | schematic simulation | replica |
 | delay_step | at most 20 ps | 9.1 | 14.1 | 6.8 | met | schematic simulation | delay |
 | delay_range | at least 625 ps | 995.1 | 1320 | 722.8 | met | schematic simulation | delay |
-| voltage_margin | at least 20 mV | 133.5 | 99.23 | 129.6 | met | model | model |
-| timing_margin | at least 0.2 UI | 0.3565 | 0.3241 | 0.3254 | met | model | model |
+| voltage_margin | at least 20 mV | 131.8 | 102.5 | 138.8 | met | model | model |
+| timing_margin | at least 0.2 UI | 0.3484 | 0.3374 | 0.3458 | met | model | model |
 | wake_full_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
 | wake_half_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
 | logic_failures | at most 0 checks | 0 | - | - | met | RTL bench | logic |
@@ -35,35 +35,37 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | flow_hold_slack | at least 0 ns | - | - | - | not measured, pending | tool | flow (no bench yet) |
 | flow_route_violations | at most 0 violations | - | - | - | not measured, pending | tool | flow (no bench yet) |
 | fe_gain_ratio | at most 15 % | 0.4055 | 0.1514 | 0.438 | met | schematic simulation | fe |
-| fe_cm_out_swing | at most 50 mV | 41.77 | 44.91 | 39.46 | met | schematic simulation | fe |
-| fe_cm_to_diff | at most 2 mV | 0.09419 | 0.1538 | 0.0644 | met | schematic simulation | fe |
+| fe_cm_out_swing | at most 50 mV | 40.78 | 45.8 | 38.22 | met | schematic simulation | fe |
+| fe_cm_to_diff | at most 2 mV | 0.09384 | 0.1531 | 0.06422 | met | schematic simulation | fe |
 | driver_pu_pd | at most 3 % | 0.8762 | 0.4228 | 1.479 | met | schematic simulation | txdrv |
-| hybrid_shaping | at least 36 dB | 29.31 | - | - | missed, pending | schematic simulation | hybrid_ac |
-| txref_crossing | at most 15 ps | 8.94 | 3.176 | 14.69 | met | schematic simulation | txdrv |
+| hybrid_shaping | at least 36 dB | 34.86 | - | - | missed, pending | schematic simulation | hybrid_ac |
+| txref_crossing | at most 15 ps | 8.966 | 3.234 | 14.73 | met | schematic simulation | txdrv |
 | driver_rout | at most 3 % | 0.02575 | 0.27 | 1.268 | met | schematic simulation | txdrv |
-| driver_edge_rise | 40 to 80 ps | 61.03 | 67.05 | 58.62 | met | schematic simulation | txdrv |
-| driver_edge_fall | 40 to 80 ps | 73.67 | 77.3 | 74.02 | met | schematic simulation | txdrv |
-| driver_power | at most 3.6 mW | 4.868 | 4.275 | 5.473 | missed, pending | schematic simulation | txdrv |
+| driver_edge_rise | 40 to 80 ps | 61 | 67.01 | 58.6 | met | schematic simulation | txdrv |
+| driver_edge_fall | 40 to 80 ps | 73.64 | 77.27 | 74.01 | met | schematic simulation | txdrv |
+| driver_power | at most 3.6 mW | 4.867 | 4.274 | 5.471 | missed, pending | schematic simulation | txdrv |
 | fe_gain0 | 1 to 2 | 1.219 | 1.088 | 1.308 | met | schematic simulation | fe |
 | fe_gain1 | 1 to 2 | 1.214 | 1.086 | 1.302 | met | schematic simulation | fe |
 | fe_bandwidth | at least 1.2 GHz | 1.509 | 1.388 | 1.633 | met | schematic simulation | fe |
 | fe_tail_dc | at least 150 mV | 223.2 | 182.7 | 273.7 | met | schematic simulation | fe |
-| fe_tail_min | at least 80 mV | 221 | 181.6 | 272.5 | met | schematic simulation | fe |
-| fe_power | at most 0.8 mW | 0.6258 | 0.5442 | 0.7484 | met | schematic simulation | fe |
-| replica_swing | at most 3 % | 1.186 | 1.042 | 2.338 | met | schematic simulation | replica |
-| main_replica_skew | at most 2 ps | 1.924 | 0.6107 | 1.929 | met | schematic simulation | replica |
+| fe_tail_min | at least 80 mV | 221.2 | 180.9 | 272.8 | met | schematic simulation | fe |
+| fe_power | at most 0.8 mW | 0.6257 | 0.5442 | 0.7484 | met | schematic simulation | fe |
+| replica_swing | at most 3 % | 1.532 | 1.169 | 2.223 | met | schematic simulation | replica |
+| main_replica_skew | at most 2 ps | 0.3347 | 0.3545 | 1.453 | met | schematic simulation | replica |
 | replica_off | at most 50 mV | 25.07 | 21.03 | 25.8 | met | schematic simulation | replica |
-| replica_power | at most 3.2 mW | 1.478 | 1.351 | 1.862 | met | schematic simulation | replica |
-| hybrid_transfer | at most -30 dB | -28.34 | -29.46 | -37.59 | missed, pending | schematic simulation | hybrid_ac |
-| hybrid_echo_rejection | at least 24 dB | 30.57 | 32.39 | 30.55 | met | schematic simulation | hybrid |
-| slicer_trim_step_mismatch | at most 4 mV | 3.023 to 3.9 (24 samples) | - | - | met | schematic simulation | slicer |
-| slicer_trim_step_min | at least 2.67 mV | 3.14 | 2.901 | 3.471 | met | schematic simulation | slicer |
-| slicer_trim_step_min_mismatch | at least 2.67 mV | 2.719 to 3.224 (24 samples) | - | - | met | schematic simulation | slicer |
-| slicer_partner_shift | at most 1 mV | 0.1363 | 0.4979 | 0.7479 | met | schematic simulation | slicer |
-| slicer_partner_shift_mismatch | at most 1 mV | 0.1177 to 0.4735 (24 samples) | - | - | met | schematic simulation | slicer |
-| slicer_kickback | at most 5 mV | 0.2215 | 0.7383 | 0.7762 | met | schematic simulation | slicer_timing |
-| slicer_power | at most 0.4 mW | 0.3493 | 0.31 | 0.3978 | met | schematic simulation | slicer_timing |
-| slicer_q_valid | at least 0 ps | 60.05 | 34.51 | 79.09 | met | schematic simulation | slicer_timing |
+| replica_power | at most 3.2 mW | 1.477 | 1.351 | 1.86 | met | schematic simulation | replica |
+| hybrid_transfer | at most -30 dB | -33.03 | -34.13 | -35.46 | met | schematic simulation | hybrid_ac |
+| hybrid_echo_rejection | at least 24 dB | 29.98 | 30.55 | 30.03 | met | schematic simulation | hybrid |
+| hybrid_echo_spec_far_end | at least 24 dB | 30.72 (farm=1 nearz=8) | 30.18 (farm=1 nearz=8) | 28.62 (farm=1 nearz=8) | met | schematic simulation | hybrid |
+| slicer_trim_step_mismatch | at most 4 mV | 3.102 to 3.726 (24 samples) | - | - | met | schematic simulation | slicer |
+| slicer_trim_step_min | at least 2.67 mV | 3.156 | 2.878 | 3.532 | met | schematic simulation | slicer |
+| slicer_trim_step_min_mismatch | at least 2.67 mV | 2.681 to 3.297 (24 samples) | - | - | met | schematic simulation | slicer |
+| slicer_trim_step_carries | at most 4 mV | 4.002 (carries=1) | 4.086 (carries=1) | 4.005 (carries=1) | missed, pending | schematic simulation | slicer |
+| slicer_partner_shift | at most 1 mV | 0.1207 | 0.4853 | 0.7959 | met | schematic simulation | slicer |
+| slicer_partner_shift_mismatch | at most 1 mV | 0.116 to 0.5258 (24 samples) | - | - | met | schematic simulation | slicer |
+| slicer_kickback | at most 5 mV | 0.214 | 0.6949 | 0.7662 | met | schematic simulation | slicer_timing |
+| slicer_power | at most 0.4 mW | 0.3494 | 0.3102 | 0.398 | met | schematic simulation | slicer_timing |
+| slicer_q_valid | at least 0 ps | 60.12 | 34.56 | 79.21 | met | schematic simulation | slicer_timing |
 | ser8_setup | at least 50 ps | 2171 | 2030 | 2261 | met | schematic simulation | timing |
 | ser8_hold | at least 50 ps | 2734 | 2835 | 2670 | met | schematic simulation | timing |
 | des28_setup | at least 50 ps | 1415 | 1478 | 1368 | met | schematic simulation | timing |
@@ -74,14 +76,14 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | ser8_power | at most 1.5 mW | 0.4514 | 0.3417 | 0.4813 | met | schematic simulation | timing |
 | des28_power | at most 0.6 mW | 0.1519 | 0.1354 | 0.1716 | met | schematic simulation | timing |
 
-Rows by status: 1 measured, 56 met, 5 missed, 5 not measured.
+Rows by status: 1 measured, 58 met, 5 missed, 5 not measured.
 
 ## Rows not measured or failed
 
 | row | reason given by the run |
 |---|---|
-| wake_full_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_full = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 58 more) |
-| wake_half_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_half = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 58 more) |
+| wake_full_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_full = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 59 more) |
+| wake_half_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_half = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 59 more) |
 | flow_setup_slack | there is no [[bench]] named flow yet |
 | flow_hold_slack | there is no [[bench]] named flow yet |
 | flow_route_violations | there is no [[bench]] named flow yet |
