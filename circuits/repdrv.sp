@@ -24,7 +24,7 @@ cw_x rep vss 4f                                    $ wire load (estimate): a qua
 
 * LOAD: the pad's load scaled to the replica's legs. rhigh keeps the scale at ss_hot, where rppd would
 * drift 12 % from the line. The node bank follows the replica's scale (shp2, set by the logic from the
-* strength result) and the branch bank follows the line and the far end (shp1, shp0)
+* strength result) and the branch bank follows the line and the far end (shp1, shp0, and shp2)
 xrxu vdd rep vss rhigh w=12u l=7.5u         $ 873 ohm; with xrxd and the front-end 417 ohm to vdd/2, trim near 19 at tt
 xrxd rep vss vss rhigh w=12u l=7.5u         $ lower half
 xjn vss rep dantenna w=2.95u l=2.95u        $ diodevss_2kv / 4, same junction law
@@ -40,8 +40,8 @@ xnode rep ln la lb bm vdd vss repdrv_nodebank
 * branch capacitance over the index shp1 shp0 and the node level, open steps included
 .subckt repdrv_bank me t1 t2 t3 ln bm vdd vss
 xc0 me vss cap_cmim w=7.95u l=7.95u        $ index 0: the specification's far end (50 ohm, 150 fF)
-xc1 me m1 cap_cmim w=7.82u l=7.82u       $ 80 fF: index 1, the partner's driver parked mid at ss_hot
-xc2 me m2 cap_cmim w=6.17u l=6.17u       $ 50 fF: index 2, the same at tt
+xc1 me m1 cap_cmim w=7.82u l=7.82u       $ 80 fF: index 1, the partner's driver parked mid
+xc2 me m2 cap_cmim w=6.17u l=6.17u       $ 50 fF: index 2
 xc3 me m3 cap_cmim w=6.48u l=6.48u       $ 55 fF: index 3
 xcl me ml cap_cmim w=6.17u l=6.17u       $ 50 fF at level 1: a landing on index 0 or 1 keeps the driver far end above 24 dB at ff_cold
 xs1 m1 t1 vss vss sg13_lv_nmos w=1u l=0.13u      $ switch: small against R2, so little junction when open
@@ -58,7 +58,7 @@ xkl ml ln bm vdd sg13_lv_pmos w=0.5u l=2u
 * grows with the replica's scale; the small branch of index 0 wants a little more node, and more
 * so at the high level
 .subckt repdrv_nodebank rep ln la lb bm vdd vss
-xc0 rep vss cap_cmim w=4.34u l=4.34u       $ level 0, index 2 or 3
+xc0 rep vss cap_cmim w=4.34u l=4.34u       $ level 0, index 1 to 3
 xcl rep nl cap_cmim w=7.34u l=7.34u      $ 73 fF: level 1
 xca rep na cap_cmim w=3.21u l=3.21u      $ 12 fF: index 0
 xcb rep nb cap_cmim w=4.71u l=4.71u      $ 28 fF: level 1 with index 0
