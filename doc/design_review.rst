@@ -363,9 +363,9 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
        left 49 to 75 mV pp (entry 19).
      - blocks echo at tt with wcs or bcs passives
      - The logic sets the node level shp2 from the replica's scale, and shp1 shp0 switch the
-       branch alone (HR-12). Two levels cover scales 0.255 to 0.29; HR-1's fix would hold it.
-     - Bench ``hybrid`` at tt with wcs and bcs passives (doc/corners.md): 18.8 and 20.8 dB, scale
-       0.21 and 0.33. Open (pending ``corner-hybrid``).
+       branch alone (HR-12). Two levels fit scales near 0.255 and 0.29 only (NL-1); HR-1's fix would hold it.
+     - Bench ``hybrid`` at tt with wcs and bcs passives on the first branch steps of 0074360
+       (doc/corners.md): 18.8 and 20.8 dB, scale 0.21 and 0.33. Open (pending ``corner-hybrid``).
    * - HR-5
      - The far driver's drv_z follows its own die, and with it its disabled legs: 0 at ss_hot
        and 60 at ff_cold, about 0.35 pF of output capacitance apart (per-leg figures of

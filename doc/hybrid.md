@@ -45,7 +45,7 @@ The load has these parts:
 | R_x | two rhigh halves to vdd and vss | 873 ohm each, 417 ohm to vdd/2 with the front-end | rhigh moves -1 % at ss_hot and -13 % at ff_cold; rppd's +12 % at ss_hot would change the replica's scale there and leave 11 excess disabled legs |
 | junctions | dantenna, dpantenna | diodevss_2kv / 4, diodevdd_2kv / 4 | the ESD diodes' law |
 | branch | R2 (rhigh, 1.6 kohm) and the branch bank on the shape code | 114 to 344 fF, table below | the line's slow fall of Zin and the far end |
-| node bank | MIM steps to vss on shp2 and shp1 | 45 to 160 fF, table below | the disabled legs and pad metal, scaled by the replica's scale |
+| node bank | MIM steps to vss on the shape code | 45 to 160 fF, table below | the disabled legs and pad metal, scaled by the replica's scale |
 | keepers | 0.5/2 um PMOS per open step to a 130 kohm mid-rail divider | | an open step's floating plate otherwise clamps on its switch's junction on every falling edge, so the step acts as connected on falling edges only |
 
 R_x sets the scale: trim lands on 19 at tt (48 legs), 28 at ss_hot and 18 at ff_cold. The scale
