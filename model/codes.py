@@ -5,8 +5,8 @@ codes_by_search is a stand-in for the logic's own loops run on the model. It fol
 steps (strength by static thresholds, then shape, then strength again from the held trim, then
 each slicer's offset at near static 1 and 0) without noise: a threshold is the fractional DAC
 code where the slicer's threshold meets the level, as the ones-density refinement finds it.
-Each strength run sets the node level shp[2] from its trim and drv_z, and the shape walk steps
-the branch index shp[1:0] alone.
+Each strength run sets the node level shp[2] from its trim and drv_z, and the shape step tries
+every branch index shp[1:0] and keeps the one whose swings around the echo's crossing vary least.
 """
 
 import numpy as np
@@ -16,7 +16,6 @@ from .pda import at_age, distortion
 
 ITERATIONS = 64          # echo loop limit (each loop), as the logic's
 PATTERN_HALF = 8         # shape pattern 1^8 0^8
-LATE_UI = 4              # t_late sits this far after t_early
 START_SHP = 2            # SHP's reset value: node level 0, branch index 2
 START_TRIM = 16
 BRANCHES = 4             # branch indices in shp[1:0]
@@ -82,20 +81,42 @@ def own_phases(params, phase):
     return {"e": phase, "o": phase + params.duty() / UI}
 
 
-def shape_error(params, residual, phase):
-    """d = (t_early - t_late) after rising edges less the same after falling edges, in DAC codes,
-    summed over both slicers. E takes the even positions after the rising edge, O the odd ones."""
-    d = 0.0
+def echo_crossing(params, shp):
+    """Age (UI) where the replica-off echo crosses mid after a rising own edge of the pattern, as
+    the logic's edge alignment finds it."""
+    ages = np.arange(PATTERN_HALF * STEPS) / STEPS
+    levels = np.array([pattern_level(params.echo_off_pulse[shp], x) for x in ages])
+    changed = np.flatnonzero(np.sign(levels) != np.sign(levels[0]))
+    if changed.size == 0:
+        raise ValueError(f"the replica-off echo at shp {shp} does not cross mid")
+    return float(ages[changed[0]])
+
+
+def crossing_positions(params, phase, crossing):
+    """The four instants the logic reads around the echo's crossing, in time order: the last
+    before it and three after. Returns (slicer, age) pairs."""
+    instants = []
     for name, parity in (("e", 0), ("o", 1)):
         first = own_phases(params, phase)[name] + parity
-        while first < 1:
-            first += 2
+        instants += [(first + 2 * m, name) for m in range(-1, PATTERN_HALF // 2)]
+    instants.sort()
+    after = next(k for k, (age, _) in enumerate(instants) if age >= crossing)
+    if after < 1 or after + 2 >= len(instants):
+        raise ValueError(f"the crossing at {crossing:.3f} UI leaves no room for the four positions")
+    return [(name, age) for age, name in instants[after - 1:after + 3]]
+
+
+def shape_variation(params, residual, positions):
+    """Total variation, in DAC codes, of the offset-free swings (rising less falling threshold) at
+    the four positions, with zero before and after for the matched static levels."""
+    swings = [0.0]
+    for name, age in positions:
         thr = params.thresholds[name]
-        for sign, shift in ((1, 0), (-1, PATTERN_HALF)):
-            early = code_of(thr, pattern_level(residual, first + shift))
-            late = code_of(thr, pattern_level(residual, first + shift + LATE_UI))
-            d += sign * (early - late)
-    return d
+        rising = code_of(thr, pattern_level(residual, age))
+        falling = code_of(thr, pattern_level(residual, age + PATTERN_HALF))
+        swings.append(rising - falling)
+    swings.append(0.0)
+    return float(np.abs(np.diff(swings)).sum())
 
 
 def _walk(measure, start, last, direction):
@@ -137,15 +158,17 @@ def codes_by_search(params, phase):
     share = np.sign(params.rep_pulse[START_SHP].sum() * (params.rep_gain[-1] - params.rep_gain[0]))
     trim, flag_trim, steps = _walk(lambda t: split(t, START_SHP), START_TRIM, TRIM_CODES - 1, share)
 
-    # shape walk over the branch index at the node level the trim asks for; a positive d asks
-    # for a lower index, as in the logic
+    # every branch index at the node level the trim asks for, the least variation kept (the
+    # lower index on a tie); an end index flags past the echo budget
     held = trim
     level = node_level(held, drv_z)
-    branch, flag_shp, steps_shp = _walk(
-        lambda b: shape_error(params, params.residual_pulse(held, 4 * level + b), phase),
-        START_SHP % BRANCHES, BRANCHES - 1, -1.0)
-    if flag_shp and branch in (0, BRANCHES - 1):
-        flag_shp = rejection_db(params, held, 4 * level + branch, phase) < MIN_REJECTION_DB
+    positions = crossing_positions(params, phase, echo_crossing(params, 4 * level + START_SHP % BRANCHES))
+    variation = [shape_variation(params, params.residual_pulse(held, 4 * level + b), positions)
+                 for b in range(BRANCHES)]
+    branch = int(np.argmin(variation))
+    steps_shp = BRANCHES
+    flag_shp = (branch in (0, BRANCHES - 1)
+                and rejection_db(params, held, 4 * level + branch, phase) < MIN_REJECTION_DB)
 
     trim, flag_again, steps_again = _walk(lambda t: split(t, 4 * level + branch), held,
                                           TRIM_CODES - 1, share)

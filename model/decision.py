@@ -214,8 +214,8 @@ def synthetic(corner="tt", ui_span=32, far_main=0.2, far_cursor=0.7, far_delay=0
 
     A higher branch index is a slower replica, as in the circuit, where it switches in more
     branch capacitance. Above the matching index the replica lags the pad after every own edge,
-    so the logic's shape difference d (t_early - t_late after rising edges less the same after
-    falling edges) is positive there and rises with the index; below it d is negative.
+    and below it the replica leads, so the residual after an edge grows on either side of the
+    match.
     """
     n = ui_span * STEPS
     t = np.arange(n) / STEPS

@@ -13,7 +13,8 @@ module cal_measure (
   output logic [4:0]  code,
   output logic [9:0]  sum_e,          // static: slicer E (odd bits), slicer O (even bits)
   output logic [9:0]  sum_o,
-  output logic [79:0] sums            // shape: class {slicer E, rising, late} x 10 bits
+  output logic [79:0] sums,           // shape: class {slicer E, rising, late} x 10 bits
+  output logic        e_leads         // peak: E's late position comes before O's
 );
 
   // A threshold is the sum over the 32 codes of the ones density at each code, in 1/16 of a
@@ -29,8 +30,9 @@ module cal_measure (
   // 1 UI after the echo crosses and late 4 UI after that. For the residual's size (peak) the
   // late classes take instead the positions on either side of the crossing, where the residual
   // of a shape error is largest. The calibration pattern puts own edges 8 UI apart, so a class
-  // meets at most one event in a word.
+  // meets at most one event in a word, and every edge falls on the same parity.
   logic [7:0] event_hit, event_one;
+  logic e_before;
 
   always_comb begin
     logic [23:0] a;
@@ -38,6 +40,7 @@ module cal_measure (
     a = own;
     event_hit = '0;
     event_one = '0;
+    e_before = 1'b0;
     for (int n = 0; n < 16; n++) begin
       // a[n + 7] is own bit under received position n
       edge_next = a[n + 8] != a[n + 7];
@@ -55,6 +58,7 @@ module cal_measure (
         rise_late = edge_5 ? a[n + 2] : a[n + 1];
       end
       rise_early = edge_1 ? a[n + 6] : a[n + 5];
+      if (peak && edge_next && n % 2 == 1) e_before = 1'b1;
       for (int c = 0; c < 8; c++) begin
         if ((n % 2 == c / 4) && ((c % 2 == 1) ? late : early)
             && ((c % 2 == 1) ? rise_late : rise_early) == ((c / 2) % 2 == 1)) begin
@@ -97,6 +101,7 @@ module cal_measure (
       sum_e <= '0;
       sum_o <= '0;
       sums <= '0;
+      e_leads <= 1'b0;
       for (int c = 0; c < 8; c++) count[c] <= '0;
     end else if (start) begin
       busy <= 1'b1;
@@ -109,6 +114,7 @@ module cal_measure (
       sum_e <= '0;
       sum_o <= '0;
       sums <= '0;
+      e_leads <= 1'b0;
       for (int c = 0; c < 8; c++) count[c] <= '0;
     end else if (busy) begin
       spent <= spent + 9'd1;
@@ -133,6 +139,7 @@ module cal_measure (
         end
       end else if (raw_valid) begin
         if (shape) begin
+          if (e_before) e_leads <= 1'b1;
           for (int c = 0; c < 8; c++)
             if (event_hit[c] && count[c] != 5'(PER_CODE)) begin
               count[c] <= count[c] + 5'd1;

@@ -20,6 +20,7 @@ module cal_sequencer
   input  logic [9:0]  sum_e,
   input  logic [9:0]  sum_o,
   input  logic [79:0] sums,
+  input  logic        e_leads,
   output logic        learn,
   input  logic        learn_busy,
   input  logic        learn_ok,
@@ -41,7 +42,7 @@ module cal_sequencer
   output logic        echo_timeout,
   output logic        offset_timeout,
   output logic [15:0] last_strength,  // c1 - c0 at the last trim code, 1/16 code
-  output logic [15:0] last_shape,     // d at the last branch index, 1/16 code
+  output logic [15:0] last_shape,     // total variation at the branch index kept, 1/16 code
   output logic [15:0] last_residual   // residual swing at a branch end, 1/16 code
 );
 
@@ -65,9 +66,7 @@ module cal_sequencer
   logic [9:0] ones_e, ones_o, zeros_e, zeros_o;
   logic [5:0] steps;
   logic signed [10:0] difference, prior_difference;
-  logic signed [12:0] d, prior_d;
   logic [4:0] prior_trim;
-  logic [1:0] prior_branch;
   logic [13:0] strength_steps;        // |change of c1 - c0| over each trim code crossed, summed
   logic [2:0] crossings;
 
@@ -91,24 +90,11 @@ module cal_sequencer
   assign step_change = 12'(difference) - 12'(prior_difference);
   assign step_size = step_change[11] ? 12'(-step_change) : 12'(step_change);
 
-  // SHAPE
-  logic signed [12:0] d_e, d_o;
-  logic shape_crossed, shape_end;
-  logic [12:0] d_magnitude, prior_d_magnitude;
-
   function automatic logic signed [12:0] class_sum(input logic [79:0] all, input int c);
     return $signed({3'b000, all[10 * c +: 10]});
   endfunction
 
-  // classes: {slicer E, rising, late}
-  assign d_o = (class_sum(sums, 2) - class_sum(sums, 3)) - (class_sum(sums, 0) - class_sum(sums, 1));
-  assign d_e = (class_sum(sums, 6) - class_sum(sums, 7)) - (class_sum(sums, 4) - class_sum(sums, 5));
-  assign shape_crossed = (steps != 0) && (d[12] != prior_d[12]);
-  assign shape_end = d[12] ? (shp[1:0] == 2'd3) : (shp[1:0] == 2'd0);
-  assign d_magnitude = d[12] ? -d : d;
-  assign prior_d_magnitude = prior_d[12] ? -prior_d : prior_d;
-
-  // RESIDUAL AT A BRANCH END
+  // RESIDUAL AROUND THE CROSSING
   // rising less falling threshold at each slicer's positions around the crossing and after it
   logic signed [10:0] swing [4];
   logic [9:0] residual;
@@ -130,6 +116,37 @@ module cal_sequencer
   assign residual_scaled = 21'(residual) * 21'(crossings) * 21'd9;
   assign budget_scaled = 21'({strength_steps, 1'b0}) * 21'(trim + 6'(BUDGET_OFFSET));
   assign over_budget = crossings == 0 || residual_scaled > budget_scaled;
+
+  // SHAPE
+  // The four swings in time order, the position before the crossing first, with zero on either
+  // side for the static levels that strength has matched. Their total variation is the residual's
+  // worst-case span over data at this phase, so the index with the least is kept.
+  logic signed [10:0] in_order [4];
+  logic [12:0] variation, best_variation;
+  logic [1:0] best_branch, kept_branch;
+  logic [1:0] probe;
+
+  function automatic logic [12:0] distance(input logic signed [10:0] a, input logic signed [10:0] b);
+    return (a > b) ? 13'(12'(a) - 12'(b)) : 13'(12'(b) - 12'(a));
+  endfunction
+
+  always_comb begin
+    if (e_leads) begin
+      in_order[0] = swing[3];
+      in_order[1] = swing[1];
+      in_order[2] = swing[2];
+      in_order[3] = swing[0];
+    end else begin
+      in_order[0] = swing[1];
+      in_order[1] = swing[3];
+      in_order[2] = swing[0];
+      in_order[3] = swing[2];
+    end
+    variation = distance(in_order[0], 11'sd0) + distance(in_order[1], in_order[0])
+              + distance(in_order[2], in_order[1]) + distance(in_order[3], in_order[2])
+              + distance(11'sd0, in_order[3]);
+  end
+  assign kept_branch = (variation < best_variation) ? shp[1:0] : best_branch;
 
   // OFFSETS
   logic [10:0] middle_e, middle_o;
@@ -180,9 +197,9 @@ module cal_sequencer
       steps <= '0;
       prior_difference <= '0;
       prior_trim <= '0;
-      d <= '0;
-      prior_d <= '0;
-      prior_branch <= '0;
+      probe <= '0;
+      best_variation <= '1;
+      best_branch <= '0;
       strength_steps <= '0;
       crossings <= '0;
       shape_at_end <= 1'b0;
@@ -298,6 +315,10 @@ module cal_sequencer
             end else if (!learn && !learn_busy) begin
               entered <= 1'b0;
               relearn_due <= 1'b0;
+              probe <= '0;
+              best_variation <= '1;
+              shp[1:0] <= 2'd0;
+              shp_write <= 1'b1;
               if (learn_ok) state <= SHAPE;
               else state <= ECHO_FLAG;
             end
@@ -305,10 +326,10 @@ module cal_sequencer
 
           SHAPE: begin
             if (!entered) begin
-              request_measure(1'b1, 1'b0);
+              request_measure(1'b1, 1'b1);
             end else if (!measure && !measure_busy) begin
               entered <= 1'b0;
-              d <= d_e + d_o;
+              measure_peak <= 1'b0;
               if (measure_timeout) begin
                 state <= ECHO_FLAG;
               end else if (relearn_due) begin
@@ -319,31 +340,24 @@ module cal_sequencer
             end
           end
 
-          // one branch index a step, down while d is positive
-          // A higher index switches in more branch capacitance, so the replica lags the pad
-          // after own edges and d rises with the index. A positive d therefore asks for a lower
-          // index. The node level stays as the strength run set it.
+          // every branch index once, from 0 up; the node level stays as the strength run set it
           SHAPE_STEP: begin
-            last_shape <= 16'(d);
-            if (d == 0 || shape_crossed) begin
-              if (shape_crossed && prior_d_magnitude < d_magnitude) begin
-                shp[1:0] <= prior_branch;
-                shp_write <= 1'b1;
-              end
-              steps <= '0;
-              stage <= SECOND_STRENGTH;
-              state <= ONES;
-            end else if (shape_end) begin
-              shape_at_end <= 1'b1;
+            if (variation < best_variation) begin
+              best_variation <= variation;
+              best_branch <= shp[1:0];
+            end
+            if (probe == 2'd3) begin
+              last_shape <= 16'((variation < best_variation) ? variation : best_variation);
+              shp[1:0] <= kept_branch;
+              shp_write <= 1'b1;
+              shape_at_end <= kept_branch == 2'd0 || kept_branch == 2'd3;
               steps <= '0;
               stage <= SECOND_STRENGTH;
               state <= ONES;
             end else begin
-              prior_d <= d;
-              prior_branch <= shp[1:0];
-              shp[1:0] <= d[12] ? shp[1:0] + 2'd1 : shp[1:0] - 2'd1;
+              probe <= probe + 2'd1;
+              shp[1:0] <= shp[1:0] + 2'd1;
               shp_write <= 1'b1;
-              steps <= steps + 6'd1;
               state <= SHAPE;
             end
           end

@@ -172,6 +172,7 @@ module lane_logic
   logic [4:0] sweep_code;
   logic [9:0] sum_e, sum_o;
   logic [79:0] sums;
+  logic e_leads;
   logic [23:0] own;
 
   own_align own_bits (
@@ -181,13 +182,13 @@ module lane_logic
   cal_measure thresholds (
     .clk(ckw), .reset(word_reset), .start(measure), .shape(measure_shape), .peak(measure_peak),
     .raw(raw), .raw_valid(raw_valid), .own(own), .busy(measure_busy), .timeout(measure_timeout),
-    .code(sweep_code), .sum_e(sum_e), .sum_o(sum_o), .sums(sums));
+    .code(sweep_code), .sum_e(sum_e), .sum_o(sum_o), .sums(sums), .e_leads(e_leads));
 
   cal_sequencer sequencer (
     .clk(ckw), .reset(word_reset), .start(start), .partner(partner), .end_turn(end_turn),
     .relearn(restarted), .trim_held(trim_reg), .shp_held(shp_reg), .drv_z(drv_z), .measure(measure),
     .measure_shape(measure_shape), .measure_peak(measure_peak), .measure_busy(measure_busy),
-    .measure_timeout(measure_timeout), .sum_e(sum_e), .sum_o(sum_o), .sums(sums),
+    .measure_timeout(measure_timeout), .sum_e(sum_e), .sum_o(sum_o), .sums(sums), .e_leads(e_leads),
     .learn(learn), .learn_busy(learn_busy), .learn_ok(learn_ok), .in_turn(in_turn),
     .driving(driving), .pattern(seq_pattern), .rep_en(seq_rep_en),
     .trim_write(seq_trim_write), .trim(seq_trim), .shp_write(seq_shp_write), .shp(seq_shp),

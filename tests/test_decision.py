@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.codes import shape_error
+from model.codes import PATTERN_HALF, code_of, own_phases, pattern_level
 from model.decision import Codes, DecisionLane, residual_dc, sampled, shp_ratio, synthetic
 from model.params import STEPS, LaneParams, ParamsError
 
@@ -143,9 +143,23 @@ CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
 
 def logic_difference(params, shp, phase=0.25):
-    """The logic's d in DAC codes at a shape code, with trim at its static match."""
+    """Early less late after rising edges less the same after falling edges, in DAC codes, summed
+    over both slicers, with trim at its static match. Early is each slicer's first position at
+    least 1 UI after the own edge and late 4 UI after that, so a replica that lags the pad gives a
+    positive figure."""
     trim = int(np.argmin([abs(residual_dc(params, t, shp)) for t in range(32)]))
-    return shape_error(params, params.residual_pulse(trim, shp), phase)
+    residual = params.residual_pulse(trim, shp)
+    d = 0.0
+    for name, parity in (("e", 0), ("o", 1)):
+        first = own_phases(params, phase)[name] + parity
+        while first < 1:
+            first += 2
+        thr = params.thresholds[name]
+        for sign, shift in ((1, 0), (-1, PATTERN_HALF)):
+            early = code_of(thr, pattern_level(residual, first + shift))
+            late = code_of(thr, pattern_level(residual, first + shift + 4))
+            d += sign * (early - late)
+    return d
 
 
 @pytest.mark.parametrize("match, below, above", [(0.6, 0, 1), (1.5, 1, 2), (2.6, 2, 3)])

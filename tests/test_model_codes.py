@@ -55,14 +55,66 @@ def test_strength_found_from_either_side(trim):
     assert not found["echo_timeout"]
 
 
-# the walk starts at branch index 2, so 1 is reached from above and 3 from below
-@pytest.mark.parametrize("branch", [1, 3])
-def test_shape_found_from_either_side(branch):
+@pytest.mark.parametrize("branch", [0, 1, 2, 3])
+def test_shape_found_at_every_index(branch):
     for phase in (0.0, 0.3, 0.9):
         found = codes.codes_by_search(params_for(16, branch), phase)
         assert found["shp"] == branch, phase
         assert found["trim"] == 16
         assert not found["echo_timeout"]
+
+
+# SHAPE VARIATION
+def flat_thresholds(params, step=3.3e-3):
+    for name in ("e", "o"):
+        params.thresholds[name] = step * (np.arange(32) - 16)
+    return params
+
+
+def test_echo_crossing_where_the_step_passes_mid():
+    params = params_for(16, 2)
+    # the echo jumps at 0.3 UI; before it the pattern's last run of zeros holds it at -swing/2
+    assert codes.echo_crossing(params, 2) == pytest.approx(0.3, abs=1.0 / STEPS)
+    params.echo_off_pulse[:] = 0.0
+    with pytest.raises(ValueError):
+        codes.echo_crossing(params, 2)
+
+
+def test_crossing_positions_in_time_order():
+    params = params_for(16, 2)
+    duty = params.duty() / codes.UI
+    # E at 0.25 + 2m, O at 1.25 + duty + 2m: the last before 1.1 is E's
+    found = codes.crossing_positions(params, 0.25, 1.1)
+    assert [name for name, _ in found] == ["e", "o", "e", "o"]
+    assert [age for _, age in found] == pytest.approx([0.25, 1.25 + duty, 2.25, 3.25 + duty])
+    # and the last before 1.5 is O's
+    found = codes.crossing_positions(params, 0.25, 1.5)
+    assert [name for name, _ in found] == ["o", "e", "o", "e"]
+    assert [age for _, age in found] == pytest.approx([1.25 + duty, 2.25, 3.25 + duty, 4.25])
+
+
+def test_variation_known_answer():
+    params = flat_thresholds(params_for(16, 2))
+    positions = [("e", 2.0), ("o", 3.0), ("e", 4.0), ("o", 5.0)]
+    # a doublet, +6.6 mV from age 2.5 to 3.5 and -6.6 mV from 3.5 to 4.5
+    pulse = np.zeros(RECORD * STEPS)
+    age = np.arange(RECORD * STEPS) / STEPS
+    pulse[(age >= 2.5) & (age < 3.5)] = 6.6e-3
+    pulse[(age >= 3.5) & (age < 4.5)] = -6.6e-3
+    # only age 3 sees it: +6.6 mV after the rising edge, -6.6 mV after the falling one, so the
+    # swings are 0, 4, 0, 0 codes and the variation 8
+    assert codes.shape_variation(params, pulse, positions) == pytest.approx(8.0, abs=1e-9)
+    assert codes.shape_variation(params, 2 * pulse, positions) == pytest.approx(16.0, abs=1e-9)
+    assert codes.shape_variation(params, -pulse, positions) == pytest.approx(8.0, abs=1e-9)
+
+
+def test_variation_keeps_the_lower_index_on_a_tie():
+    params = params_for(16, 2)
+    params.rep_pulse[1] = params.rep_pulse[2]
+    params.rep_pulse[0] = 2 * params.rep_pulse[2]
+    params.rep_pulse[3] = 2 * params.rep_pulse[2]
+    found = codes.codes_by_search(params, 0.3)
+    assert found["shp"] == 1
 
 
 # NODE LEVEL
@@ -141,12 +193,13 @@ def test_code_of_reads_the_fractional_threshold():
     assert codes.code_of(-thresholds, 1.65e-3) == pytest.approx(15.5)
 
 
-# an echo matching outside the branch range: a positive d everywhere walks down to index 0, a
-# negative one up to index 3
+# an echo matching outside the branch range ends on the nearer end index, the variation falling
+# towards it
 @pytest.mark.parametrize("match, end", [(-3, 0), (6, 3)])
-def test_shape_walk_ends_where_d_points(match, end):
+def test_shape_ends_on_the_nearer_end(match, end):
     params = params_for(16, match)
-    d = [codes.shape_error(params, params.residual_pulse(16, b), 0.3) for b in range(4)]
-    assert all(np.sign(d) == (1 if end == 0 else -1))
+    positions = codes.crossing_positions(params, 0.3, codes.echo_crossing(params, 2))
+    variation = [codes.shape_variation(params, params.residual_pulse(16, b), positions) for b in range(4)]
+    assert np.all(np.diff(variation) > 0) if end == 0 else np.all(np.diff(variation) < 0)
     found = codes.codes_by_search(params, 0.3)
     assert found["shp"] == end

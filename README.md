@@ -234,7 +234,7 @@ doc/hybrid.md).
 | MODE | 4 | host | host words in place of PRBS7 |
 | DRV_Z, TRIM, OS_E, OS_O, DLY | all | code | the code of that name, driven to the lane (os_e and os_o follow the sweep while a threshold is measured) |
 | SHP | 2 | node level | replica node capacitance on rep, 0 small and 1 large. A calibration turn sets it at the end of each strength run to 1 exactly when (29 + TRIM) * 125 > (148 + 5 * DRV_Z) * 34, that is when the replica's scale (enabled replica legs over enabled driver legs) is above 0.272 |
-| SHP | 1:0 | branch index | replica branch capacitance behind its resistor, about 60, 110, 200 and 280 fF at 0 to 3. The shape loop steps it, down while d is positive |
+| SHP | 1:0 | branch index | replica branch capacitance behind its resistor, 114, 189, 239 and 294 fF at 0 to 3 (50 fF more at node level 1). The shape loop measures every index and keeps the one whose residual swings around the echo's crossing have the least total variation |
 | STATUS | 0 | done | the last turn finished |
 | STATUS | 1 | echo_timeout | echo calibration ended without a match (time-out, a trim end or the iteration limit) |
 | STATUS | 2 | offset_timeout | an offset search timed out or saturated, and the held codes stay |
@@ -251,7 +251,7 @@ doc/hybrid.md).
 | SEED | 6:0 | seed | seed of the calibration pattern's inversions |
 | DELAY | 7:0 | own_delay | received bit n holds own bit n - own_delay |
 | STRENGTH | 15:0 | last_strength | c1 - c0 at the last trim code, in 1/16 of a DAC code |
-| SHAPE | 15:0 | last_shape | d at the last branch index, in 1/16 of a DAC code |
+| SHAPE | 15:0 | last_shape | total variation of the residual swings at the branch index kept, in 1/16 of a DAC code |
 | RESIDUAL | 15:0 | last_residual | the residual's swing around the echo's crossing when the shape loop ends at branch index 0 or 3, in 1/16 of a DAC code |
 
 ## Channel

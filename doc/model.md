@@ -64,17 +64,23 @@ the same steps as the RTL:
   magnitude;
 - the node level shp[2] is set from that trim and drv_z by the rule of the README's SHP row,
   with drv_z from the block runs' `drv_z_code` (the reset value 8 where there is none);
-- the shape loop steps the branch index shp[1:0] within 0 to 3, down while d is positive, and
-  the node level is held;
+- the shape loop measures every branch index shp[1:0] at the held node level and keeps the one
+  whose four residual swings around the echo's crossing (rising less falling threshold at the
+  last instant before the crossing and the three after it, in time order) have the least total
+  variation, counted with zero before and after them;
 - strength runs again from the held trim, and the node level is set again from its result;
 - each slicer's offset is the midpoint of its static thresholds.
 
-Three points differ from the RTL. A walk that ends at branch index 0 or 3 flags when the model's
-echo rejection there is under 24 dB, where the RTL reads the residual's swing in trim steps.
-A strength run that flags still goes on to the shape loop, where the RTL goes to the offsets.
-The search counts each slicer's early threshold from the near end's d_tx edge, where the RTL
-counts it from the echo's crossing as it learned it, about half a UI later, so at some phases
-the RTL ends one branch index below this search (doc/failures.md, Model 17).
+The echo's crossing is where the replica-off level of the pattern 1^8 0^8 changes sign after
+an own edge, as the RTL's edge alignment learns it. The total variation of the swings is the
+calibrated residual's worst-case span over data at that phase, read on four instants, so the
+index it keeps is the one with the best echo rejection at that phase in nearly every case.
+
+Two points differ from the RTL. A shape loop that keeps branch index 0 or 3 flags when the
+model's echo rejection there is under 24 dB, where the RTL reads the residual's swing in trim
+steps. A strength run that flags still goes on to the shape loop, where the RTL goes to the
+offsets. Without noise the search's first strength run can end one trim code from the RTL's,
+and the branch index kept can then differ by one.
 The logic bench picks each block-run case's worst phase with this search, and the tests keep
 the level rule's constants equal to those of `rtl/lane_pkg.sv`.
 
