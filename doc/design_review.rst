@@ -501,9 +501,10 @@ coefficients and the figures of doc/hybrid.md; nothing was simulated for these r
        echo's crossing, half a UI apart; with the coarser branch steps the stand-in and the
        logic can end an index apart (doc/failures.md, Model 17).
      - degrades the logic bench's coverage
-     - Count from the crossing in the stand-in. Not done; the lane uses the logic's codes.
-     - Logic cases ``block_tt``, ``block_ss_hot``, ``block_ff_cold`` at three phases each.
-       Open (pending ``stand-in-early-position``).
+     - The shape loop now keeps the index of least total variation of four swings around the
+       crossing, and the stand-in counts them from the crossing as the logic does.
+     - Logic cases ``block_tt``, ``block_ss_hot``, ``block_ff_cold``; stand-in against the RTL's
+       turn at 16 phases (doc/model.md).
    * - NL-6
      - The logic bench accepts a branch index within one of the match, so a turn that kept
        the worse neighbour passes, and its synthetic branch law steps x1.22 where the bank

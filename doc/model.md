@@ -80,7 +80,11 @@ Two points differ from the RTL. A shape loop that keeps branch index 0 or 3 flag
 model's echo rejection there is under 24 dB, where the RTL reads the residual's swing in trim
 steps. A strength run that flags still goes on to the shape loop, where the RTL goes to the
 offsets. Without noise the search's first strength run can end one trim code from the RTL's,
-and the branch index kept can then differ by one.
+and the branch index kept can then differ by one. On the lane's parameter files of the sign-off
+run of `.ci/run` on 34af7cc, the RTL's turn (Verilator, seed 1) and this search gave the same
+codes at all 16 phases at tt and ff_cold. At ss_hot the RTL's first strength run ended on trim
+27 where the search ends on 26, and at 6 of the 16 phases it kept branch index 2 where the
+search keeps 1, which gives 30.9 against 33.8 dB in the model at the worse of them.
 The logic bench picks each block-run case's worst phase with this search, and the tests keep
 the level rule's constants equal to those of `rtl/lane_pkg.sv`.
 
