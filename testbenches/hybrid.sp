@@ -127,7 +127,6 @@ let half = vv/2
 let ui = 625e-12
 let farz = @vfz[dc]
 let dtr = vector(32)
-let dsh = vector(4)
 
 * FAR DRIVER: R_out at drv_z 7 from the near end's static 1 and 0, then the code nearest 50 ohm
 setplot const
@@ -278,21 +277,22 @@ alterparam ct = $&trim
 echo "trim_probes = $&probes"
 
 * SHAPE: the node level from the replica's scale, as the logic sets shp2: (29 + trim) enabled replica
-* legs against (148 + 5 drv_z) main legs above 34/125. Then the branch index on the logic's offset-free
-* difference after rising and falling edges, to a sign change between neighbouring indices, keeping the
-* better of the two. The probes follow the strength search's rule (the first line with 10 mV an
-* index). The first probe follows operating points only, so it needs no reload
+* legs against (148 + 5 drv_z) main legs above 34/125. Then the logic probes every branch index and
+* keeps the one whose four swings around the echo's crossing, with zero on either side, have the least
+* total variation, the lower index on a tie. A swing is the slicer-input difference after the rising
+* edge less that after the falling edge, at -0.75, 0.25, 1.25 and 2.25 UI from the pad's crossing.
+* Index 2 goes first because its probe follows operating points only and needs no reload
 let lev = 0
 if (29 + trim)*125 > (148 + 5*zc)*34
   let lev = 1
 end
-let lo = -1
-let hi = 4
-let bi = 2
-let prev = -1
+compose order values 2 3 1 0
+let tv = vector(4)
+let sw = vector(4)
 let probes = 0
-while hi - lo > 1
+while probes < 4
   setplot const
+  let bi = order[probes]
   let ss = 4*lev + bi
   alterparam cs = $&ss
   if probes > 0
@@ -328,59 +328,36 @@ while hi - lo > 1
   wrdata $fname v(vsp) v(vsn) v(pad) v(rep) v(xfe.tail)
   meas tran tfall when v(pad)=$&half fall=1
   meas tran trise when v(pad)=$&half rise=1
-  let te_f = tfall + 1.25*ui
-  let tl_f = tfall + 5.25*ui
-  let te_r = trise + 1.25*ui
-  let tl_r = trise + 5.25*ui
   let vdiff = v(vsp) - v(vsn)
-  meas tran vef find vdiff at=$&te_f
-  meas tran vlf find vdiff at=$&tl_f
-  meas tran ver find vdiff at=$&te_r
-  meas tran vlr find vdiff at=$&tl_r
-  let dshape = 1000*((ver - vlr) - (vef - vlf))
-  set dshs = "$&dshape"
+  set swings = ( )
+  let k = 0
+  while k < 4
+    let at_fall = tfall + (k - 0.75)*ui
+    let at_rise = trise + (k - 0.75)*ui
+    meas tran vfall find vdiff at=$&at_fall
+    meas tran vrise find vdiff at=$&at_rise
+    let swing = 1000*(vrise - vfall)
+    set swings = ( $swings "$&swing" )
+    let k = k + 1
+  end
   destroy all
   setplot const
-  let dsh[bi] = $dshs
-  let dshow = dsh[bi]
-  echo "shp $&ss: shape difference $&dshow mV at trim $&trim"
-  if dsh[bi] > 0
-    let hi = bi
-  else
-    let lo = bi
-  end
+  let sw[0] = $swings[1]
+  let sw[1] = $swings[2]
+  let sw[2] = $swings[3]
+  let sw[3] = $swings[4]
+  let tv[bi] = abs(sw[0]) + abs(sw[1] - sw[0]) + abs(sw[2] - sw[1]) + abs(sw[3] - sw[2]) + abs(sw[3])
+  let tvshow = tv[bi]
+  echo "shp $&ss: total variation $&tvshow mV at trim $&trim"
   let probes = probes + 1
-  let slope = 10
-  if prev >= 0
-    if (dsh[bi] - dsh[prev])/(bi - prev) > 0
-      let slope = (dsh[bi] - dsh[prev])/(bi - prev)
-    end
-  end
-  let zero = bi - dsh[bi]/slope
-  if lo >= 0
-    if hi <= 3
-      let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
-    end
-  end
-  let prev = bi
-  let bi = floor(zero)
-  if bi <= lo
-    let bi = lo + 1
-  end
-  if bi >= hi
-    let bi = hi - 1
-  end
 end
-let bi = hi
-if hi > 3
-  let bi = lo
-end
-if lo >= 0
-  if hi <= 3
-    if abs(dsh[lo]) < abs(dsh[hi])
-      let bi = lo
-    end
+let bi = 0
+let k = 1
+while k < 4
+  if tv[k] < tv[bi]
+    let bi = k
   end
+  let k = k + 1
 end
 let shp = 4*lev + bi
 alterparam cs = $&shp

@@ -1,6 +1,8 @@
 hybrid_ac bench: slicer-input residual against the replica-off response in AC, 10 MHz to 1.2 GHz, at the searched codes
 .include channel/channel.sp
-.param ui=625p t1=0.2n
+* The pattern starts 0.6 ns in, so that the shape search's first reading, 0.75 UI before the pad's
+* falling crossing, lies inside the run
+.param ui=625p t1=0.6n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -241,26 +243,24 @@ alter vt0 dc = b0*vh
 set tbs = ( "$&b4" "$&b3" "$&b2" "$&b1" "$&b0" )
 alter vsc dc = -1
 
-* SHAPE: the hybrid bench's search, the node level from the replica's scale and the branch index on
-* the logic's offset-free difference after rising and falling edges from pattern runs, to a sign change
-* between neighbouring indices, keeping the better of the two. The probes follow the trim search's rule
-* (the first line with 10 mV an index). An operating point after a transient is wrong on this
-* channel (pad at 2.09 V; its coupled lines seem to keep the last transient's state), so every probe
-* after the first follows a reload and the codes are set again
+* SHAPE: the hybrid bench's search, the node level from the replica's scale and then every branch
+* index probed on pattern runs, keeping the one whose four swings around the echo's crossing, with zero
+* on either side, have the least total variation, the lower index on a tie. An operating point after a
+* transient is wrong on this channel (pad at 2.09 V; its coupled lines seem to keep the last
+* transient's state), so every probe after the first follows a reload and the codes are set again
 let half = vh/2
 let ui = 625e-12
-let dsh = vector(4)
 let lev = 0
 if (29 + trim)*125 > (148 + 5*zc)*34
   let lev = 1
 end
-let lo = -1
-let hi = 4
-let bi = 2
-let prev = -1
+compose order values 2 3 1 0
+let tv = vector(4)
+let sw = vector(4)
 let probes = 0
-while hi - lo > 1
+while probes < 4
   setplot const
+  let bi = order[probes]
   let ss = 4*lev + bi
   if probes > 0
     reset
@@ -286,7 +286,7 @@ while hi - lo > 1
   alter vs1 dc = s1*vh
   alter vs0 dc = (ss - 4*s2 - 2*s1)*vh
   setplot const
-  tran 5p 8n 0 20p
+  tran 5p 7.2n 0 20p
   set runplot = $curplot
   setplot const
   let npts = 0
@@ -294,7 +294,7 @@ while hi - lo > 1
   if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
-    tran 5p 8n 0 20p
+    tran 5p 7.2n 0 20p
     set runplot = $curplot
     setplot const
     option gminsteps=$&gs
@@ -302,59 +302,36 @@ while hi - lo > 1
   setplot $runplot
   meas tran tfall when v(pad)=$&half fall=1
   meas tran trise when v(pad)=$&half rise=1
-  let te_f = tfall + 1.25*ui
-  let tl_f = tfall + 5.25*ui
-  let te_r = trise + 1.25*ui
-  let tl_r = trise + 5.25*ui
   let vdiff = v(vsp) - v(vsn)
-  meas tran vef find vdiff at=$&te_f
-  meas tran vlf find vdiff at=$&tl_f
-  meas tran ver find vdiff at=$&te_r
-  meas tran vlr find vdiff at=$&tl_r
-  let dshape = 1000*((ver - vlr) - (vef - vlf))
-  set dshs = "$&dshape"
+  set swings = ( )
+  let k = 0
+  while k < 4
+    let at_fall = tfall + (k - 0.75)*ui
+    let at_rise = trise + (k - 0.75)*ui
+    meas tran vfall find vdiff at=$&at_fall
+    meas tran vrise find vdiff at=$&at_rise
+    let swing = 1000*(vrise - vfall)
+    set swings = ( $swings "$&swing" )
+    let k = k + 1
+  end
   destroy all
   setplot const
-  let dsh[bi] = $dshs
-  let dshow = dsh[bi]
-  echo "shp $&ss: shape difference $&dshow mV at trim $&trim"
-  if dsh[bi] > 0
-    let hi = bi
-  else
-    let lo = bi
-  end
+  let sw[0] = $swings[1]
+  let sw[1] = $swings[2]
+  let sw[2] = $swings[3]
+  let sw[3] = $swings[4]
+  let tv[bi] = abs(sw[0]) + abs(sw[1] - sw[0]) + abs(sw[2] - sw[1]) + abs(sw[3] - sw[2]) + abs(sw[3])
+  let tvshow = tv[bi]
+  echo "shp $&ss: total variation $&tvshow mV at trim $&trim"
   let probes = probes + 1
-  let slope = 10
-  if prev >= 0
-    if (dsh[bi] - dsh[prev])/(bi - prev) > 0
-      let slope = (dsh[bi] - dsh[prev])/(bi - prev)
-    end
-  end
-  let zero = bi - dsh[bi]/slope
-  if lo >= 0
-    if hi <= 3
-      let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
-    end
-  end
-  let prev = bi
-  let bi = floor(zero)
-  if bi <= lo
-    let bi = lo + 1
-  end
-  if bi >= hi
-    let bi = hi - 1
-  end
 end
-let bi = hi
-if hi > 3
-  let bi = lo
-end
-if lo >= 0
-  if hi <= 3
-    if abs(dsh[lo]) < abs(dsh[hi])
-      let bi = lo
-    end
+let bi = 0
+let k = 1
+while k < 4
+  if tv[k] < tv[bi]
+    let bi = k
   end
+  let k = k + 1
 end
 let shp = 4*lev + bi
 echo "shp_code = $&shp"

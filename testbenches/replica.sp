@@ -1,6 +1,8 @@
 replica bench: strength per trim code, trim and shape searched at the slicer input, swing and skew against the pad, rep_en off, power
 .include channel/channel.sp
-.param ui=625p t1=0.2n
+* The pattern starts 0.6 ns in, so that the shape search's first reading, 0.75 UI before the pad's
+* falling crossing, lies inside the run
+.param ui=625p t1=0.6n
 .param copies=1
 
 * The strength copies and the bench circuit are loaded in turn (.if on copies, alterparam and
@@ -312,31 +314,29 @@ alter vt1 dc = b1*vh
 alter vt0 dc = (trim - 16*b4 - 8*b3 - 4*b2 - 2*b1)*vh
 alter vsc dc = -1
 
-* SHAPE: the node level from the replica's scale and the branch index on the logic's offset-free
-* difference after rising and falling edges, from pattern runs, to a sign change between neighbouring
-* indices, keeping the better of the two as the hybrid bench does. The probes follow the trim search's
-* rule (the first line with 10 mV an index). The probe at the final code is the one the post script
-* reads. A transient after a transient starts from the right state on this single line, so the codes
-* are set by alter without a reset
-let dsh = vector(4)
+* SHAPE: the node level from the replica's scale and the branch index as the hybrid bench takes it. The
+* logic probes every branch index and keeps the one whose four swings around the echo's crossing, with
+* zero on either side, have the least total variation, the lower index on a tie. The chosen probe is
+* the one the post script reads. A transient after a transient starts from the right state on this
+* single line, so the codes are set by alter without a reset
 let lev = 0
 if (29 + trim)*125 > (148 + 5*zc)*34
   let lev = 1
 end
-let lo = -1
-let hi = 4
-let bi = 2
-let prev = -1
+compose order values 2 3 1 0
+let tv = vector(4)
+let sw = vector(4)
 let probes = 0
-while hi - lo > 1
+while probes < 4
   setplot const
+  let bi = order[probes]
   let ss = 4*lev + bi
   let s2 = floor(ss/4 + 1e-6)
   let s1 = floor(ss/2 + 1e-6) - 2*s2
   alter vs2 dc = s2*vh
   alter vs1 dc = s1*vh
   alter vs0 dc = (ss - 4*s2 - 2*s1)*vh
-  tran 5p 8n 0 20p
+  tran 5p 8.4n 0 20p
   set runplot = $curplot
   setplot const
   let npts = 0
@@ -344,7 +344,7 @@ while hi - lo > 1
   if npts < 2
     echo "retrying with gmin stepping"
     option gminsteps=1
-    tran 5p 8n 0 20p
+    tran 5p 8.4n 0 20p
     set runplot = $curplot
     setplot const
     option gminsteps=$&gs
@@ -360,59 +360,36 @@ while hi - lo > 1
   wrdata $fname v(pad) v(rep) v(vdr) i(vdr)
   meas tran tfall when v(pad)=$&half fall=1
   meas tran trise when v(pad)=$&half rise=1
-  let te_f = tfall + 1.25*ui
-  let tl_f = tfall + 5.25*ui
-  let te_r = trise + 1.25*ui
-  let tl_r = trise + 5.25*ui
   let vdiff = v(vsp) - v(vsn)
-  meas tran vef find vdiff at=$&te_f
-  meas tran vlf find vdiff at=$&tl_f
-  meas tran ver find vdiff at=$&te_r
-  meas tran vlr find vdiff at=$&tl_r
-  let dshape = 1000*((ver - vlr) - (vef - vlf))
-  set dshs = "$&dshape"
+  set swings = ( )
+  let k = 0
+  while k < 4
+    let at_fall = tfall + (k - 0.75)*ui
+    let at_rise = trise + (k - 0.75)*ui
+    meas tran vfall find vdiff at=$&at_fall
+    meas tran vrise find vdiff at=$&at_rise
+    let swing = 1000*(vrise - vfall)
+    set swings = ( $swings "$&swing" )
+    let k = k + 1
+  end
   destroy all
   setplot const
-  let dsh[bi] = $dshs
-  let dshow = dsh[bi]
-  echo "shp $&ss: shape difference $&dshow mV at trim $&trim"
-  if dsh[bi] > 0
-    let hi = bi
-  else
-    let lo = bi
-  end
+  let sw[0] = $swings[1]
+  let sw[1] = $swings[2]
+  let sw[2] = $swings[3]
+  let sw[3] = $swings[4]
+  let tv[bi] = abs(sw[0]) + abs(sw[1] - sw[0]) + abs(sw[2] - sw[1]) + abs(sw[3] - sw[2]) + abs(sw[3])
+  let tvshow = tv[bi]
+  echo "shp $&ss: total variation $&tvshow mV at trim $&trim"
   let probes = probes + 1
-  let slope = 10
-  if prev >= 0
-    if (dsh[bi] - dsh[prev])/(bi - prev) > 0
-      let slope = (dsh[bi] - dsh[prev])/(bi - prev)
-    end
-  end
-  let zero = bi - dsh[bi]/slope
-  if lo >= 0
-    if hi <= 3
-      let zero = lo - dsh[lo]*(hi - lo)/(dsh[hi] - dsh[lo])
-    end
-  end
-  let prev = bi
-  let bi = floor(zero)
-  if bi <= lo
-    let bi = lo + 1
-  end
-  if bi >= hi
-    let bi = hi - 1
-  end
 end
-let bi = hi
-if hi > 3
-  let bi = lo
-end
-if lo >= 0
-  if hi <= 3
-    if abs(dsh[lo]) < abs(dsh[hi])
-      let bi = lo
-    end
+let bi = 0
+let k = 1
+while k < 4
+  if tv[k] < tv[bi]
+    let bi = k
   end
+  let k = k + 1
 end
 let shp = 4*lev + bi
 set sfx = "$&shp"

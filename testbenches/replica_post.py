@@ -10,7 +10,7 @@ import block_meas as m  # noqa: E402
 from kusk.spice import SimError, read_wrdata  # noqa: E402,F401
 
 # as the deck's .param and data source: static 1, then 0^6 1^6 from T1
-T1 = 0.2e-9
+T1 = 0.6e-9
 UI = 625e-12
 ORDER = "fr"
 NAMES = ["v(pad)", "v(rep)", "v(vdr)", "i(vdr)"]
