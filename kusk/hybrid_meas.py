@@ -10,7 +10,7 @@ Each function refuses input it cannot judge (MeasureError); a refusal is never a
 
 import numpy as np
 
-from kusk.measure import MeasureError, _series
+from kusk.measure import MeasureError, _series, sample
 
 
 def _window(t, v, t0, t1, dt):
@@ -142,3 +142,59 @@ def echo_rejection(t_off, y_off, t_cal, y_cal, edges, ui, phases=16, cursors=6, 
             worst = (None, cal, off, phase)
     _, cal, off, phase = worst
     return rejection_db(off, cal), cal, off, phase
+
+
+def shape_swings(t, y, t_fall, t_rise, ui, phase, count=4):
+    """The offset-free swings that the shape search reads, at one phase (volts).
+
+    Swing k is y after the rising crossing less y after the falling crossing, both at
+    (phase - 1 + k) UI from their crossing, for k = 0 .. count - 1."""
+    if not (ui > 0 and 0 <= phase < 1 and count >= 1):
+        raise MeasureError("shape_swings needs ui > 0, 0 <= phase < 1 and one swing or more")
+    if not (np.isfinite(t_fall) and np.isfinite(t_rise)):
+        raise MeasureError("the shape's crossings must be times")
+    offsets = (phase - 1 + np.arange(count)) * ui
+    rising = sample(t, y, t_rise + offsets)
+    falling = sample(t, y, t_fall + offsets)
+    return rising - falling
+
+
+def total_variation(swings):
+    """Total variation of the swings with zero before the first and after the last, the static
+    levels that the strength search has matched."""
+    swings = np.asarray(swings, dtype=float)
+    if swings.ndim != 1 or swings.size == 0 or not np.all(np.isfinite(swings)):
+        raise MeasureError("the total variation needs one or more finite swings")
+    return float(np.sum(np.abs(np.diff(np.concatenate([[0.0], swings, [0.0]])))))
+
+
+def phase_calibrated_rejection(t_off, y_off, off_edges, probes, ui, phases=16, cursors=6, kick=0.0):
+    """Echo rejection worst over the phase, with the branch index chosen at each phase.
+
+    probes: one (t, y, t_fall, t_rise) per branch index, in index order, each with its own pad
+    crossings. At each of `phases` phases a UI the index whose shape swings have the least total
+    variation is kept, the lower one on a tie. Its calibrated residual is the worst-case
+    peak-to-peak (step_pp) of the worse of its two edges, widened by the kick bound (volts). The
+    replica-off residual is read at off_edges. Returns (rejection dB, calibrated pp V with the kick,
+    replica-off pp V, worst phase in UI, branch index at the worst phase)."""
+    if not off_edges:
+        raise MeasureError("no own edges to read the echo from")
+    if not probes:
+        raise MeasureError("no shape probes to choose from")
+    if not (np.isfinite(kick) and kick >= 0):
+        raise MeasureError("the kick bound must be a magnitude")
+    worst = None
+    for k in range(phases):
+        phase = k / phases
+        variations = [total_variation(shape_swings(t, y, t_fall, t_rise, ui, phase))
+                      for t, y, t_fall, t_rise in probes]
+        index = int(np.argmin(variations))
+        t, y, t_fall, t_rise = probes[index]
+        cal = max(step_pp(t, y, edge, ui, phase, cursors) for edge in (t_fall, t_rise)) + kick
+        off = max(step_pp(t_off, y_off, edge, ui, phase, cursors) for edge in off_edges)
+        if not off > 0:
+            raise MeasureError("the replica-off run shows no echo at some phase")
+        if worst is None or cal / off > worst[0] / worst[1]:
+            worst = (cal, off, phase, index)
+    cal, off, phase, index = worst
+    return rejection_db(off, cal), cal, off, phase, index
