@@ -185,25 +185,28 @@ block:
    own code, `nearz = N` the near driver);
 2. searches trim on c1 - c0 from the static levels to a sign change between neighbouring codes,
    keeping the better;
-3. sets the node level from trim and the near drv_z as the logic does, then searches the branch
-   index in the same way on the logic's offset-free difference (thresholds 1.25 UI and 5.25 UI after
-   rising and falling edges), one pattern run a probe; the probe at the final code is the
-   calibrated run;
+3. sets the node level from trim and the near drv_z as the logic does, then probes the four branch
+   indices in the order 2, 3, 1, 0, one pattern run each. A probe reads four offset-free swings, the
+   slicer input after the rising edge less that after the falling edge at -0.75, 0.25, 1.25 and
+   2.25 UI from the pad's crossings. The index whose swings, with zero on either side, have the
+   least total variation is kept, the lower one on a tie, and its probe is the calibrated run;
 4. runs the calibrated codes once more with both slicers clocked at 800 MHz, and the replica off.
 
-The trim search starts at code 18, where tt and its mismatch samples land within a code, and the
-branch search at index 2, the reset code's. Each next probe is the code below the zero of the line
-through the last two probes, kept inside the codes still open; the first line takes 6 mV a trim
-code and 10 mV a branch index. Where the difference is monotonic in the code, this ends on the same
-pair of codes as the logic's stepping and as a bisection, with fewer probes: two trim probes and two
-branch probes at tt. `tests/test_hybrid_search.py` runs each deck's rules in ngspice on synthetic
-differences.
+The trim search starts at code 18, where tt and its mismatch samples land within a code. Each next
+probe is the code below the zero of the line through the last two probes, kept inside the codes
+still open, and the first line takes 6 mV a code. Where the difference is monotonic in the code,
+this ends on the same pair of codes as the logic's stepping and as a bisection, with fewer probes,
+two at tt. The branch probes start at index 2, the reset code's, because that run follows operating
+points only. `tests/test_hybrid_search.py` runs each deck's rules in ngspice on synthetic values.
 
-The post script reads the residual's worst-case peak-to-peak from the step responses at 16 phases
-and adds the slicers' kick. The kick is the change of the slicer input at each slicer's own sampling
-instants with the clocks running, against the calibrated run with them held. A kick equal at every
-instant only moves a threshold, so its spread (max - min, the worse slicer) is added to the
-residual.
+The logic calibrates at the phase it runs at, so the post script chooses the branch index at each
+of 16 phases in the same way from the four probes, at that phase's instants, each probe at its own
+crossings. It reads the chosen probe's worst-case peak-to-peak from the step responses, adds the
+slicers' kick and prints the code kept at the worst phase as `worst_phase_shp`. The kick is the
+change of the slicer input at each slicer's own sampling instants with the clocks running, against
+the calibrated run with them held. A kick equal at every instant only moves a threshold, so its
+spread (max - min, the worse slicer) is added to the residual. The kick run is made at the deck's
+index only, and its bound is added at every phase.
 
 An operating point after a transient is wrong on the three-line channel (pad at 2.18 V). ngspice
 stamps each inductor coupling with the integration coefficient of the last transient step, in DC
@@ -232,6 +235,11 @@ both levels) the same bench gave 29.80, 27.72 and 29.05 dB with the specificatio
 codes nearest 50 ohm (7, 13, 2), and 25.97 dB at ss_hot and 28.38 dB at ff_cold with both drivers
 at drv_z 8.
 
+With the branch index chosen at each phase (commit 25727b6), tt gives 30.54 dB with the driver far
+end, 26.87 mV at 0.25 UI on shp 1, the deck's code, and 30.72 dB with the specification's far end,
+26.36 mV at 0.3125 UI on shp 0. At the deck's code alone the driver far end's worst phase would be
+phase 0 at 28.66 mV (29.98 dB), where the logic keeps shp 3.
+
 With both drivers at drv_z 8 the far driver is 58.7 ohm at ss_hot and 43.1 ohm at ff_cold. Its
 reflection after the round trip is a delayed path that the replica has no copy of, so those two
 cases stay below the others. At ss_hot the larger Zin also raises the trim to 23, s to 0.277 and
@@ -252,8 +260,8 @@ line's round trip against the far driver's capacitance, which a lumped replica c
 
 The replica and hybrid_ac benches search trim and shape as the hybrid bench does, with the same
 rules: c1 - c0 at the slicer input from the static levels to a sign change between neighbouring trim
-codes, the node level from trim and drv_z, then the branch index on the logic's offset-free
-difference from pattern runs of static 1, 0^6, 1^6. Both hold the slicers in reset, and both take
+codes, the node level from trim and drv_z, then the branch index with the least total variation of
+the swings in pattern runs of static 1, 0^6, 1^6. Both hold the slicers in reset, and both take
 the driver far end. The replica bench reads rep's swing, skew and power from the probe at the final
 codes, on the single-line channel. hybrid_ac drives the own step's Norton currents into pad and rep
 at those codes and both near states, on the three-line channel, so it reloads the circuit before
@@ -272,6 +280,11 @@ in the circuit they made every transient a third slower. Schematic, `signoff sim
 | rep's crossing against the pad's, worse edge, ps | 0.33 | 0.35 | 1.45 | within 2 |
 | slicer-input residual under the pad's share, dB, worse near state | 34.86 | 34.82 | 35.46 | at least 36 (tt only) |
 | rep/pad against E(f), dB, worse near state | -33.04 | -34.13 | -35.46 | at most -30 |
+
+With the search on total variation (commit 25727b6) the replica bench at tt keeps shp 0, a near tie
+with shp 1 (53.17 against 53.35 mV). There rep crosses 1.90 ps after the pad on the falling edge,
+against 0.33 ps at shp 1, and its swing is 1.26 % off. hybrid_ac keeps shp 1 at tt, with the
+figures above.
 
 The fe bench holds shp at 2 and the txdrv bench, whose front-end loads tx_ref, at 4. The smallest
 branch copy loads tx_ref least, so tx_ref leads the pad most there: 14.82 ps at ff_cold against
