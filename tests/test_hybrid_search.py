@@ -137,8 +137,8 @@ def read_swings(pad, vsp):
 
 
 def test_shape_reads_the_swings_around_each_crossing():
-    # pad crossings at 1.025 ns (falling) and 4.775 ns (rising); the slicer input holds a level in each
-    # UI from a quarter UI before to a quarter UI after each reading at -0.75, 0.25, 1.25, 2.25 UI
+    # pad crossings at 1.025 ns (falling) and 4.775 ns (rising); the slicer input holds a level from
+    # 0.2 UI before to 0.2 UI after each reading at -0.75, 0.25, 1.25 and 2.25 UI
     ui, fall, rise = 625e-12, 1.025e-9, 4.775e-9
     pad = [(0, 1.2), (1.0e-9, 1.2), (1.05e-9, 0.0), (4.75e-9, 0.0), (4.8e-9, 1.2), (8e-9, 1.2)]
     after_fall = [0.0, -0.020, -0.006, -0.001]
@@ -155,6 +155,15 @@ def test_shape_reads_the_swings_around_each_crossing():
     # swings 0.5, 44, 10 and 3 mV: 0.5 + 43.5 + 34 + 7 + 3
     assert all(float(value) == pytest.approx(88.0, abs=0.01) for _, value in printed)
     assert re.findall(r"(?m)^final (\d+)$", out.stdout) == ["0"]
+
+
+def test_shape_reading_before_the_run_is_an_error():
+    # a falling crossing at 0.225 ns puts the first reading at -0.24 ns; ngspice reports the failed
+    # measure, on which sign-off voids the run
+    pad = [(0, 1.2), (0.2e-9, 1.2), (0.25e-9, 0.0), (4.75e-9, 0.0), (4.8e-9, 1.2), (8e-9, 1.2)]
+    out = read_swings(pad, [(0, 0.3), (8e-9, 0.3)])
+    assert re.search(r"(?m)^ meas tran vfall find vdiff at=-2\.4\d*e-10 failed!$", out.stdout), out.stdout
+    assert "Error: measure  vfall  find(AT) : out of interval" in out.stderr
 
 
 def test_node_level_follows_the_replica_scale():
