@@ -235,10 +235,11 @@ both levels) the same bench gave 29.80, 27.72 and 29.05 dB with the specificatio
 codes nearest 50 ohm (7, 13, 2), and 25.97 dB at ss_hot and 28.38 dB at ff_cold with both drivers
 at drv_z 8.
 
-With the branch index chosen at each phase (commit 25727b6), tt gives 30.54 dB with the driver far
-end, 26.87 mV at 0.25 UI on shp 1, the deck's code, and 30.72 dB with the specification's far end,
-26.36 mV at 0.3125 UI on shp 0. At the deck's code alone the driver far end's worst phase would be
-phase 0 at 28.66 mV (29.98 dB), where the logic keeps shp 3.
+With the branch index chosen at each phase (commit 25727b6), the driver far end gives 30.54 dB at
+tt (26.87 mV at 0.25 UI on shp 1, the deck's code), 32.20 dB at ss_hot (18.26 mV, shp 0, kick
+0.86 mV) and 30.63 dB at ff_cold (27.91 mV, shp 5, kick 1.10 mV). At tt the deck's code alone
+would have its worst phase at 0 with 28.66 mV (29.98 dB), where the logic keeps shp 3. The
+specification's far end gives the figures of the table above, on shp 0, 0 and 4.
 
 With both drivers at drv_z 8 the far driver is 58.7 ohm at ss_hot and 43.1 ohm at ff_cold. Its
 reflection after the round trip is a delayed path that the replica has no copy of, so those two
@@ -281,10 +282,11 @@ in the circuit they made every transient a third slower. Schematic, `signoff sim
 | slicer-input residual under the pad's share, dB, worse near state | 34.86 | 34.82 | 35.46 | at least 36 (tt only) |
 | rep/pad against E(f), dB, worse near state | -33.04 | -34.13 | -35.46 | at most -30 |
 
-With the search on total variation (commit 25727b6) the replica bench at tt keeps shp 0, a near tie
-with shp 1 (53.17 against 53.35 mV). There rep crosses 1.90 ps after the pad on the falling edge,
-against 0.33 ps at shp 1, and its swing is 1.26 % off. hybrid_ac keeps shp 1 at tt, with the
-figures above.
+With the search on total variation (commit 25727b6) the replica bench keeps branch index 0 at every
+corner, at tt on a near tie with index 1 (53.17 against 53.35 mV). At index 0 rep crosses later
+than at the others. The worse edge reads 1.90 ps at tt, 1.66 ps at ss_hot and 4.90 ps at ff_cold
+(shp 4) against 0.33 to 1.47 ps at indices 1 to 3, and the swing error at ff_cold is 2.92 %, so
+row main_replica_skew misses at ff_cold. hybrid_ac keeps shp 1 at tt, with the figures above.
 
 The fe bench holds shp at 2 and the txdrv bench, whose front-end loads tx_ref, at 4. The smallest
 branch copy loads tx_ref least, so tx_ref leads the pad most there: 14.82 ps at ff_cold against
