@@ -251,11 +251,11 @@ With 16 mismatch samples at tt (row echo_rejection_mismatch, driver far end) the
 
 ## What is left
 
-With the specification's far end at tt and ss_hot the loop ends on branch index 0 with d still
-positive, because d changes sign near 35 to 45 fF, below the lowest index, and the residual check
-at a shp end passes. With the driver far end most of
-the residual is a ringing of 300 to 400 ps period in the first 700 ps after each own edge, the
-line's round trip against the far driver's capacitance, which a lumped replica cannot copy.
+With the specification's far end the search keeps the lowest branch index at each corner, and the
+total variation rises at every step up from it (41.5, 99.3, 118.3 and 136.6 mV at tt), so the shape
+this far end asks for lies at or below index 0. With the driver far end most of the residual is a
+ringing of 300 to 400 ps period in the first 700 ps after each own edge, the line's round trip
+against the far driver's capacitance, which a lumped replica cannot copy.
 
 ## Other benches on these cells
 
