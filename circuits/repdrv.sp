@@ -55,13 +55,12 @@ xkl ml ln bm vdd sg13_lv_pmos w=0.5u l=2u
 .ends repdrv_bank
 
 * node capacitance, open steps included. The level step follows the disabled legs' share, which
-* grows with the replica's scale; the small branch of index 0 wants a little more node, and more
-* so at the high level
+* grows with the replica's scale; the small branch of index 0 wants a little more node
 .subckt repdrv_nodebank rep ln la lb bm vdd vss
 xc0 rep vss cap_cmim w=4.34u l=4.34u       $ level 0, index 1 to 3
 xcl rep nl cap_cmim w=7.34u l=7.34u      $ 73 fF: level 1
-xca rep na cap_cmim w=3.21u l=3.21u      $ 12 fF: index 0
-xcb rep nb cap_cmim w=4.71u l=4.71u      $ 28 fF: level 1 with index 0
+xca rep na cap_cmim w=3.21u l=3.21u      $ 12 fF: level 0 with index 0
+xcb rep nb cap_cmim w=2.24u l=2.24u      $ 6 fF: level 1 with index 0, where more puts rep's crossing over 2 ps late
 xsl nl ln vss vss sg13_lv_nmos w=5u l=0.13u      $ switch: R x C under 20 ps
 xkl nl ln bm vdd sg13_lv_pmos w=0.5u l=2u        $ keeper, as in the branch bank
 xsa na la vss vss sg13_lv_nmos w=1u l=0.13u
@@ -80,7 +79,7 @@ xa10 s1 s0 t3b vdd vss repdrv_nand2 wn=0.6u wp=0.6u
 xt3 t3b t3 vdd vss repdrv_inv wn=0.3u wp=0.6u
 xl2 s2 l2b vdd vss repdrv_inv wn=0.3u wp=0.6u
 xln l2b ln vdd vss repdrv_inv wn=0.5u wp=1u
-xla t1 la vdd vss repdrv_inv wn=0.3u wp=0.6u
+xla ln t1 la vdd vss repdrv_nor2 wn=0.3u wp=1.2u
 xlb l2b t1 lb vdd vss repdrv_nor2 wn=0.3u wp=1.2u
 .ends repdrv_decode
 
