@@ -227,8 +227,8 @@ Review of the first transistor lane
        takes pg, ng and tx_ref from real drivers. hybrid_ac scores the slicer-input residual.
        The lane runs at the model's worst phase after the logic calibrated there.
      - Bench ``hybrid``, rows ``hybrid_echo_rejection`` and ``echo_rejection_mismatch`` (16
-       samples at tt, worst 28.26 dB, met). The hybrid bench calibrates once, at one offset
-       of d, not at each phase (HR-7): open.
+       samples at tt). The post chooses the branch index at each phase as the logic does
+       (HR-7).
    * - RV-7
      - The slicer's trim step exceeded 4 mV in 8 of 24 mismatch samples.
      - misses slicer_trim_step in mismatch
@@ -265,10 +265,10 @@ Review of the first transistor lane
      - With the pattern 11110000 a slicer on an own edge compares thresholds at 0 and 2 UI, and
        d points away from the match at some phases.
      - blocks echo at some phases
-     - Pattern 1^8 0^8. rtl/cal_measure.sv takes early positions 1 or 2 UI after an own edge
-       and late ones 4 UI after those.
+     - Pattern 1^8 0^8, whose own edges 8 UI apart leave the four positions that the shape
+       loop reads around each crossing (rtl/cal_measure.sv) free of the next edge.
      - Logic cases ``phase_0p00_tau_low`` to ``phase_0p90_tau_high`` (five phases, both
-       signs). In circuits the hybrid bench reads d at one offset only (HR-7): open.
+       signs). The shape loop no longer uses d (HR-7).
    * - RR-2
      - The logic cannot tell the pattern's positions before the word marker.
      - blocks the shape step
@@ -393,9 +393,12 @@ temperature coefficients (rhigh -2300 ppm/K, rppd +170 ppm/K).
        700 ps and has a 5 mV bump near 1 ns. At some phases the early position falls on them,
        which the bench's d never sees, so the logic can end on another code.
      - degrades echo, blocks it at ff_cold (HR-6)
-     - The bench forms d at each phase where the logic's classes put it and scores each phase
-       at its own codes.
-     - Open.
+     - The logic now keeps the branch index of least total variation of four swings around
+       the crossing. The decks search with the same rule, and the hybrid post applies it at
+       each of its 16 phases, so each phase is scored at its own branch index. The kick is
+       read at the deck's index only.
+     - Bench ``hybrid``, rows ``hybrid_echo_rejection``, ``hybrid_echo_spec_far_end`` and
+       ``echo_rejection_mismatch``; ``tests/test_hybrid_meas.py``.
    * - HR-8
      - The replica was fitted with a parked txdrv as far end. The lane and the model's decks
        park it as 50 ohm and 150 fF. With that far end the shape search ends on code 0 with d

@@ -4,7 +4,6 @@ module cal_measure (
   input  logic        reset,
   input  logic        start,
   input  logic        shape,          // classify decisions by own edges, else by slicer only
-  input  logic        peak,           // with shape: the late classes move to the echo's crossing
   input  logic [15:0] raw,
   input  logic        raw_valid,
   input  logic [23:0] own,            // from own_align
@@ -13,8 +12,8 @@ module cal_measure (
   output logic [4:0]  code,
   output logic [9:0]  sum_e,          // static: slicer E (odd bits), slicer O (even bits)
   output logic [9:0]  sum_o,
-  output logic [79:0] sums,           // shape: class {slicer E, rising, late} x 10 bits
-  output logic        e_leads         // peak: E's late position comes before O's
+  output logic [79:0] sums,           // shape: class {slicer E, rising, at the crossing} x 10 bits
+  output logic        e_leads         // shape: E's position at the crossing comes before O's
 );
 
   // A threshold is the sum over the 32 codes of the ones density at each code, in 1/16 of a
@@ -25,18 +24,17 @@ module cal_measure (
   localparam logic [8:0] PATIENCE = 9'd300; // cycles for one code
 
   // CLASSES
-  // Received position n is early for its slicer when an own edge lies at n - 1 or n - 2 and
-  // late when one lies at n - 5 or n - 6, so early is the slicer's first position at least
-  // 1 UI after the echo crosses and late 4 UI after that. For the residual's size (peak) the
-  // late classes take instead the positions on either side of the crossing, where the residual
-  // of a shape error is largest. The calibration pattern puts own edges 8 UI apart, so a class
-  // meets at most one event in a word, and every edge falls on the same parity.
+  // A slicer's position at the crossing is its last before the echo crosses (own edge at n + 1)
+  // or its first after (own edge at n), and the position after it lies 2 UI later (own edge at
+  // n - 1 or n - 2). The four positions around each crossing are where the residual of a shape
+  // error is largest. The calibration pattern puts own edges 8 UI apart, so a class meets at
+  // most one event in a word, and every edge falls on the same parity.
   logic [7:0] event_hit, event_one;
   logic e_before;
 
   always_comb begin
     logic [23:0] a;
-    logic edge_0, edge_1, edge_2, edge_5, edge_6, edge_next, rise_early, rise_late, early, late;
+    logic edge_next, edge_0, edge_1, edge_2, rise_after, rise_at, after, at;
     a = own;
     event_hit = '0;
     event_one = '0;
@@ -47,21 +45,14 @@ module cal_measure (
       edge_0 = a[n + 7] != a[n + 6];
       edge_1 = a[n + 6] != a[n + 5];
       edge_2 = a[n + 5] != a[n + 4];
-      edge_5 = a[n + 2] != a[n + 1];
-      edge_6 = a[n + 1] != a[n];
-      early = edge_1 | edge_2;
-      if (peak) begin
-        late = edge_next | edge_0;
-        rise_late = edge_next ? a[n + 8] : a[n + 7];
-      end else begin
-        late = edge_5 | edge_6;
-        rise_late = edge_5 ? a[n + 2] : a[n + 1];
-      end
-      rise_early = edge_1 ? a[n + 6] : a[n + 5];
-      if (peak && edge_next && n % 2 == 1) e_before = 1'b1;
+      at = edge_next | edge_0;
+      after = edge_1 | edge_2;
+      rise_at = edge_next ? a[n + 8] : a[n + 7];
+      rise_after = edge_1 ? a[n + 6] : a[n + 5];
+      if (edge_next && n % 2 == 1) e_before = 1'b1;
       for (int c = 0; c < 8; c++) begin
-        if ((n % 2 == c / 4) && ((c % 2 == 1) ? late : early)
-            && ((c % 2 == 1) ? rise_late : rise_early) == ((c / 2) % 2 == 1)) begin
+        if ((n % 2 == c / 4) && ((c % 2 == 1) ? at : after)
+            && ((c % 2 == 1) ? rise_at : rise_after) == ((c / 2) % 2 == 1)) begin
           event_hit[c] = 1'b1;
           event_one[c] = event_one[c] | raw[n];
         end

@@ -14,7 +14,6 @@ module cal_sequencer
   // measurements
   output logic        measure,
   output logic        measure_shape,
-  output logic        measure_peak,
   input  logic        measure_busy,
   input  logic        measure_timeout,
   input  logic [9:0]  sum_e,
@@ -170,11 +169,10 @@ module cal_sequencer
 
   // SEQUENCE
   // request for one sweep
-  task automatic request_measure(input logic shape, input logic peak);
+  task automatic request_measure(input logic shape);
     entered <= 1'b1;
     measure <= 1'b1;
     measure_shape <= shape;
-    measure_peak <= peak;
   endtask
 
   // node level from the trim a strength run ends on
@@ -191,7 +189,6 @@ module cal_sequencer
       relearn_due <= 1'b0;
       measure <= 1'b0;
       measure_shape <= 1'b0;
-      measure_peak <= 1'b0;
       learn <= 1'b0;
       {ones_e, ones_o, zeros_e, zeros_o} <= '0;
       steps <= '0;
@@ -247,7 +244,7 @@ module cal_sequencer
 
           ONES, ZEROS: begin
             if (!entered) begin
-              request_measure(1'b0, 1'b0);
+              request_measure(1'b0);
             end else if (!measure && !measure_busy) begin
               entered <= 1'b0;
               if (measure_timeout && stage != OFFSETS) begin
@@ -326,10 +323,9 @@ module cal_sequencer
 
           SHAPE: begin
             if (!entered) begin
-              request_measure(1'b1, 1'b1);
+              request_measure(1'b1);
             end else if (!measure && !measure_busy) begin
               entered <= 1'b0;
-              measure_peak <= 1'b0;
               if (measure_timeout) begin
                 state <= ECHO_FLAG;
               end else if (relearn_due) begin
@@ -367,10 +363,9 @@ module cal_sequencer
           // step to judge it by and flags.
           PEAK: begin
             if (!entered) begin
-              request_measure(1'b1, 1'b1);
+              request_measure(1'b1);
             end else if (!measure && !measure_busy) begin
               entered <= 1'b0;
-              measure_peak <= 1'b0;
               last_residual <= 16'(residual);
               if (measure_timeout || over_budget) begin
                 state <= ECHO_FLAG;

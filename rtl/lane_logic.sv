@@ -167,7 +167,7 @@ module lane_logic
     end
 
   // CALIBRATION
-  logic measure, measure_shape, measure_peak, measure_busy, measure_timeout;
+  logic measure, measure_shape, measure_busy, measure_timeout;
   logic learn, learn_busy, learn_ok;
   logic [4:0] sweep_code;
   logic [9:0] sum_e, sum_o;
@@ -180,14 +180,14 @@ module lane_logic
     .learn(learn), .busy(learn_busy), .ok(learn_ok), .delay(own_delay), .own(own));
 
   cal_measure thresholds (
-    .clk(ckw), .reset(word_reset), .start(measure), .shape(measure_shape), .peak(measure_peak),
+    .clk(ckw), .reset(word_reset), .start(measure), .shape(measure_shape),
     .raw(raw), .raw_valid(raw_valid), .own(own), .busy(measure_busy), .timeout(measure_timeout),
     .code(sweep_code), .sum_e(sum_e), .sum_o(sum_o), .sums(sums), .e_leads(e_leads));
 
   cal_sequencer sequencer (
     .clk(ckw), .reset(word_reset), .start(start), .partner(partner), .end_turn(end_turn),
     .relearn(restarted), .trim_held(trim_reg), .shp_held(shp_reg), .drv_z(drv_z), .measure(measure),
-    .measure_shape(measure_shape), .measure_peak(measure_peak), .measure_busy(measure_busy),
+    .measure_shape(measure_shape), .measure_busy(measure_busy),
     .measure_timeout(measure_timeout), .sum_e(sum_e), .sum_o(sum_o), .sums(sums), .e_leads(e_leads),
     .learn(learn), .learn_busy(learn_busy), .learn_ok(learn_ok), .in_turn(in_turn),
     .driving(driving), .pattern(seq_pattern), .rep_en(seq_rep_en),

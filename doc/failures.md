@@ -566,6 +566,31 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    slicer's mismatch run once more: the smallest trim step came to 2.681 mV (met) and the offset after
    trim to 12.41 mV in sample 8 (row at most 12, 10.91 mV on the draw before).
 
+38. **Lane echo at 26.4 to 27.4 dB: the logic's shape difference landed on branch index 0.**
+   The sign-off runs of .ci/run on c90b71b and 34af7cc met the echo row but missed the 30 dB
+   stretch at tt and ss_hot, where it had held (32.9 and 32.1 dB on the single-code banks). Reading
+   the RTL's codes of the 34af7cc run at all 16 phases on that run's lane parameters, the logic kept
+   index 0 at 13 of 16 phases at tt and at every phase at ss_hot, and the model gave 27.0, 28.0 and
+   26.3 dB at the worst phase against 32.7, 32.7 and 29.5 dB at each phase's best index. Cause: the
+   difference d reads 1 to 3 UI after the crossing, where the branch's part of the residual has
+   mostly gone and the line's slow tail decides its sign. Fix: the shape loop measures all four
+   indices with the peak classes (the last instant before the crossing and three after) and keeps
+   the least total variation of the four swings, with zero on either side. That sum is the
+   residual's worst-case span at the phase. In the stand-in on those files it keeps the best index
+   at 64 of 64 phases at tt and ss_hot and 63 of 64 at ff_cold (0.09 dB short at the other). The three decks follow the same rule at one phase, and the hybrid
+   post applies it at each of its 16 phases. Lane bench on b3d78ba (schematic, the bank of entry
+   37): 32.75, 34.41 and 29.38 dB at tt, ss_hot and ff_cold, 0 + 0 errors.
+
+39. **Replica skew 4.90 ps at ff_cold after the search change (row at most 2 ps).** On the bank of
+   entry 37 the replica bench's new search keeps index 0 at every corner, and at ff_cold that is
+   shp 4, whose node carried 40 fF more than the other indices at level 1 (160 against 119 fF).
+   rep then crossed 4.21 and 4.90 ps after the pad. Attempts at ff_cold, replica and hybrid
+   benches (schematic): no level-1 step gave 1.25 ps but 27.12 dB with the specification's far end
+   (and 27.04 and 27.25 dB at tt and ss_hot with the level-0 step removed too); a 12 fF step gave
+   2.28 ps and 29.57 dB. Fix: the 12 fF step now switches at level 0 only, and level 1 has a 6 fF
+   step of its own: 1.86 ps, swing error 2.32 %, hybrid bench 30.74 dB with the driver far end and
+   28.46 dB with the specification's far end.
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).

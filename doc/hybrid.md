@@ -64,7 +64,7 @@ of it.
 | shp | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | node level, branch index | 0, 0 | 0, 1 | 0, 2 | 0, 3 | 1, 0 | 1, 1 | 1, 2 | 1, 3 |
-| node, fF | 57.3 | 45.3 | 45.3 | 45.3 | 160.3 | 119.3 | 119.3 | 119.3 |
+| node, fF | 55.7 | 43.7 | 43.7 | 43.7 | 122.2 | 117.8 | 117.8 | 117.8 |
 | branch, fF | 114.3 | 189.2 | 239.2 | 293.9 | 164.3 | 239.3 | 289.2 | 343.9 |
 | front-end copy x 6.75, fF | 119.4 | 201.1 | 249.9 | 303.9 | 168.2 | 249.9 | 298.4 | 352.1 |
 
@@ -80,28 +80,27 @@ each strength loop, to 1 when (29 + trim) x 125 > (148 + 5 drv_z) x 34, that is 
 
 The branch copies the line's slow fall of Zin and the far end. The specification's far end needs
 about 60 fF, and the partner's driver parked mid, whose legs put about 1.5 pF on its pad, 200 to
-290 fF. The logic's offset-free difference d reads thresholds 1 to 3 UI after the echo's crossing,
-so it sees the branch and hardly the node, and the shape loop steps the branch index alone. Index 0
-serves the specification's far end, and indices 1 to 3 the driver far end. By 1 to 3 UI most of the
-branch's part of the residual has decayed, so at some phases d changes sign one or two indices low.
-The bank is therefore placed so that such a landing costs little. Index 0 is 114 fF, which still
-serves the specification's far end (28.6 dB or more in the bench table below), and level 1 adds 50 fF
-to every index, because the fast corner's driver far end needs the most branch. Where the logic lands
-on index 0 with the driver far end, in the logic bench's block cases, the model gives 27.1 dB or
-more. The
-small branch of index 0 leaves more of the pad's fast part to the node, so it carries 12 fF more node
-at level 0 and 41 fF more at level 1.
+290 fF. The shape loop keeps the node level that the strength loop set and measures every branch
+index. At each it reads four offset-free swings (the slicer input after rising own edges less that
+after falling ones) at the last sampling instant before the echo's crossing and the three after
+it, and it keeps the index whose swings, with zero on either side, have the least total
+variation. That sum is the calibrated residual's worst-case span over data at the logic's phase,
+read on four instants, so the index kept is the best one at that phase in nearly every case
+(doc/model.md). Index 0 serves the specification's far end and indices 1 to 3 the driver far end,
+and level 1 adds 50 fF to every index, because the fast corner's driver far end needs the most
+branch. The small branch of index 0 leaves more of the pad's fast part to the node, so it carries
+12 fF more node at level 0 and 6 fF more at level 1. More at level 1 helps the specification's far
+end at ff_cold but puts rep's crossing after the pad's by more than the 2 ps row (failures,
+transmit side, entry 39).
 
 We found the values with plain capacitors in place of both banks and of the front-end's copy, on
 a grid of node and branch at each corner and with both far ends (`tools/fit_replica.py search`
 and development copies of it, worst-phase residual at the slicer input). The node that gives the
 smallest residual is about 40 to 70 fF at tt and ss_hot and 110 to 170 fF at ff_cold, with either
 far end. Those runs hold s near 0.255 or near 0.29 only, so they show the node's step between the
-two scales, not its course between or beyond them. The branch at which d changes sign
-is about 35 to 65 fF with the specification's far end and 180, 210 and 290 fF at ss_hot, tt and
-ff_cold with the driver far end. With the specification's far end d stays positive at index 0 at
-tt and ss_hot, so the loop ends there on the residual check of a shp end, which passes. shp
-switches capacitance only, so the static levels and the trim do not depend on it.
+two scales, not its course between or beyond them. The best branch is about 35 to 65 fF with the
+specification's far end and 180 to 290 fF with the driver far end. shp switches capacitance only,
+so the static levels and the trim do not depend on it.
 
 ## Driver edges and power
 
