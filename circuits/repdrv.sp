@@ -59,7 +59,7 @@ xkl ml ln bm vdd sg13_lv_pmos w=0.5u l=2u
 .subckt repdrv_nodebank rep ln la lb bm vdd vss
 xc0 rep vss cap_cmim w=4.34u l=4.34u       $ level 0, index 1 to 3
 xcl rep nl cap_cmim w=7.34u l=7.34u      $ 73 fF: level 1
-xca rep na cap_cmim w=3.21u l=3.21u      $ 12 fF: level 0 with index 0
+xca rep na cap_cmim w=2.24u l=2.24u      $ 6 fF: level 0 with index 0, where 12 fF put rep/pad over -30 dB at ss_hot
 xcb rep nb cap_cmim w=2.24u l=2.24u      $ 6 fF: level 1 with index 0, where more puts rep's crossing over 2 ps late
 xsl nl ln vss vss sg13_lv_nmos w=5u l=0.13u      $ switch: R x C under 20 ps
 xkl nl ln bm vdd sg13_lv_pmos w=0.5u l=2u        $ keeper, as in the branch bank
