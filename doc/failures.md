@@ -591,6 +591,15 @@ Each entry: what failed, the cause, the fix (or why it is still open). Runs are 
    step of its own: 1.86 ps, swing error 2.32 %, hybrid bench 30.74 dB with the driver far end and
    28.46 dB with the specification's far end.
 
+40. **hybrid_transfer at ss_hot, -29.18 dB (row at most -30), on index 0 at level 0.** The sign-off
+   run of .ci/run on 3f1028b met every echo row (lane 32.42, 31.37 and 28.91 dB) but hybrid_ac's
+   search now keeps index 0 at ss_hot, where rep/pad's error against E(f) rises to 1.2 GHz: rep is
+   slow at its fast edge (the replica bench's skew at index 0 read 1.85 ps at tt and 1.61 ps at
+   ss_hot). Fix: the level-0 step of index 0's node from 12 to 6 fF. hybrid_ac (development runs,
+   schematic): -31.25 dB at ss_hot, -33.72 dB at tt, hybrid_shaping 35.73 dB at tt; 9 fF gave
+   -30.19 dB. The hybrid bench with the specification's far end fell from 30.66 and 30.22 dB to
+   28.77 and 29.20 dB at tt and ss_hot.
+
 ## Receive front: fe, slicer
 
 Each entry: what failed, why, and the fix. All runs are ngspice on the schematic (dev headers).

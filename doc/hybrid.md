@@ -64,7 +64,7 @@ of it.
 | shp | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | node level, branch index | 0, 0 | 0, 1 | 0, 2 | 0, 3 | 1, 0 | 1, 1 | 1, 2 | 1, 3 |
-| node, fF | 55.7 | 43.7 | 43.7 | 43.7 | 122.2 | 117.8 | 117.8 | 117.8 |
+| node, fF | 47.7 | 42.9 | 42.9 | 42.9 | 121.5 | 117.0 | 117.0 | 117.0 |
 | branch, fF | 114.3 | 189.2 | 239.2 | 293.9 | 164.3 | 239.3 | 289.2 | 343.9 |
 | front-end copy x 6.75, fF | 119.4 | 201.1 | 249.9 | 303.9 | 168.2 | 249.9 | 298.4 | 352.1 |
 
@@ -89,9 +89,9 @@ read on four instants, so the index kept is the best one at that phase in nearly
 (doc/model.md). Index 0 serves the specification's far end and indices 1 to 3 the driver far end,
 and level 1 adds 50 fF to every index, because the fast corner's driver far end needs the most
 branch. The small branch of index 0 leaves more of the pad's fast part to the node, so it carries
-12 fF more node at level 0 and 6 fF more at level 1. More at level 1 helps the specification's far
-end at ff_cold but puts rep's crossing after the pad's by more than the 2 ps row (failures,
-transmit side, entry 39).
+6 fF more node at either level. More helps the specification's far end, but it slows rep's fast
+edge: at level 1 rep then crosses more than 2 ps after the pad, and at level 0 rep/pad against
+E(f) rises above -30 dB at ss_hot (failures, transmit side, entries 39 and 40).
 
 We found the values with plain capacitors in place of both banks and of the front-end's copy, on
 a grid of node and branch at each corner and with both far ends (`tools/fit_replica.py search`
