@@ -43,10 +43,10 @@ First and second round (the plan)
        level shp2, fitted with both far ends. On the refitted channel the line's DC resistance is 55 ohm, Zin is 105 ohm at DC and
        E(0) is 0.678. E(f) falls with frequency because the far driver has about 1.5 pF of
        output capacitance (doc/hybrid.md).
-     - Bench ``hybrid``, row ``hybrid_echo_rejection``: 29.98, 30.55 and 30.03 dB at tt, ss_hot
-       and ff_cold in development runs, met. Bench ``hybrid_ac``, row ``hybrid_shaping``: 34.86 dB
-       at tt against 36, missed; row ``hybrid_transfer``: -33.04, -34.13 and -35.46 dB, met
-       (doc/hybrid.md). The lane's own row ``echo_rejection``.
+     - Bench ``hybrid``, row ``hybrid_echo_rejection``: 30.52, 32.05 and 30.73 dB at tt, ss_hot
+       and ff_cold in the sign-off run on 5047ed8, met. Bench ``hybrid_ac``, row
+       ``hybrid_shaping``: 35.73 dB at tt against 36, missed; row ``hybrid_transfer``: -33.72,
+       -31.25 and -30.80 dB, met (doc/hybrid.md). The lane's own row ``echo_rejection``.
    * - DR-2
      - Sampling at an unknown phase to the near end's own edges. 10 ps of main-to-replica skew
        gives 45 to 90 mV near an edge.

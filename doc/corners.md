@@ -144,6 +144,8 @@ The benches of the hybrid's blocks (fe, hybrid_ac, txdrv, replica, hybrid) were 
 | des28 | b8e9024 | b8e9024 | b8e9024 |
 
 The fe, hybrid_ac, replica and hybrid benches load the front-end with two slicers of c230c9c.
+The hybrid_ac, replica and hybrid benches were run again, at every corner and crossing, on
+5047ed8 (repdrv's banks, the shape search on total variation), and their sections give those runs.
 Commit 3123861 changed only the slicer's buffers and output latch, so we did not run them again on
 it.
 
@@ -269,19 +271,19 @@ that it reads as a missing unit prefix. That corner is a locked one, so the fe b
 
 ## Hybrid in AC
 
-Node-level and branch-index banks (doc/hybrid.md). The locked corners are runs of the final branch
-bank (commit dafe713); the crossings ran on the first branch steps of 0074360 (60, 109, 198 and 278
-fF) and were not run again.
+Node-level and branch-index banks with the shape search on total variation (doc/hybrid.md). The
+locked corners come from the sign-off run of `.ci/run` on 5047ed8, and the crossings were run on
+the same commit. CPU was not recorded for these runs.
 
-| corner | trim / shp | shaping_rejection_db | transfer_error_db | rows missed | CPU-s | command |
-|---|---|---|---|---|---|---|
-| tt | 19 / 1 | 34.86 | -33.04 | hybrid_shaping | 76 | `signoff sim signoff/lane.toml hybrid_ac --corner tt` |
-| ss_hot | 28 / 1 | 34.82 | -34.13 | none (shaping is held at tt only) | 73 | `signoff sim signoff/lane.toml hybrid_ac --corner ss_hot` |
-| ff_cold | 18 / 5 | 35.46 | -35.46 | none | 69 | `signoff sim signoff/lane.toml hybrid_ac --corner ff_cold` |
-| ss_cold | none | none | none | not measured: operating points failed | 332 | `signoff sim xc.toml hybrid_ac --corner ss_cold -j 1` |
-| ff_hot_low | 31 / 7 | 21.98 | -22.06 | hybrid_shaping, hybrid_transfer | 54 | `signoff sim xc.toml hybrid_ac --corner ff_hot_low -j 1` |
-| tt_rc_wcs | 13 / 1 | 16.21 | -16.04 | hybrid_shaping, hybrid_transfer | 87 | `signoff sim xc.toml hybrid_ac --corner tt_rc_wcs -j 1` |
-| tt_rc_bcs | 28 / 7 | 22.88 | -22.98 | hybrid_shaping, hybrid_transfer | 65 | `signoff sim xc.toml hybrid_ac --corner tt_rc_bcs -j 1` |
+| corner | trim / shp | shaping_rejection_db | transfer_error_db | rows missed | command |
+|---|---|---|---|---|---|
+| tt | 19 / 1 | 35.73 | -33.72 | hybrid_shaping | `signoff sim signoff/lane.toml hybrid_ac --corner tt` |
+| ss_hot | 28 / 0 | 31.66 | -31.25 | none (shaping is held at tt only) | `signoff sim signoff/lane.toml hybrid_ac --corner ss_hot` |
+| ff_cold | 18 / 4 | 30.80 | -30.80 | none | `signoff sim signoff/lane.toml hybrid_ac --corner ff_cold` |
+| ss_cold | none | none | none | not measured: operating points failed | `signoff sim xc.toml hybrid_ac --corner ss_cold -j 1` |
+| ff_hot_low | 31 / 7 | 21.39 | -21.46 | hybrid_shaping, hybrid_transfer | `signoff sim xc.toml hybrid_ac --corner ff_hot_low -j 1` |
+| tt_rc_wcs | 13 / 1 | 17.25 | -17.05 | hybrid_shaping, hybrid_transfer | `signoff sim xc.toml hybrid_ac --corner tt_rc_wcs -j 1` |
+| tt_rc_bcs | 28 / 4 | 22.58 | -22.69 | hybrid_shaping, hybrid_transfer | `signoff sim xc.toml hybrid_ac --corner tt_rc_bcs -j 1` |
 
 Row hybrid_shaping holds at tt alone in the configuration, but a run by hand with `--corner` judges
 it at the corner named. The single-code banks gave 13.3, 22.3, 17.7 and 24.0 dB of shaping at
@@ -312,50 +314,50 @@ tt_rc_bcs 15.7 to 19.3 ps, ff_hot_low 11.4 to 15.5 ps). On 38df519 the fall edge
 
 ## Replica
 
-Node-level and branch-index banks. The locked corners are runs of the final branch bank (commit
-dafe713); the crossings ran on the first branch steps of 0074360 (60, 109, 198 and 278 fF) and were
-not run again.
+Node-level and branch-index banks with the shape search on total variation. The locked corners
+come from the sign-off run of `.ci/run` on 5047ed8, and the crossings were run on the same commit.
 
-| corner | trim / shp | trim range / step (%) | x_swing_error_pct | main_replica_skew_ps | rep_off_error_mv | power_mw | rows missed | CPU-s | command |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 19 / 1 | 33.3 / 2.22 | 1.53 | 0.33 | 25.1 | 1.48 | none | 69 | `signoff sim signoff/lane.toml replica --corner tt` |
-| ss_hot | 28 / 1 | 33.3 / 2.22 | 1.17 | 0.35 | 21.0 | 1.35 | none | 70 | `signoff sim signoff/lane.toml replica --corner ss_hot` |
-| ff_cold | 18 / 5 | 33.3 / 2.22 | 2.22 | 1.45 | 25.8 | 1.86 | none | 224 | `signoff sim signoff/lane.toml replica --corner ff_cold` |
-| ss_cold | 8 / 0 | 33.3 / 2.22 | 5.60 | 25.48 | 31.1 | 0.93 | replica_swing, main_replica_skew | 174 | `signoff sim xc.toml replica --corner ss_cold -j 1` |
-| ff_hot_low | 31 / 7 | 33.3 / 2.22 | 9.77 | 9.64 | 15.7 | 2.13 | replica_swing, main_replica_skew | 43 | `signoff sim xc.toml replica --corner ff_hot_low -j 1` |
-| tt_rc_wcs | 13 / 1 | 33.3 / 2.22 | 4.42 | 14.61 | 28.3 | 1.20 | replica_swing, main_replica_skew | 64 | `signoff sim xc.toml replica --corner tt_rc_wcs -j 1` |
-| tt_rc_bcs | 28 / 7 | 33.3 / 2.22 | 4.19 | 5.79 | 21.1 | 1.94 | replica_swing, main_replica_skew | 55 | `signoff sim xc.toml replica --corner tt_rc_bcs -j 1` |
+| corner | trim / shp | trim range / step (%) | x_swing_error_pct | main_replica_skew_ps | rep_off_error_mv | power_mw | rows missed | command |
+|---|---|---|---|---|---|---|---|---|
+| tt | 19 / 0 | 33.3 / 2.22 | 1.43 | 0.97 | 25.1 | 1.47 | none | `signoff sim signoff/lane.toml replica --corner tt` |
+| ss_hot | 28 / 0 | 33.3 / 2.22 | 1.09 | 0.96 | 21.0 | 1.34 | none | `signoff sim signoff/lane.toml replica --corner ss_hot` |
+| ff_cold | 18 / 4 | 33.3 / 2.22 | 2.31 | 1.89 | 25.8 | 1.85 | none | `signoff sim signoff/lane.toml replica --corner ff_cold` |
+| ss_cold | none | none | none | none | none | none | every row: the first operating point failed | `signoff sim xc.toml replica --corner ss_cold -j 1` |
+| ff_hot_low | 31 / 7 | 33.3 / 2.22 | 9.77 | 9.59 | 15.7 | 2.13 | replica_swing, main_replica_skew | `signoff sim xc.toml replica --corner ff_hot_low -j 1` |
+| tt_rc_wcs | 13 / 1 | 33.3 / 2.22 | 4.81 | 12.63 | 28.3 | 1.20 | replica_swing, main_replica_skew | `signoff sim xc.toml replica --corner tt_rc_wcs -j 1` |
+| tt_rc_bcs | 28 / 4 | 33.3 / 2.22 | 4.24 | 5.43 | 21.1 | 1.93 | replica_swing, main_replica_skew | `signoff sim xc.toml replica --corner tt_rc_bcs -j 1` |
 
 R_x is rhigh, which is 40 % low at ff_hot_low and 43 % high at ss_cold against tt (stage-resistor
-table above), while the legs are mostly rppd. Every crossing misses replica_swing and
+table above), while the legs are mostly rppd. Every crossing that runs misses replica_swing and
 main_replica_skew, as with the single-code banks (9.89 % and 8.55 ps at ff_hot_low, 5.35 % and
 10.19 ps at tt_rc_wcs, 4.31 % and 4.80 ps at tt_rc_bcs, 6.65 % and 19.87 ps at ss_cold). At
 ff_hot_low the trim ends at code 31 and the shape at 7. These are the cases HR-1, HR-3 and HR-4 of
-the design review predicted. The bench steps gmin from the start below 0 C.
+the design review predicted. The bench steps gmin from the start below 0 C, but at ss_cold its
+transient operating point now fails (on the first branch steps of 0074360 the same crossing ran and
+gave 5.60 % and 25.48 ps).
 
 ## Hybrid bench
 
-Node-level and branch-index banks, mismatch left out (`--samples 0`). The locked corners are runs of
-the final branch bank (commit dafe713); the crossings ran on the first branch steps of 0074360 (60,
-109, 198 and 278 fF) and were not run again. Each run gives both rows: the driver far end at the
-code nearest 50 ohm (hybrid_echo_rejection) and the specification's far end at drv_z 8
-(hybrid_echo_spec_far_end).
+Node-level and branch-index banks with the shape search on total variation and the post's choice of
+the branch index at each phase, mismatch left out (`--samples 0`). The locked corners come from the
+sign-off run of `.ci/run` on 5047ed8, and the crossings were run on the same commit. Each run gives
+both rows: the driver far end at the code nearest 50 ohm (hybrid_echo_rejection) and the
+specification's far end at drv_z 8 (hybrid_echo_spec_far_end).
 
-| corner | driver far end: dB, trim / shp / drv_z | specification's far end: dB, trim / shp | rows missed | CPU-s | command |
-|---|---|---|---|---|---|
-| tt | 29.98, 19 / 1 / 8 | 30.72, 19 / 0 | none | 112 | `signoff sim signoff/lane.toml hybrid --corner tt --samples 0` |
-| ss_hot | 30.55, 28 / 1 / 15 | 30.18, 19 / 0 | none | 140 | `signoff sim signoff/lane.toml hybrid --corner ss_hot --samples 0` |
-| ff_cold | 30.03, 18 / 6 / 3 | 28.62, 25 / 4 | none | 132 | `signoff sim signoff/lane.toml hybrid --corner ff_cold --samples 0` |
-| ss_cold | none: the first operating point failed | 15.27, 5 / 0 | both | 286 | `signoff sim xc.toml hybrid --corner ss_cold --samples 0 -j 1` |
-| ff_hot_low | 17.37, 31 / 7 / 6 | 18.67, 31 / 5 | both | 116 | `signoff sim xc.toml hybrid --corner ff_hot_low --samples 0 -j 1` |
-| tt_rc_wcs | 18.78, 13 / 1 / 11 | 19.56, 10 / 0 | both | 119 | `signoff sim xc.toml hybrid --corner tt_rc_wcs --samples 0 -j 1` |
-| tt_rc_bcs | 20.76, 28 / 7 / 5 | 23.03, 31 / 4 | both | 115 | `signoff sim xc.toml hybrid --corner tt_rc_bcs --samples 0 -j 1` |
+| corner | driver far end: dB, trim / shp / drv_z | specification's far end: dB, trim / shp | rows missed | command |
+|---|---|---|---|---|
+| tt | 30.52, 19 / 1 / 8 | 28.77, 19 / 0 | none | `signoff sim signoff/lane.toml hybrid --corner tt --samples 0` |
+| ss_hot | 32.05, 28 / 0 / 15 | 29.20, 19 / 0 | none | `signoff sim signoff/lane.toml hybrid --corner ss_hot --samples 0` |
+| ff_cold | 30.73, 18 / 4 / 3 | 28.48, 25 / 4 | none | `signoff sim signoff/lane.toml hybrid --corner ff_cold --samples 0` |
+| ss_cold | 15.82, 8 / 1 / 12 | 15.87, 5 / 1 | both | `signoff sim xc.toml hybrid --corner ss_cold --samples 0 -j 1` |
+| ff_hot_low | 17.58, 31 / 6 / 6 | 17.64, 31 / 4 | both | `signoff sim xc.toml hybrid --corner ff_hot_low --samples 0 -j 1` |
+| tt_rc_wcs | 20.32, 13 / 1 / 11 | 20.26, 10 / 1 | both | `signoff sim xc.toml hybrid --corner tt_rc_wcs --samples 0 -j 1` |
+| tt_rc_bcs | 20.93, 28 / 4 / 5 | 22.02, 31 / 4 | both | `signoff sim xc.toml hybrid --corner tt_rc_bcs --samples 0 -j 1` |
 
 Every crossing misses the 24 dB rows. The single-code banks gave 18.07, 22.10 and 22.08 dB with the
-driver far end at ff_hot_low, tt_rc_wcs and tt_rc_bcs, so the passive crossings lost 1.3 to 3.3 dB:
-their scale lies outside the two node levels (above). At ff_hot_low the trim ends at 31. At ss_cold
-the driver far end's first operating point does not converge, although the bench steps gmin from
-the start there.
+driver far end at ff_hot_low, tt_rc_wcs and tt_rc_bcs, so the passive crossings lost 1.2 to 1.8 dB:
+their scale lies outside the two node levels (above). At ff_hot_low the trim ends at 31, and at
+ss_cold the trim falls to 5 to 8 and the residual reaches 150 mV.
 
 ## Rows for crossed cases
 

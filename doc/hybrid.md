@@ -217,42 +217,35 @@ side, entry 32).
 
 Row `hybrid_echo_rejection` runs the driver far end at the codes nearest 50 ohm, and row
 `hybrid_echo_spec_far_end` the specification's far end with the near driver at drv_z 8, the
-register's reset code, which nothing in the slice changes. Schematic, `signoff sim CONFIG hybrid
---corner X --samples 0` with the `--at` settings given, development runs of this revision:
+register's reset code, which nothing in the slice changes. Schematic, from the sign-off run of
+`.ci/run` on 5047ed8 (the bench with `--samples 0` and the `--at` settings given runs the same
+cases):
 
-| Far end, near drv_z | Corner | echo_rejection_db | residual, mV pp | kick, mV | echo off, mV pp | trim | shp |
+| Far end, near drv_z | Corner | echo_rejection_db | residual, mV pp | kick, mV | echo off, mV pp | trim | shp, deck / worst phase |
 |---|---|---|---|---|---|---|---|
-| driver, nearest 50 ohm (8, 15, 3) | tt | 29.98 | 28.66 | 0.09 | 907.2 | 19 | 1 |
-| | ss_hot | 30.55 | 22.87 | 0.24 | 779.0 | 28 | 1 |
-| | ff_cold | 30.03 | 30.89 | 0.19 | 986.3 | 18 | 6 |
-| specification's, 8 | tt | 30.72 | 26.36 | 0.07 | 907.9 | 19 | 0 |
-| | ss_hot | 30.18 | 22.80 | 0.19 | 742.6 | 19 | 0 |
-| | ff_cold | 28.62 | 37.49 | 0.36 | 1021 | 25 | 4 |
+| driver, nearest 50 ohm (8, 15, 3) | tt | 30.52 | 26.94 | 0.09 | 907.6 | 19 | 1 / 1 |
+| | ss_hot | 32.05 | 18.51 | 0.94 | 778.9 | 28 | 0 / 0 |
+| | ff_cold | 30.73 | 27.72 | 0.97 | 987.1 | 18 | 4 / 7 |
+| specification's, 8 | tt | 28.77 | 33.03 | 0.06 | 907.9 | 19 | 0 / 0 |
+| | ss_hot | 29.20 | 25.60 | 0.17 | 743.1 | 19 | 0 / 0 |
+| | ff_cold | 28.48 | 38.14 | 0.30 | 1020 | 25 | 4 / 4 |
 
-These are runs of commit dafe713 (schematic). On the first branch steps (60, 109, 198 and 278 fF at
-both levels) the same bench gave 29.80, 27.72 and 29.05 dB with the specification's far end at the
-codes nearest 50 ohm (7, 13, 2), and 25.97 dB at ss_hot and 28.38 dB at ff_cold with both drivers
-at drv_z 8.
-
-With the branch index chosen at each phase (commit 25727b6), the driver far end gives 30.54 dB at
-tt (26.87 mV at 0.25 UI on shp 1, the deck's code), 32.20 dB at ss_hot (18.26 mV, shp 0, kick
-0.86 mV) and 30.63 dB at ff_cold (27.91 mV, shp 5, kick 1.10 mV). At tt the deck's code alone
-would have its worst phase at 0 with 28.66 mV (29.98 dB), where the logic keeps shp 3. The
-specification's far end gives the figures of the table above, on shp 0, 0 and 4.
+The deck's code is the one its own search keeps at its single phase, and the code at the worst
+phase is the one the post kept there. On an earlier bank (first branch steps of 60, 109, 198 and
+278 fF) the bench gave 25.97 dB at ss_hot and 28.38 dB at ff_cold with both drivers at drv_z 8.
 
 With both drivers at drv_z 8 the far driver is 58.7 ohm at ss_hot and 43.1 ohm at ff_cold. Its
 reflection after the round trip is a delayed path that the replica has no copy of, so those two
 cases stay below the others. At ss_hot the larger Zin also raises the trim to 23, s to 0.277 and
 the node to level 1, which is what the scale asks for.
 
-With 16 mismatch samples at tt (row echo_rejection_mismatch, driver far end) the worst sample gives
-28.26 dB in the sign-off run of `.ci/run` on c90b71b.
+With 16 mismatch samples at tt (row echo_rejection_mismatch, driver far end) the samples give 28.46
+to 32.13 dB in the same sign-off run.
 
 ## What is left
 
-With the specification's far end the search keeps the lowest branch index at each corner, and the
-total variation rises at every step up from it (41.5, 99.3, 118.3 and 136.6 mV at tt), so the shape
-this far end asks for lies at or below index 0. With the driver far end most of the residual is a
+With the specification's far end the search keeps the lowest branch index at each corner, so the
+shape this far end asks for lies at or below index 0. With the driver far end most of the residual is a
 ringing of 300 to 400 ps period in the first 700 ps after each own edge, the line's round trip
 against the far driver's capacitance, which a lumped replica cannot copy.
 
@@ -267,25 +260,23 @@ codes, on the single-line channel. hybrid_ac drives the own step's Norton curren
 at those codes and both near states, on the three-line channel, so it reloads the circuit before
 every pattern run after the first and before its operating points and AC runs. The replica bench
 measures the strength copies (rep held at vdd/2) alone, before the bench circuit is loaded, because
-in the circuit they made every transient a third slower. Schematic, `signoff sim CONFIG BENCH
---corner X --samples 0`, development runs of this revision:
+in the circuit they made every transient a third slower. Schematic, from the sign-off run of
+`.ci/run` on 5047ed8:
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| searched trim, shp (replica bench and hybrid_ac) | 19, 1 | 28, 1 | 18, 5 | |
+| searched trim, shp (replica bench and hybrid_ac) | 19, 0 and 19, 1 | 28, 0 | 18, 4 | |
 | replica trim range / step, % of code 16 | 33.3 / 2.22 | 33.3 / 2.22 | 33.3 / 2.22 | at least 30 / 2.0 to 2.5 |
-| replica power, mW | 1.48 | 1.35 | 1.86 | at most 3.2 |
-| rep swing against the pad's, % | 1.53 | 1.17 | 2.22 | at most 3 |
+| replica power, mW | 1.47 | 1.34 | 1.85 | at most 3.2 |
+| rep swing against the pad's, % | 1.43 | 1.09 | 2.31 | at most 3 |
 | rep off, mV from vdd/2 | 25.1 | 21.0 | 25.8 | at most 50 |
-| rep's crossing against the pad's, worse edge, ps | 0.33 | 0.35 | 1.45 | within 2 |
-| slicer-input residual under the pad's share, dB, worse near state | 34.86 | 34.82 | 35.46 | at least 36 (tt only) |
-| rep/pad against E(f), dB, worse near state | -33.04 | -34.13 | -35.46 | at most -30 |
+| rep's crossing against the pad's, worse edge, ps | 0.97 | 0.96 | 1.89 | within 2 |
+| slicer-input residual under the pad's share, dB, worse near state | 35.73 | 31.66 | 30.80 | at least 36 (tt only) |
+| rep/pad against E(f), dB, worse near state | -33.72 | -31.25 | -30.80 | at most -30 |
 
-With the search on total variation (commit 25727b6) the replica bench keeps branch index 0 at every
-corner, at tt on a near tie with index 1 (53.17 against 53.35 mV). At index 0 rep crosses later
-than at the others. The worse edge reads 1.90 ps at tt, 1.66 ps at ss_hot and 4.90 ps at ff_cold
-(shp 4) against 0.33 to 1.47 ps at indices 1 to 3, and the swing error at ff_cold is 2.92 %, so
-row main_replica_skew misses at ff_cold. hybrid_ac keeps shp 1 at tt, with the figures above.
+At tt the replica bench keeps index 0 and hybrid_ac index 1, on their own channels. Index 0, where
+the search lands at ss_hot and ff_cold, carries the least branch, and rep/pad's error then rises
+towards 1.2 GHz, so hybrid_transfer has less than 1.3 dB to spare there.
 
 The fe bench holds shp at 2 and the txdrv bench, whose front-end loads tx_ref, at 4. The smallest
 branch copy loads tx_ref least, so tx_ref leads the pad most there: 14.82 ps at ff_cold against

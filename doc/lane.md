@@ -231,26 +231,24 @@ The ff_cold lane is the CI's critical path, and the budget of 200 CPU-min is sti
 
 ## Results
 
-The sign-off run of `.ci/run` on a fresh clone of c90b71b (schematic, doc/results.md), with the
+The sign-off run of `.ci/run` on a fresh clone of 5047ed8 (schematic, doc/results.md), with the
 partner's driver as far end and the codes of the logic's turn at the model's worst phase:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 |
-| bits compared (near to far, far to near) | 145, 139 | 145, 139 | 145, 138 |
-| echo rejection (dB) | 26.92 | 27.43 | 26.41 |
-| echo, replica off / calibrated (mV pp) | 875.8 / 39.5 | 767.2 / 32.6 | 955.7 / 45.7 |
-| eye height, E / O (mV) | 368.6 / 346.6 | 306.8 / 301.5 | 393.0 / 413.1 |
-| model eye (mV), eye_model_error_pct | 339.7, 2.00 | 307.1, 1.85 | 382.3, 2.74 |
-| far receiver's eye (mV) | 350.1 | 337.3 | 355.9 |
-| energy (pJ/bit), power (mW) | 5.72, 9.15 | 4.99, 7.98 | 6.59, 10.55 |
-| model's worst phase, phase run (UI) | 0.547, 0.550 | 0.703, 0.705 | 0.250, 0.252 |
-| codes: drv_z, trim, shp, os_e, os_o, dly | 7, 18, 0, 13, 13, 79 | 13, 27, 0, 14, 14, 22 | 2, 17, 4, 13, 13, 51 |
+| bits compared (near to far, far to near) | 145, 138 | 145, 140 | 145, 145 |
+| echo rejection (dB) | 32.21 | 31.66 | 28.82 |
+| echo, replica off / calibrated (mV pp) | 877.2 / 21.5 | 766.6 / 20.0 | 944.2 / 34.2 |
+| eye height, E / O (mV) | 358.5 / 346.7 | 306.5 / 279.4 | 377.3 / 404.9 |
+| model eye (mV), eye_model_error_pct | 363.7, 4.89 | 288.6, 3.31 | 408.0, 8.13 |
+| far receiver's eye (mV) | 353.0 | 346.0 | 354.7 |
+| energy (pJ/bit), power (mW) | 5.66, 9.06 | 4.97, 7.95 | 6.52, 10.43 |
+| model's worst phase, phase run (UI) | 0.719, 0.722 | 0.984, 0.986 | 0.688, 0.690 |
+| codes: drv_z, trim, shp, os_e, os_o, dly | 7, 18, 0, 13, 13, 79 | 13, 26, 0, 14, 14, 22 | 2, 17, 4, 13, 13, 51 |
 | echo_timeout at the lane's phase | 0 | 0 | 0 |
-| bench (CPU-s), lane transient (CPU-s a UI) | 1858, 5.8 | 1796, 5.5 | 2052, 6.1 |
+| bench (CPU-s), lane transient (CPU-s a UI) | 1922, 5.6 | 1823, 5.2 | 2118, 6.1 |
 
-Every binding row of the lane is met at all three corners, on the schematic. The logic ends on
-branch index 0 at each corner's worst phase (114 fF at level 0, 164 fF at level 1), lower than the
-hybrid bench's search (index 1, 1 and 2, doc/hybrid.md, Shape trim). The 30 dB stretch row is
-missed at every corner. A run of a
+Every binding row of the lane is met at all three corners, on the schematic. The 30 dB stretch row
+is met at tt and ss_hot and missed at ff_cold. A run of a
 few hundred bits proves no error rate. Runs of earlier revisions are in doc/failures.md.

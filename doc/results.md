@@ -7,15 +7,15 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | row | limit | tt | ss_hot | ff_cold | status | source | bench |
 |---|---|---|---|---|---|---|---|
 | prbs_tt_errors | at most 0 bits | 0 | - | - | met | schematic simulation | lane |
-| prbs_tt_bits | at least 127 bits | 139 | - | - | met | schematic simulation | lane |
+| prbs_tt_bits | at least 127 bits | 138 | - | - | met | schematic simulation | lane |
 | prbs_errors | at most 0 bits | 0 | 0 | 0 | met | schematic simulation | lane |
-| prbs_bits | at least 127 bits | 139 | 139 | 138 | met | schematic simulation | lane |
-| echo_rejection | at least 24 dB | 26.92 | 27.43 | 26.41 | met | schematic simulation | lane |
-| echo_rejection_30db | at least 30 dB | 26.92 | 27.43 | 26.41 | missed (stretch) | schematic simulation | lane |
-| echo_rejection_mismatch | at least 24 dB | 28.26 to 31.47 (16 samples) | - | - | met | schematic simulation | hybrid |
-| eye_height | at least 70 mV | 346.6 | 301.5 | 393 | met | schematic simulation | lane |
-| energy_per_bit | at most 12 pJ/bit | 5.716 | 4.99 | 6.591 | met (stretch) | schematic simulation | lane |
-| model_agreement | at most 20 % | 2.001 | 1.853 | 2.737 | met | schematic simulation | lane |
+| prbs_bits | at least 127 bits | 138 | 140 | 145 | met | schematic simulation | lane |
+| echo_rejection | at least 24 dB | 32.21 | 31.66 | 28.82 | met | schematic simulation | lane |
+| echo_rejection_30db | at least 30 dB | 32.21 | 31.66 | 28.82 | missed (stretch) | schematic simulation | lane |
+| echo_rejection_mismatch | at least 24 dB | 28.46 to 32.13 (16 samples) | - | - | met | schematic simulation | hybrid |
+| eye_height | at least 70 mV | 346.7 | 279.4 | 377.3 | met | schematic simulation | lane |
+| energy_per_bit | at most 12 pJ/bit | 5.665 | 4.967 | 6.518 | met (stretch) | schematic simulation | lane |
+| model_agreement | at most 20 % | 4.895 | 3.314 | 8.131 | met | schematic simulation | lane |
 | slicer_offset_trimmed | at most 12 mV | 3.745 to 12.41 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
 | slicer_offset_raw | no limit | 19.88 (sigma, 24 samples) | - | - | measured (stretch) | schematic simulation | slicer |
 | slicer_trim_range | at least 40 mV | 46.96 | 47.22 | 50.2 | met | schematic simulation | slicer |
@@ -24,8 +24,8 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | replica_trim_step | at most 2.5 % | 2.222 | 2.222 | 2.222 | met | schematic simulation | replica |
 | delay_step | at most 20 ps | 9.1 | 14.1 | 6.8 | met | schematic simulation | delay |
 | delay_range | at least 625 ps | 995.1 | 1320 | 722.8 | met | schematic simulation | delay |
-| voltage_margin | at least 20 mV | 131.8 | 102.5 | 138.8 | met | model | model |
-| timing_margin | at least 0.2 UI | 0.3484 | 0.3374 | 0.3458 | met | model | model |
+| voltage_margin | at least 20 mV | 132.4 | 109.9 | 138.4 | met | model | model |
+| timing_margin | at least 0.2 UI | 0.3484 | 0.338 | 0.3458 | met | model | model |
 | wake_full_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
 | wake_half_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
 | logic_failures | at most 0 checks | 0 | - | - | met | RTL bench | logic |
@@ -35,28 +35,28 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | flow_hold_slack | at least 0 ns | - | - | - | not measured, pending | tool | flow (no bench yet) |
 | flow_route_violations | at most 0 violations | - | - | - | not measured, pending | tool | flow (no bench yet) |
 | fe_gain_ratio | at most 15 % | 0.4055 | 0.1514 | 0.438 | met | schematic simulation | fe |
-| fe_cm_out_swing | at most 50 mV | 40.78 | 45.8 | 38.22 | met | schematic simulation | fe |
-| fe_cm_to_diff | at most 2 mV | 0.09384 | 0.1531 | 0.06422 | met | schematic simulation | fe |
+| fe_cm_out_swing | at most 50 mV | 40.61 | 46.08 | 37.95 | met | schematic simulation | fe |
+| fe_cm_to_diff | at most 2 mV | 0.09384 | 0.1531 | 0.0642 | met | schematic simulation | fe |
 | driver_pu_pd | at most 3 % | 0.8762 | 0.4228 | 1.479 | met | schematic simulation | txdrv |
-| hybrid_shaping | at least 36 dB | 34.86 | - | - | missed, pending | schematic simulation | hybrid_ac |
-| txref_crossing | at most 15 ps | 8.966 | 3.234 | 14.73 | met | schematic simulation | txdrv |
+| hybrid_shaping | at least 36 dB | 35.73 | - | - | missed, pending | schematic simulation | hybrid_ac |
+| txref_crossing | at most 15 ps | 8.962 | 3.234 | 14.72 | met | schematic simulation | txdrv |
 | driver_rout | at most 3 % | 0.02575 | 0.27 | 1.268 | met | schematic simulation | txdrv |
-| driver_edge_rise | 40 to 80 ps | 61 | 67.01 | 58.6 | met | schematic simulation | txdrv |
-| driver_edge_fall | 40 to 80 ps | 73.64 | 77.27 | 74.01 | met | schematic simulation | txdrv |
+| driver_edge_rise | 40 to 80 ps | 61.01 | 67.02 | 58.6 | met | schematic simulation | txdrv |
+| driver_edge_fall | 40 to 80 ps | 73.65 | 77.28 | 74.01 | met | schematic simulation | txdrv |
 | driver_power | at most 3.6 mW | 4.867 | 4.274 | 5.471 | missed, pending | schematic simulation | txdrv |
 | fe_gain0 | 1 to 2 | 1.219 | 1.088 | 1.308 | met | schematic simulation | fe |
 | fe_gain1 | 1 to 2 | 1.214 | 1.086 | 1.302 | met | schematic simulation | fe |
 | fe_bandwidth | at least 1.2 GHz | 1.509 | 1.388 | 1.633 | met | schematic simulation | fe |
 | fe_tail_dc | at least 150 mV | 223.2 | 182.7 | 273.7 | met | schematic simulation | fe |
-| fe_tail_min | at least 80 mV | 221.2 | 180.9 | 272.8 | met | schematic simulation | fe |
+| fe_tail_min | at least 80 mV | 221.2 | 180.8 | 272.8 | met | schematic simulation | fe |
 | fe_power | at most 0.8 mW | 0.6257 | 0.5442 | 0.7484 | met | schematic simulation | fe |
-| replica_swing | at most 3 % | 1.532 | 1.169 | 2.223 | met | schematic simulation | replica |
-| main_replica_skew | at most 2 ps | 0.3347 | 0.3545 | 1.453 | met | schematic simulation | replica |
+| replica_swing | at most 3 % | 1.43 | 1.089 | 2.307 | met | schematic simulation | replica |
+| main_replica_skew | at most 2 ps | 0.9722 | 0.9593 | 1.892 | met | schematic simulation | replica |
 | replica_off | at most 50 mV | 25.07 | 21.03 | 25.8 | met | schematic simulation | replica |
-| replica_power | at most 3.2 mW | 1.477 | 1.351 | 1.86 | met | schematic simulation | replica |
-| hybrid_transfer | at most -30 dB | -33.03 | -34.13 | -35.46 | met | schematic simulation | hybrid_ac |
-| hybrid_echo_rejection | at least 24 dB | 29.98 | 30.55 | 30.03 | met | schematic simulation | hybrid |
-| hybrid_echo_spec_far_end | at least 24 dB | 30.72 (farm=1 nearz=8) | 30.18 (farm=1 nearz=8) | 28.62 (farm=1 nearz=8) | met | schematic simulation | hybrid |
+| replica_power | at most 3.2 mW | 1.469 | 1.344 | 1.853 | met | schematic simulation | replica |
+| hybrid_transfer | at most -30 dB | -33.72 | -31.25 | -30.8 | met | schematic simulation | hybrid_ac |
+| hybrid_echo_rejection | at least 24 dB | 30.52 | 32.05 | 30.73 | met | schematic simulation | hybrid |
+| hybrid_echo_spec_far_end | at least 24 dB | 28.77 (farm=1 nearz=8) | 29.2 (farm=1 nearz=8) | 28.48 (farm=1 nearz=8) | met | schematic simulation | hybrid |
 | slicer_trim_step_mismatch | at most 4 mV | 3.102 to 3.726 (24 samples) | - | - | met | schematic simulation | slicer |
 | slicer_trim_step_min | at least 2.67 mV | 3.156 | 2.878 | 3.532 | met | schematic simulation | slicer |
 | slicer_trim_step_min_mismatch | at least 2.67 mV | 2.681 to 3.297 (24 samples) | - | - | met | schematic simulation | slicer |
