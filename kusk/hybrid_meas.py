@@ -131,17 +131,28 @@ def echo_rejection(t_off, y_off, t_cal, y_cal, edges, ui, phases=16, cursors=6, 
         raise MeasureError("no own edges to read the residual from")
     if not (np.isfinite(kick) and kick >= 0):
         raise MeasureError("the kick bound must be a magnitude")
+
+    def read(phase):
+        off = max(step_pp(t_off, y_off, e, ui, phase, cursors) for e in edges)
+        cal = max(step_pp(t_cal, y_cal, e, ui, phase, cursors) for e in edges) + kick
+        return cal, off, None
+
+    cal, off, phase, _ = _worst_phase(phases, read)
+    return rejection_db(off, cal), cal, off, phase
+
+
+def _worst_phase(phases, read):
+    """(calibrated pp, replica-off pp, phase, note) at the phase of the largest ratio of the two,
+    over `phases` phases a UI; read(phase) gives (calibrated, replica-off, note)."""
     worst = None
     for k in range(phases):
         phase = k / phases
-        off = max(step_pp(t_off, y_off, e, ui, phase, cursors) for e in edges)
-        cal = max(step_pp(t_cal, y_cal, e, ui, phase, cursors) for e in edges) + kick
+        cal, off, note = read(phase)
         if not off > 0:
             raise MeasureError("the replica-off run shows no echo at some phase")
-        if worst is None or cal / off > worst[1] / worst[2]:
-            worst = (None, cal, off, phase)
-    _, cal, off, phase = worst
-    return rejection_db(off, cal), cal, off, phase
+        if worst is None or cal / off > worst[0] / worst[1]:
+            worst = (cal, off, phase, note)
+    return worst
 
 
 def shape_swings(t, y, t_fall, t_rise, ui, phase, count=4):
@@ -183,18 +194,15 @@ def phase_calibrated_rejection(t_off, y_off, off_edges, probes, ui, phases=16, c
         raise MeasureError("no shape probes to choose from")
     if not (np.isfinite(kick) and kick >= 0):
         raise MeasureError("the kick bound must be a magnitude")
-    worst = None
-    for k in range(phases):
-        phase = k / phases
+
+    def read(phase):
         variations = [total_variation(shape_swings(t, y, t_fall, t_rise, ui, phase))
                       for t, y, t_fall, t_rise in probes]
         index = int(np.argmin(variations))
         t, y, t_fall, t_rise = probes[index]
         cal = max(step_pp(t, y, edge, ui, phase, cursors) for edge in (t_fall, t_rise)) + kick
         off = max(step_pp(t_off, y_off, edge, ui, phase, cursors) for edge in off_edges)
-        if not off > 0:
-            raise MeasureError("the replica-off run shows no echo at some phase")
-        if worst is None or cal / off > worst[0] / worst[1]:
-            worst = (cal, off, phase, index)
-    cal, off, phase, index = worst
+        return cal, off, index
+
+    cal, off, phase, index = _worst_phase(phases, read)
     return rejection_db(off, cal), cal, off, phase, index

@@ -260,6 +260,11 @@ async def case_block_params(dut, corners, case, checks):
                    f" budget {ECHO_BUDGET_DB} dB")
         check_trim(checks, f"{label}: ", params, codes)
         check_level(checks, f"{label}: ", params, codes)
+        if case.get("shape_as_search", False):
+            search = codes_by_search(params, phase)
+            checks.add(f"{label}: branch index as the model's search",
+                       codes["shp"] % BRANCHES == search["shp"] % BRANCHES,
+                       f"shp {codes['shp']}, the search's {search['shp']} at trim {search['trim']}")
         checks.add(f"{label}: no offset_timeout", status["offset_timeout"] == 0)
         check_offsets(checks, f"{label}: ", params, codes)
         codes.update({"rejection_db": round(rejection, 2), "echo_timeout": status["echo_timeout"],

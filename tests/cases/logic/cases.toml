@@ -310,12 +310,15 @@ offsets = "held"
 # Each case calibrates at the worst of the lane's 16 phases (the lowest echo rejection after the
 # model's own search, model.codes) and at 5/16 and 11/16 UI from it. The model's rejection at
 # the RTL's codes must meet the echo budget, and echo_timeout must be up exactly where it does
-# not.
+# not. With shape_as_search the RTL's branch index must also be the search's, which holds the
+# order of the four swings in the shape loop. At ss_hot the RTL's first strength run ends one trim
+# code above the search's, so its branch index can differ there and the case leaves it out.
 [[case]]
 name = "block_tt"
 kind = "block_params"
 params = "params_tt.json"
 phase_shifts = [0.0, 0.3125, 0.6875]
+shape_as_search = true
 
 [[case]]
 name = "block_ss_hot"
@@ -328,6 +331,7 @@ name = "block_ff_cold"
 kind = "block_params"
 params = "params_ff_cold.json"
 phase_shifts = [0.0, 0.3125, 0.6875]
+shape_as_search = true
 
 # ---- per-lane seeds ---------------------------------------------------------------------------
 # two lane instances with their own lane_seed straps: each seed register resets to its strap
