@@ -54,10 +54,12 @@ First and second round (the plan)
      - Main and replica legs hang on one pre-driver net (pg, ng). The ESD junction is copied on
        rep by dantenna and dpantenna at a quarter of the pad's diodes. Hybrid figures are the
        worst over 16 phases of own edges to sampling instants, the model's over 64.
-     - Bench ``hybrid``, row ``hybrid_echo_rejection`` (worst of 16 phases), with
-       ``tests/test_hybrid_meas.py::test_echo_rejection_picks_worst_phase_and_edge``. Model:
+     - Bench ``hybrid``, row ``hybrid_echo_rejection`` (worst of 16 phases, each at its own
+       branch index), with ``tests/test_hybrid_meas.py``. Model:
        ``tests/test_model_margins.py::test_worst_phase_follows_the_echo``. Bench ``replica``, row
-       ``main_replica_skew`` at the searched codes (HR-9). The lane prints
+       ``main_replica_skew`` at the searched codes (HR-9): 0.97, 0.96 and 1.89 ps in the sign-off
+       run on 5047ed8, after index 0's extra node was cut to 6 fF (failures, transmit side, 39).
+       The lane prints
        ``model_worst_phase_ui`` and ``own_edge_to_sample_ui``.
    * - DR-3
      - The near end's own common mode (0.3 V or 0.9 V) passes to the slicer and halves an NMOS
@@ -194,13 +196,14 @@ Review of the first transistor lane
        does not. A 20 % shift alone leaves about 20 mV pp.
      - blocks echo at ss_hot and ff_cold
      - shp1 shp0 index the branch bank (114 to 344 fF), and shp2, set by the logic from the
-       replica's scale, the node bank (HR-12). The logic's shape step (1^8 0^8 pattern,
-       offset-free d, step to the sign change) runs between two strength steps. A higher index
-       slows the replica, so a positive d steps down.
-     - Bench ``hybrid`` at every corner, codes 1, 1 and 6 (doc/hybrid.md). Logic cases
+       replica's scale, the node bank (HR-12). The logic's shape step runs between two strength
+       steps on the 1^8 0^8 pattern: it measures every branch index and keeps the least total
+       variation of the four offset-free swings around the echo's crossing. The plan's step to
+       the sign change of d landed low (failures, transmit side, 38).
+     - Bench ``hybrid`` at every corner, each phase at its own index (doc/hybrid.md). Logic cases
        ``cal_ss_hot``, ``cal_ff_cold``, ``shape_beyond_trim``, ``shape_on_last_code`` and
-       ``block_tt``, ``block_ss_hot``, ``block_ff_cold``.
-       ``tests/test_decision.py::test_block_run_difference_rises_with_the_branch_index``.
+       ``block_tt``, ``block_ss_hot``, ``block_ff_cold`` (at tt and ff_cold the index must be the
+       model's search's). ``tests/test_decision.py::test_block_run_difference_rises_with_the_branch_index``.
    * - RV-4
      - The two slicers share vsp and vsn, and E's reset moved O's threshold by 2.6 mV.
      - threatens slicer_offset_trimmed
@@ -292,8 +295,8 @@ Review of the first transistor lane
      - A centred shape trim puts ff_cold on its last code, so noise sets d's sign and half of
        the mismatch samples flag a working replica.
      - false echo_timeout at ff_cold
-     - The branch index covers 114 to 294 fF at level 0 and 164 to 344 fF at level 1, and the
-       driver far end lands on index 1, 1 and 2.
+     - The branch index covers 114 to 294 fF at level 0 and 164 to 344 fF at level 1. The
+       shape step keeps the least total variation, so a near tie costs little either way.
        A branch end flags only when the residual's swing around the echo's crossing, read in
        steps of c1 - c0 over one trim code, exceeds the echo budget.
      - Logic cases ``shape_on_last_code``, ``shape_beyond_trim_within_budget`` and
@@ -488,7 +491,7 @@ coefficients and the figures of doc/hybrid.md; nothing was simulated for these r
        about 0.02 and the far reflection is not copied.
      - threatens echo between dies left at reset
      - The README gives the host the 50 ohm code and quotes the reset-code figures.
-     - Bench ``hybrid`` with ``--at farz=8 --at nearz=8``: 25.97 dB at ss_hot and 28.38 dB at
+     - Bench ``hybrid`` with ``--at farz=8 --at nearz=8``: 26.01 dB at ss_hot and 28.21 dB at
        ff_cold (doc/hybrid.md). Dies at different corners: open (pending ``far-die-corner``).
    * - NL-4
      - With the driver far end d changed sign near 290 fF at ff_cold, above the top index of
@@ -513,5 +516,6 @@ coefficients and the figures of doc/hybrid.md; nothing was simulated for these r
        the worse neighbour passes, and its synthetic branch law steps x1.22 where the bank
        steps x1.83, x1.81 and x1.40.
      - threatens fault coverage
-     - Accept the nearest index only and follow the bank's steps. Not done.
+     - Accept the nearest index only and follow the bank's steps. Not done for the synthetic
+       cases; the block cases at tt and ff_cold now hold the index to the model's search.
      - Open (pending ``logic-branch-cases``).

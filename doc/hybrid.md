@@ -231,8 +231,9 @@ cases):
 | | ff_cold | 28.48 | 38.14 | 0.30 | 1020 | 25 | 4 / 4 |
 
 The deck's code is the one its own search keeps at its single phase, and the code at the worst
-phase is the one the post kept there. On an earlier bank (first branch steps of 60, 109, 198 and
-278 fF) the bench gave 25.97 dB at ss_hot and 28.38 dB at ff_cold with both drivers at drv_z 8.
+phase is the one the post kept there. With both drivers at drv_z 8 (`--at farz=8 --at nearz=8`,
+a development run of 847a5c0, whose circuits are those of 5047ed8) the bench gives 26.01 dB at
+ss_hot (trim 23, shp 5) and 28.21 dB at ff_cold (trim 22, shp 0).
 
 With both drivers at drv_z 8 the far driver is 58.7 ohm at ss_hot and 43.1 ohm at ff_cold. Its
 reflection after the round trip is a delayed path that the replica has no copy of, so those two
