@@ -970,8 +970,17 @@ test alone in Icarus, because only that test needs X and Z. The bench run on com
    runs of circuits that moved the node and the branch capacitance together on one shape code,
    and the bench reads their codes 0 to 3 as the small node's branch indices and 4 to 7 as the
    large node's (ff_cold runs at drv_z 2, a replica scale of 0.297 at trim 18, so the large
-   node). The case stays as it is until the files are made again from block runs of the split
-   circuits.
+   node). The files have since been made again from block runs of the split circuits (dafe713,
+   and 1b1bb3b after the shape step changed), and block_ff_cold passes at 27.69 dB in the model
+   at its worst phase.
+
+6. **A swapped order of the shape step's four swings passed the logic bench.** A copy of the RTL
+   with E's and O's positions exchanged in the total variation passed every case, because the
+   block cases judged only the 24 dB budget and the synthetic cases accept an index within one
+   of the match. Fix: block_tt and block_ff_cold also hold the branch index to the model's search
+   at each of their phases; the swapped copy then fails three phases, the shipped RTL none.
+   block_ss_hot is left out, since there the RTL's first strength run ends one trim code above
+   the search's and the index can differ (doc/model.md).
 
 ## Front-end
 
