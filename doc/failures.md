@@ -1359,6 +1359,28 @@ vsp - vsn at the instant from a staircase of x).
    of the mismatch run at 2.70 mV against 2.67. A smaller DAC step takes that row under too. Open;
    the near-state dependence of the trim's weight is the next thing to reduce (doc/slicer.md, Trim).
 
+41. **A tail of its own for the trim pair (fourth attempt at the carry row, not kept).** With one
+   tail, a higher input common mode lifts the tail node and takes overdrive from the trim pair,
+   so the trim weighs more at near static 0. The trim pair was put on a clocked tail of its own.
+   Carry runs on development copies of the slicer (schematic, `signoff sim signoff/lane.toml
+   slicer --at carries=1`), the ratio being the mean of the seven carry steps at near static 0
+   over that at near static 1 (1.17 at tt on the kept circuit, 3.75 against 3.22 mV):
+   - input tail 3 um, trim tail 1 um, RD as kept: 1.07 at tt, but every step about 1.9 to 2.1 mV;
+   - RD at 8.3 units (l = 31.1 um) to restore the step: 4.13 mV at tt (ratio 1.11) and 3.58 mV at
+     ff_cold; at ss_hot the search left a threshold unresolved;
+   - the same with the capacitor across tp and tn cut to about 4.4 fF, so that a new code settles
+     as fast as before: 3.67, 4.74 and 3.35 mV at tt, ss_hot and ff_cold (ratios 1.07, 1.20 and
+     0.98). At ss_hot the steps at near static 0 grow from 3.6 mV at 3/4 to 4.7 mV at 23/24;
+   - input tail 4 um, trim tail 1 or 1.33 um, RD at 8.3 units: 4.03 and 4.47 mV at tt (ratios
+     1.13 and 1.12).
+   A separate tail removes the trim pair's part of the dependence only. The input pair's own
+   transconductance still follows the common mode, most at ss_hot (1.20 against 1.26 with one
+   tail), and it is the spread between ss_hot and ff_cold, not the level at tt, that keeps the
+   row open. A wider trim pair was not tried: the slicer's power at ff_cold is 0.398 mW against
+   0.4. Power, kickback and q timing were not run on these copies. Open; the trim's weight
+   would have to follow the input pair's transconductance, for example a DAC current drawn
+   from the input's common mode, which is a new circuit.
+
 ## Model
 
 Figures in this section are from the model's block runs (schematic, ngspice) at the corner

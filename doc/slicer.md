@@ -265,7 +265,9 @@ raw offset is common to both slicers, so it is the fe's.
   7/8 at ff_cold. The switch widths can't take it further. At ss_hot they hardly move a carry and
   the mean step is 3.90 mV, and at ff_cold 7/8 can only come down with tt's 7/8, which sets the
   smallest step of the mismatch run (2.70 mV against 2.67). The near-state dependence of the
-  trim's weight is what needs to shrink (doc/failures.md, Slicer 40).
+  trim's weight is what needs to shrink. A tail of its own for the trim pair removes only the
+  trim pair's part of it; the input pair's transconductance still follows the common mode, most
+  at ss_hot (doc/failures.md, Slicer 40 and 41).
 - The mismatch samples read 7/8, 15/16 and 23/24 at near static 1 only (Bench).
 - The offset after trim exceeds 12 mV in samples 4, 8, 17 and 18 (12.8, 13.4, 13.2 and 12.4 mV,
   all O at near static 0). Their near-state differences at the trimmed code are the fe's own
