@@ -1364,7 +1364,8 @@ vsp - vsn at the instant from a staircase of x).
    so the trim weighs more at near static 0. The trim pair was put on a clocked tail of its own.
    Carry runs on development copies of the slicer (schematic, `signoff sim signoff/lane.toml
    slicer --at carries=1`), the ratio being the mean of the seven carry steps at near static 0
-   over that at near static 1 (1.17 at tt on the kept circuit, 3.75 against 3.22 mV):
+   over that at near static 1 (on the kept circuit 1.17, 1.25 and 1.06 at tt, ss_hot and ff_cold
+   in the carry runs of the sign-off run of .ci/run on ae370ca):
    - input tail 3 um, trim tail 1 um, RD as kept: 1.07 at tt, but every step about 1.9 to 2.1 mV;
    - RD at 8.3 units (l = 31.1 um) to restore the step: 4.13 mV at tt (ratio 1.11) and 3.58 mV at
      ff_cold; at ss_hot the search left a threshold unresolved;
@@ -1374,7 +1375,7 @@ vsp - vsn at the instant from a staircase of x).
    - input tail 4 um, trim tail 1 or 1.33 um, RD at 8.3 units: 4.03 and 4.47 mV at tt (ratios
      1.13 and 1.12).
    A separate tail removes the trim pair's part of the dependence only. The input pair's own
-   transconductance still follows the common mode, most at ss_hot (1.20 against 1.26 with one
+   transconductance still follows the common mode, most at ss_hot (1.20 against 1.25 with one
    tail), and it is the spread between ss_hot and ff_cold, not the level at tt, that keeps the
    row open. A wider trim pair was not tried: the slicer's power at ff_cold is 0.398 mW against
    0.4. Power, kickback and q timing were not run on these copies. Open; the trim's weight
