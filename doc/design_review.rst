@@ -519,3 +519,24 @@ coefficients and the figures of doc/hybrid.md; nothing was simulated for these r
      - Accept the nearest index only and follow the bank's steps. Not done for the synthetic
        cases; the block cases at tt and ff_cold now hold the index to the model's search.
      - Open (pending ``logic-branch-cases``).
+
+Findings of later runs
+----------------------
+
+Found by simulation after the reviews above, each with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - LR-1
+     - Strength runs ending on an exact zero gave the budget no step; a matched replica then
+       flagged at branch ends.
+     - false echo_timeout
+     - A run ends only on a sign change.
+     - Logic cases ``zero_*``.

@@ -121,20 +121,25 @@ def shape_variation(params, residual, positions):
 
 def _walk(measure, start, last, direction):
     """Steps a code from `start` until the measure changes sign between neighbouring codes, keeping
-    the code of the smaller magnitude. Returns (code, flag, steps)."""
+    the code of the smaller magnitude. As in the RTL, a zero reads as the sign that steps the code
+    up, and as the other sign at the last code, so a run takes one code more past a zero and ends
+    on a change. Returns (code, flag, steps)."""
+    def sign(value, at):
+        if value != 0:
+            return np.sign(value)
+        return -direction if at == last else direction
+
     code, value = start, measure(start)
     for steps in range(1, ITERATIONS + 1):
         if value is None:
             return code, True, steps
-        if value == 0:
-            return code, False, steps
-        nxt = code + (1 if value * direction > 0 else -1)
+        nxt = code + (1 if sign(value, code) * direction > 0 else -1)
         if not 0 <= nxt <= last:
             return code, True, steps
         new = measure(nxt)
         if new is None:
             return code, True, steps
-        if np.sign(new) != np.sign(value):
+        if sign(new, nxt) != sign(value, code):
             return (nxt if abs(new) < abs(value) else code), False, steps
         code, value = nxt, new
     return code, True, ITERATIONS

@@ -70,15 +70,20 @@ module cal_sequencer
   logic [2:0] crossings;
 
   // STRENGTH
-  logic both_low, both_high, crossed, at_end, keep_prior;
+  // A run ends only on a sign change between neighbouring codes, so that every run gives the
+  // echo budget the change of c1 - c0 over one code. A reading of exactly zero is no change: it
+  // counts as positive, and as negative at code 31, so the run takes one code more and keeps
+  // the zero's code by the smaller magnitude.
+  logic both_low, both_high, negative, prior_negative, crossed, at_end, keep_prior;
   logic [4:0] kept_trim;
   logic [10:0] magnitude, prior_magnitude;
 
   assign difference = $signed({1'b0, ones_e}) - $signed({1'b0, zeros_e});
   assign both_low = (ones_e == 0) && (zeros_e == 0);
   assign both_high = (ones_e == FULL) && (zeros_e == FULL);
-  assign crossed = (steps != 0) && (difference[10] != prior_difference[10]);
-  assign at_end = difference[10] ? (trim == 5'd0) : (trim == 5'd31);
+  assign negative = difference[10] || (difference == 0 && trim == 5'd31);
+  assign crossed = (steps != 0) && (negative != prior_negative);
+  assign at_end = negative ? (trim == 5'd0) : (trim == 5'd31);
   assign magnitude = difference[10] ? -difference : difference;
   assign prior_magnitude = prior_difference[10] ? -prior_difference : prior_difference;
   assign keep_prior = crossed && prior_magnitude < magnitude;
@@ -193,6 +198,7 @@ module cal_sequencer
       {ones_e, ones_o, zeros_e, zeros_o} <= '0;
       steps <= '0;
       prior_difference <= '0;
+      prior_negative <= 1'b0;
       prior_trim <= '0;
       probe <= '0;
       best_variation <= '1;
@@ -271,17 +277,15 @@ module cal_sequencer
             if (both_low || both_high) begin
               set_node_level(trim);
               state <= ECHO_FLAG;
-            end else if (difference == 0 || crossed) begin
+            end else if (crossed) begin
               if (keep_prior) begin
                 trim <= prior_trim;
                 trim_write <= 1'b1;
               end
               set_node_level(kept_trim);
               // both runs' steps are kept, since one step reads within about 20 %
-              if (crossed) begin
-                strength_steps <= strength_steps + 14'(step_size);
-                crossings <= crossings + 3'd1;
-              end
+              strength_steps <= strength_steps + 14'(step_size);
+              crossings <= crossings + 3'd1;
               steps <= '0;
               if (stage == FIRST_STRENGTH) begin
                 relearn_due <= 1'b0;
@@ -297,8 +301,9 @@ module cal_sequencer
               state <= ECHO_FLAG;
             end else begin
               prior_difference <= difference;
+              prior_negative <= negative;
               prior_trim <= trim;
-              trim <= difference[10] ? trim - 5'd1 : trim + 5'd1;
+              trim <= negative ? trim - 5'd1 : trim + 5'd1;
               trim_write <= 1'b1;
               steps <= steps + 6'd1;
               state <= ONES;
@@ -359,8 +364,8 @@ module cal_sequencer
           end
 
           // A branch end leaves the echo's shape to the replica's range, so the residual itself is
-          // judged once strength has run again. A turn that never crossed a trim code has no
-          // step to judge it by and flags.
+          // judged once strength has run again. Both strength runs have then ended on a crossing,
+          // so the budget has their two steps; the crossings == 0 term in over_budget only guards.
           PEAK: begin
             if (!entered) begin
               request_measure(1'b1);

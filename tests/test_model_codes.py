@@ -203,3 +203,34 @@ def test_shape_ends_on_the_nearer_end(match, end):
     assert np.all(np.diff(variation) > 0) if end == 0 else np.all(np.diff(variation) < 0)
     found = codes.codes_by_search(params, 0.3)
     assert found["shp"] == end
+
+
+
+def _linear(zero_at, read, slope=10.0):
+    """c1 - c0 falling by `slope` a code and exactly zero at code `zero_at`; `read` collects the
+    codes measured."""
+    def measure(code):
+        read.append(code)
+        return slope * (zero_at - code)
+    return measure
+
+
+@pytest.mark.parametrize("start, zero_at, expect_read", [
+    (17, 17, [17, 18]),              # a zero at the first reading: one code more, then back
+    (15, 17, [15, 16, 17, 18]),      # reached from the positive side: one code past it
+    (19, 17, [19, 18, 17]),          # reached from the negative side: ends on it
+    (31, 31, [31, 30]),              # a zero at the last code reads negative and steps down
+    (29, 31, [29, 30, 31]),
+])
+def test_walk_takes_a_step_past_an_exact_zero(start, zero_at, expect_read):
+    read = []
+    code, flag, _ = codes._walk(_linear(zero_at, read), start, TRIM_CODES - 1, 1.0)
+    assert (code, flag, read) == (zero_at, False, expect_read)
+
+
+def test_walk_zero_follows_the_direction():
+    # with the share of the other sign a positive reading steps down, and a zero still up
+    read = []
+    measure = _linear(9, read)
+    code, flag, _ = codes._walk(lambda c: -measure(c), 9, TRIM_CODES - 1, -1.0)
+    assert (code, flag, read) == (9, False, [9, 10])

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 from bench import (PERIOD_PS, SEEDS, DataSource, End, PatternSource, Still, best_trim,
                    corner_params, ideal_os)
@@ -21,6 +21,7 @@ CAL_LIMIT = 60000          # word clocks a calibration turn may take
 LOCK_LIMIT = 1024          # word clocks to align and lock the checker
 LANE_PHASES = 16           # calibration phases a UI in the lane bench
 ECHO_BUDGET_DB = 24
+STRENGTH_STATE = 4         # cal_sequencer's state_t
 
 
 def load_cases():
@@ -126,11 +127,24 @@ def check_codes(checks, prefix, params, found, figures):
 
 
 # CALIBRATION OF ONE END
+async def record_strength(dut, readings):
+    """Appends (stage, trim, c1 - c0) each time end A's sequencer judges a strength reading."""
+    sequencer = dut.end_a.sequencer
+    while True:
+        await sequencer.state.value_change
+        await ReadOnly()
+        if int(sequencer.state.value) == STRENGTH_STATE:
+            readings.append((int(sequencer.stage.value), int(sequencer.trim.value),
+                             sequencer.difference.value.to_signed()))
+
+
 async def calibrate_end(dut, params, phase=0.25, seed=1, rotation=0, far=0.5, forward=True,
-                        neighbours=(), rx_delay_ps=1875, glitch=None):
-    """One calibration turn of end A with its partner parked; returns (finished, status, codes)."""
+                        neighbours=(), rx_delay_ps=1875, glitch=None, noise=1.5e-3):
+    """One calibration turn of end A with its partner parked; returns (finished, status, codes).
+    codes["readings"] lists every strength reading as (stage, trim, c1 - c0), stage 0 for the
+    first strength run and 1 for the second."""
     a = End(dut, "a")
-    a.attach(params, phase=phase, seed=seed, own_latency=8 + rotation)
+    a.attach(params, phase=phase, seed=seed, noise=noise, own_latency=8 + rotation)
     a.far = Still(far)
     a.aggressors = [PatternSource(s) for s in neighbours]
     dut.forward_a.value = int(forward)
@@ -141,6 +155,8 @@ async def calibrate_end(dut, params, phase=0.25, seed=1, rotation=0, far=0.5, fo
     # clock a cycle later than the next ones, so the draws restart here for equal turns.
     a.model.rng = np.random.default_rng(seed)
     await a.write("drv_z", drv_z_of(params))
+    readings = []
+    recorder = cocotb.start_soon(record_strength(dut, readings))
     await a.write("control", 1)
     if glitch is not None:
         await glitch(dut, a)
@@ -156,6 +172,8 @@ async def calibrate_end(dut, params, phase=0.25, seed=1, rotation=0, far=0.5, fo
     found["crossings"] = int(dut.end_a.sequencer.crossings.value)
     if hasattr(a, "delay_before_reset"):
         found["delay_before_reset"] = a.delay_before_reset
+    recorder.cancel()
+    found["readings"] = readings
     stop([a])
     return finished, status, found
 
@@ -191,8 +209,19 @@ async def case_calibrate(dut, corners, case, checks):
         dut, params, phase=case.get("phase", 0.25), seed=case.get("seed", 1),
         rotation=case.get("rotation", 0), far=0.0 if case.get("far") == "low" else 0.5,
         forward=case.get("forward", True), neighbours=case.get("neighbours", []),
-        glitch=glitch)
+        glitch=glitch, noise=case.get("noise", 1.5e-3))
     checks.add("done", finished, f"within {CAL_LIMIT} word clocks")
+    if case.get("zero_kept", False):
+        # each strength run read c1 - c0 exactly zero at the code it kept, and the shape loop
+        # ended at a branch end, so the residual is judged in the strength runs' steps
+        zeros = [[t for stage, t, d in found["readings"] if stage == run and d == 0]
+                 for run in (0, 1)]
+        runs = [[(t, d) for stage, t, d in found["readings"] if stage == run] for run in (0, 1)]
+        checks.add("a zero read in each strength run", all(zeros), f"readings {runs}")
+        checks.add("the zero's code kept", found["trim"] in zeros[1],
+                   f"trim {found['trim']}, zeros at {zeros}")
+        checks.add("shape loop at a branch end", found["shp"] % BRANCHES in (0, BRANCHES - 1),
+                   f"shp {found['shp']}")
     if "node_level" in case:
         checks.add("shp[2] as the case says", found["shp"] >> 2 == case["node_level"],
                    f"shp {found['shp']} at trim {found['trim']}, drv_z {found['drv_z']}")

@@ -147,6 +147,48 @@ kind = "calibrate"
 corner = "tt"
 figures = {match_trim = 17.0}
 
+# A replica matched exactly on a trim code, read without noise: c1 - c0 is exactly zero there
+# in both strength runs, and the shape loop ends at branch index 0 within the echo budget. A
+# zero is no sign change, so each run must step one code past it to give the budget its step;
+# the zero sits on the reset code (the first reading of both runs), on a code the first run
+# steps to, and on the last code.
+[[case]]
+name = "zero_on_start_code"
+kind = "calibrate"
+corner = "tt"
+noise = 0.0
+figures = {match_trim = 16.0, match_shp = -1.29, rep_step = 0.008}
+budget = "within"
+zero_kept = true
+
+[[case]]
+name = "zero_after_steps"
+kind = "calibrate"
+corner = "tt"
+noise = 0.0
+figures = {match_trim = 17.0, match_shp = -1.29, rep_step = 0.008}
+budget = "within"
+zero_kept = true
+
+[[case]]
+name = "zero_on_last_code"
+kind = "calibrate"
+corner = "tt"
+noise = 0.0
+figures = {match_trim = 31.0, match_shp = -1.29, rep_step = 0.008}
+budget = "within"
+zero_kept = true
+
+# the same with the front end's noise: this draw read zero at the end of both runs on the
+# sequencer that ended a run on a zero
+[[case]]
+name = "zero_with_noise"
+kind = "calibrate"
+corner = "tt"
+seed = 124
+figures = {match_trim = 16.9, match_shp = -1.29, rep_step = 0.008}
+budget = "within"
+
 # own-edge phase with the echo's time constant on either side of the start index (2)
 [[case]]
 name = "phase_0p00_tau_low"

@@ -974,13 +974,34 @@ test alone in Icarus, because only that test needs X and Z. The bench run on com
    and 1b1bb3b after the shape step changed), and block_ff_cold passes at 27.69 dB in the model
    at its worst phase.
 
-6. **A swapped order of the shape step's four swings passed the logic bench.** A copy of the RTL
+8. **A swapped order of the shape step's four swings passed the logic bench.** A copy of the RTL
    with E's and O's positions exchanged in the total variation passed every case, because the
    block cases judged only the 24 dB budget and the synthetic cases accept an index within one
    of the match. Fix: block_tt and block_ff_cold also hold the branch index to the model's search
    at each of their phases; the swapped copy then fails three phases, the shipped RTL none.
    block_ss_hot is left out, since there the RTL's first strength run ends one trim code above
    the search's and the index can differ (doc/model.md).
+9. **echo_timeout on a matched replica when both strength runs ended on an exact zero.** A
+   strength run ended when c1 - c0 read exactly zero as well as on a sign change, and only a sign
+   change gave the echo budget its step (strength_steps, crossings). With both runs ending on a
+   zero, crossings stayed 0, and a shape loop that kept branch index 0 or 3 flagged whatever the
+   residual, since over_budget was true at crossings == 0. On the bench's synthetic tt figures
+   with the shape below index 0 (match_shp -1.29, 0.8 % a trim code) and 1.5 mV of noise, 5 of
+   720 turns (seeds 61 to 300 at match_trim 16.9, 17.0 and 17.1, the RTL of 3454ee9) read zero
+   at the end of both runs and flagged at 28 to 29 dB in the model. Fix: a run ends only on a
+   sign change. A zero counts as positive, and as negative at code 31, so the run reads one code
+   past it, and the smaller magnitude keeps the zero's code; model.codes walks the same way. New
+   cases, which fail with echo_timeout on the RTL of 3454ee9 and pass now: zero_on_start_code,
+   zero_after_steps and zero_on_last_code (noise off, the match on codes 16, 17 and 31, the
+   bench's record of every strength reading showing the zero in both runs) and zero_with_noise
+   (seed 124, one of the five). The full bench (`python3 rtl/tb/run.py`, 58 cases, the
+   reset test and the synthesis check) passes, every case that expects echo_timeout still flags, and only
+   node_level_small, mismatch_16p00 and the new cases changed their readings; node_level_small
+   read zero at both ends too, at branch index 2, and now keeps index 1 after the draws moved.
+   On the model bench's parameter files of the present circuits at tt, ss_hot and ff_cold
+   (`signoff sim signoff/lane.toml model`, schematic), the lane's calibration turn (Verilator,
+   seed 1) at its 16 phases and its worst phase gave the same codes and flags before and after,
+   and model.codes the same codes at 64 phases, so the lane's figures are not expected to move.
 
 ## Front-end
 
