@@ -987,17 +987,18 @@ test alone in Icarus, because only that test needs X and Z. The bench run on com
    zero, crossings stayed 0, and a shape loop that kept branch index 0 or 3 flagged whatever the
    residual, since over_budget was true at crossings == 0. On the bench's synthetic tt figures
    with the shape below index 0 (match_shp -1.29, 0.8 % a trim code) and 1.5 mV of noise, 5 of
-   720 turns (seeds 61 to 300 at match_trim 16.9, 17.0 and 17.1, the RTL of 3454ee9) read zero
-   at the end of both runs and flagged at 28 to 29 dB in the model. Fix: a run ends only on a
+   900 turns (seeds 1 to 300 at match_trim 16.9, 17.0 and 17.1, the RTL of 3454ee9) read zero
+   at the end of both runs and flagged at 28.6 to 28.8 dB in the model. Fix: a run ends only on a
    sign change. A zero counts as positive, and as negative at code 31, so the run reads one code
    past it, and the smaller magnitude keeps the zero's code; model.codes walks the same way. New
    cases, which fail with echo_timeout on the RTL of 3454ee9 and pass now: zero_on_start_code,
    zero_after_steps and zero_on_last_code (noise off, the match on codes 16, 17 and 31, the
    bench's record of every strength reading showing the zero in both runs) and zero_with_noise
    (seed 124, one of the five). The full bench (`python3 rtl/tb/run.py`, 58 cases, the
-   reset test and the synthesis check) passes, every case that expects echo_timeout still flags, and only
-   node_level_small, mismatch_16p00 and the new cases changed their readings; node_level_small
-   read zero at both ends too, at branch index 2, and now keeps index 1 after the draws moved.
+   reset test and the synthesis check) passes, and every case that expects echo_timeout still
+   flags. Only node_level_small, mismatch_16p00 and the new cases changed their codes or
+   readings; node_level_small had read zero at both ends too, at branch index 2, where no
+   residual is judged, and now keeps index 1 after its noise draws moved.
    On the model bench's parameter files of the present circuits at tt, ss_hot and ff_cold
    (`signoff sim signoff/lane.toml model`, schematic), the lane's calibration turn (Verilator,
    seed 1) at its 16 phases and its worst phase gave the same codes and flags before and after,
