@@ -289,10 +289,9 @@ that `signoff run signoff/lane.toml` leaves in `build/signoff/lane/report.json`.
 comes from `.ci/run` on a fresh clone of commit 5047ed8, whose verdict was OPEN: every row it failed
 is listed in `signoff/pending`. The eye plot `doc/img/eye_tt.png` is that run's tt lane. The
 commits after it changed documents, the pending list, a check of the logic bench, the hybrid
-post's phase loop and the calibration logic's strength run at an exact zero, and no circuit or
-deck. With that logic the lane's calibration turn gave the same codes and flags as before at its
-16 phases and its worst phase, on the model bench's parameter files at each corner (doc/failures.md,
-logic 9).
+post's phase loop and the calibration logic's strength run at an exact zero (doc/failures.md,
+logic 9), and no circuit or deck. `.ci/run` on a fresh clone of 6d136c5, which holds that logic,
+gave the same table and the same verdict.
 
 ## Set-up and running
 
