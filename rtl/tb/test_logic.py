@@ -212,8 +212,8 @@ async def case_calibrate(dut, corners, case, checks):
         glitch=glitch, noise=case.get("noise", 1.5e-3))
     checks.add("done", finished, f"within {CAL_LIMIT} word clocks")
     if case.get("zero_kept", False):
-        # each strength run read c1 - c0 exactly zero at the code it kept, and the shape loop
-        # ended at a branch end, so the residual is judged in the strength runs' steps
+        # each strength run read c1 - c0 exactly zero, TRIM ends on the second run's zero, and
+        # the shape loop ended at a branch end, so the residual is judged in the runs' steps
         zeros = [[t for stage, t, d in found["readings"] if stage == run and d == 0]
                  for run in (0, 1)]
         runs = [[(t, d) for stage, t, d in found["readings"] if stage == run] for run in (0, 1)]
