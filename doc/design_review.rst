@@ -85,11 +85,13 @@ First and second round (the plan)
      - blocks logic rows
      - rtl/cal_sequencer.sv and rtl/cal_measure.sv. A threshold is the ones density summed over
        a sweep of the offset DAC, finer than a code. The strength loop stops at the first sign
-       change of c1 - c0 and keeps the better code. echo_timeout rises at a trim end, with both
-       thresholds saturated at one end, or after 32 steps.
+       change of c1 - c0 and keeps the better code; a reading of exactly zero is no change
+       (LR-1). echo_timeout rises at a trim end, with both thresholds saturated at one end, or
+       after 32 steps.
      - Logic cases ``partner_parked_low``, ``partner_clock_missing``, ``cal_ff_cold`` (fe gain
        2, 2.67 mV step), ``unmatchable_weak`` and ``unmatchable_strong`` (-45 % and +45 %),
-       ``mismatch_16p00`` to ``mismatch_17p00``, ``neighbours_same_pattern``. Rows
+       ``mismatch_16p00`` to ``mismatch_17p00``, ``neighbours_same_pattern``, the ``zero_*``
+       cases. Rows
        ``logic_failures`` and ``logic_timeout_flag``.
    * - DR-6
      - Offset calibrated in park mid trims a level that data never has (about 27 mV in the

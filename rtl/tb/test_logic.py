@@ -21,7 +21,8 @@ CAL_LIMIT = 60000          # word clocks a calibration turn may take
 LOCK_LIMIT = 1024          # word clocks to align and lock the checker
 LANE_PHASES = 16           # calibration phases a UI in the lane bench
 ECHO_BUDGET_DB = 24
-STRENGTH_STATE = 4         # cal_sequencer's state_t
+STRENGTH_STATE = 4         # cal_sequencer's state_t values
+SHAPE_STATE = 6
 
 
 def load_cases():
@@ -185,7 +186,7 @@ def buffer_reset_in_shape(rotation_after):
         for _ in range(CAL_LIMIT // 64):
             await Timer(64 * WORD_PS, unit="ps")
             state = dut.end_a.sequencer.state.value
-            if state.is_resolvable and int(state) == 6:
+            if state.is_resolvable and int(state) == SHAPE_STATE:
                 break
         await Timer(300 * WORD_PS, unit="ps")
 
