@@ -8,7 +8,8 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from bench import (PERIOD_PS, SEEDS, DataSource, End, PatternSource, Still, best_trim,
                    corner_params, ideal_os)
@@ -139,11 +140,27 @@ async def record_strength(dut, readings):
                              sequencer.difference.value.to_signed()))
 
 
+async def record_codes(dut, trace):
+    """Appends (ps since the call, stage, state, trim, shp, OS_E, OS_O) at each word clock where
+    end A's codes or sequencer state changed. OS_E and OS_O are the registers, because the pins
+    follow the sweep while a threshold is measured."""
+    logic, sequencer = dut.end_a, dut.end_a.sequencer
+    signals = [sequencer.stage, sequencer.state, dut.trim_a, dut.shp_a, logic.os_e_reg, logic.os_o_reg]
+    began = get_sim_time("ps")
+    while True:
+        await ReadOnly()
+        row = [int(s.value) for s in signals]
+        if not trace or trace[-1][1:] != row:
+            trace.append([get_sim_time("ps") - began] + row)
+        await RisingEdge(dut.ckw_a)
+
+
 async def calibrate_end(dut, params, phase=0.25, seed=1, rotation=0, far=0.5, forward=True,
-                        neighbours=(), rx_delay_ps=1875, glitch=None, noise=1.5e-3):
+                        neighbours=(), rx_delay_ps=1875, glitch=None, noise=1.5e-3, trace=False):
     """One calibration turn of end A with its partner parked; returns (finished, status, codes).
     codes["readings"] lists every strength reading as (stage, trim, c1 - c0), stage 0 for the
-    first strength run and 1 for the second."""
+    first strength run and 1 for the second. With trace, codes["trace"] holds the rows of
+    record_codes from the start of the turn."""
     a = End(dut, "a")
     a.attach(params, phase=phase, seed=seed, noise=noise, own_latency=8 + rotation)
     a.far = Still(far)
@@ -156,8 +173,9 @@ async def calibrate_end(dut, params, phase=0.25, seed=1, rotation=0, far=0.5, fo
     # clock a cycle later than the next ones, so the draws restart here for equal turns.
     a.model.rng = np.random.default_rng(seed)
     await a.write("drv_z", drv_z_of(params))
-    readings = []
+    readings, codes_trace = [], []
     recorder = cocotb.start_soon(record_strength(dut, readings))
+    tracer = cocotb.start_soon(record_codes(dut, codes_trace)) if trace else None
     await a.write("control", 1)
     if glitch is not None:
         await glitch(dut, a)
@@ -175,6 +193,9 @@ async def calibrate_end(dut, params, phase=0.25, seed=1, rotation=0, far=0.5, fo
         found["delay_before_reset"] = a.delay_before_reset
     recorder.cancel()
     found["readings"] = readings
+    if tracer is not None:
+        tracer.cancel()
+        found["trace"] = codes_trace
     stop([a])
     return finished, status, found
 
@@ -277,7 +298,8 @@ async def case_block_params(dut, corners, case, checks):
     for shift in case["phase_shifts"]:
         phase = (worst + shift) % 1.0
         label = f"phase {phase:.4g}" + (" (worst)" if shift == 0 else "")
-        finished, status, codes = await calibrate_end(dut, params, phase=phase, seed=case.get("seed", 1))
+        finished, status, codes = await calibrate_end(dut, params, phase=phase, seed=case.get("seed", 1),
+                                                      trace=True)
         rejection = rejection_db(params, codes["trim"], codes["shp"], phase)
         checks.add(f"{label}: done", finished, f"within {CAL_LIMIT} word clocks")
         over = rejection < ECHO_BUDGET_DB
