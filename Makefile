@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := numpy==2.4.6 scipy==1.16.3 matplotlib==3.10.8 pytest==8.4.2 cocotb==2.1.0
 
-.PHONY: setup lane logic test pytest signoff plots channel hybrid-dr9 results clean
+.PHONY: setup lane logic test pytest signoff plots channel datasheet-plots hybrid-dr9 results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
@@ -43,6 +43,18 @@ hybrid-dr9:
 
 channel:
 	$(PYTHON) channel/channel_gen.py --plot doc/img/channel.png
+
+# the datasheet's bathtub (model bench at tt) and training trace (logic bench case block_tt);
+# signoff sim exits non-zero while the wake rows are not measured, so a stale parameter file is
+# removed first and the plot fails without a new one
+datasheet-plots: setup
+	rm -f build/ds-model-tt/spec/model/tt/model_params.json
+	-signoff sim signoff/lane.toml model --corner tt --samples 0 -j 2 --out build/ds-model-tt
+	$(PYTHON) tools/plot_margins.py build/ds-model-tt/spec/model/tt/model_params.json \
+	  --run "model bench of $$(git rev-parse --short HEAD)" --out doc/img/margin_tt.png
+	$(PYTHON) rtl/tb/run.py --only block_tt --parts 1 --build build/logic
+	$(PYTHON) tools/plot_training.py build/logic/part0.json \
+	  --run "logic bench of $$(git rev-parse --short HEAD)" --out doc/img/training.png
 
 clean:
 	rm -rf build/signoff build/plots build/logic
