@@ -485,14 +485,14 @@ coefficients and the figures of doc/hybrid.md; nothing was simulated for these r
        own drv_z 8 to 13 at ss_hot leaves the replica about 6 trim codes short, about 22 dB
        (estimate).
      - blocks echo under a host sequence
-     - The README has the host set DRV_Z on both ends before either turn and repeat both
+     - The datasheet has the host set DRV_Z on both ends before either turn and repeat both
        turns after a later write. The logic keeps DRV_Z a host register.
-     - README, register notes.
+     - Datasheet, register notes.
    * - NL-3
      - Between two slices at the reset DRV_Z the partner's driver is 43 to 59 ohm: s moves by
        about 0.02 and the far reflection is not copied.
      - threatens echo between dies left at reset
-     - The README gives the host the 50 ohm code and quotes the reset-code figures.
+     - The datasheet gives the host the 50 ohm code and quotes the reset-code figures.
      - Bench ``hybrid`` with ``--at farz=8 --at nearz=8``: 26.01 dB at ss_hot and 28.21 dB at
        ff_cold (doc/hybrid.md). Dies at different corners: open (pending ``far-die-corner``).
    * - NL-4

@@ -61,9 +61,9 @@ logic's loops on the model without noise. The lane bench runs the RTL's turn ins
 the same steps as the RTL:
 
 - strength steps the trim until c1 - c0 changes sign, and keeps the code of the smaller
-  magnitude, with a reading of exactly zero taken as the README's STRENGTH row says, so that
+  magnitude, with a reading of exactly zero taken as the datasheet's STRENGTH row says, so that
   every run gives the logic's echo budget a step;
-- the node level shp[2] is set from that trim and drv_z by the rule of the README's SHP row,
+- the node level shp[2] is set from that trim and drv_z by the rule of the datasheet's SHP row,
   with drv_z from the block runs' `drv_z_code` (the reset value 8 where there is none);
 - the shape loop measures every branch index shp[1:0] at the held node level and keeps the one
   whose four residual swings around the echo's crossing (rising less falling threshold at the
