@@ -1,10 +1,13 @@
-"""The model bench: block runs at the corner, then the peak-distortion margins at 1e-12.
+"""The model bench: block runs at the corner, then the peak-distortion margins at 1e-12, then
+the logic's wake from idle on those parameters.
 
-Prints voltage_margin_mv and timing_margin_ui with the figures behind them, and writes the
-corner's LaneParams to model_params.json in $SIGNOFF_DIR. A failed simulation exits non-zero.
+Prints voltage_margin_mv and timing_margin_ui with the figures behind them, wake_words_full and
+wake_words_half, and writes the corner's LaneParams to model_params.json in $SIGNOFF_DIR. A failed
+simulation, or a wake with no error-free aligned word, exits non-zero with no figure.
 """
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -29,13 +32,31 @@ def run_model(sim, corner, calibrate=None):
     return params, figures
 
 
+def wake_figures(params_path, figures, folder):
+    """wake_words_full and wake_words_half: the RTL in Verilator on the corner's parameters, end
+    A at the model's worst phase, with the block runs' settling times (rtl/tb/wake.py)."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl" / "tb"))
+    import wake
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    build = wake.build(folder / "wake_build", folder / "wake_build.log")
+    found = wake.wake_run(params_path, figures["fe_settle_ns"], figures["ck_settle_ns"],
+                          figures["worst_phase_ui"], build)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = wake.check_counts(found)
+    out["wake_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return out
+
+
 def main():
     sim = Sim.from_env("model")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner:
         raise SimError("SIGNOFF_CORNER not set: run this bench through 'signoff sim' or 'signoff run'")
     params, figures = run_model(sim, corner)
-    params.to_json(Path(os.environ["SIGNOFF_DIR"]) / "model_params.json", "model/bench.py")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    params.to_json(folder / "model_params.json", "model/bench.py")
+    figures.update(wake_figures(folder / "model_params.json", figures, folder))
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
     return 0
@@ -44,6 +65,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimError, ParamsError, AnalysisError, ValueError) as error:
+    except (SimError, ParamsError, AnalysisError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

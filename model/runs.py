@@ -30,6 +30,13 @@ SHP_RUNS = ((0, 1, 4), (4, 1, 4))    # (first code, step, count) for each run of
 DC_AGREE = 0.2e-3       # V: the static steps of two own runs at different shp codes must agree
 THRESHOLD_CODES = (16, 17, 18, 20, 24, 0, 15)
 NEXT_ENDS = ("nb1", "nb3", "fb1", "fb3")
+WAKE_ENABLE = {"fe": 1e-9, "ck": 2e-9}     # fe_en's and ck_en's rise in the wake runs
+WAKE_STOP = {"fe": 60e-9, "ck": 26e-9}
+WAKE_DPAD = 0.1         # V added at the pad in the fe_wake run, for a clear final output
+SETTLE_FRACTION = 0.02  # settled: within this share of the move from the disabled output
+CLOCK_TOLERANCE = 5e-12     # settled clock: every later edge within this of the final phase
+CLOCK_AFTER = 8             # settled clock edges that must follow in the record
+CLOCK_PERIOD = 2 * UI
 
 
 class Job:
@@ -214,6 +221,61 @@ def delay_table(codes, values):
     return np.interp(np.arange(DLY_CODES), codes, values)
 
 
+# ---- settling after an enable ------------------------------------------------
+
+def settle_time(t, v, t_event, final, fraction=SETTLE_FRACTION):
+    """Time from t_event until v stays within `fraction` of its move (from v at t_event to
+    `final`) of `final`. The record must go on inside the band for at least as long again, and
+    2 ns at the least, so that a slow creep is not taken for the end."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)) or not np.isfinite(final):
+        raise SimError("a settling time needs a finite waveform and final value")
+    if not t[0] <= t_event < t[-1]:
+        raise SimError(f"the record does not hold the enable at {t_event:.4g} s")
+    move = final - np.interp(t_event, t, v)
+    if abs(move) < 1e-6:
+        raise SimError("the waveform does not move after the enable")
+    outside = np.flatnonzero((np.abs(v - final) > fraction * abs(move)) & (t >= t_event))
+    if outside.size == 0:
+        return 0.0
+    k = int(outside[-1])
+    if k + 1 >= t.size:
+        raise SimError("the waveform has not settled by the record's end")
+    # where the last step into the band crosses its edge
+    edge = final + np.sign(v[k] - final) * fraction * abs(move)
+    cross = t[k] + (edge - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+    settle = cross - t_event
+    if t[-1] - cross < max(settle, 2e-9):
+        raise SimError(f"the record ends {1e9 * (t[-1] - cross):.3g} ns after settling at "
+                       f"{1e9 * settle:.3g} ns: too short to show it stays")
+    return float(settle)
+
+
+def clock_settle(t, ck, slow, t_event, period, level, tolerance=CLOCK_TOLERANCE, after=CLOCK_AFTER):
+    """Time from t_event to the first rising edge of the divided clock `slow` that follows a
+    settled ck: the first edge of ck from which every later rising edge lies within `tolerance`
+    of the last edge's phase, one period after the one before. At least `after` settled ck
+    edges must follow, so that the final phase is seen."""
+    t = np.asarray(t, dtype=float)
+    edges = crossings(t, np.asarray(ck, dtype=float), level)
+    edges = edges[edges > t_event]
+    if edges.size < after + 1:
+        raise SimError(f"{edges.size} clock edges after the enable, {after + 1} at least are needed")
+    age = edges - edges[-1]
+    phase = age - np.round(age / period) * period
+    gap = np.diff(edges)
+    good = (np.abs(phase) <= tolerance) & np.concatenate([np.abs(gap - period) <= tolerance, [True]])
+    bad = np.flatnonzero(~good)
+    first = int(bad[-1]) + 1 if bad.size else 0
+    if edges.size - first < after + 1:
+        raise SimError(f"the clock has not settled {after} edges before the record's end")
+    divided = crossings(t, np.asarray(slow, dtype=float), level)
+    divided = divided[divided >= edges[first]]
+    if divided.size == 0:
+        raise SimError("the divided clock has no edge after the clock settled")
+    return float(divided[0] - t_event)
+
+
 # ---- thresholds ---------------------------------------------------------------
 
 def threshold_table(measured):
@@ -254,6 +316,12 @@ def jobs():
            Job("far_next_0", "far_next", ["drvz"], far(0, len(NEXT_ENDS))),
            Job("far_next_1", "far_next", ["drvz"], far(1, 0))]
     out += [Job(f"own_{run[0]}", "own", ["drvz", "rep_gain", "levels"], own(*run)) for run in SHP_RUNS]
+    out += [Job("fe_wake", "fe_wake", ["levels"],
+                lambda done: {**levels(done), "dpad": WAKE_DPAD, "ten": WAKE_ENABLE["fe"],
+                              "tend": WAKE_STOP["fe"]}),
+            Job("ck_wake", "ck_wake", ["drvz"],
+                lambda done: {"cpm": need(done["drvz"], "c_pad_metal"), "ten": WAKE_ENABLE["ck"],
+                              "tend": WAKE_STOP["ck"]})]
     return out
 
 
@@ -355,6 +423,16 @@ def params_from_runs(sim, done, corner):
                                               w["v(ck_rx_b)"], [w[name] for name in CLOCK_LINE], supply, windows)
     figures["duty_error_spread_ps"] = 1e12 * float(np.ptp(duty))
     figures["delay_range_ps"] = 1e12 * float(delays[-1] - delays[0])
+
+    # wake: the front-end's output (differential and common mode) and ck200_rx after the enables
+    w = read_wrdata(sim.folder / "fe_wake.txt", ["v(vsp)", "v(vsn)"])
+    vsp, vsn = w["v(vsp)"], w["v(vsn)"]
+    figures["fe_settle_ns"] = 1e9 * max(
+        settle_time(w["time"], vsp - vsn, WAKE_ENABLE["fe"], need(done["fe_wake"], "fe_final_vd")),
+        settle_time(w["time"], 0.5 * (vsp + vsn), WAKE_ENABLE["fe"], need(done["fe_wake"], "fe_final_cm")))
+    w = read_wrdata(sim.folder / "ck_wake.txt", ["v(fcks)", "v(ck_rx)", "v(ck200_rx)"])
+    figures["ck_settle_ns"] = 1e9 * clock_settle(w["time"], w["v(ck_rx)"], w["v(ck200_rx)"], WAKE_ENABLE["ck"],
+                                                 CLOCK_PERIOD, 0.5 * w["v(fcks)"].max())
 
     params = LaneParams(corner=corner, source="schematic", far_pulse=far, echo_off_pulse=off,
                         rep_pulse=share, rep_gain=rep_gain, next_pulse=next_pulses,

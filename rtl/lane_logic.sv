@@ -77,10 +77,24 @@ module lane_logic
     .own_delay(own_delay), .last_strength(last_strength), .last_shape(last_shape),
     .last_residual(last_residual));
 
+  // WAKE
+  // On idle exit the receiver and the drivers come back at once. The buffer, the aligner and the
+  // marker burst wait WAKE_WORDS word clocks for the front-end and the clock receiver to settle,
+  // and every end counts the same wait, so ends that leave idle together each send their marker
+  // while the other hunts.
+  logic [WAKE_BITS - 1:0] wake_count;
+  logic waking;
+  assign waking = wake_count != 0;
+
+  always_ff @(posedge ckw or posedge word_reset)
+    if (word_reset) wake_count <= '0;
+    else if (idle) wake_count <= WAKE_BITS'(WAKE_WORDS);
+    else if (waking) wake_count <= wake_count - 1'b1;
+
   // MODES
   logic data_on, receiver_on;
   logic [1:0] drive;
-  assign data_on = !in_turn && !idle && park == DRIVE_DATA;
+  assign data_on = !in_turn && !idle && !waking && park == DRIVE_DATA;
   assign receiver_on = in_turn || !idle;
 
   always_comb
@@ -124,7 +138,7 @@ module lane_logic
   always_ff @(posedge ck200_tx or posedge tx_reset)
     if (tx_reset) {hold_tx, clear_tx, running, buffer_flag} <= 4'b1000;
     else if (mid) {hold_tx, clear_tx, running, buffer_flag} <=
-        {!ck_en, clear, buffer_running, buffer_flag_tx};
+        {!ck_en || waking, clear, buffer_running, buffer_flag_tx};
 
   elastic_buffer buffer (
     .ck_rx(ck200_rx), .ck_tx(ck200_tx), .reset(tx_reset), .hold(hold_tx), .clear(clear_tx),
@@ -205,7 +219,7 @@ module lane_logic
     else {os_e, os_o} <= measure_busy ? {sweep_code, sweep_code} : {os_e_reg, os_o_reg};
 
   // STATUS
-  assign status = {slip, 1'b0, running, rx_drop, prbs_lost, prbs_locked, in_turn, busy, aligned,
+  assign status = {slip, waking, running, rx_drop, prbs_lost, prbs_locked, in_turn, busy, aligned,
                    buffer_flag, offset_timeout, echo_timeout, done};
 
 endmodule

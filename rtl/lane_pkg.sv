@@ -7,6 +7,13 @@ package lane_pkg;
   localparam logic [15:0] MARKER = 16'hF2A4;
   localparam int MARKER_WORDS = 16;   // source words in each marker burst
 
+  // WAKE
+  // Word clocks from idle exit to the buffer's release and the marker burst. The front-end
+  // settles slowest, 24 ns at ss_hot in the model's block runs; 80 ns leaves room for the
+  // crossed corners, which no wake run covers.
+  localparam int WAKE_WORDS = 8;
+  localparam int WAKE_BITS = $clog2(WAKE_WORDS + 1);
+
   // DRIVER MODES
   localparam logic [1:0] DRIVE_DATA = 2'b00;
   localparam logic [1:0] PARK_LOW = 2'b01;

@@ -269,6 +269,7 @@ class End:
         self.last_rx = None
         self.flips = {}
         self.on_restart = None
+        self.garble = None
         self.watch = None
         self.tasks = []
 
@@ -325,6 +326,8 @@ class End:
             if self.model is None:
                 continue
             byte = self.model.byte(self.rx_index, self.codes) ^ self.flips.pop(self.rx_index, 0)
+            if self.garble is not None:
+                byte = self.garble(byte)
 
             # rxd holds between writes, so an unchanged byte is not written again
             if byte != written:
