@@ -397,3 +397,94 @@ def test_match_trim_refuses_a_missing_level():
     del done["levels"]["level_rep_1"]
     with pytest.raises(SimError, match="level_rep_1"):
         runs.match_trim(done)
+
+
+# ---- settling after an enable ------------------------------------------------
+
+def first_order(t_event, tau, start, final, stop=60e-9, dt=10e-12):
+    t = np.arange(0, stop, dt)
+    age = np.clip(t - t_event, 0, None)
+    return t, final + (start - final) * np.exp(-age / tau)
+
+
+def test_settle_time_known_answer_both_directions():
+    # within 2 % of the move after ln(50) time constants, rising or falling
+    for start, final in ((1.2, 0.85), (0.0, 0.09)):
+        t, v = first_order(1e-9, 3e-9, start, final)
+        assert runs.settle_time(t, v, 1e-9, final, 0.02) == pytest.approx(3e-9 * np.log(50), rel=2e-3)
+    t, v = first_order(1e-9, 3e-9, 1.2, 0.85)
+    assert runs.settle_time(t, v, 1e-9, 0.85, 0.04) == pytest.approx(3e-9 * np.log(25), rel=2e-3)
+
+
+def test_settle_time_takes_the_last_exit_from_the_band():
+    t, v = first_order(1e-9, 1e-9, 0.0, 0.1)
+    v = v + np.where((t > 20e-9) & (t < 21e-9), 0.01, 0.0)     # a late bump out of the band
+    assert runs.settle_time(t, v, 1e-9, 0.1, 0.02) == pytest.approx(20e-9, abs=20e-12)
+
+
+def test_settle_time_refuses_an_unsettled_or_garbled_record():
+    t, v = first_order(1e-9, 10e-9, 0.0, 0.1, stop=40e-9)     # settles at 40 ns, never stays
+    with pytest.raises(SimError):
+        runs.settle_time(t, v, 1e-9, 0.1)
+    t, v = first_order(1e-9, 10e-9, 0.0, 0.1, stop=60e-9)     # settles at 40 ns, 20 ns left
+    with pytest.raises(SimError):
+        runs.settle_time(t, v, 1e-9, 0.1)
+    t, v = first_order(1e-9, 1e-9, 0.0, 0.1)
+    with pytest.raises(SimError):
+        runs.settle_time(t, v, 1e-9, np.nan)
+    with pytest.raises(SimError):
+        runs.settle_time(t, np.where(t > 5e-9, np.nan, v), 1e-9, 0.1)
+    with pytest.raises(SimError):
+        runs.settle_time(t, np.zeros_like(t), 1e-9, 0.0)        # no move
+    with pytest.raises(SimError):
+        runs.settle_time(t, v, 70e-9, 0.1)                      # enable after the record
+
+
+def clock_record(first_edge, phase_moves, period=1.25e-9, stop=30e-9, dt=1e-12, divided_every=4):
+    """ck_rx as a square wave whose k-th rising edge after first_edge is late by phase_moves[k]
+    (0 after the list), and ck200_rx rising with every divided_every-th edge."""
+    t = np.arange(0, stop, dt)
+    edges = first_edge + period * np.arange(int((stop - first_edge) / period))
+    edges = edges + np.concatenate([phase_moves, np.zeros(max(0, len(edges) - len(phase_moves)))])[:len(edges)]
+    ck = np.zeros_like(t)
+    slow = np.zeros_like(t)
+    for k, e in enumerate(edges):
+        ck[(t >= e) & (t < e + period / 2)] = 1.0
+        if k % divided_every == 0:
+            slow[(t >= e + 0.2e-9) & (t < e + 0.2e-9 + divided_every * period / 2)] = 1.0
+    return t, ck, slow, edges
+
+
+def test_clock_settle_known_answer():
+    # the first three edges come 40, 20 and 8 ps late, the fourth is on time
+    t, ck, slow, edges = clock_record(4e-9, [40e-12, 20e-12, 8e-12])
+    # the settled edge is the fourth (index 3); ck200_rx's next rise is 0.2 ns after edge 4
+    assert runs.clock_settle(t, ck, slow, 2e-9, 1.25e-9, 0.5, 5e-12, 8) == pytest.approx(
+        edges[4] + 0.2e-9 - 2e-9, abs=10e-12)
+    # a tolerance of 10 ps takes the third edge, still before the same ck200_rx edge
+    assert runs.clock_settle(t, ck, slow, 2e-9, 1.25e-9, 0.5, 10e-12, 8) == pytest.approx(
+        edges[4] + 0.2e-9 - 2e-9, abs=10e-12)
+    # with ck200_rx on every edge, the edge after the settled one counts
+    t, ck, slow, edges = clock_record(4e-9, [40e-12, 20e-12, 8e-12], divided_every=1)
+    assert runs.clock_settle(t, ck, slow, 2e-9, 1.25e-9, 0.5, 5e-12, 8) == pytest.approx(
+        edges[3] + 0.2e-9 - 2e-9, abs=10e-12)
+
+
+def test_clock_settle_sees_a_missing_edge():
+    t, ck, slow, edges = clock_record(4e-9, [])
+    gone = (t >= edges[6] - 0.1e-9) & (t < edges[6] + 0.7e-9)
+    ck = np.where(gone, 0.0, ck)
+    settle = runs.clock_settle(t, ck, slow, 2e-9, 1.25e-9, 0.5, 5e-12, 8)
+    assert settle >= edges[7] - 2e-9 - 10e-12
+
+
+def test_clock_settle_refuses_a_short_or_dead_record():
+    t, ck, slow, _ = clock_record(4e-9, [])
+    with pytest.raises(SimError):
+        runs.clock_settle(t, np.zeros_like(ck), slow, 2e-9, 1.25e-9, 0.5)
+    t, ck, slow, _ = clock_record(4e-9, [30e-12] * 14, stop=26e-9)   # settles 2 edges before the end
+    with pytest.raises(SimError):
+        runs.clock_settle(t, ck, slow, 2e-9, 1.25e-9, 0.5)
+    t, ck, slow, _ = clock_record(4e-9, [])
+    with pytest.raises(SimError):
+        runs.clock_settle(t, ck, np.zeros_like(slow), 2e-9, 1.25e-9, 0.5)

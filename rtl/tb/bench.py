@@ -1,5 +1,8 @@
 """Closes the RTL's loops around the decision-level model: streams, host access, case setup."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -11,10 +14,12 @@ REG = {"control": 0x0, "mode": 0x1, "drv_z": 0x2, "trim": 0x3, "shp": 0x4, "os_e
        "strength": 0xC, "shape": 0xD, "residual": 0xE}
 STATUS = {"done": 0, "echo_timeout": 1, "offset_timeout": 2, "buffer_flag": 3, "aligned": 4,
           "busy": 5, "in_turn": 6, "prbs_locked": 7, "prbs_lost": 8, "rx_drop": 9,
-          "running": 10}
+          "running": 10, "waking": 11}
 SEEDS = {"a": 0x5B, "b": 0x26}      # lane_seed straps in tb_top
 MARKER = 0xF2A4
 MARKER_WORDS = 16
+WAKE_WORDS = int(re.search(r"WAKE_WORDS = (\d+);",
+                           (Path(__file__).resolve().parents[1] / "lane_pkg.sv").read_text())[1])
 PERIOD_PS = 5000
 LEVEL_OF_MODE = {1: 0.0, 2: 0.5}
 NOISE_DRAWS = 4096
@@ -200,18 +205,19 @@ class Still:
 
 
 class DataSource:
-    """A partner in data mode: a marker burst, then PRBS7, each bit twice at half speed."""
+    """A partner in data mode: `lead` words of zeros (its wait after idle), a marker burst, then
+    PRBS7, each bit twice at half speed."""
 
-    def __init__(self, half=False, state=0x35):
+    def __init__(self, half=False, state=0x35, lead=0):
         self.half = half
         self.prbs = Prbs7(state)
-        self.restart()
+        self.restart(lead=lead)
 
-    def restart(self, half=None):
+    def restart(self, half=None, lead=0):
         if half is not None:
             self.half = half
         self.markers = MARKER_WORDS
-        self.bits = []
+        self.bits = [0] * (16 * lead)
 
     def next_byte(self):
         while len(self.bits) < 8:

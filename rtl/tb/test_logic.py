@@ -10,7 +10,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
-from bench import (PERIOD_PS, SEEDS, DataSource, End, PatternSource, Still, best_trim,
+from bench import (PERIOD_PS, SEEDS, WAKE_WORDS, DataSource, End, PatternSource, Still, best_trim,
                    corner_params, ideal_os)
 from model.codes import BRANCHES, codes_by_search, drv_z_of, node_level, rejection_db
 from model.decision import load as load_params
@@ -536,9 +536,10 @@ async def case_wake(dut, corners, case, checks):
         checks.add(f"{label}: idle parks low with receiver off",
                    idle_state == {"mode": 1, "fe_en": 0, "ck_en": 0}, str(idle_state))
 
+        # the partner left idle with this end, so its marker follows its own wait
         def restarted(end, rotation=rotations[k + 1]):
             end.model.far_latency = 32 + rotation
-            end.far = DataSource(half=half, state=0x11 + k)
+            end.far = DataSource(half=half, state=0x11 + k, lead=WAKE_WORDS)
             end.on_restart = None
 
         a.on_restart = restarted
@@ -558,6 +559,92 @@ async def case_wake(dut, corners, case, checks):
         codes = await codes_of(a)
         checks.add(f"{label}: codes held", codes == held, f"{codes} after, {held} before")
     stop([a])
+
+
+# WAKE OF TWO ENDS
+WAKE_ROW = 64              # word clocks from idle exit to the first error-free word
+
+
+async def take_turns(checks, ends):
+    """Each end's calibration turn at full rate with the other parked mid, then both leave."""
+    for active, other in (ends, ends[::-1]):
+        await other.write("control", 0b11)
+        await active.write("control", 0b01)
+        finished = await active.wait_for("done", CAL_LIMIT)
+        status = await active.status()
+        checks.add(f"{active.name}: turn done without a flag", finished and status["echo_timeout"] == 0
+                   and status["offset_timeout"] == 0, str(status))
+    for end in ends:
+        await end.write("control", 0b100)
+
+
+async def case_wake_ends(dut, corners, case, checks):
+    import wake
+    params = corner_params(figures_of(corners, case))
+    held = None
+    if case.get("train", "held") == "held":
+        branch = int(round(min(max(case.get("figures", {}).get("match_shp", corners[case["corner"]]["match_shp"]), 0),
+                               BRANCHES - 1)))
+        trim = best_trim(params, branch)[0]
+        held = {"trim": trim, "shp": 4 * node_level(trim, drv_z_of(params)) + branch,
+                "os_e": ideal_os(params, "e"), "os_o": ideal_os(params, "o")}
+    a, b = await wake.setup_two_ends(dut, params, params, held, held)
+    ends = [a, b]
+    if held is None:
+        await take_turns(checks, ends)
+    settling = [wake.Settling(dut, end, 1e3 * case["fe_settle_ns"], 1e3 * case["ck_settle_ns"], seed)
+                for end, seed in zip(ends, (41, 42))]
+    for end, s in zip(ends, settling):
+        end.tasks += [cocotb.start_soon(s.clock()), cocotb.start_soon(s.stopped())]
+    watches = wake.start_watches(dut, ends)
+    if not checks.add("linked at full rate", await wake.link(ends)):
+        stop(ends)
+        return None
+    before = [await codes_of(end) for end in ends]
+    half = case.get("half", False)
+    found = {}
+
+    if case.get("partner", "wakes") == "stays":
+        # only end A goes idle; B stays in data and sends no marker
+        await a.mode_word(idle=True)
+        await Timer(wake.IDLE_WORDS * WORD_PS, unit="ps")
+        watches[0].reset()
+        await a.mode_word(half=half)
+        waking = (await a.status())["waking"]
+        aligned = []
+        for _ in range(case["watch_words"] // 64):
+            await Timer(64 * WORD_PS, unit="ps")
+            aligned.append((await a.status())["aligned"])
+        status = await a.status()
+        checks.add("a: waking during the wait", waking == 1)
+        checks.add("a: aligned stays low", not any(aligned), f"aligned {aligned}")
+        checks.add("a: no word after the wake", not watches[0].received,
+                   f"{len(watches[0].received)} words over {case['watch_words']} word clocks")
+        checks.add("a: PRBS7 checker not locked", status["prbs_locked"] == 0 and status["waking"] == 0,
+                   str(status))
+        stop(ends)
+        return {"aligned": aligned}
+
+    lengths = wake.idle_lengths()[:case.get("spacings", 1)]
+    for skew in case.get("skews", [0]):
+        for idle_words, extra in lengths:
+            for s in settling:
+                s.extra = extra
+            label = f"idle {idle_words} words +{extra} ck200, skew {skew}"
+            counts = await wake.wake_once(ends, watches, idle_words, half, skew)
+            for end, count in zip(ends, counts):
+                ok = not isinstance(count, str) and count <= WAKE_ROW
+                checks.add(f"{label}: {end.name} error-free within {WAKE_ROW} word clocks", ok,
+                           f"{count}")
+            found[label] = counts
+    for end in ends:
+        status = await end.status()
+        checks.add(f"{end.name}: no buffer flag, waking done", status["buffer_flag"] == 0
+                   and status["waking"] == 0, str(status))
+    after = [await codes_of(end) for end in ends]
+    checks.add("codes held over every wake", after == before, f"{before} before, {after} after")
+    stop(ends)
+    return found
 
 
 # RESET TEST
@@ -601,7 +688,7 @@ async def reset_unknowns(dut):
 
 
 KINDS = {"calibrate": case_calibrate, "block_params": case_block_params, "two_ends": case_two_ends,
-         "data": case_data, "wake": case_wake, "seeds": case_seeds}
+         "data": case_data, "wake": case_wake, "seeds": case_seeds, "wake_ends": case_wake_ends}
 
 
 def write_results(update):

@@ -189,8 +189,8 @@ async def setup_two_ends(dut, params_a, params_b, codes_a, codes_b, phases=(0.3,
     dut.rx_delay_b.value = 625
     await start(dut, [a, b], run_b=True)
     for end, params, codes in ((a, params_a, codes_a), (b, params_b, codes_b)):
+        await end.write("drv_z", drv_z_of(params))
         if codes is not None:
-            await end.write("drv_z", drv_z_of(params))
             for name in ("trim", "shp", "os_e", "os_o"):
                 await end.write(name, int(codes[name]))
     return a, b

@@ -449,6 +449,58 @@ half = true
 idle_words = 80
 rotations = [3, 12, 6]
 
+# ---- wake of two RTL ends ---------------------------------------------------------------------
+# Both ends leave idle in the same word clock unless a case names a skew, and each receiver's
+# output is invalid until the block runs' slowest settling times (ss_hot, doc/wake.md) have
+# passed. Each wake is counted from the idle exit to the first error-free aligned word. The idle
+# lengths step the stopped ck200_rx cycles through all eight buffer positions.
+[[case]]
+name = "wake_ends_full"
+kind = "wake_ends"
+corner = "tt"
+fe_settle_ns = 24.2
+ck_settle_ns = 11.4
+spacings = 8
+
+# both turns at 1.6 Gb/s, then every wake at 0.8 Gb/s with no new turn (DR-7)
+[[case]]
+name = "wake_ends_half_trained"
+kind = "wake_ends"
+corner = "ss_hot"
+train = "turns"
+half = true
+fe_settle_ns = 24.2
+ck_settle_ns = 11.4
+spacings = 8
+
+# one end leaves idle 6 word clocks before the other, then after it
+[[case]]
+name = "wake_ends_skewed"
+kind = "wake_ends"
+corner = "tt"
+fe_settle_ns = 24.2
+ck_settle_ns = 11.4
+skews = [6, -6]
+
+[[case]]
+name = "wake_ends_skewed_half"
+kind = "wake_ends"
+corner = "ff_cold"
+half = true
+fe_settle_ns = 24.2
+ck_settle_ns = 11.4
+skews = [6, -6]
+
+# the partner stays in data and never sends a marker: no alignment and no word
+[[case]]
+name = "wake_no_marker"
+kind = "wake_ends"
+corner = "tt"
+partner = "stays"
+fe_settle_ns = 24.2
+ck_settle_ns = 11.4
+watch_words = 512
+
 # ---- more calibration cases --------------------------------------------------------------
 # ck200_rx stops for 20 cycles during the shape step and returns with the own echo 3 UI later:
 # the edge positions are learnt again
