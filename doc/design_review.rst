@@ -108,8 +108,9 @@ First and second round (the plan)
      - blocks wake at half rate
      - Half speed keeps the 800 MHz clocks. rtl/tx_source.sv sends each bit twice and
        rtl/word_align.sv takes one of each received pair.
-     - Logic cases ``half_speed`` and ``half_speed_wake``. The model's wake rows are open,
-       because the model bench prints no ``wake_words_half`` yet.
+     - Logic cases ``half_speed``, ``half_speed_wake`` and ``wake_ends_half_trained`` (both
+       turns at 1.6 Gb/s, every wake at 0.8 Gb/s on those codes). Bench ``model``, row
+       ``wake_half_rate``: 51 word clocks at tt, ss_hot and ff_cold, met (doc/wake.md).
    * - DR-8
      - A 4-deep Gray FIFO drops 20 to 43 % of words.
      - blocks the data path
@@ -137,9 +138,12 @@ First and second round (the plan)
      - Elastic-buffer pointers are not re-centred after idle, so data stay corrupt until reset.
      - blocks wake rows in the product
      - Both pointers are held in reset while ck200_rx is stopped and released at half depth once
-       it runs, at start-up and at every wake.
-     - Logic case ``idle_spacings`` (the partner's clock back 0 to 7 ck200 cycles after the
-       wake).
+       it runs, at start-up and at every wake. After idle they are also held for the 8 word
+       clocks in which the front-end and the clock receiver settle.
+     - Logic cases ``idle_spacings`` (the partner's clock back 0 to 7 ck200 cycles after the
+       wake) and ``wake_ends_full`` (two RTL ends, the stopped ck200_rx cycles at all eight
+       buffer positions). Bench ``model``, rows ``wake_full_rate`` and ``wake_half_rate`` over
+       the same eight positions (doc/wake.md).
    * - SR-2
      - Echo calibration exits on a DAC end although the trim could still match.
      - blocks the trim range in mismatch
@@ -151,9 +155,11 @@ First and second round (the plan)
      - Nothing aligns received words, so the word boundary moves at each wake.
      - blocks the 16-bit data path
      - rtl/word_align.sv: a 16-position bit slip that locks on a word marker sent after
-       calibration and at each wake.
-     - Logic cases ``rotation_across_wake`` (all 16 rotations) and ``half_speed_wake``. The
-       model's wake rows are open.
+       calibration and at each wake, once the waking end's settling wait is over.
+     - Logic cases ``rotation_across_wake`` (all 16 rotations), ``half_speed_wake``,
+       ``wake_ends_skewed`` and ``wake_ends_skewed_half`` (ends 6 word clocks apart) and
+       ``wake_no_marker`` (no marker, no lock and no word). Bench ``model``, row
+       ``wake_full_rate``: 35 word clocks at tt, ss_hot and ff_cold, met (doc/wake.md).
    * - SR-4
      - No agreed hand-over between the two ends during calibration.
      - blocks calibration between two dies

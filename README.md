@@ -230,7 +230,7 @@ runs on 847a5c0, doc/hybrid.md).
 | CONTROL | 2 | end_turn | leave the turn (pulse) |
 | CONTROL | 3 | clear | clear ERRORS, prbs_lost, rx_drop and buffer_flag (pulse) |
 | MODE | 0 | half | 0.8 Gb/s, each bit sent twice |
-| MODE | 1 | idle | driver parked low and receiver off, codes held. After a large change of die temperature the held echo codes miss the echo rejection row, so a new calibration turn is needed |
+| MODE | 1 | idle | driver parked low and receiver off, codes held. On clearing it the receiver and the driver come back at once, and the buffer's release, the aligner's hunt and the marker burst wait 8 word clocks (WAKE_WORDS, doc/wake.md). Both ends must leave idle in the same word clock, since each realigns on the other's marker. After a large change of die temperature the held echo codes miss the echo rejection row, so a new calibration turn is needed |
 | MODE | 3:2 | park | driver mode outside a turn (00 data, 01 park low, 10 park mid, 11 off) |
 | MODE | 4 | host | host words in place of PRBS7 |
 | DRV_Z, TRIM, OS_E, OS_O, DLY | all | code | the code of that name, driven to the lane (os_e and os_o follow the sweep while a threshold is measured) |
@@ -247,6 +247,7 @@ runs on 847a5c0, doc/hybrid.md).
 | STATUS | 8 | prbs_lost | a word with more than half its bits wrong forced a reseed |
 | STATUS | 9 | rx_drop | a host word was lost because rx_ready was low |
 | STATUS | 10 | running | elastic buffer running |
+| STATUS | 11 | waking | the wait after idle exit, before the buffer's release and the marker burst |
 | STATUS | 15:12 | slip | bit slip found by the word alignment |
 | ERRORS | 15:0 | errors | PRBS7 bit errors since clear, saturating |
 | SEED | 6:0 | seed | seed of the calibration pattern's inversions |
@@ -317,6 +318,7 @@ Yosys, Verilator, `signoff`, and Python 3.11 with the packages pinned in the Mak
 - [doc/hybrid.md](doc/hybrid.md): replica load, reference path and trims, and the hybrid bench.
 - [doc/slicer.md](doc/slicer.md): the slicer's latch, reset, trim DAC and bench.
 - [doc/ckrx.md](doc/ckrx.md): the clock receiver and delay line.
+- [doc/wake.md](doc/wake.md): the wake from idle, its settling times and its count.
 - [doc/corners.md](doc/corners.md): supply and temperature crossed with the process corners.
 - [doc/failures.md](doc/failures.md): design failures met, with cause and fix.
 - [doc/design_review.rst](doc/design_review.rst): findings of the plan's review and what covers each.

@@ -21,6 +21,8 @@ The runs start as soon as the runs they need have finished, two ngspice processe
 | far_next_0 | far_next.sp | the four neighbour ends' and the far end's pulses, near static 0 | 40.75 ns, two operating points |
 | far_next_1 | far_next.sp | the far end's pulse, near static 1 | 13.75 ns, two operating points |
 | own_0, own_4 | own.sp | own echo with the replica off and on, shp 0 to 3 and 4 to 7 (node level 0, then 1), the replica at the trim where its static swing meets the pad's (from rep_gain and levels) | four transients of 13.75 ns, two operating points |
+| fe_wake | fe_wake.sp | the front-end's settling after fe_en rises (doc/wake.md) | one operating point, one transient of 60 ns |
+| ck_wake | ck_wake.sp | ck200_rx's settling after ck_en rises (doc/wake.md) | one transient of 26 ns |
 
 Pulses are read from steps 6.75 ns apart, each recorded for 10 UI, with the final value taken
 from an operating point (model/params.py). The replica's share is scaled to trim 16's strength by
