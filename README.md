@@ -247,7 +247,7 @@ runs on 847a5c0, doc/hybrid.md).
 | STATUS | 8 | prbs_lost | a word with more than half its bits wrong forced a reseed |
 | STATUS | 9 | rx_drop | a host word was lost because rx_ready was low |
 | STATUS | 10 | running | elastic buffer running |
-| STATUS | 11 | waking | the wait after idle exit, before the buffer's release and the marker burst |
+| STATUS | 11 | waking | set in idle and for the wait after idle exit, until the buffer's release and the marker burst |
 | STATUS | 15:12 | slip | bit slip found by the word alignment |
 | ERRORS | 15:0 | errors | PRBS7 bit errors since clear, saturating |
 | SEED | 6:0 | seed | seed of the calibration pattern's inversions |
@@ -292,7 +292,9 @@ is listed in `signoff/pending`. The eye plot `doc/img/eye_tt.png` is that run's 
 commits after it changed documents, the pending list, a check of the logic bench, the hybrid
 post's phase loop and the calibration logic's strength run at an exact zero (doc/failures.md,
 logic 9), and no circuit or deck. `.ci/run` on a fresh clone of 6d136c5, which holds that logic,
-gave the same table and the same verdict.
+gave the same table and the same verdict. The wake from idle (doc/wake.md) then added a
+settling wait to the logic, two model decks and the model bench's wake count, and no run of
+`.ci/run` covers them yet.
 
 ## Set-up and running
 

@@ -12,15 +12,15 @@ end (`rtl/lane_logic.sv`, constant `WAKE_WORDS` in `rtl/lane_pkg.sv`) goes throu
 
 | word clock | step |
 |---|---|
-| 1 | fe_en and ck_en rise, the driver leaves park low for data mode and sends zeros, STATUS.waking is set |
+| 1 | fe_en and ck_en rise, the driver leaves park low for data mode and sends zeros, STATUS.waking stays set from idle |
 | 1 to 8 | the elastic buffer's pointers stay in reset while the front-end and the clock receiver settle |
 | 9 | the buffer is released and restarts at half depth once ck200_rx is seen to run, the word aligner drops its lock and hunts, the marker burst (16 source words) starts, STATUS.waking clears |
 | later | after the line's and the buffer's latency, two sightings of the partner's marker at one slip lock the aligner, and the rest of the burst is hidden |
 | 35 (full rate), 51 (half rate) | the first PRBS7 word, error-free |
 
-Both ends count the same wait, so each sends its marker while the other hunts. A wake where the
-partner does not leave idle at the same time gets no marker, and the aligner then stays unlocked
-and delivers no word (logic case `wake_no_marker`). Ends that leave idle a few word clocks apart
+Both ends count the same wait, so each sends its marker while the other hunts. An end that wakes
+while its partner stays in data gets no marker, and its aligner then stays unlocked and delivers
+no word (logic case `wake_no_marker`). Ends that leave idle a few word clocks apart
 still lock, and the end that left first counts the skew on top (logic cases
 `wake_ends_skewed` and `wake_ends_skewed_half`).
 
@@ -47,12 +47,12 @@ the other block runs.
   after the one before.
 
 Both are schematic runs of `signoff sim signoff/lane.toml model --corner C --samples 0 -j 2`
-(ff_cold at -j 1), tt on commit fee317f and ss_hot and ff_cold on commit 25d1016, which
-changed no file that these runs read.
+(ff_cold at -j 1), ss_hot and ff_cold on commit 25d1016 and tt on fe4b2cd, which changed
+documents only. A tt run on fee317f, before the logic bench's cases, gave the same figures.
 
 | corner | fe_settle_ns | ck_settle_ns | CPU-s fe_wake | CPU-s ck_wake |
 |---|---|---|---|---|
-| tt | 21.14 | 9.22 | 3.5 | 14.7 |
+| tt | 21.14 | 9.22 | 3.7 | 15.7 |
 | ss_hot | 24.15 | 11.40 | 3.8 | 16.0 |
 | ff_cold | 18.52 | 8.53 | 3.9 | 18.7 |
 
@@ -65,9 +65,11 @@ edge about 4 ns after ck_en and is on its final phase within a few edges more.
 The model bench runs both RTL ends in Verilator on the decision-level model at the corner's
 parameters (`rtl/tb/wake.py`, one Verilator build a corner). End A samples at the model's
 worst phase with the codes of the model's search there, and end B half a UI away with its own.
-The codes are written once and held through every wake. Both ends link at full rate, then
-go through eight wakes at 1.6 Gb/s and eight at 0.8 Gb/s, each from idle at full rate on the
-same codes. Each receiver's bytes are random until fe_settle_ns after fe_en rises, and its
+That search takes the logic's calibration steps at full rate (doc/model.md), and the logic case
+`wake_ends_half_trained` trains with both RTL turns instead. The codes are written once and held
+through every wake. Both ends link at full rate, then go through eight wakes at 1.6 Gb/s and
+eight at 0.8 Gb/s with no turn between them. The half-rate bit is written with the idle bit
+that starts the first half-rate idle. Each receiver's bytes are random until fe_settle_ns after fe_en rises, and its
 ck200_rx stays stopped until ck_settle_ns after ck_en rises.
 
 A wake is counted from the word clock in which the idle bit falls to the first word of the
@@ -84,7 +86,7 @@ The run checks that they do.
 
 | corner | wake_words_full | wake_words_half | CPU-s of the count, build included |
 |---|---|---|---|
-| tt | 35 | 51 | 17.8 |
+| tt | 35 | 51 | 18.3 |
 | ss_hot | 35 | 51 | 20.3 |
 | ff_cold | 35 | 51 | 19.2 |
 
