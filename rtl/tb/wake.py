@@ -19,7 +19,7 @@ from cocotb.utils import get_sim_time
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parents[1])]
 import run  # noqa: E402
-from bench import PERIOD_PS, End  # noqa: E402
+from bench import PERIOD_PS, REG, End  # noqa: E402
 
 from model.codes import codes_by_search, drv_z_of  # noqa: E402
 from model.decision import load  # noqa: E402
@@ -158,7 +158,7 @@ async def write_both(ends, name, values):
     """One register write on both ends in the same word clock."""
     await FallingEdge(ends[0].ckw)
     for end, value in zip(ends, values):
-        end.reg_addr.value = run_reg(name)
+        end.reg_addr.value = REG[name]
         end.reg_wdata.value = value
         end.reg_we.value = 1
     await FallingEdge(ends[0].ckw)
@@ -166,17 +166,12 @@ async def write_both(ends, name, values):
         end.reg_we.value = 0
 
 
-def run_reg(name):
-    from bench import REG
-    return REG[name]
-
-
 def mode_value(half=False, idle=False, park=0):
     return int(half) | int(idle) << 1 | park << 2
 
 
 async def setup_two_ends(dut, params_a, params_b, codes_a, codes_b, phases=(0.3, 0.7)):
-    """Both ends on one wire with the given codes held, linked at full rate."""
+    """Both ends on one wire, out of reset, with drv_z and the given codes written."""
     from test_logic import start
     a, b = End(dut, "a"), End(dut, "b")
     a.attach(params_a, phase=phases[0], seed=11, own_latency=11)
