@@ -46,7 +46,9 @@ is listed in `signoff/pending`. The eye plot `doc/img/eye_tt.png` is that run's 
 commits after it changed documents, the pending list, a check of the logic bench, the hybrid
 post's phase loop and the calibration logic's strength run at an exact zero (doc/failures.md,
 logic 9), and no circuit or deck. `.ci/run` on a fresh clone of 6d136c5, which holds that logic,
-gave the same table and the same verdict.
+gave the same table and the same verdict. The wake from idle (doc/wake.md) then added a
+settling wait to the logic, two model decks and the model bench's wake count, and no run of
+`.ci/run` covers them yet.
 
 ## Set-up and running
 
@@ -73,6 +75,7 @@ Yosys, Verilator, `signoff`, and Python 3.11 with the packages pinned in the Mak
 - [doc/hybrid.md](doc/hybrid.md): replica load, reference path and trims, and the hybrid bench.
 - [doc/slicer.md](doc/slicer.md): the slicer's latch, reset, trim DAC and bench.
 - [doc/ckrx.md](doc/ckrx.md): the clock receiver and delay line.
+- [doc/wake.md](doc/wake.md): the wake from idle, its settling times and its count.
 - [doc/corners.md](doc/corners.md): supply and temperature crossed with the process corners.
 - [doc/failures.md](doc/failures.md): design failures met, with cause and fix.
 - [doc/design_review.rst](doc/design_review.rst): findings of the plan's review and what covers each.

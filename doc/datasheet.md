@@ -247,7 +247,7 @@ runs on 847a5c0, doc/hybrid.md).
 | CONTROL | 2 | end_turn | leave the turn (pulse) |
 | CONTROL | 3 | clear | clear ERRORS, prbs_lost, rx_drop and buffer_flag (pulse) |
 | MODE | 0 | half | 0.8 Gb/s, each bit sent twice |
-| MODE | 1 | idle | driver parked low and receiver off, codes held. After a large change of die temperature the held echo codes miss the echo rejection row, so a new calibration turn is needed |
+| MODE | 1 | idle | driver parked low and receiver off, codes held. On clearing it the receiver and the driver come back at once, and the buffer's release, the aligner's hunt and the marker burst wait 8 word clocks (WAKE_WORDS). Both ends must leave idle in the same word clock, since each realigns on the other's marker. After a large change of die temperature the held echo codes miss the echo rejection row, so a new calibration turn is needed |
 | MODE | 3:2 | park | driver mode outside a turn (00 data, 01 park low, 10 park mid, 11 off) |
 | MODE | 4 | host | host words in place of PRBS7 |
 | DRV_Z, TRIM, OS_E, OS_O, DLY | all | code | the code of that name, driven to the lane (os_e and os_o follow the sweep while a threshold is measured) |
@@ -264,6 +264,7 @@ runs on 847a5c0, doc/hybrid.md).
 | STATUS | 8 | prbs_lost | a word with more than half its bits wrong forced a reseed |
 | STATUS | 9 | rx_drop | a host word was lost because rx_ready was low |
 | STATUS | 10 | running | elastic buffer running |
+| STATUS | 11 | waking | set in idle and for the wait after idle exit, until the buffer's release and the marker burst |
 | STATUS | 15:12 | slip | bit slip found by the word alignment |
 | ERRORS | 15:0 | errors | PRBS7 bit errors since clear, saturating |
 | SEED | 6:0 | seed | seed of the calibration pattern's inversions |
@@ -312,14 +313,14 @@ of die temperature (MODE.idle above), and the window they tolerate is not measur
 
 ### Wake
 
-The present RTL wakes when the host clears MODE.idle. Within two word clocks of the write fe_en and
-ck_en rise and the driver returns to MODE.park. In data mode the transmit side starts a new marker
-burst, the elastic buffer restarts once the partner's forwarded clock is seen again, and the word
-alignment and the PRBS7 checker start afresh on the held codes. No settle time of the blocks is
-waited for. In the logic bench (cases idle_spacings, rotation_across_wake and half_speed_wake) every
-wake at both rates locks again within 1024 word clocks, polled every 256, with no bit error and the
-codes unchanged. The number of word clocks to the first aligned word is not counted yet, so the rows
-wake_full_rate and wake_half_rate (at most 64 word clocks) are open.
+The host clears MODE.idle on both ends in the same word clock. The front-end, the clock receiver
+and the driver come back at once, and after a wait of 8 word clocks for them to settle the
+elastic buffer restarts at half depth, the word aligner hunts and each end sends its marker
+burst. The first error-free PRBS7 word arrives 35 word clocks after the idle exit at 1.6 Gb/s and
+51 at 0.8 Gb/s, on codes trained at 1.6 Gb/s, at tt, ss_hot and ff_cold (model bench, the RTL in
+Verilator on the decision-level model with settling times from schematic block runs; rows
+wake_full_rate and wake_half_rate allow 64). The sequence, the settling times and the idle
+lengths that the count covers are in [doc/wake.md](wake.md).
 
 ## Results
 
@@ -330,7 +331,7 @@ generates it from the report of `signoff run signoff/lane.toml`. The committed t
 gave the same table. Its verdict is OPEN. The rows missed there are listed with their reasons in
 `signoff/pending`: slicer_offset_trimmed at tt over mismatch, hybrid_shaping at tt,
 slicer_trim_step_carries and driver_power at every corner, and the stretch row
-echo_rejection_30db at ff_cold. The wake rows and the flow rows are not measured yet.
+echo_rejection_30db at ff_cold. The wake rows and the flow rows were not part of that run.
 
 ## Power and energy
 
