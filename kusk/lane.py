@@ -604,7 +604,8 @@ def main(argv=None):
     calibration = LogicCalibration(sim.folder / "logic")
     calibration.start_build()
     model_sim = Sim(sim.header, sim.netlist, sim.folder / "model")
-    params, model_figures = run_model(model_sim, corner, calibrate=calibration)
+    # the lane wakes no end, so it skips the wake's settling runs
+    params, model_figures = run_model(model_sim, corner, calibrate=calibration, wake=False)
     worst_phase = float(model_figures["echo_worst_phase_ui"])
     found = calibration.at(params, worst_phase)
     if not found["done"]:

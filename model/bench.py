@@ -19,11 +19,11 @@ from .params import ParamsError
 from .pda import AnalysisError
 
 
-def run_model(sim, corner, calibrate=None):
+def run_model(sim, corner, calibrate=None, wake=True):
     """Block runs through `sim` at `corner`, then the analysis. calibrate(params, phase) returns
     the codes at a relative phase (UI, E's instant after the near end's own edges); without one
     the stand-in search of model.codes is used. Returns (params, figures)."""
-    params, cpu = runs.block_runs(sim, corner)
+    params, cpu = runs.block_runs(sim, corner, wake)
     figures, _, _ = margins.analyse(params, calibrate or codes_by_search)
     figures["codes_from_logic"] = 0 if calibrate is None else 1
     figures["block_runs_cpu_s"] = sum(cpu.values())

@@ -292,7 +292,7 @@ def threshold_table(measured):
 
 # ---- the runs ---------------------------------------------------------------
 
-def jobs():
+def jobs(wake=True):
     def code(done):
         return {"drvz": need(done["drvz"], "drv_z_code"), "cpm": need(done["drvz"], "c_pad_metal")}
 
@@ -316,6 +316,8 @@ def jobs():
            Job("far_next_0", "far_next", ["drvz"], far(0, len(NEXT_ENDS))),
            Job("far_next_1", "far_next", ["drvz"], far(1, 0))]
     out += [Job(f"own_{run[0]}", "own", ["drvz", "rep_gain", "levels"], own(*run)) for run in SHP_RUNS]
+    if not wake:
+        return out
     out += [Job("fe_wake", "fe_wake", ["levels"],
                 lambda done: {**levels(done), "dpad": WAKE_DPAD, "ten": WAKE_ENABLE["fe"],
                               "tend": WAKE_STOP["fe"]}),
@@ -345,8 +347,23 @@ def match_trim(done):
     return int(np.argmin(np.abs(strength_table(done) - pad / rep)))
 
 
-def params_from_runs(sim, done, corner):
-    """LaneParams and the block figures behind them from the finished runs."""
+def wake_settling(sim, done):
+    """fe_settle_ns and ck_settle_ns from the fe_wake and ck_wake runs."""
+    figures = {}
+    w = read_wrdata(sim.folder / "fe_wake.txt", ["v(vsp)", "v(vsn)"])
+    vsp, vsn = w["v(vsp)"], w["v(vsn)"]
+    figures["fe_settle_ns"] = 1e9 * max(
+        settle_time(w["time"], vsp - vsn, WAKE_ENABLE["fe"], need(done["fe_wake"], "fe_final_vd")),
+        settle_time(w["time"], 0.5 * (vsp + vsn), WAKE_ENABLE["fe"], need(done["fe_wake"], "fe_final_cm")))
+    w = read_wrdata(sim.folder / "ck_wake.txt", ["v(fcks)", "v(ck_rx)", "v(ck200_rx)"])
+    figures["ck_settle_ns"] = 1e9 * clock_settle(w["time"], w["v(ck_rx)"], w["v(ck200_rx)"], WAKE_ENABLE["ck"],
+                                                 CLOCK_PERIOD, 0.5 * w["v(fcks)"].max())
+    return figures
+
+
+def params_from_runs(sim, done, corner, wake=True):
+    """LaneParams and the block figures behind them from the finished runs, with the wake's
+    settling times when wake is set."""
     figures = {"drv_z_code": need(done["drvz"], "drv_z_code"),
                "c_pad_metal_ff": 1e15 * need(done["drvz"], "c_pad_metal")}
 
@@ -425,14 +442,8 @@ def params_from_runs(sim, done, corner):
     figures["delay_range_ps"] = 1e12 * float(delays[-1] - delays[0])
 
     # wake: the front-end's output (differential and common mode) and ck200_rx after the enables
-    w = read_wrdata(sim.folder / "fe_wake.txt", ["v(vsp)", "v(vsn)"])
-    vsp, vsn = w["v(vsp)"], w["v(vsn)"]
-    figures["fe_settle_ns"] = 1e9 * max(
-        settle_time(w["time"], vsp - vsn, WAKE_ENABLE["fe"], need(done["fe_wake"], "fe_final_vd")),
-        settle_time(w["time"], 0.5 * (vsp + vsn), WAKE_ENABLE["fe"], need(done["fe_wake"], "fe_final_cm")))
-    w = read_wrdata(sim.folder / "ck_wake.txt", ["v(fcks)", "v(ck_rx)", "v(ck200_rx)"])
-    figures["ck_settle_ns"] = 1e9 * clock_settle(w["time"], w["v(ck_rx)"], w["v(ck200_rx)"], WAKE_ENABLE["ck"],
-                                                 CLOCK_PERIOD, 0.5 * w["v(fcks)"].max())
+    if wake:
+        figures.update(wake_settling(sim, done))
 
     params = LaneParams(corner=corner, source="schematic", far_pulse=far, echo_off_pulse=off,
                         rep_pulse=share, rep_gain=rep_gain, next_pulse=next_pulses,
@@ -442,7 +453,8 @@ def params_from_runs(sim, done, corner):
     return params.check()
 
 
-def block_runs(sim, corner):
-    """Every block run at this corner; returns (LaneParams, ngspice CPU seconds by run)."""
-    done = run_jobs(sim, jobs())
-    return params_from_runs(sim, done, corner), {name: values["cpu_s"] for name, values in done.items()}
+def block_runs(sim, corner, wake=True):
+    """Every block run at this corner, the wake runs only with wake; returns (LaneParams, ngspice
+    CPU seconds by run)."""
+    done = run_jobs(sim, jobs(wake))
+    return params_from_runs(sim, done, corner, wake), {name: values["cpu_s"] for name, values in done.items()}

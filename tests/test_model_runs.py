@@ -488,3 +488,11 @@ def test_clock_settle_refuses_a_short_or_dead_record():
     t, ck, slow, _ = clock_record(4e-9, [])
     with pytest.raises(SimError):
         runs.clock_settle(t, ck, np.zeros_like(slow), 2e-9, 1.25e-9, 0.5)
+
+
+def test_wake_runs_only_when_asked():
+    names = [job.name for job in runs.jobs()]
+    assert {"fe_wake", "ck_wake"} <= set(names)
+    without = [job.name for job in runs.jobs(wake=False)]
+    assert not {"fe_wake", "ck_wake"} & set(without)
+    assert set(names) - set(without) == {"fe_wake", "ck_wake"}

@@ -32,8 +32,8 @@ the crossed corners of doc/corners.md, at which no wake run was made. The wait c
 ## Settling times
 
 Two block runs of the model bench measure the settling (`model/runs.py`, decks
-`model/decks/fe_wake.sp` and `model/decks/ck_wake.sp`), and the lane bench runs them again with
-the other block runs.
+`model/decks/fe_wake.sp` and `model/decks/ck_wake.sp`). The lane bench, which wakes no end,
+leaves them out of its block runs.
 
 - fe_wake: the front-end at the near-static-0 levels of the levels run, with 100 mV added at the
   pad, both slicers as its load with their clocks low. fe_en rises 1 ns in and the run lasts
