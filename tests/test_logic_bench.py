@@ -103,3 +103,25 @@ def test_report_prints_each_case_cpu(capsys):
     out = capsys.readouterr().out
     assert "# a: 31.0 CPU-s" in out and "# unmatchable_weak: 4.2 CPU-s" in out
     assert "failures = 0" in out
+
+
+def _results_xml(path, tests, failures, errors=0):
+    path.write_text(f'<testsuites><testsuite name="all" tests="{tests}" failures="{failures}" '
+                    f'errors="{errors}"><testcase name="logic_cases"/></testsuite></testsuites>')
+    return path
+
+
+def test_cocotb_results_pass_only_without_failures(tmp_path):
+    run.passed(_results_xml(tmp_path / "ok.xml", 1, 0))
+    for tests, failures, errors in ((1, 1, 0), (1, 0, 1), (2, 1, 0), (0, 0, 0)):
+        with pytest.raises(RuntimeError):
+            run.passed(_results_xml(tmp_path / f"r{tests}{failures}{errors}.xml", tests, failures, errors))
+
+
+def test_cocotb_results_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        run.passed(tmp_path / "absent.xml")
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testsuite tests=")
+    with pytest.raises(RuntimeError):
+        run.passed(garbled)

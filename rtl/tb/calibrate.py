@@ -64,13 +64,13 @@ def calibrate_many(params_path, phases, seed=1, rotation=0, keep=False, simulato
     if build_dir is None:
         build_dir = build(work / "sim_build", simulator, work / "build.log")
     results = work / "codes.json"
-    get_runner(simulator).test(
+    run.passed(get_runner(simulator).test(
         test_module="calibrate", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog",
         testcase=["calibrate_phases"], build_dir=Path(build_dir).resolve(), test_dir=work / "test",
         timescale=("1ps", "1ps"), log_file=work / "sim.log",
         extra_env={"LOGIC_PARAMS": str(params_path), "LOGIC_PHASES": ",".join(repr(p) for p in phases),
                    "LOGIC_SEED": str(int(seed)), "LOGIC_ROTATION": str(int(rotation)),
-                   "LOGIC_RESULTS": str(results), **run.QUIET_THREADS})
+                   "LOGIC_RESULTS": str(results), **run.QUIET_THREADS}))
     found = json.loads(results.read_text()) if results.exists() else []
     if len(found) != len(phases):
         raise RuntimeError(f"the calibration run wrote codes for {len(found)} of {len(phases)} phases;"

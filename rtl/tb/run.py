@@ -51,16 +51,29 @@ def build_verilator(build_dir, log_file=None):
     return runner
 
 
+def passed(results_xml):
+    """Raises RuntimeError unless cocotb's results file lists a test and no failure or error.
+    Outside pytest the runner returns without reading that file, so a test that fails after its
+    cases wrote their results would otherwise go unseen."""
+    from cocotb_tools.runner import get_results
+    try:
+        tests, failed = get_results(Path(results_xml))
+    except Exception as error:   # missing or unreadable file
+        raise RuntimeError(f"cocotb's results {results_xml}: {error}") from error
+    if tests == 0 or failed:
+        raise RuntimeError(f"cocotb: {failed} of {tests} tests failed ({results_xml})")
+
+
 def simulate(build_dir, test_dir, results, tests, settings, log_file=None, simulator="icarus"):
     """One run of the named cocotb tests of rtl/tb/test_logic.py."""
     from cocotb_tools.runner import get_runner
     runner = get_runner(simulator)
     test_dir.mkdir(parents=True, exist_ok=True)
     results.unlink(missing_ok=True)
-    runner.test(test_module="test_logic", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog",
+    passed(runner.test(test_module="test_logic", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog",
                 testcase=tests, build_dir=build_dir, test_dir=test_dir, timescale=("1ps", "1ps"),
                 log_file=log_file,
-                extra_env=dict(settings, **QUIET_THREADS, LOGIC_RESULTS=str(results)))
+                extra_env=dict(settings, **QUIET_THREADS, LOGIC_RESULTS=str(results))))
 
 
 def rtl_checks(work):

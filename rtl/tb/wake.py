@@ -301,13 +301,13 @@ def wake_run(params_path, fe_settle_ns, ck_settle_ns, phase=0.3, build_dir=None,
     if build_dir is None:
         build_dir = build(work / "sim_build", work / "build.log")
     results = work / "wake.json"
-    get_runner("verilator").test(
+    run.passed(get_runner("verilator").test(
         test_module="wake", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog",
         testcase=["wake_counts"], build_dir=Path(build_dir).resolve(), test_dir=work / "test",
         timescale=("1ps", "1ps"), log_file=work / "sim.log",
         extra_env={"WAKE_PARAMS": str(params_path), "WAKE_PHASE": repr(float(phase)),
                    "WAKE_SETTLE": json.dumps({"fe_ns": float(fe_settle_ns), "ck_ns": float(ck_settle_ns)}),
-                   "WAKE_RESULTS": str(results), **run.QUIET_THREADS})
+                   "WAKE_RESULTS": str(results), **run.QUIET_THREADS}))
     if not results.exists():
         raise WakeError(f"the wake run wrote no results; see {work / 'sim.log'}")
     found = json.loads(results.read_text())
