@@ -1003,6 +1003,13 @@ test alone in Icarus, because only that test needs X and Z. The bench run on com
    (`signoff sim signoff/lane.toml model`, schematic), the lane's calibration turn (Verilator,
    seed 1) at its 16 phases and its worst phase gave the same codes and flags before and after,
    and model.codes the same codes at 64 phases, so the lane's figures are not expected to move.
+10. **A cocotb test that failed after its cases had written their results passed the bench.** A
+   trace recorder that raised once the cases were done made cocotb's test fail, and
+   `rtl/tb/run.py` still printed failures = 0. Cause: outside pytest, cocotb's runner returns
+   without reading its results file, and the bench judged only the cases' own JSON and the
+   worker's exit code. Fix: `run.passed` reads the results file after every run of the logic
+   bench, the wake count and the calibration runs, and fails the run on a missing file, no test,
+   a failure or an error (tests in tests/test_logic_bench.py).
 
 ## Front-end
 
