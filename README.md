@@ -293,6 +293,19 @@ post's phase loop and the calibration logic's strength run at an exact zero (doc
 logic 9), and no circuit or deck. `.ci/run` on a fresh clone of 6d136c5, which holds that logic,
 gave the same table and the same verdict.
 
+The faults check plants three slips, each a patch in `tests/faults/` applied to a copy of the
+project, and each must fail a row that the clean design meets. The figures come from `signoff run
+--only faults` on private copies of the configuration that hold only the fault's row, on ea9a70b.
+
+- `replica_load`: the replica's load divider in `circuits/repdrv.sp` sized for the main driver's
+  pad load without the replica's leg ratio (about 220 ohm a half against 873). Row voltage_margin
+  catches it through the model's block runs, with -81.2 mV at ss_hot against 109.9 clean (model).
+- `offset_dac_side`: the tp switch of the offset DAC's t1 element in `circuits/slicer.sp` with its
+  drain on tn. Row slicer_trim_range catches it, with 24.56 mV at ss_hot against 47.22 clean
+  (schematic).
+- `echo_cal_sign`: the strength run's trim step reversed in `rtl/cal_sequencer.sv`. Row
+  logic_failures catches it, with 242 failed checks against none (RTL bench).
+
 ## Set-up and running
 
 Two commands set up and run everything on a fresh machine:

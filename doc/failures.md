@@ -1745,3 +1745,18 @@ a private configuration.
    near end are two parts of the netlist (alterparam and reset), and the pattern run ends at 5.8
    ns, since the power window ends by 5.53 ns at ss_hot. Every figure is unchanged at tt and
    ss_hot; 57 to 30 CPU-s at tt and 64 to 34 CPU-s at ss_hot (as entry 16).
+
+## Planted faults (tests/faults/)
+
+1. **A replica load of twice the leg ratio crashed the model bench.** The first slip tried for fault
+   replica_load gave each half of the replica's load divider in circuits/repdrv.sp about 3.4 kohm
+   (w=12u l=29.4u), the pad's load divided by the replica's scale twice. The model bench at tt
+   (`signoff sim` of a patched copy of ea9a70b) stopped in its far_next_0 run with a timestep too
+   small at the far end's replica diode (xfar.xrep.xjn), 35.5 ns in and after the far end's falling
+   step, and printed no margin. Cause: the partner's end in the block runs carries a replica of the
+   same cell with no front-end on rep, so the slip leaves that node on the divider alone, and the
+   transient lost its step there (not followed further). A crash is no catch. Fix: the fault sizes
+   the divider for the main driver's own pad load without the leg ratio (about 220 ohm a half). The
+   model's search then ends on trim 31 at every corner, and voltage_margin gives -70.8, -81.2 and
+   -76.5 mV at tt, ss_hot and ff_cold against 132.4, 109.9 and 138.4 clean (model, README,
+   Sign-off).
