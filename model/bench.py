@@ -3,7 +3,8 @@ the logic's wake from idle on those parameters.
 
 Prints voltage_margin_mv and timing_margin_ui with the figures behind them, wake_words_full and
 wake_words_half, and writes the corner's LaneParams to model_params.json in $SIGNOFF_DIR. A failed
-simulation, or a wake with no error-free aligned word, exits non-zero with no figure.
+simulation exits non-zero with no figure; a wake with no error-free aligned word prints every
+figure but the wake counts.
 """
 
 import os
@@ -17,6 +18,10 @@ from . import margins, runs
 from .codes import codes_by_search
 from .params import ParamsError
 from .pda import AnalysisError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl" / "tb"))
+import wake  # noqa: E402
+from wake import WakeError  # noqa: E402
 
 
 def run_model(sim, corner, calibrate=None, wake=True):
@@ -35,9 +40,6 @@ def run_model(sim, corner, calibrate=None, wake=True):
 def wake_figures(params_path, figures, folder):
     """wake_words_full and wake_words_half: the RTL in Verilator on the corner's parameters, end
     A at the model's worst phase, with the block runs' settling times (rtl/tb/wake.py)."""
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl" / "tb"))
-    import wake
-
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     build = wake.build(folder / "wake_build", folder / "wake_build.log")
     found = wake.wake_run(params_path, figures["fe_settle_ns"], figures["ck_settle_ns"],
@@ -56,7 +58,12 @@ def main():
     params, figures = run_model(sim, corner)
     folder = Path(os.environ["SIGNOFF_DIR"])
     params.to_json(folder / "model_params.json", "model/bench.py")
-    figures.update(wake_figures(folder / "model_params.json", figures, folder))
+    try:
+        figures.update(wake_figures(folder / "model_params.json", figures, folder))
+    except WakeError as error:
+        # No error-free word after a wake is a result of the design, not a failed simulation: the
+        # margins stand and the wake rows, left without a figure, fail.
+        print(f"wake: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
     return 0

@@ -1767,3 +1767,10 @@ a private configuration.
    model's search then ends on trim 31 at every corner, and voltage_margin gives -70.8, -81.2 and
    -76.5 mV at tt, ss_hot and ff_cold against 132.4, 109.9 and 138.4 clean (model, README,
    Sign-off).
+2. **The wake count voided the faulted model run.** With the wake count in the model bench, the
+   replica_load copy (tt, `signoff sim` of a patched copy of 4af50b6) exited with 1 because its
+   closed eye gave no error-free word after a wake, so voltage_margin was "not measured" and the
+   fault would count as a crash. Cause: the bench treated a wake that finds no clean word like a
+   failed simulation. Fix: such a wake leaves only the two wake counts unprinted, which fails
+   their rows, and the margins stand (tests/test_model_bench.py). The same copy then gave
+   voltage_margin -70.775 mV and timing_margin -0.0516 UI at tt, both missed.
