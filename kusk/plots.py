@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -58,3 +60,18 @@ def lane_eye(path, t, diff, slicers, title):
     fig.savefig(path)
     plt.close(fig)
     return eyes
+
+
+def finish(fig, ax, caption, path, xlabel, ylabel, **legend):
+    """Labels, grid, legend and caption of a datasheet plot, then the PNG at path."""
+    import matplotlib.pyplot as plt
+
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8, **legend)
+    ax.set_title(caption, fontsize=8)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from kusk import plots  # noqa: E402
 from model import margins, pda  # noqa: E402
 from model.codes import codes_by_search  # noqa: E402
 from model.params import UI, LaneParams, ParamsError  # noqa: E402
@@ -107,8 +108,6 @@ def scan(params, offsets=OFFSETS, noise=pda.NOISE_RMS, jitter=pda.JITTER_RMS / U
 # ---- PLOT ------------------------------------------------------------------------------------
 
 def plot(curves, offsets, caption, path):
-    import matplotlib
-    matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=(7.5, 4.2), dpi=90)
@@ -120,15 +119,8 @@ def plot(curves, offsets, caption, path):
     ax.axhline(TARGET, color="k", lw=0.6, ls="--")
     ax.set_ylim(FLOOR, 0.5)
     ax.set_xlim(-0.6, 0.6)
-    ax.set_xlabel("sampling offset from the slicer's instant (UI)")
-    ax.set_ylabel("log10 error ratio, worst-case pattern")
-    ax.grid(True, alpha=0.3)
-    ax.legend(loc="lower center", fontsize=8)
-    ax.set_title(caption, fontsize=8)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
+    plots.finish(fig, ax, caption, path, "sampling offset from the slicer's instant (UI)",
+                 "log10 error ratio, worst-case pattern", loc="lower center")
 
 
 def main(argv=None):

@@ -9,6 +9,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from kusk import plots  # noqa: E402
+
 WORD_PS = 10000                 # ckw period, 100 MHz
 ROW = ("ps", "stage", "state", "trim", "shp", "os_e", "os_o")
 
@@ -89,8 +94,6 @@ def spans(data):
 # ---- PLOT ------------------------------------------------------------------------------------
 
 def plot(data, caption, path):
-    import matplotlib
-    matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=(9, 4.2), dpi=90)
@@ -110,15 +113,8 @@ def plot(data, caption, path):
                 label=f"{name} (ends at {data[name][-1]})")
     ax.set_xlim(0, 1.04 * end)
     ax.set_ylim(-1, 35)
-    ax.set_xlabel("word clocks (10 ns) from the start of the turn")
-    ax.set_ylabel("code")
-    ax.grid(True, alpha=0.3)
-    ax.legend(loc="center", bbox_to_anchor=(0.45, 0.6), fontsize=8)
-    ax.set_title(caption, fontsize=8)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
+    plots.finish(fig, ax, caption, path, "word clocks (10 ns) from the start of the turn", "code",
+                 loc="center", bbox_to_anchor=(0.45, 0.6))
 
 
 def main(argv=None):
