@@ -19,8 +19,9 @@ module cal_measure (
   // A threshold is the sum over the 32 codes of the ones density at each code, in 1/16 of a
   // code, so 0 and 512 mean no crossing inside the DAC and the result is finer than a code.
   localparam int PER_CODE = 16;            // decisions of each class at every code
-  localparam logic [4:0] SETTLE = 5'd8;    // words after a code change
-  localparam logic [4:0] SETTLE_FIRST = 5'd16;
+  // one word of each for the register that the received word comes through
+  localparam logic [4:0] SETTLE = 5'd9;    // words after a code change
+  localparam logic [4:0] SETTLE_FIRST = 5'd17;
   localparam logic [8:0] PATIENCE = 9'd300; // cycles for one code
 
   // CLASSES

@@ -101,7 +101,7 @@ module cal_sequencer
   // RESIDUAL AROUND THE CROSSING
   // rising less falling threshold at each slicer's positions around the crossing and after it
   logic signed [10:0] swing [4];
-  logic [9:0] residual;
+  logic [9:0] residual_now, residual;
   logic over_budget;
 
   // classes 0, 1, 4, 5 are falling; two codes up is the same position after rising edges
@@ -111,10 +111,10 @@ module cal_sequencer
   assign swing[3] = 11'(class_sum(sums, 7) - class_sum(sums, 5));
 
   always_comb begin
-    residual = '0;
+    residual_now = '0;
     for (int k = 0; k < 4; k++)
-      if (10'(swing[k] < 0 ? -swing[k] : swing[k]) > residual)
-        residual = 10'(swing[k] < 0 ? -swing[k] : swing[k]);
+      if (10'(swing[k] < 0 ? -swing[k] : swing[k]) > residual_now)
+        residual_now = 10'(swing[k] < 0 ? -swing[k] : swing[k]);
   end
   logic [20:0] residual_scaled, budget_scaled;
   assign residual_scaled = 21'(residual) * 21'(crossings) * 21'd9;
@@ -126,7 +126,7 @@ module cal_sequencer
   // side for the static levels that strength has matched. Their total variation is the residual's
   // worst-case span over data at this phase, so the index with the least is kept.
   logic signed [10:0] in_order [4];
-  logic [12:0] variation, best_variation;
+  logic [12:0] variation_now, variation, best_variation;
   logic [1:0] best_branch, kept_branch;
   logic [1:0] probe;
 
@@ -146,10 +146,17 @@ module cal_sequencer
       in_order[2] = swing[0];
       in_order[3] = swing[2];
     end
-    variation = distance(in_order[0], 11'sd0) + distance(in_order[1], in_order[0])
-              + distance(in_order[2], in_order[1]) + distance(in_order[3], in_order[2])
-              + distance(11'sd0, in_order[3]);
+    variation_now = distance(in_order[0], 11'sd0) + distance(in_order[1], in_order[0])
+                  + distance(in_order[2], in_order[1]) + distance(in_order[3], in_order[2])
+                  + distance(11'sd0, in_order[3]);
   end
+
+  // The residual and the variation are registered to keep their arithmetic off the state's
+  // path at the slow corner. Both are exact when read, because the sweep's last count comes at
+  // least one edge before its busy falls and the sums then stand still until the next start.
+  always_ff @(posedge clk or posedge reset)
+    if (reset) {residual, variation} <= '0;
+    else {residual, variation} <= {residual_now, variation_now};
   assign kept_branch = (variation < best_variation) ? shp[1:0] : best_branch;
 
   // OFFSETS

@@ -167,6 +167,15 @@ module lane_logic
     end
 
   // CALIBRATION
+  // The raw word is loaded half a word period before the word clock reads it, which is too
+  // short for the own-bit search and the threshold sums at the slow corner. Both take it a
+  // word later from a register of their own.
+  logic [15:0] raw_late;
+  logic raw_late_valid;
+  always_ff @(posedge ckw or posedge word_reset)
+    if (word_reset) {raw_late, raw_late_valid} <= '0;
+    else {raw_late, raw_late_valid} <= {raw, raw_valid};
+
   logic measure, measure_shape, measure_busy, measure_timeout;
   logic learn, learn_busy, learn_ok;
   logic [4:0] sweep_code;
@@ -176,12 +185,14 @@ module lane_logic
   logic [23:0] own;
 
   own_align own_bits (
-    .clk(ckw), .reset(word_reset), .own_word(line_word), .raw(raw), .raw_valid(raw_valid),
-    .learn(learn), .busy(learn_busy), .ok(learn_ok), .delay(own_delay), .own(own));
+    .clk(ckw), .reset(word_reset), .own_word(line_word), .raw(raw_late),
+    .raw_valid(raw_late_valid), .learn(learn), .busy(learn_busy), .ok(learn_ok),
+    .delay(own_delay), .own(own));
 
   cal_measure thresholds (
     .clk(ckw), .reset(word_reset), .start(measure), .shape(measure_shape),
-    .raw(raw), .raw_valid(raw_valid), .own(own), .busy(measure_busy), .timeout(measure_timeout),
+    .raw(raw_late), .raw_valid(raw_late_valid), .own(own), .busy(measure_busy),
+    .timeout(measure_timeout),
     .code(sweep_code), .sum_e(sum_e), .sum_o(sum_o), .sums(sums), .e_leads(e_leads));
 
   cal_sequencer sequencer (

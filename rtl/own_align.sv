@@ -12,7 +12,7 @@ module own_align (
   output logic [23:0] own            // own bits under received positions -7 .. 16
 );
 
-  localparam int WORDS = 16;                  // own words kept
+  localparam int WORDS = 17;                  // own words kept, one for the received word's register
   localparam logic [7:0] LAST = 8'd232;       // longest delay the history covers
   // Eight words span eight inversion bits of the pattern's PRBS7, and no seven of them
   // repeat at a shift, so a delay one or more periods off cannot match a whole window.
@@ -22,13 +22,14 @@ module own_align (
 
   // HISTORY
   // The newest own word is in the top 16 bits; received position n of this cycle's word
-  // holds own bit 239 + n - delay of the history.
+  // holds own bit 239 + n - delay of the history. The received word comes through a register
+  // on the word clock, so the history keeps one word more than the longest delay needs.
   logic [16 * WORDS - 1:0] history;
   always_ff @(posedge clk or posedge reset)
     if (reset) history <= '0;
     else history <= {own_word, history[16 * WORDS - 1:16]};
 
-  assign own = history[(LAST - delay) +: 24];
+  assign own = history[9'(LAST - delay) +: 24];
 
   // SEARCH
   logic [7:0] mismatches, best;
