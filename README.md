@@ -293,6 +293,16 @@ post's phase loop and the calibration logic's strength run at an exact zero (doc
 logic 9), and no circuit or deck. `.ci/run` on a fresh clone of 6d136c5, which holds that logic,
 gave the same table and the same verdict.
 
+The logic goes through the kit's stock OpenROAD flow in the bench `flow`, which runs `flow/run`
+and reads the figures from the flow's final reports (doc/flow.md). The sign-off command does not
+time the logic itself, because its checks for kind models hold no timing group.
+
+| row | limit | figure (`signoff sim signoff/lane.toml flow` on 9e7f05c, extracted layout) |
+|---|---|---|
+| flow_setup_slack | at least 0 ns | 0.614 ns, worst of the slow and fast corners |
+| flow_hold_slack | at least 0 ns | 0.044 ns |
+| flow_route_violations | at most 0 | 0 |
+
 ## Set-up and running
 
 Two commands set up and run everything on a fresh machine:
@@ -308,8 +318,11 @@ Two commands set up and run everything on a fresh machine:
 which prints every figure of the bench and leaves its deck and log under `build/signoff/`.
 
 The tools needed are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13,
-Yosys, Verilator, `signoff`, and Python 3.11 with the packages pinned in the Makefile
-(`make setup`).
+Yosys, Verilator, `signoff`, OpenROAD-flow-scripts at `$FLOW_HOME` with OpenROAD and KLayout, and
+Python 3.11 with the packages pinned in the Makefile (`make setup`).
+
+The logic alone goes through the stock flow with `flow/run` (every output under `build/flow`),
+and `python3 flow/figures.py` prints the figures of its final reports.
 
 ## Notes
 
@@ -318,6 +331,7 @@ Yosys, Verilator, `signoff`, and Python 3.11 with the packages pinned in the Mak
 - [doc/slicer.md](doc/slicer.md): the slicer's latch, reset, trim DAC and bench.
 - [doc/ckrx.md](doc/ckrx.md): the clock receiver and delay line.
 - [doc/corners.md](doc/corners.md): supply and temperature crossed with the process corners.
+- [doc/flow.md](doc/flow.md): the logic through the stock OpenROAD flow, its clocks, crossings and figures.
 - [doc/failures.md](doc/failures.md): design failures met, with cause and fix.
 - [doc/design_review.rst](doc/design_review.rst): findings of the plan's review and what covers each.
 
@@ -329,6 +343,8 @@ Yosys, Verilator, `signoff`, and Python 3.11 with the packages pinned in the Mak
 - `kusk/`: the lane bench (`kusk/lane.py`) and the project's measurements.
 - `model/`: the peak-distortion model, its block decks and its bench.
 - `rtl/`: the logic, and in `rtl/tb/` its self-checking bench around the decision-level model.
+- `flow/`: the script, configuration, SDC and hooks that take the logic through the kit's stock
+  OpenROAD flow, and the reader of its reports.
 - `standins/`: behavioural stand-ins for development, never used by a sign-off bench.
 - `tools/`: design scripts (the replica shaping fit) and the results table.
 - `tests/`: the project's tests, with their hand-written inputs in `tests/cases/`.

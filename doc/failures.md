@@ -1745,3 +1745,39 @@ a private configuration.
    near end are two parts of the netlist (alterparam and reset), and the pattern run ends at 5.8
    ns, since the power window ends by 5.53 ns at ss_hot. Every figure is unchanged at tt and
    ss_hot; 57 to 30 CPU-s at tt and 64 to 34 CPU-s at ss_hot (as entry 16).
+
+## Flow
+
+Figures are from the kit's stock OpenROAD flow run by `flow/run` (doc/flow.md), from its own
+logs and reports at the stage named, with the slow and fast libraries in one session.
+
+1. **Setup slack -1.68 ns after the tree's timing repair, -2.89 ns in global routing.** The first
+   run (commit ea9a70b's RTL, host budgets of 3 ns) missed on three kinds of path at the slow
+   corner: the shape sums through the residual, its two products and the total variation into
+   the sequencer's state (about 12 ns of logic on a 10 ns path), the raw word from its
+   mid-period ck200_tx flops into the own-bit search and the threshold sums (half a word
+   period), and reg_rdata (-0.29 ns from reg_addr, -0.44 ns from the tx-side status flops).
+   Hold repair had also put up to 0.8 ns of delay cells on the raw word, for a hold check against
+   the ckw edge on which the raw flops never load. The run was stopped in global routing. Fix:
+   the residual and the variation are registered (exact, since the sums stand still for a cycle
+   before either is read), the mid-loaded flops' hold check against ckw moves back by one
+   ck200_tx period, and the host's flops and wires get 2 ns on either side.
+2. **Setup slack -0.98 ns after the tree, -1.70 ns in global routing, on the raw word's half
+   word period into the own-bit search.** The popcount of the raw word against the own bits,
+   the sum with the held count and the compare with the best count took about 5 ns with the
+   wires at the slow corner. Detailed routing of this run gave 4891 violations after its first
+   pass in 9 CPU-min, and the run was stopped there. Rewriting the compares as bounds on the
+   word's own count (exact) left -0.44 ns after the tree in a run stopped at that stage, and was
+   not kept. Fix: the own-bit search and the threshold sums take the raw word from a ckw register
+   of their own, a word later, with a 17-word own history so that DELAY keeps its meaning and a
+   word more in each settle count of the threshold sweep. The logic bench (`signoff sim
+   signoff/lane.toml logic`) gave 0 failures on it. The next run met every row (doc/flow.md).
+3. **The flow takes about 28 CPU-min, 22 of them in detailed routing** (budget: a few CPU-min).
+   Its first pass leaves about 4000 violations and the second 1353, which a probe of the
+   second pass on the same global route (`detailed_route -droute_end_iter 1`) put at 713 metal
+   spacing and 640 shorts, 1332 of them on Metal2, where every pin of the cells is reached. Global
+   routing loads Metal2 to 35 % and Metal4 and Metal5 to 3.4 and 1.1 %. The router is clean after its
+   fifth pass. A site of padding on either side of every cell and a lower density (40 % and 0.60
+   from 45 % and 0.62) took the first pass from 4891 to 3970 violations and from 9.0 to 6.1
+   CPU-min. Not fixed: the block has 11851 cells, and the platform's layer adjustment was kept
+   at the 0.3 that the flow notes give.
