@@ -12,6 +12,7 @@ runs the script and prints the figures that `flow/figures.py` reads from the flo
 | setting | value | reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog with a package; Yosys reads it with its built-in read_slang |
+| ABC_CLOCK_PERIOD_IN_PS | 5000 | synthesis maps for the 200 MHz clocks, the fastest in the block |
 | CORNERS | slow fast | repair and the final timing see the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | margin for the change from placement and global-route parasitics to the extracted ones |
 | SKIP_CTS_REPAIR_TIMING | 1 | timing repair runs in POST_CTS_TCL (`flow/post_cts.tcl`) after the SDC is read again with the tree built, so that the clocks are propagated |
@@ -67,7 +68,9 @@ Inputs are driven by sg13g2_buf_4, and outputs carry 10 fF. ser_en is tied high 
 The figures below come from the stock flow's own final reports on its extracted layout (OpenRCX
 with the platform's rules), read by `flow/figures.py`. They are from
 `signoff sim signoff/lane.toml flow --out build/flow-bench` on commit 9e7f05c. A plain
-`flow/run` with `python3 flow/figures.py` on the same sources gave the same figures.
+`flow/run` with `python3 flow/figures.py` on the same sources gave the same figures. The flow
+extracts one set of parasitics with its rules and times both libraries on it, with no maximum
+and minimum RC.
 
 | figure | value | row |
 |---|---|---|
