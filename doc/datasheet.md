@@ -26,7 +26,7 @@ them, or from the RTL bench. None comes from an extracted layout.
 | eye height at the slicer input | 279.4 to 377.3 mV (at least 70) | lane bench, schematic |
 | voltage and timing margin at 1e-12 | 109.9 to 138.4 mV and 0.338 to 0.348 UI | model on schematic block runs |
 | energy | 4.97 to 6.52 pJ/bit (at most 12) | lane bench, schematic |
-| area | not known yet | Area below |
+| area of the logic | 0.483 mm^2 die, 182823 um^2 of cells | stock OpenROAD flow, Area below |
 
 The ranges span the three corners of the sign-off run of `.ci/run` on a fresh clone of 5047ed8
 ([doc/results.md](results.md)). A lane run compares a few hundred bits, so it shows that the lane
@@ -367,10 +367,12 @@ driver takes more than half of it, and its row (driver_power) is missed at every
 
 ## Area
 
-No area is known yet. The hybrid (repdrv and fe with their trims) is the first block to be drawn,
-by a script, and until then its area is not known (`signoff/pending`, hybrid-drawn). The logic's
-cell count, area and utilisation will come from the kit's stock OpenROAD flow, which has not been
-run on it yet (`signoff/pending`, flow). The other blocks have no layout.
+The logic (`lane_logic`) holds 11851 cells, 1072 of them flip-flops, in 182823 um^2 of cell area.
+Placed at 42 % utilisation it takes a 694.8 um square die (0.483 mm^2). These figures come from
+the kit's stock OpenROAD flow on commit 9e7f05c, which also met the flow's slack and routing rows
+([doc/flow.md](flow.md)). The hybrid (repdrv and fe with their trims) is the first analog block to
+be drawn, by a script, and its area is not known until then (`signoff/pending`, hybrid-drawn). The
+other analog blocks have no layout.
 
 ## Plots
 
