@@ -32,6 +32,9 @@ signoff:
 plots: channel
 	test -f build/plots/tt/eye.png || $(MAKE) lane
 	mkdir -p doc/img && cp build/plots/tt/eye.png doc/img/eye_tt.png
+	@for corner in ss_hot ff_cold; do \
+	  test -f build/plots/$$corner/eye.png || { echo "no $$corner eye: run make test first"; exit 1; }; \
+	  cp build/plots/$$corner/eye.png doc/img/eye_$$corner.png; done
 
 # the results table from the last full sign-off run of the lane
 results:

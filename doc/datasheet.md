@@ -23,12 +23,13 @@ them, or from the RTL bench. None comes from an extracted layout.
 | channel | the project's 20 mm microstrip, S21 -4.0 dB and NEXT -26 dB at 800 MHz | Channel in the README |
 | errors | none in 138 to 145 compared bits each way, at every corner | lane bench, schematic |
 | echo rejection | 28.82 to 32.21 dB (at least 24) | lane bench, schematic |
-| eye height at the slicer input | 279.4 to 377.3 mV (at least 70) | lane bench, schematic |
+| eye height at the slicer input | 278.9 to 377.3 mV (at least 70) | lane bench, schematic |
 | voltage and timing margin at 1e-12 | 109.9 to 138.4 mV and 0.338 to 0.348 UI | model on schematic block runs |
 | energy | 4.97 to 6.52 pJ/bit (at most 12) | lane bench, schematic |
+| wake from idle to the first error-free word | 35 word clocks at 1.6 Gb/s, 51 at 0.8 Gb/s (at most 64) | model with the RTL |
 | area of the logic | 0.483 mm^2 die, 182823 um^2 of cells | stock OpenROAD flow, Area below |
 
-The ranges span the three corners of the sign-off run of `.ci/run` on a fresh clone of 5047ed8
+The ranges span the three corners of the sign-off run of `.ci/run` on a fresh clone of 8fee97a
 ([doc/results.md](results.md)). A lane run compares a few hundred bits, so it shows that the lane
 works at its codes and phase, not a bit error ratio.
 
@@ -232,7 +233,7 @@ note says. The reset code is not centred at every corner.
 The logic does not train DRV_Z either, because the slice holds no absolute resistance to trim the
 driver against. The host sets it to the code nearest 50 ohm from the chip's impedance reference,
 since the partner's echo needs that (7, 13 and 2 at tt, ss_hot and ff_cold in the txdrv bench of the
-sign-off run on 5047ed8, schematic), and
+sign-off runs on 5047ed8 and 8fee97a, schematic), and
 it sets DRV_Z on both ends before either calibration turn. The echo codes depend on both ends'
 DRV_Z, so a later write to DRV_Z on either end needs both turns again. With the specification's far
 end the echo calibration also meets its row at the reset code 8 (hybrid bench, row
@@ -327,11 +328,10 @@ lengths that the count covers are in [doc/wake.md](wake.md).
 The results at each corner are in [doc/results.md](results.md), a table of every row of the
 specification and of the project with its limit, status, source and bench. `tools/results.py`
 generates it from the report of `signoff run signoff/lane.toml`. The committed table is that of
-`.ci/run` on a fresh clone of 5047ed8, and the run on 6d136c5, which holds the present logic,
-gave the same table. Its verdict is OPEN. The rows missed there are listed with their reasons in
-`signoff/pending`: slicer_offset_trimmed at tt over mismatch, hybrid_shaping at tt,
-slicer_trim_step_carries and driver_power at every corner, and the stretch row
-echo_rejection_30db at ff_cold. The wake rows and the flow rows were not part of that run.
+`.ci/run` on a fresh clone of 8fee97a, whose verdict is OPEN. The rows missed there are listed with
+their reasons in `signoff/pending`: slicer_offset_trimmed at tt over mismatch, hybrid_shaping at
+tt, slicer_trim_step_carries and driver_power at every corner. The stretch row echo_rejection_30db
+is missed at ss_hot and ff_cold.
 
 ## Power and energy
 
@@ -347,12 +347,10 @@ Power at each block's own bench, schematic, in mW:
 | des28 | 0.1519 | 0.1354 | 0.1716 | 0.6 | timing, des28_power |
 | ckrx | 0.7344 | 0.6486 | 0.8491 | | delay, power_mw (no row) |
 
-The figures of every block but ckrx come from the sign-off run of `.ci/run` on 5047ed8
-([doc/results.md](results.md)). The ckrx figures are the delay bench's mean over the 128 delay
-codes with the clock at 800 MHz, from `signoff sim signoff/lane.toml delay --corner
-tt,ss_hot,ff_cold --samples 0 -j 2` on ea9a70b (the same circuits; its step and range came out as
-in the sign-off run). Each bench has its own loads and pattern, so the blocks add up to 8.65 mW
-at tt and not exactly to the lane's figure. The logic is RTL and has no power figure yet.
+The figures come from the sign-off run of `.ci/run` on 8fee97a ([doc/results.md](results.md)).
+The ckrx figures are the delay bench's mean over the 128 delay codes with the clock at 800 MHz
+(its power_mw, which has no row). Each bench has its own loads and pattern, so the blocks add up to
+8.65 mW at tt and not exactly to the lane's figure. The logic is RTL and has no power figure yet.
 
 The lane bench measures the slice's supply and its 50 uA bias while both directions send, with
 the far end on a supply of its own ([doc/lane.md](lane.md)):
@@ -360,9 +358,9 @@ the far end on a supply of its own ([doc/lane.md](lane.md)):
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | power, mW | 9.06 | 7.95 | 10.43 | |
-| energy, pJ/bit | 5.665 | 4.967 | 6.518 | 12 |
+| energy, pJ/bit | 5.665 | 4.971 | 6.518 | 12 |
 
-The energy is the power over 1.6 Gb/s (sign-off run of `.ci/run` on 5047ed8, schematic). The
+The energy is the power over 1.6 Gb/s (sign-off run of `.ci/run` on 8fee97a, schematic). The
 driver takes more than half of it, and its row (driver_power) is missed at every corner.
 
 ## Area
@@ -388,11 +386,12 @@ and `tests/test_channel.py` checks the netlist against ngspice. It is a model of
 no circuit of the lane in it.
 
 ![eye at tt](img/eye_tt.png)
+![eye at ss_hot](img/eye_ss_hot.png)
+![eye at ff_cold](img/eye_ff_cold.png)
 
-The eye at the slicer input at tt comes from the tt lane of the sign-off run of `.ci/run` on a fresh
-clone of 5047ed8, with the partner's driver as the far end and both neighbours sending (schematic).
-The lane bench writes the eye at every corner (`build/plots/CORNER/eye.png`), and the eyes at ss_hot
-and ff_cold will be committed from the next sign-off run.
+The eyes at the slicer input come from the lanes of the sign-off run of `.ci/run` on a fresh clone
+of 8fee97a, with the partner's driver as the far end and both neighbours sending (schematic). Each
+folds the calibrated run about the sampling instants and marks the worse slicer's inner eye.
 
 ![margin scan at tt](img/margin_tt.png)
 

@@ -231,24 +231,33 @@ The ff_cold lane is the CI's critical path, and the budget of 200 CPU-min is sti
 
 ## Results
 
-The sign-off run of `.ci/run` on a fresh clone of 5047ed8 (schematic, doc/results.md), with the
+The sign-off run of `.ci/run` on a fresh clone of 8fee97a (schematic, doc/results.md), with the
 partner's driver as far end and the codes of the logic's turn at the model's worst phase:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | errors (near to far + far to near) | 0 + 0 | 0 + 0 | 0 + 0 |
 | bits compared (near to far, far to near) | 145, 138 | 145, 140 | 145, 145 |
-| echo rejection (dB) | 32.21 | 31.66 | 28.82 |
-| echo, replica off / calibrated (mV pp) | 877.2 / 21.5 | 766.6 / 20.0 | 944.2 / 34.2 |
-| eye height, E / O (mV) | 358.5 / 346.7 | 306.5 / 279.4 | 377.3 / 404.9 |
-| model eye (mV), eye_model_error_pct | 363.7, 4.89 | 288.6, 3.31 | 408.0, 8.13 |
+| echo rejection (dB) | 32.21 | 29.10 | 28.82 |
+| echo, replica off / calibrated (mV pp) | 877.2 / 21.5 | 766.6 / 26.9 | 944.2 / 34.2 |
+| eye height, E / O (mV) | 358.5 / 346.7 | 301.1 / 278.9 | 377.3 / 404.9 |
+| model eye (mV), eye_model_error_pct | 363.7, 4.89 | 289.5, 3.79 | 408.0, 8.13 |
 | far receiver's eye (mV) | 353.0 | 346.0 | 354.7 |
 | energy (pJ/bit), power (mW) | 5.66, 9.06 | 4.97, 7.95 | 6.52, 10.43 |
 | model's worst phase, phase run (UI) | 0.719, 0.722 | 0.984, 0.986 | 0.688, 0.690 |
-| codes: drv_z, trim, shp, os_e, os_o, dly | 7, 18, 0, 13, 13, 79 | 13, 26, 0, 14, 14, 22 | 2, 17, 4, 13, 13, 51 |
+| codes: drv_z, trim, shp, os_e, os_o, dly | 7, 18, 0, 13, 13, 79 | 13, 27, 0, 14, 14, 22 | 2, 17, 4, 13, 13, 51 |
 | echo_timeout at the lane's phase | 0 | 0 | 0 |
-| bench (CPU-s), lane transient (CPU-s a UI) | 1922, 5.6 | 1823, 5.2 | 2118, 6.1 |
+| bench (CPU-s), lane transient (CPU-s a UI) | 825, 2.6 | 775, 2.4 | 883, 2.6 |
+
+The run on 5047ed8 gave the same figures at tt and ff_cold. At ss_hot its turn ended on trim 26,
+with 20.0 mV pp of calibrated echo, 31.66 dB and an O eye of 279.4 mV. Between the two the logic
+gained the wake sequence (doc/wake.md) and takes the raw word into the own-bit search and the
+threshold sums one word later (doc/flow.md), and the turn at ss_hot now ends a code higher. The
+two changes were not run apart. The CPU figures of 8fee97a are 2.2 to 2.4 times lower than those
+of 5047ed8 (1922, 1823 and 2118 CPU-s) on the same lane decks, because the machine was faster: the
+model bench's block runs took 189 CPU-s at tt in this run, two wake runs of about 20 CPU-s among
+them, against 384 to 505 CPU-s without those on the machines of earlier runs (doc/model.md).
 
 Every binding row of the lane is met at all three corners, on the schematic. The 30 dB stretch row
-is met at tt and ss_hot and missed at ff_cold. A run of a
+is met at tt and missed at ss_hot and ff_cold. A run of a
 few hundred bits proves no error rate. Runs of earlier revisions are in doc/failures.md.

@@ -10,12 +10,12 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | prbs_tt_bits | at least 127 bits | 138 | - | - | met | schematic simulation | lane |
 | prbs_errors | at most 0 bits | 0 | 0 | 0 | met | schematic simulation | lane |
 | prbs_bits | at least 127 bits | 138 | 140 | 145 | met | schematic simulation | lane |
-| echo_rejection | at least 24 dB | 32.21 | 31.66 | 28.82 | met | schematic simulation | lane |
-| echo_rejection_30db | at least 30 dB | 32.21 | 31.66 | 28.82 | missed (stretch) | schematic simulation | lane |
+| echo_rejection | at least 24 dB | 32.21 | 29.1 | 28.82 | met | schematic simulation | lane |
+| echo_rejection_30db | at least 30 dB | 32.21 | 29.1 | 28.82 | missed (stretch) | schematic simulation | lane |
 | echo_rejection_mismatch | at least 24 dB | 28.46 to 32.13 (16 samples) | - | - | met | schematic simulation | hybrid |
-| eye_height | at least 70 mV | 346.7 | 279.4 | 377.3 | met | schematic simulation | lane |
-| energy_per_bit | at most 12 pJ/bit | 5.665 | 4.967 | 6.518 | met (stretch) | schematic simulation | lane |
-| model_agreement | at most 20 % | 4.895 | 3.314 | 8.131 | met | schematic simulation | lane |
+| eye_height | at least 70 mV | 346.7 | 278.9 | 377.3 | met | schematic simulation | lane |
+| energy_per_bit | at most 12 pJ/bit | 5.665 | 4.971 | 6.518 | met (stretch) | schematic simulation | lane |
+| model_agreement | at most 20 % | 4.895 | 3.793 | 8.131 | met | schematic simulation | lane |
 | slicer_offset_trimmed | at most 12 mV | 3.745 to 12.41 (24 samples) | - | - | missed, pending | schematic simulation | slicer |
 | slicer_offset_raw | no limit | 19.88 (sigma, 24 samples) | - | - | measured (stretch) | schematic simulation | slicer |
 | slicer_trim_range | at least 40 mV | 46.96 | 47.22 | 50.2 | met | schematic simulation | slicer |
@@ -26,14 +26,14 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | delay_range | at least 625 ps | 995.1 | 1320 | 722.8 | met | schematic simulation | delay |
 | voltage_margin | at least 20 mV | 132.4 | 109.9 | 138.4 | met | model | model |
 | timing_margin | at least 0.2 UI | 0.3484 | 0.338 | 0.3458 | met | model | model |
-| wake_full_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
-| wake_half_rate | at most 64 word clocks | - | - | - | not measured, pending | model | model |
+| wake_full_rate | at most 64 word clocks | 35 | 35 | 35 | met | model | model |
+| wake_half_rate | at most 64 word clocks | 51 | 51 | 51 | met | model | model |
 | logic_failures | at most 0 checks | 0 | - | - | met | RTL bench | logic |
 | logic_reset_unknowns | at most 0 bits | 0 | - | - | met | RTL bench | logic |
 | logic_timeout_flag | at least 1 | 1 | - | - | met | RTL bench | logic |
-| flow_setup_slack | at least 0 ns | - | - | - | not measured, pending | tool | flow (no bench yet) |
-| flow_hold_slack | at least 0 ns | - | - | - | not measured, pending | tool | flow (no bench yet) |
-| flow_route_violations | at most 0 violations | - | - | - | not measured, pending | tool | flow (no bench yet) |
+| flow_setup_slack | at least 0 ns | 0.599 | - | - | met | tool | flow |
+| flow_hold_slack | at least 0 ns | 0.053 | - | - | met | tool | flow |
+| flow_route_violations | at most 0 violations | 0 | - | - | met | tool | flow |
 | fe_gain_ratio | at most 15 % | 0.4055 | 0.1514 | 0.438 | met | schematic simulation | fe |
 | fe_cm_out_swing | at most 50 mV | 40.61 | 46.08 | 37.95 | met | schematic simulation | fe |
 | fe_cm_to_diff | at most 2 mV | 0.09384 | 0.1531 | 0.0642 | met | schematic simulation | fe |
@@ -76,14 +76,4 @@ These figures come from one run of `signoff run` on the configuration lane (sign
 | ser8_power | at most 1.5 mW | 0.4514 | 0.3417 | 0.4813 | met | schematic simulation | timing |
 | des28_power | at most 0.6 mW | 0.1519 | 0.1354 | 0.1716 | met | schematic simulation | timing |
 
-Rows by status: 1 measured, 58 met, 5 missed, 5 not measured.
-
-## Rows not measured or failed
-
-| row | reason given by the run |
-|---|---|
-| wake_full_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_full = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 59 more) |
-| wake_half_rate | 3 of 3 runs gave no value: at tt, no line 'wake_words_half = number' was printed (only: voltage_margin_mv, timing_margin_ui, voltage_margin_e_mv, voltage_margin_o_mv, timing_margin_e_early_ui, timing_margin_e_late_ui, timing_margin_o_early_ui, timing_margin_o_late_ui and 59 more) |
-| flow_setup_slack | there is no [[bench]] named flow yet |
-| flow_hold_slack | there is no [[bench]] named flow yet |
-| flow_route_violations | there is no [[bench]] named flow yet |
+Rows by status: 1 measured, 63 met, 5 missed.
