@@ -27,7 +27,7 @@ them, or from the RTL bench. None comes from an extracted layout.
 | voltage and timing margin at 1e-12 | 109.9 to 138.4 mV and 0.338 to 0.348 UI | model on schematic block runs |
 | energy | 4.97 to 6.52 pJ/bit (at most 12) | lane bench, schematic |
 | wake from idle to the first error-free word | 35 word clocks at 1.6 Gb/s, 51 at 0.8 Gb/s (at most 64) | model with the RTL |
-| area of the logic | 0.483 mm^2 die, 182823 um^2 of cells | stock OpenROAD flow, Area below |
+| area of the logic | 0.467 mm^2 die, 176503 um^2 of cells | stock OpenROAD flow, Area below |
 
 The ranges span the three corners of the sign-off run of `.ci/run` on a fresh clone of 8fee97a
 ([doc/results.md](results.md)). A lane run compares a few hundred bits, so it shows that the lane
@@ -365,12 +365,12 @@ driver takes more than half of it, and its row (driver_power) is missed at every
 
 ## Area
 
-The logic (`lane_logic`) holds 11851 cells, 1072 of them flip-flops, in 182823 um^2 of cell area.
-Placed at 42 % utilisation it takes a 694.8 um square die (0.483 mm^2). These figures come from
-the kit's stock OpenROAD flow on commit 9e7f05c, which also met the flow's slack and routing rows
-([doc/flow.md](flow.md)). The hybrid (repdrv and fe with their trims) is the first analog block to
-be drawn, by a script, and its area is not known until then (`signoff/pending`, hybrid-drawn). The
-other analog blocks have no layout.
+The logic (`lane_logic`) holds 11268 cells, 1076 of them flip-flops, in 176503 um^2 of cell area.
+Placed at 42 % utilisation it takes a 683.6 um square die (0.467 mm^2). These figures come from
+the kit's stock OpenROAD flow on the sources of 8fee97a, which also met the flow's slack and
+routing rows ([doc/flow.md](flow.md)). The hybrid (repdrv and fe with their trims) is the first
+analog block to be drawn, by a script, and its area is not known until then (`signoff/pending`,
+hybrid-drawn). The other analog blocks have no layout.
 
 ## Plots
 

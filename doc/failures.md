@@ -1810,3 +1810,11 @@ logs and reports at the stage named, with the slow and fast libraries in one ses
    from 45 % and 0.62) took the first pass from 4891 to 3970 violations and from 9.0 to 6.1
    CPU-min. Not fixed: the block has 11851 cells, and the platform's layer adjustment was kept
    at the 0.3 that the flow notes give.
+4. **Attempt on the routing time: global routing's Metal2 share.** On the sources of 8fee97a,
+   three runs of `flow/run` side by side on two threads each (load about 6): the layer adjustment
+   of 0.3 on every layer took 1670 CPU-s (detailed routing 1342), 0.5 on Metal2 with 0.3 above
+   took 1254 CPU-s (detailed routing 927; 3124 violations after the first pass, none after the
+   fifth), and that with a placement density of 0.45 in place of 0.60 took 1364 CPU-s. All three
+   met the rows (setup 0.599, 0.578 and 0.513 ns). Kept: 0.5 on Metal2. The flow is still far over
+   the few CPU-min it was meant to take.
+

@@ -19,7 +19,7 @@ runs the script and prints the figures that `flow/figures.py` reads from the flo
 | CTS_CLUSTER_SIZE | 8 | Liberty's fanout limit of 8 binds the tree's leaves |
 | CTS_BUF_DISTANCE | 100 um | the root's run across the block needs buffers along it |
 | MAKE_TRACKS | `flow/tracks.tcl` | 0.48 um across and 0.42 um up on Metal1 to Metal5, the cells' own grid, which the platform's tracks miss |
-| FASTROUTE_TCL | `flow/fastroute.tcl` | a layer adjustment of 0.3 on Metal2 to Metal5 |
+| FASTROUTE_TCL | `flow/fastroute.tcl` | a layer adjustment of 0.5 on Metal2, where every cell pin is reached, and 0.3 on Metal3 to Metal5; it takes a quarter off the flow's CPU time (doc/failures.md, Flow 4) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells among the fill |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | a small block with room for repair buffers and the router |
 | CELL_PAD_IN_SITES (global and detailed placement) | 1 | a site on either side of every cell eases pin access |
@@ -66,32 +66,31 @@ Inputs are driven by sg13g2_buf_4, and outputs carry 10 fF. ser_en is tied high 
 ## Results
 
 The figures below come from the stock flow's own final reports on its extracted layout (OpenRCX
-with the platform's rules), read by `flow/figures.py`. They are from
-`signoff sim signoff/lane.toml flow --out build/flow-bench` on commit 9e7f05c. A plain
-`flow/run` with `python3 flow/figures.py` on the same sources gave the same figures. The flow
+with the platform's rules), read by `flow/figures.py`, from a plain `flow/run` with `python3
+flow/figures.py` on the sources of 8fee97a with the present `flow/fastroute.tcl`. The flow
 extracts one set of parasitics with its rules and times both libraries on it, with no maximum
 and minimum RC.
 
 | figure | value | row |
 |---|---|---|
-| worst setup slack, slow and fast corners, 5 % derate | 0.614 ns (slow; fast 1.045 ns) | flow_setup_slack, at least 0: met |
-| worst hold slack, slow and fast corners, 5 % derate | 0.044 ns (fast; slow 0.211 ns) | flow_hold_slack, at least 0: met |
-| detailed-route and antenna violations | 0 (2 antenna diodes placed by the flow's repair) | flow_route_violations, at most 0: met |
-| cells, fill left out | 11851 | |
-| cell area | 182823 um^2 | |
+| worst setup slack, slow and fast corners, 5 % derate | 0.578 ns | flow_setup_slack, at least 0: met |
+| worst hold slack, slow and fast corners, 5 % derate | 0.051 ns | flow_hold_slack, at least 0: met |
+| detailed-route and antenna violations | 0 | flow_route_violations, at most 0: met |
+| cells, fill left out | 11268, 1076 of them flip-flops | |
+| cell area | 176503 um^2 | |
 | utilisation of the core | 42 % | |
-| core and die | 433779 um^2 in a 694.8 um square die (0.483 mm^2) | |
+| core and die | 418854 um^2 in a 683.6 um square die (0.467 mm^2) | |
 
-Of the 11851 cells, 1072 are flip-flops, 1635 timing-repair buffers and 310 clock buffers. The
-tree's timing repair after the SDC is read again left 0.054 ns of setup slack and the repair in
-global routing 0.051 ns, both with the 0.05 ns margin. The worst setup path of the final report
-runs from the buffer's flag copy on the ck200_tx side through the register read mux to
-reg_rdata, in half a word period less the host's 2 ns. The next groups are txd into ser8 (0.67
-ns) and rxd into the buffer's entries (0.78 ns), all at the slow corner.
+The run took 1254 CPU-s (user 1197 s, system 57 s) and 11.5 min of wall time on two threads, of
+which detailed routing took 927 CPU-s. The same flow with a layer adjustment of 0.3 on every
+layer, run beside it, took 1670 CPU-s, 1342 of them in detailed routing, and gave 0.599 ns and
+0.053 ns, as in the sign-off run of `.ci/run` on 8fee97a. An earlier run on 9e7f05c, before the
+wake sequence, gave 0.614 and 0.044 ns with 11851 cells.
 
-The run took 1692 CPU-s (user 1632 s, system 60 s) and 15.2 min of wall time on two threads, of
-which detailed routing took about 1320 CPU-s (doc/failures.md, Flow 3). The plain run took 1670
-CPU-s and 15.0 min.
+The worst setup path of the run on 9e7f05c ran from the buffer's flag copy on the ck200_tx side
+through the register read mux to reg_rdata, in half a word period less the host's 2 ns. The next
+groups were txd into ser8 (0.67 ns) and rxd into the buffer's entries (0.78 ns), all at the slow
+corner.
 
 The sign-off command does not time the logic. The configuration is of kind models, whose checks
 (`signoff help checks`) hold no timing group, so the flow's rows are the logic's only timing
